@@ -1,0 +1,48 @@
+* Rakline full-swing step, settling and slew
+
+.include $ROOT/schematic/rakline.spice
+.param cload=600p
+.param tl=9.877u te=50n
+.param lo=0.15 hi={vdd-0.15}
+
+vdd vdd 0 {vdd}
+ibias vdd ib 1u
+xdut vdd 0 ib in out rakline
+cl out 0 {cload}
+
+* one line low, then a line each at the top and back at the bottom
+vsrc src 0 pwl(0 {lo} {tl} {lo} {tl+te} {hi} {2*tl} {hi} {2*tl+te} {lo})
+rsrc src in 20k
+
+.control
+tran 2n 29.631u
+
+* rising line
+meas tran rise_start find v(out) at=9.875u
+meas tran rise_final find v(out) at=19.752u
+let band = abs(v(out) - rise_final)
+meas tran rise_exit when band=5m cross=last from=9.877u to=19.752u
+let settle_rise_us = (rise_exit - 9.877e-6)*1e6
+let swing = rise_final - rise_start
+let lev10 = rise_start + 0.1*swing
+let lev90 = rise_start + 0.9*swing
+meas tran rise_t10 when v(out)=$&lev10 rise=1 from=9.877u
+meas tran rise_t90 when v(out)=$&lev90 rise=1 from=9.877u
+let slew_rise = 0.8*swing/(rise_t90 - rise_t10)/1e6
+
+* falling line
+meas tran fall_start find v(out) at=19.752u
+meas tran fall_final find v(out) at=29.629u
+let band = abs(v(out) - fall_final)
+meas tran fall_exit when band=5m cross=last from=19.754u to=29.629u
+let settle_fall_us = (fall_exit - 19.754e-6)*1e6
+let swing = fall_start - fall_final
+let lev10 = fall_start - 0.1*swing
+let lev90 = fall_start - 0.9*swing
+meas tran fall_t10 when v(out)=$&lev10 fall=1 from=19.754u
+meas tran fall_t90 when v(out)=$&lev90 fall=1 from=19.754u
+let slew_fall = 0.8*swing/(fall_t90 - fall_t10)/1e6
+
+print settle_rise_us settle_fall_us slew_rise slew_fall
+.endc
+.end

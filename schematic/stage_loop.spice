@@ -1,0 +1,13 @@
+* Rakline loop stage, closes the loop at OUT1
+
+.subckt stage_loop VDD VSS VGP VGN OUT1
+
+* PMOS, one seventh of the 3.6 mA slew current at ss_hot
+xmp OUT1 VGP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* NMOS, the same share on the falling edge
+xmn OUT1 VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* estimated wire load of OUT1 and the INN line
+cw OUT1 VSS 30f
+
+.ends stage_loop
