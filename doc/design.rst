@@ -67,7 +67,7 @@ ff_hot     3.17       453
 Settling and slew
 -----------------
 
-The 600 pF step settles in 1.08 us (rising) and 1.94 us (falling) at tt, and in at most 2.22 us at ss_hot, against 5 us. Slew is 6.6 V/us at worst (rising, ss_cold) against 3 V/us. The 1 nF stretch rows settle in at most 2.67 us.
+The 600 pF step settles in 1.07 us (rising) and 1.95 us (falling) at tt, and in at most 2.24 us at ss_hot, against 5 us. Slew is 6.7 V/us at worst (rising, ss_cold) against 3 V/us. The 1 nF stretch rows settle in at most 2.66 us.
 
 Damping at 30 pF
 ----------------
@@ -98,20 +98,20 @@ From ``signoff run signoff/rakline.toml`` on 2026-12-23, on the schematic.
 ================= ========= ======== ======== ======== ======== ======== ==============
 Row               Load      tt       ss_cold  ss_hot   ff_cold  ff_hot   Limit
 ================= ========= ======== ======== ======== ======== ======== ==============
-function (mV)     600 pF    0.97     0.81     1.18     0.74     0.86     at most 6
-settle_rise (us)  600 pF    1.08     1.78     1.83     1.45     1.57     at most 5
-settle_fall (us)  600 pF    1.94     2.08     2.22     1.64     1.70     at most 5
-slew_rise (V/us)  600 pF    9.6      6.6      7.7      11.6     12.7     at least 3
-slew_fall (V/us)  600 pF    14.6     12.5     10.6     17.9     15.8     at least 3
+function (mV)     600 pF    0.98     0.81     1.19     0.75     0.86     at most 6
+settle_rise (us)  600 pF    1.07     1.75     1.83     1.44     1.55     at most 5
+settle_fall (us)  600 pF    1.95     2.10     2.24     1.66     1.72     at most 5
+slew_rise (V/us)  600 pF    9.8      6.7      7.9      12.0     12.9     at least 3
+slew_fall (V/us)  600 pF    14.6     12.8     10.6     18.6     15.9     at least 3
 overshoot (%)     1 nF      0.005    0        0.005    0.005    2.3      at most 15
 overshoot (%)     30 pF     cycles   cycles   cycles   cycles   cycles   at most 15
-static_error (mV) 600 pF    0.78     0.82     0.97     0.56     0.88     at most 6
+static_error (mV) 600 pF    0.77     0.82     1.10     0.59     0.88     at most 6
 static_error      30 pF     cycles   cycles   cycles   cycles   cycles   at most 6
-hold_ripple (mV)  1 nF      0.02     0.78     0.04     0.02     0.78     at most 2
+hold_ripple (mV)  1 nF      0.02     0.78     0.06     0.02     0.78     at most 2
 hold_iq (uA)      1 nF      10.1     9.9      10.0     10.5     10.4     at most 20
 comparator_edge   open loop 1070     1209     1235     951      1151     at most 200 ns
 ================= ========= ======== ======== ======== ======== ======== ==============
 
-The offset rows use a 30 pF load, so they read the limit cycle as well (sigma 1144 mV, supply 213 to 264 uA). The offset of a stable buffer has not been measured yet.
+The offset rows use a 30 pF load, so they read the limit cycle as well (sigma 1129 mV, supply 213 to 279 uA). The offset of a stable buffer has not been measured yet.
 
 The ``comparator`` bench runs the input stage open loop with INN held at 1.65 V. Once a comparator output reaches its rail, GP and GN wind up, and the reversal has to undo that first, which takes about 1 us. In closed loop the Miller capacitor keeps GP and GN near their rest levels, and the 600 pF step shows no such delay. The same bench gave a turn-on of 1468 ns and a peak comparator current of 3.2 uA at tt (``signoff sim signoff/rakline.toml comparator --corner tt``).

@@ -20,7 +20,7 @@ The last column says what has been run. A figure there comes from ``signoff run 
      - serious
      - Comparators sit on GP and GN, behind the folded cascode's gain. Tail switches at VBNC and VBPC steer a cut-off pair's tail through its own fold nodes.
      - ``static`` at nine levels, ``idle`` at three levels
-     - Run. 600 pF static error at most 0.97 mV, held-line current 10.2 uA at worst (tt). The 30 pF half of ``static`` is open (S1).
+     - Run. 600 pF static error at most 1.10 mV, held-line current 10.2 uA at worst (tt). The 30 pF half of ``static`` is open (S1).
    * - R2
      - The summing branches had no defined current, so the comparator rest current followed mismatch or the supply.
      - serious

@@ -35,4 +35,12 @@ xmp5a fp1 fp1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xmp5b VFP VFP fp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn5 VFP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* estimated wire load of the bias lines, until the core is drawn
+cvbn VBN VSS 10f
+cvbnc VBNC VSS 10f
+cvbp VBP VSS 10f
+cvbpc VBPC VSS 10f
+cvfn VFN VSS 10f
+cvfp VFP VSS 10f
+
 .ends bias

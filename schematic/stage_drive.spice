@@ -17,4 +17,7 @@ xmn4 OUT VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=1
 xmn5 OUT VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn6 OUT VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* estimated wire load of OUT up to the pad
+cw OUT VSS 30f
+
 .ends stage_drive

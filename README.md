@@ -25,20 +25,20 @@ Every figure below comes from `signoff run signoff/rakline.toml`, run on 2026-12
 
 | Row | Limit | tt figure | Status |
 |---|---|---|---|
-| function_tt, gray-level lines into 600 pF | at most 6 mV | 0.97 mV | met |
-| settle_rise, 600 pF | at most 5 us | 1.08 us | met |
-| settle_fall, 600 pF | at most 5 us | 1.94 us | met |
-| slew_rise, 600 pF | at least 3 V/us | 9.6 V/us | met |
+| function_tt, gray-level lines into 600 pF | at most 6 mV | 0.98 mV | met |
+| settle_rise, 600 pF | at most 5 us | 1.07 us | met |
+| settle_fall, 600 pF | at most 5 us | 1.95 us | met |
+| slew_rise, 600 pF | at least 3 V/us | 9.8 V/us | met |
 | slew_fall, 600 pF | at least 3 V/us | 14.6 V/us | met |
 | overshoot, 1 nF | at most 15 % | 0.005 % | met |
 | overshoot, 30 pF | at most 15 % | limit cycle | open |
-| static_error, 600 pF | at most 6 mV | 0.78 mV | met |
+| static_error, 600 pF | at most 6 mV | 0.77 mV | met |
 | static_error, 30 pF | at most 6 mV | limit cycle | open |
 | offset_sigma (30 pF bench) | at most 4 mV | limit cycle | open |
-| offset_iq (30 pF bench) | at most 20 uA | 213 to 264 uA | open |
+| offset_iq (30 pF bench) | at most 20 uA | 213 to 279 uA | open |
 | iq | at most 20 uA | 10.0 uA | met |
 | model_settling | within 15 % | no model yet | open |
-| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 2.38 and 2.07 us | met |
+| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 2.38 and 2.08 us | met |
 | iq_stretch (stretch) | at most 10 uA | 10.0 uA | missed |
 
 The rows of our own and the figures at the other corners are listed in the design note. At 600 pF and 1 nF every row holds at all five corners. At 30 pF the buffer falls into a rail-to-rail limit cycle after a step, so every row measured at 30 pF is open. `signoff/pending` lists each open item with its best figure and reason.
