@@ -1,6 +1,6 @@
 * Rakline bias mirror and class-AB control levels
 
-.subckt bias VDD VSS IBIAS VBN VBNC VBP VBPC VFN VFP
+.subckt bias VDD VSS IBIAS VBN VBNC VBP VBPC VFN VFP VRN VRP
 
 * reference input, 1 uA into two NMOS units (unit 2/8)
 * The top cell joins IBIAS to VBN, because the diode's drain is its gate line.
@@ -13,26 +13,28 @@ xmn1 VBP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 xmp1c VBP VBPC pref2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmp1 pref2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* VBNC, a cascode Vgs plus 0.3 V of triode drop
+* VBNC, a cascode Vgs plus 0.55 V of triode drop
+* The drop leaves the summing mirror in saturation at its 0.35 V overdrive.
 xmp2 VBNC VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn2d VBNC VBNC ncas VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2s ncas VBNC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2s ncas VBNC ncas2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2t ncas2 VBNC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VBPC, the same for PMOS
+* VBPC, a cascode Vgs plus 0.45 V, for the 3 uA fold sources
 xmn3 VBPC VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp3d VBPC VBPC pcas2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp3s pcas2 VBPC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp3s pcas2 VBPC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VFN, comparator NMOS unit under a floating-NMOS replica
-* Both carry 0.5 uA at the densities of the comparator unit and of mnfb, so GN rests
-* where the comparator NMOS unit carries 0.5 uA.
+* Both carry 0.5 uA, the floating replica at the density of mnfb and the comparator
+* replica at a quarter of the comparator unit, so the unit rests at 2 uA.
 xmp4 VFN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn4b VFN VFN fn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn4a fn1 fn1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn4b VFN VFN VRN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn4a VRN VRN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VFP, comparator PMOS unit over a floating-PMOS replica
-xmp5a fp1 fp1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5b VFP VFP fp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp5a VRP VRP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5b VFP VFP VRP VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn5 VFP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire load of the bias lines, until the core is drawn

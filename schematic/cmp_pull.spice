@@ -2,18 +2,19 @@
 
 .subckt cmp_pull VDD VSS GP GN VGN
 
-* PMOS unit on GP, 0.5 uA at rest
-xmp VGN GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NMOS at twice the unit
-* It can sink twice what the PMOS gives at rest, so it sits in triode and holds VGN
-* about 20 mV above VSS.
-xmn VGN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS unit on GP, 2 uA at rest
+xmp VGN GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* NMOS at twice the unit, in triode at rest, so VGN sits near VSS
+xmn VGN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* diode, a loop-stage NMOS, takes the excess current once the PMOS wins
+* Both stages mirror it, so VGN never swings past what their current needs.
+xmd VGN VGN nd VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* source resistor, about 1 kohm
+* It raises the mirror ratio once the diode carries hundreds of microamperes, which
+* sets the slew rate, and hardly moves it at the few microamperes of a small step.
+xrd nd VSS VSS sky130_fd_pr__res_high_po_1p41 l=3.5
 
 * estimated wire load to the NMOS gates of both stages
-cw VGN VSS 30f
-
-* Miller capacitor, about 0.1 pF
-* Without it GP winds up by volts during a step and the loop limit-cycles.
-xcc VGN GP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+cw VGN VSS 10f
 
 .ends cmp_pull

@@ -2,16 +2,16 @@
 
 .subckt cmp_push VDD VSS GP GN VGP
 
-* PMOS at twice the unit, holds VGP near VDD at rest
-xmp VGP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* NMOS unit on GN, 0.5 uA at rest
-xmn VGP GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS at twice the unit, in triode at rest, so VGP sits near VDD
+xmp VGP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* NMOS unit on GN, 2 uA at rest
+xmn VGP GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* diode, a loop-stage PMOS, takes the excess current once the NMOS wins
+xmd VGP VGP pd VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* source resistor, about 1 kohm, for the slew rate as in the pull comparator
+xrd VDD pd VSS sky130_fd_pr__res_high_po_1p41 l=3.5
 
 * estimated wire load to the PMOS gates of both stages
-cw VGP VSS 30f
-
-* Miller capacitor, about 0.1 pF
-* Without it GN winds up by volts during a step and the loop limit-cycles.
-xcc VGP GN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+cw VGP VSS 10f
 
 .ends cmp_push

@@ -3,8 +3,8 @@
 .subckt rakline VDD VSS IBIAS IN OUT
 
 * the reference diode's drain is its gate line, so IBIAS is VBN
-xbias VDD VSS IBIAS IBIAS VBNC VBP VBPC VFN VFP bias
-xinput VDD VSS IN OUT1 IBIAS VBNC VBP VBPC VFN VFP GP GN input_stage
+xbias VDD VSS IBIAS IBIAS VBNC VBP VBPC VFN VFP VRN VRP bias
+xinput VDD VSS IN OUT1 IBIAS VBNC VBP VBPC VFN VFP VRN VRP GP GN input_stage
 xpull VDD VSS GP GN VGN cmp_pull
 xpush VDD VSS GP GN VGP cmp_push
 xloop VDD VSS VGP VGN OUT1 stage_loop

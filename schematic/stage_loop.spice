@@ -3,9 +3,9 @@
 .subckt stage_loop VDD VSS VGP VGN OUT1
 
 * PMOS, one seventh of the 3.6 mA slew current at ss_hot
-xmp OUT1 VGP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp OUT1 VGP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NMOS, the same share on the falling edge
-xmn OUT1 VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn OUT1 VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
 * estimated wire load of OUT1 and the INN line
 cw OUT1 VSS 30f
