@@ -4,7 +4,12 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/rakline.toml
 
-.PHONY: all sim test pending clean
+# crossing runs, one bench and load at a time
+CROSSINGS := crossings/rakline_crossings.toml
+CROSSING_CORNERS := sf_cold sf_hot fs_cold fs_hot ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high ff_hot_3v0
+CROSSING_CASES := small:30p small:1n step:600p powerup:600p idle:600p static:600p
+
+.PHONY: all sim test pending crossings clean
 
 all: test
 
@@ -17,6 +22,27 @@ pending:
 
 test: pending
 	$(SIGNOFF) run $(CONFIG)
+
+# A missed row exits 1 and the runs go on. Runs of one bench share a folder, so they never
+# run in parallel, and an exit of 2 or more (a run that could not be made) fails the target.
+crossings:
+	@mkdir -p build/crossings
+	@rm -f build/crossings/*.log build/crossings/figures.txt
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for case in $(CROSSING_CASES); do \
+	    bench=$${case%%:*}; load=$${case#*:}; \
+	    log=build/crossings/$$bench-$$load-$$corner.log; \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --at cload=$$load > $$log 2>&1; \
+	    code=$$?; \
+	    if [ $$code -gt 1 ]; then \
+	      status=1; echo "$$bench $$corner cload=$$load: no run (exit $$code), see $$log" >> build/crossings/figures.txt; \
+	    fi; \
+	    grep -h -e "^$$bench $$corner" -e '^row ' $$log >> build/crossings/figures.txt; \
+	  done; \
+	done; \
+	cat build/crossings/figures.txt; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -26,6 +26,7 @@ Cell             Branches                                                       
 ``cmp_pull``     unit PMOS on GP against a double NMOS on GN                          0.5 uA
 ``cmp_push``     double PMOS on GP against a unit NMOS on GN                          0.5 uA
 output stages    off at rest                                                          leakage only
+``clamp``        detector latch and six clamps, all off once the reference flows      leakage only
 ``rakline``      sum, reference included                                              10.0 uA
 ================ ==================================================================== ============
 
@@ -115,3 +116,51 @@ comparator_edge   open loop 1070     1209     1235     951      1151     at most
 The offset rows use a 30 pF load, so they read the limit cycle as well (sigma 1129 mV, supply 213 to 279 uA). The offset of a stable buffer has not been measured yet.
 
 The ``comparator`` bench runs the input stage open loop with INN held at 1.65 V. Once a comparator output reaches its rail, GP and GN wind up, and the reversal has to undo that first, which takes about 1 us. In closed loop the Miller capacitor keeps GP and GN near their rest levels, and the 600 pF step shows no such delay. The same bench gave a turn-on of 1468 ns and a peak comparator current of 3.2 uA at tt (``signoff sim signoff/rakline.toml comparator --corner tt``).
+
+Power-up
+--------
+
+Without the reference every current source of the buffer is off, and GP and GN are left floating. In the ``powerup`` bench without clamps they settled at 0.83 V and 2.10 V at tt, which turns on both devices of both comparators. The supply then drew 250 uA (ss_cold), 293 uA (tt) and 322 uA (ff_hot), while VGN and VGP sat 0.2 to 0.5 V inside the rails with the output stages just below threshold. Holding VGN and VGP alone does not help, because a small clamp can't hold against a comparator that is fully on (309 uA at tt in that trial). The ``clamp`` cell therefore cuts the comparators off at their inputs and then holds the output gates.
+
+============ ============ ================================================================
+Net          Held at      Why
+============ ============ ================================================================
+GP           VDD          both comparator PMOS off
+GN           VSS          both comparator NMOS off
+VFP          VDD          the floating-control PMOS stays off between the clamped GP and GN
+VFN          VSS          the floating-control NMOS stays off
+VGP          VDD          PMOS of both output stages off
+VGN          VSS          NMOS of both output stages off
+============ ============ ================================================================
+
+The clamps are driven by a small latch that senses VBN (the IBIAS line of the top cell). While VBN carries no current, a long PMOS chain gated by VBN holds the latch in its hold state, and two 30 fF MIM capacitors make sure that it starts there while VDD ramps. Once the reference flows, an 8/8 mirror of the reference diode sinks about 2 uA and flips the latch, which then cuts its own pull-up, so the whole cell carries only leakage in operation. The reason for each size is given beside the device in the netlist. ``bias`` is unchanged.
+
+The ``powerup`` bench ramps VDD from 0 in 10 us, starts IBIAS 50 us after VDD is up (at 60 us, with a 50 ns edge), holds the input at 0.15 V for two lines, and then steps it to VDD-0.15 V into 600 pF. It prints the worst 1 us average of the supply current between 11 us and 60 us, and the settling time to 5 mV of the step. Two rows of our own hold these at every corner (``powerup_iq`` at most 20 uA and ``powerup_settle`` at most 5 us). The figures below come from ``signoff sim signoff/rakline.toml powerup --corner CORNER``, on the schematic.
+
+====================== ======== ======== ======== ======== ========
+Figure                 tt       ss_cold  ss_hot   ff_cold  ff_hot
+====================== ======== ======== ======== ======== ========
+iq_nobias_ua (uA)      0.0003   0.0001   0.0008   0.0002   0.0056
+settle_us (us)         1.73     1.02     2.05     1.42     1.53
+====================== ======== ======== ======== ======== ========
+
+The latch releases about 0.35 us after the reference edge. The settling times differ from the ``step`` bench's rising edge (1.07 us at tt) only in where the correction pulses land after the output overshoots into the rail. The clamps leave normal operation alone. At tt the 600 pF step settles in 1.07 us and 1.97 us, the ``idle`` current is 10.02 uA, the ``line`` error is 0.98 mV and the 600 pF static error is 0.77 mV. At ss_hot the step settles in 1.83 us and 2.25 us, and at ff_hot in 1.55 us and 1.74 us, against 1.83, 2.24, 1.55 and 1.72 us in the results table above.
+
+Note that the clamps cannot help while the reference is present but small. With the reference ramped from 0 to 1 uA over 40 us, the latch released near 0.12 uA at tt, ss_hot and ff_cold, and the buffer then went through a relaxation cycle at 600 pF, drawing up to 600 uA in 2 us averages (mostly over 100 uA) until the reference passed 0.35 to 0.5 uA. The comparators' rest current scales with the reference, so this belongs to the loop at low bias. A 1 ms supply ramp still left the latch in its hold state, with 1 nA or less of supply current.
+
+Steps near the rails
+--------------------
+
+The ``small`` bench also steps 20 mV up and down at 0.25 V and at VDD-0.25 V, each pair after a line that takes the output there. ``overshoot_pct`` stays the mid-scale figure, and ``overshoot_rails_pct`` is the worst of the four rail edges, held to 15 % at 30 pF by a row of our own (``overshoot_rails``). Every final value is the mean of the last microsecond of its line. At 30 pF the buffer limit-cycles after these steps as after the mid-scale ones. At 330 pF (tt) the figures were 13.9 % mid-scale and 13.8 % at the rails, which were checked by hand against the printed peaks and means.
+
+========================== ======== ======== ======== ======== ========
+overshoot_rails_pct (%)    tt       ss_cold  ss_hot   ff_cold  ff_hot
+========================== ======== ======== ======== ======== ========
+30 pF                      13270    12659    10467    15648    14826
+1 nF                       0.005    0.005    0.01     0.005    3.23
+========================== ======== ======== ======== ======== ========
+
+Crossing corners
+----------------
+
+The corners of CI move the passives with the transistors. The crossings (sf and fs at -20 °C and 85 °C and 3.3 V, ss at 85 °C with low resistors and capacitors, ff at -20 °C and 85 °C with high ones, and ff at 85 °C and 3.0 V) live in ``crossings/rakline_crossings.toml``, outside ``signoff/``, so CI does not run them. That configuration includes ``signoff/rakline.toml`` and adds eight corners with names of their own, because a corner of an included file can't be changed. It holds the same cells, benches and rows, and the lock check passes on it. ``make crossings`` runs the shortest case of ``small`` (30 pF and 1 nF), ``step`` (600 pF), ``powerup``, ``idle`` (600 pF) and ``static`` (600 pF) once at each crossing, one run at a time, and collects the figures in ``build/crossings/figures.txt``. The crossing figures will be recorded once the loop is redesigned.

@@ -50,19 +50,19 @@ The last column says what has been run. A figure there comes from ``signoff run 
      - moderate
      - Design for ζ of at least 0.55 at ff_hot with low Rc, and use the temperature-inclusive spread.
      - crossing runs outside CI
-     - Pending. The crossings have not been run. The ζ estimates per corner are in the Design note.
+     - Pending. ``make crossings`` and its configuration exist, but the crossing set has not been run. The ζ estimates per corner are in the Design note.
    * - R7
      - A late reference current could leave VGN and VGP floating and turn both stages on.
      - serious
-     - Clamps hold VGN at VSS and VGP at VDD until the bias mirror carries current.
-     - ``powerup`` bench
-     - Pending. Neither the clamps nor the bench are built.
+     - Clamps hold VGN at VSS and VGP at VDD until the bias mirror carries current. Without the reference GP and GN float to levels that turn both comparators on, so GP, GN, VFP and VFN are clamped too.
+     - ``powerup`` bench, rows ``powerup_iq`` and ``powerup_settle``
+     - Run with ``signoff sim`` at the five corners. Without the reference the supply draws at most 0.006 uA (ff_hot), against 250 to 322 uA unclamped, and the step after power-up settles in 1.02 to 2.05 us.
    * - R8
      - Stability near the rails was never shown.
      - moderate
      - 20 mV steps at 0.25 V and VDD-0.25 V at 30 pF.
-     - a rail overshoot row of our own
-     - Pending. The rail steps are not built.
+     - ``small`` rail steps, row ``overshoot_rails``
+     - Run with ``signoff sim`` at the five corners. 30 pF limit-cycles (S1), so the row is open. 1 nF gives at most 3.2 % (ff_hot).
    * - R9
      - The offset budget left a 30-sample sigma near the limit.
      - moderate

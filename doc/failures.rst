@@ -18,6 +18,11 @@ A zero-current state in the bias
 
 This one was found by reading the netlist, not by simulation. The VBP sink was cascoded by VBNC, and the VBNC stack is fed from VBP, so VBP at VDD and VBNC at VSS was a second operating point. The VBP sink has no cascode now, so VBP follows the reference alone.
 
+Power-up clamps on the output gates alone
+-----------------------------------------
+
+The first clamps held only VGN and VGP. Without the reference GP and GN floated to levels that turned on both devices of both comparators, so the ``powerup`` bench still drew 309 uA at tt, and VGN sat at 0.22 V against its clamp. Clamping GP to VDD and GN to VSS as well brought that down to 0.03 to 8.2 uA over the corners (8.2 uA at ff_hot), because the floating-control PMOS still conducted from the clamped GP to the clamped GN. Its gate, VFP, floats at 1.9 to 2.4 V without the reference. With VFP and VFN clamped too, the supply draws at most 0.006 uA.
+
 Rail-to-rail limit cycle of the plain plan
 ------------------------------------------
 

@@ -10,5 +10,6 @@ xpush VDD VSS GP GN VGP cmp_push
 xloop VDD VSS VGP VGN OUT1 stage_loop
 xdrive VDD VSS VGP VGN OUT stage_drive
 xrc OUT1 OUT VSS rcomp
+xclamp VDD VSS IBIAS VFN VFP GP GN VGN VGP clamp
 
 .ends rakline

@@ -2,7 +2,7 @@
 
 Rakline is a rail-to-rail class-B column buffer for an LCD source driver. It takes a gray level from a resistor-string DAC and drives one column line of 30 pF to 1 nF. It is built from SKY130 g5v0d10v5 devices, runs from 3.0 to 3.6 V and covers -20 to 85 °C. Its main figure is a full-swing step into 600 pF that settles to within 5 mV in 5 us, well inside the 9.877 us line.
 
-The buffer uses the dual output stage of C.-W. Lu, "High-Speed Driving Scheme and Compact High-Speed Low-Power Rail-to-Rail Class-B Buffer Amplifier for LCD Applications" (IEEE JSSC, November 2004, Sections II and III). Two push-pull stages share their gate drive. The loop stage drives OUT1, which is the inverting input, and the drive stage (six times larger) drives the panel at OUT. The compensation resistor Rc sits between OUT1 and OUT. Two skewed comparators turn both stages on during a transient and hold both off at rest.
+The buffer uses the dual output stage of C.-W. Lu, "High-Speed Driving Scheme and Compact High-Speed Low-Power Rail-to-Rail Class-B Buffer Amplifier for LCD Applications" (IEEE JSSC, November 2004, Sections II and III). Two push-pull stages share their gate drive. The loop stage drives OUT1, which is the inverting input, and the drive stage (six times larger) drives the panel at OUT. The compensation resistor Rc sits between OUT1 and OUT. Two skewed comparators turn both stages on during a transient and hold both off at rest. Until the reference current flows, a small clamp cell holds the comparators and both output stages off.
 
 ```
                IBIAS (1 uA in)
@@ -49,6 +49,7 @@ The rows of our own and the figures at the other corners are listed in the desig
 |---|---|
 | `make sim` | runs the `line` bench at tt and prints its figures |
 | `make test` | prints `signoff/pending`, then runs `signoff run signoff/rakline.toml` over every corner |
+| `make crossings` | runs the shortest case of each bench once at the crossing corners of `crossings/rakline_crossings.toml`, outside CI, and writes the figures to `build/crossings/figures.txt` |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -59,7 +60,7 @@ The rows of our own and the figures at the other corners are listed in the desig
 | `signoff` | the sign-off command: simulates the benches at every corner and holds each figure to its limit |
 | ngspice | the simulator that signoff drives |
 | SKY130 PDK in `$PDK_ROOT` | the g5v0d10v5 MOS, `res_high_po` and MIM capacitor models |
-| GNU make | the two commands above |
+| GNU make | the commands above |
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -70,4 +71,5 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `schematic/` | one hand-written subcircuit per block, and the top cell `rakline` |
 | `bench/` | the ngspice testbenches |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `doc/` | the design note, the design review and the design failures |
