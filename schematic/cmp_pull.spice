@@ -8,11 +8,14 @@ xmp VGN GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.5
 xmn VGN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * diode, a loop-stage NMOS, takes the excess current once the PMOS wins
 * Both stages mirror it, so VGN never swings past what their current needs.
-xmd VGN VGN nd VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmd VGN VGN nd VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
 * source resistor, about 1 kohm
 * It raises the mirror ratio once the diode carries hundreds of microamperes, which
 * sets the slew rate, and hardly moves it at the few microamperes of a small step.
 xrd nd VSS VSS sky130_fd_pr__res_high_po_1p41 l=3.5
+
+* Miller capacitor
+xcc VGN GP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * estimated wire load to the NMOS gates of both stages
 cw VGN VSS 10f

@@ -11,6 +11,9 @@ xmd VGP VGP pd VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32
 * source resistor, about 1 kohm, for the slew rate as in the pull comparator
 xrd VDD pd VSS sky130_fd_pr__res_high_po_1p41 l=3.5
 
+* Miller capacitor
+xcc VGP GN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * estimated wire load to the PMOS gates of both stages
 cw VGP VSS 10f
 

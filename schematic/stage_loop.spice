@@ -3,9 +3,13 @@
 .subckt stage_loop VDD VSS VGP VGN OUT1
 
 * PMOS, one seventh of the 3.6 mA slew current at ss_hot
-xmp OUT1 VGP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp OUT1 VGP sp VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NMOS, the same share on the falling edge
-xmn OUT1 VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmn OUT1 VGN sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+
+* source resistors
+xrp VDD sp VSS sky130_fd_pr__res_high_po_1p41 l=7
+xrn sn VSS VSS sky130_fd_pr__res_high_po_1p41 l=7
 
 * estimated wire load of OUT1 and the INN line
 cw OUT1 VSS 30f
