@@ -51,7 +51,8 @@ xmnb bb gni VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=3.3 ad=0.35 as=0.35 pd=
 xmlp1 GP VSS VRP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmlp2 GP VSS VRP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmln1 GN VDD nl1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmln2 nl1 VDD VRN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmln2 nl1 VDD nl2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmln3 nl2 VDD VRN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire load of the outputs, until the core is drawn
 cgp GP VSS 5f
