@@ -26,6 +26,14 @@ meas tran swing_lo pp v(out) from=29.631u to=39.508u
 meas tran swing_hi pp v(out) from=59.262u to=69.139u
 meas tran swing_mid pp v(out) from=88.893u to=98.77u
 
+* gate levels at the end of each hold, for the rest margin to the output thresholds
+meas tran vgn_lo find v(xdut.vgn) at=39.5u
+meas tran vgp_lo find v(xdut.vgp) at=39.5u
+meas tran vgn_hi find v(xdut.vgn) at=69.13u
+meas tran vgp_hi find v(xdut.vgp) at=69.13u
+meas tran vgn_mid find v(xdut.vgn) at=98.76u
+meas tran vgp_mid find v(xdut.vgp) at=98.76u
+
 let iq_ua = -supply_mid*1e6
 let iq_range_ua = iq_ua
 if -supply_lo*1e6 > iq_range_ua
@@ -41,6 +49,6 @@ end
 if swing_hi*1e3 > ripple_mv
   let ripple_mv = swing_hi*1e3
 end
-print iq_ua iq_range_ua ripple_mv
+print iq_ua iq_range_ua ripple_mv vgn_lo vgp_lo vgn_hi vgp_hi vgn_mid vgp_mid
 .endc
 .end

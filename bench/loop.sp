@@ -15,6 +15,7 @@ xpush vdd 0 gp gn vgp cmp_push
 xloop vdd 0 vgp vgn out1 stage_loop
 xdrive vdd 0 vgp vgn out stage_drive
 xrc out1 out 0 rcomp
+xclamp vdd 0 ib vfn vfp gp gn vgn vgp clamp
 cl out 0 {cload}
 
 * INN follows OUT1 at DC, so the loop sets its own operating point

@@ -43,6 +43,18 @@ meas tran fall_t10 when v(out)=$&lev10 fall=1 from=19.754u
 meas tran fall_t90 when v(out)=$&lev90 fall=1 from=19.754u
 let slew_fall = 0.8*swing/(fall_t90 - fall_t10)/1e6
 
-print settle_rise_us settle_fall_us slew_rise slew_fall
+* full-step overshoot past the final value, worse edge
+meas tran rise_peak max v(out) from=9.877u to=19.752u
+meas tran fall_peak min v(out) from=19.754u to=29.629u
+let overshoot_mv = (rise_peak - rise_final)*1e3
+if (fall_final - fall_peak)*1e3 > overshoot_mv
+  let overshoot_mv = (fall_final - fall_peak)*1e3
+end
+
+let settle_us = settle_rise_us
+if settle_fall_us > settle_us
+  let settle_us = settle_fall_us
+end
+print settle_rise_us settle_fall_us settle_us slew_rise slew_fall overshoot_mv
 .endc
 .end

@@ -33,9 +33,15 @@ xmn4b VFN VFN VRN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 xmn4a VRN VRN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VFP, comparator PMOS unit over a floating-PMOS replica
-xmp5a VRP VRP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp5b VFP VFP VRP VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5a fp1 fp1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5b VFP VFP fp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn5 VFP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VRP, the rest level of GP for its load, 0.25 uA
+* The diode runs at about three times the density of mp5a, because GP rests some 40 mV
+* below the replica's level once the floating control shares the fold current.
+xmp6 VRP VRP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn6 VRP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire load of the bias lines, until the core is drawn
 cvbn VBN VSS 10f
