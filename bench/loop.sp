@@ -1,4 +1,4 @@
-* Rakline loop gain, broken at INN by a series injection source
+* Rakline loop gain, broken at INN by voltage and current injection
 
 .include $ROOT/schematic/rakline.spice
 .param cload=30p
@@ -19,37 +19,106 @@ xclamp vdd 0 ib vfn vfp gp gn vgn vgp clamp
 cl out 0 {cload}
 
 * INN follows OUT1 at DC, so the loop sets its own operating point
-vinj inn out1 dc 0 ac 1
+* Voltage and current are injected in turn, because OUT1 drives the large input pair
+* through Rc and a voltage injection alone reads high above 30 MHz.
+vsense out1 xm dc 0
+vinj inn xm dc 0 ac 1
+iinj 0 xm dc 0 ac 0
 * load current that biases the output stages, positive when the buffer sources
 iload out 0 dc 3u
 
 .control
 let worst_pm = 360
 let worst_fc = 0
-let loads = vector(4)
-let loads[0] = 3e-6
-let loads[1] = -3e-6
-let loads[2] = 300e-6
-let loads[3] = -300e-6
-let k = 0
-repeat 4
-  let il = loads[k]
-  alter iload dc = $&il
-  ac dec 50 1k 2g
-  let gain = -v(out1)/v(inn)
-  let gain_db = db(gain)
-  let phase = 180/pi*cph(gain)
-  meas ac fc when gain_db=0 fall=1
-  meas ac phase_c find phase at=fc
-  let pm = 180 + phase_c
-  echo il=$&il fc=$&fc pm=$&pm
-  if pm < worst_pm
-    let worst_pm = pm
-    let worst_fc = fc
-  end
-  destroy ac1
-  let k = k + 1
+
+* load 3e-6 A
+alter iload dc = 3e-6
+alter vinj ac = 1
+alter iinj ac = 0
+ac dec 50 10k 2g
+let tv = -v(out1)/v(inn)
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 50 10k 2g
+let ti = -i(vsense)/i(vinj)
+let gain = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let gain_db = db(gain)
+let phase = 180/pi*cph(gain)
+meas ac fc when gain_db=0 fall=1
+meas ac phase_c find phase at=fc
+let pm = 180 + phase_c
+echo load 3e-6 crossover $&fc phase margin $&pm
+if pm < worst_pm
+  let worst_pm = pm
+  let worst_fc = fc
 end
+
+* load -3e-6 A
+alter iload dc = -3e-6
+alter vinj ac = 1
+alter iinj ac = 0
+ac dec 50 10k 2g
+let tv = -v(out1)/v(inn)
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 50 10k 2g
+let ti = -i(vsense)/i(vinj)
+let gain = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let gain_db = db(gain)
+let phase = 180/pi*cph(gain)
+meas ac fc when gain_db=0 fall=1
+meas ac phase_c find phase at=fc
+let pm = 180 + phase_c
+echo load -3e-6 crossover $&fc phase margin $&pm
+if pm < worst_pm
+  let worst_pm = pm
+  let worst_fc = fc
+end
+
+* load 300e-6 A
+alter iload dc = 300e-6
+alter vinj ac = 1
+alter iinj ac = 0
+ac dec 50 10k 2g
+let tv = -v(out1)/v(inn)
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 50 10k 2g
+let ti = -i(vsense)/i(vinj)
+let gain = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let gain_db = db(gain)
+let phase = 180/pi*cph(gain)
+meas ac fc when gain_db=0 fall=1
+meas ac phase_c find phase at=fc
+let pm = 180 + phase_c
+echo load 300e-6 crossover $&fc phase margin $&pm
+if pm < worst_pm
+  let worst_pm = pm
+  let worst_fc = fc
+end
+
+* load -300e-6 A
+alter iload dc = -300e-6
+alter vinj ac = 1
+alter iinj ac = 0
+ac dec 50 10k 2g
+let tv = -v(out1)/v(inn)
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 50 10k 2g
+let ti = -i(vsense)/i(vinj)
+let gain = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let gain_db = db(gain)
+let phase = 180/pi*cph(gain)
+meas ac fc when gain_db=0 fall=1
+meas ac phase_c find phase at=fc
+let pm = 180 + phase_c
+echo load -300e-6 crossover $&fc phase margin $&pm
+if pm < worst_pm
+  let worst_pm = pm
+  let worst_fc = fc
+end
+
 let phase_margin = worst_pm
 let crossover_mhz = worst_fc/1e6
 print phase_margin crossover_mhz

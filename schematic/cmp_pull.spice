@@ -18,6 +18,6 @@ xrd nd VSS VSS sky130_fd_pr__res_high_po_1p41 l=3.5
 xcc VGN GP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * estimated wire load to the NMOS gates of both stages
-cw VGN VSS 10f
+cw VGN VSS 25f
 
 .ends cmp_pull

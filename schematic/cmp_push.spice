@@ -15,6 +15,6 @@ xrd VDD pd VSS sky130_fd_pr__res_high_po_1p41 l=3.5
 xcc VGP GN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * estimated wire load to the PMOS gates of both stages
-cw VGP VSS 10f
+cw VGP VSS 25f
 
 .ends cmp_push

@@ -55,7 +55,7 @@ xmln2 nl1 VDD nl2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 p
 xmln3 nl2 VDD VRN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire load of the outputs, until the core is drawn
-cgp GP VSS 5f
-cgn GN VSS 5f
+cgp GP VSS 30f
+cgn GN VSS 30f
 
 .ends input_stage
