@@ -49,6 +49,8 @@ The rows of our own and the figures at the other corners are listed in the desig
 |---|---|
 | `make sim` | runs the `line` bench at tt and prints its figures |
 | `make test` | prints `signoff/pending`, then runs `signoff run signoff/rakline.toml` over every corner |
+| `make layout` | draws the layout with Magic into `build/layout/rakline.gds`, with a picture in `build/layout/rakline.png` |
+| `make layout-check` | runs signoff's DRC, LVS and extraction on the drawn cells (`signoff/rakline_leaves.toml`) |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -59,7 +61,8 @@ The rows of our own and the figures at the other corners are listed in the desig
 | `signoff` | the sign-off command: simulates the benches at every corner and holds each figure to its limit |
 | ngspice | the simulator that signoff drives |
 | SKY130 PDK in `$PDK_ROOT` | the g5v0d10v5 MOS, `res_high_po` and MIM capacitor models |
-| GNU make | the two commands above |
+| Magic and KLayout | the layout script, and the picture of the layout |
+| GNU make | the commands above |
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -69,5 +72,6 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 |---|---|
 | `schematic/` | one hand-written subcircuit per block, and the top cell `rakline` |
 | `bench/` | the ngspice testbenches |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `layout/` | the Magic script that draws the layout, and the script for its picture |
+| `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `doc/` | the design note, the design review and the design failures |
