@@ -6,7 +6,12 @@ CONFIG := signoff/rakline.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := bias stage_loop stage_drive rcomp
 
-.PHONY: all sim test pending clean layout layout-check
+# crossing runs, one bench and load at a time
+CROSSINGS := crossings/rakline_crossings.toml
+CROSSING_CORNERS := sf_cold sf_hot fs_cold fs_hot ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high ff_hot_3v0
+CROSSING_CASES := small:30p small:1n step:600p powerup:600p idle:600p static:600p
+
+.PHONY: all sim test pending crossings clean layout layout-check
 
 all: test
 
@@ -38,6 +43,27 @@ layout-check: layout $(DRAWN:%=build/schematic/%.spice)
 build/schematic/%.spice: schematic/%.spice
 	mkdir -p build/schematic
 	grep -v -i '^c' $< > $@
+
+# A missed row exits 1 and the runs go on. Runs of one bench share a folder, so they never
+# run in parallel, and an exit of 2 or more (a run that could not be made) fails the target.
+crossings:
+	@mkdir -p build/crossings
+	@rm -f build/crossings/*.log build/crossings/figures.txt
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for case in $(CROSSING_CASES); do \
+	    bench=$${case%%:*}; load=$${case#*:}; \
+	    log=build/crossings/$$bench-$$load-$$corner.log; \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --at cload=$$load > $$log 2>&1; \
+	    code=$$?; \
+	    if [ $$code -gt 1 ]; then \
+	      status=1; echo "$$bench $$corner cload=$$load: no run (exit $$code), see $$log" >> build/crossings/figures.txt; \
+	    fi; \
+	    grep -h -e "^$$bench $$corner" -e '^row ' $$log >> build/crossings/figures.txt; \
+	  done; \
+	done; \
+	cat build/crossings/figures.txt; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -2,7 +2,7 @@
 
 Rakline is a rail-to-rail class-B column buffer for an LCD source driver. It takes a gray level from a resistor-string DAC and drives one column line of 30 pF to 1 nF. It is built from SKY130 g5v0d10v5 devices, runs from 3.0 to 3.6 V and covers -20 to 85 °C. Its main figure is a full-swing step into 600 pF that settles to within 5 mV in 5 us, well inside the 9.877 us line.
 
-The buffer uses the dual output stage of C.-W. Lu, "High-Speed Driving Scheme and Compact High-Speed Low-Power Rail-to-Rail Class-B Buffer Amplifier for LCD Applications" (IEEE JSSC, November 2004, Sections II and III). Two push-pull stages share their gate drive. The loop stage drives OUT1, which is the inverting input, and the drive stage (six times larger) drives the panel at OUT. The compensation resistor Rc sits between OUT1 and OUT. Two skewed comparators turn both stages on during a transient and hold both off at rest.
+The buffer uses the dual output stage of C.-W. Lu, "High-Speed Driving Scheme and Compact High-Speed Low-Power Rail-to-Rail Class-B Buffer Amplifier for LCD Applications" (IEEE JSSC, November 2004, Sections II and III). Two push-pull stages share their gate drive. The loop stage drives OUT1, which is the inverting input, and the drive stage (six times larger) drives the panel at OUT. The compensation resistor Rc sits between OUT1 and OUT. Two skewed comparators turn both stages on during a transient and hold both off at rest. Until the reference current flows, a small clamp cell holds the comparators and both output stages off.
 
 ```
                IBIAS (1 uA in)
@@ -51,6 +51,7 @@ The rows of our own and the figures at the other corners are listed in the desig
 | `make test` | prints `signoff/pending`, then runs `signoff run signoff/rakline.toml` over every corner |
 | `make layout` | draws the layout with Magic into `build/layout/rakline.gds`, with a picture in `build/layout/rakline.png` |
 | `make layout-check` | runs signoff's DRC, LVS and extraction on the drawn cells (`signoff/rakline_leaves.toml`) |
+| `make crossings` | runs the shortest case of each bench once at the crossing corners of `crossings/rakline_crossings.toml`, outside CI, and writes the figures to `build/crossings/figures.txt` |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -74,4 +75,5 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `bench/` | the ngspice testbenches |
 | `layout/` | the Magic script that draws the layout, and the script for its picture |
 | `signoff/` | the configurations, the copy of the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `doc/` | the design note, the design review and the design failures |
