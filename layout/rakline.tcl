@@ -617,7 +617,7 @@ proc top_cell {} {
     set places [dict map {cell x} $places { expr {$x + $start} }]
 
     # Bottom row, ending with the drive stage at OUT
-    set box [put bias $start 0 below {VDD VDD VSS VSS IBIAS IBIAS VBN IBIAS VBNC VBNC VBP VBP VBPC VBPC VFN VFN VFP VFP}]
+    set box [put bias $start 0 below {VDD VDD VSS VSS IBIAS IBIAS VBN IBIAS VBNC VBNC VBP VBP VBPC VBPC VFN VFN VFP VFP VRN VRN VRP VRP}]
     set floor [lindex $box 3]
     set x [expr {[lindex $box 2] + 4}]
     set box [put stage_loop $x 0 below {VDD VDD VSS VSS VGP VGP VGN VGN OUT1 OUT1}]
@@ -669,34 +669,35 @@ proc top_cell {} {
 # drawn device stands for, its fingers, and its drain, gate and source
 
 set stage_loop {
-    mn  n   5  0.5  1  1   OUT1 VGN VSS
-    mp  p  12  0.5  1  2   OUT1 VGP VDD
+    mn  n  3.5  0.5  1  1  OUT1 VGN VSS
+    mp  p  8    0.5  1  2  OUT1 VGP VDD
 }
 
 # six loop stages, drawn as one device of each type with the loop stage's fingers
 set stage_drive {
-    mn  n   5  0.5  6  6   OUT VGN VSS
-    mp  p  12  0.5  6  12  OUT VGP VDD
+    mn  n  3.5  0.5  6  6   OUT VGN VSS
+    mp  p  8    0.5  6  12  OUT VGP VDD
 }
 
 set bias {
-    mn2s   n  1  20  1  1  ncas  VBNC  VSS
-    mn2d   n  2   1  1  1  VBNC  VBNC  ncas
-    mn0    n  4   8  1  1  nref  VBN   VSS
-    mn0c   n  4   1  1  1  IBIAS VBNC  nref
-    mn1    n  2   8  1  1  VBP   VBN   VSS
-    mn3    n  1   8  1  1  VBPC  VBN   VSS
-    mn5    n  2   8  1  1  VFP   VBN   VSS
-    mn4b   n  4   1  1  1  VFN   VFN   fn1
-    mn4a   n  2   1  1  1  fn1   fn1   VSS
-    mp5a   p  4   1  1  1  fp1   fp1   VDD
-    mp5b   p  8   1  1  1  VFP   VFP   fp1
-    mp4    p  6   8  1  1  VFN   VBP   VDD
-    mp1    p  6   8  1  1  pref2 VBP   VDD
-    mp1c   p  6   1  1  1  VBP   VBPC  pref2
-    mp2    p  3   8  1  1  VBNC  VBP   VDD
-    mp3d   p  4   1  1  1  VBPC  VBPC  pcas2
-    mp3s   p  1   8  1  1  pcas2 VBPC  VDD
+    mn2t   n  1    20   1  1  ncas2 VBNC  VSS
+    mn2s   n  1    20   1  1  ncas  VBNC  ncas2
+    mn2d   n  2    1    1  1  VBNC  VBNC  ncas
+    mn0    n  4    8    1  1  nref  VBN   VSS
+    mn0c   n  4    1    1  1  IBIAS VBNC  nref
+    mn1    n  2    8    1  1  VBP   VBN   VSS
+    mn3    n  1    8    1  1  VBPC  VBN   VSS
+    mn5    n  2    8    1  1  VFP   VBN   VSS
+    mn4b   n  2    0.5  1  1  VFN   VFN   VRN
+    mn4a   n  1    1    1  1  VRN   VRN   VSS
+    mp5a   p  2    1    1  1  VRP   VRP   VDD
+    mp5b   p  4    0.5  1  1  VFP   VFP   VRP
+    mp4    p  6    8    1  1  VFN   VBP   VDD
+    mp1    p  6    8    1  1  pref2 VBP   VDD
+    mp1c   p  6    1    1  1  VBP   VBPC  pref2
+    mp2    p  3    8    1  1  VBNC  VBP   VDD
+    mp3d   p  4    1    1  1  VBPC  VBPC  pcas2
+    mp3s   p  1    18   1  1  pcas2 VBPC  VDD
 }
 
 # Reserved areas of the cells that are drawn elsewhere: width, height, and each port's
@@ -711,10 +712,10 @@ set reserved {
 
 mos_cell stage_loop $stage_loop {VDD VSS VGP VGN OUT1} {OUT1 0.6}
 mos_cell stage_drive $stage_drive {VDD VSS VGP VGN OUT} {OUT 1.0}
-mos_cell bias $bias {VDD VSS IBIAS VBN VBNC VBP VBPC VFN VFP}
+mos_cell bias $bias {VDD VSS IBIAS VBN VBNC VBP VBPC VFN VFP VRN VRP}
 
-# Rc length in um, about 3.3 kohm
-set rcomp_length 14.3
+# Rc length in um, about 5.6 kohm
+set rcomp_length 29.3
 res_cell rcomp $rcomp_length OUT1 OUT VSS
 
 foreach {name width height ports} $reserved {
