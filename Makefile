@@ -4,7 +4,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/rakline.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := bias stage_loop stage_drive rcomp
+DRAWN := bias input_stage cmp_pull cmp_push stage_loop stage_drive rcomp clamp
 
 # crossing runs, one bench and load at a time
 CROSSINGS := crossings/rakline_crossings.toml

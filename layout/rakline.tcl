@@ -139,21 +139,42 @@ proc cell_begin {name} {
     array unset tracks
 }
 
-# One drawn MOS: type n or p, the schematic's W of one instance, L, how many schematic
-# instances it stands for, and the fingers it is drawn with.
-proc mos {name type width length count fingers drain gate source} {
-    global row
+# Finger width of a table line, W times count spread over the fingers
+proc finger_width {name width count fingers} {
     set finger [expr {round(100.0 * $width * $count / $fingers) / 100.0}]
     set drawn [expr {$finger * $fingers}]
     if {abs($drawn / ($width * $count) - 1) > 0.002} {
         error "$name: $fingers fingers of $finger um give $drawn um, not [expr {$width * $count}] um"
     }
+    return $finger
+}
+
+# One drawn MOS of the given finger width, length and fingers
+proc mos {name type finger length fingers drain gate source} {
+    global row
     set device [expr {$type eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
     set body [expr {$type eq "n" ? "VSS" : "VDD"}]
     # The ring bottom carries the rail; a source on the body net is tied to the ring's right side.
     set parameters [list w $finger l $length nf $fingers viagb 100 viagr [expr {$source eq $body ? 80 : 0}]]
-    lappend row [dict create name $name type $type w $finger l $length nf $fingers \
+    lappend row [dict create kind mos name $name type $type w $finger l $length nf $fingers \
         cell [generated $device $parameters] drain $drain gate $gate source $source body $body]
+}
+
+# A straight res_high_po of 1.41 um along y, in its own substrate ring on the NMOS rail.
+# The upper end is "drain" and the lower one "source", as for a MOS.
+proc resistor {name length upper lower} {
+    global row
+    set parameters [list l $length viagb 100]
+    lappend row [dict create kind res name $name type n l $length \
+        cell [generated sky130_fd_pr__res_high_po_1p41 $parameters] drain $upper source $lower body VSS]
+}
+
+# A MIM capacitor, top plate first as in the schematic
+proc mim {name width length plate bottom} {
+    global row
+    set parameters [list w $width l $length]
+    lappend row [dict create kind cap name $name type c \
+        cell [generated sky130_fd_pr__cap_mim_m3_1 $parameters] drain $plate source $bottom body ""]
 }
 
 # A terminal's stub: net, x, the y where it starts on m2, and its width
@@ -172,19 +193,29 @@ proc lay_row {{widths {}}} {
     foreach device $row {
         set type [dict get $device type]
         set box [outline_of [dict get $device cell]]
+        # A MIM's bottom plate keeps 1.34 um from any other m3.
         if {$previous ne "" && $previous ne $type} {
-            set x [expr {$x + 3.0}]
+            set x [expr {$x + ($type eq "c" ? 4.0 : 3.0)}]
         } elseif {$previous eq "n"} {
             set x [expr {$x + 0.5}]
+        } elseif {$previous eq "c"} {
+            set x [expr {$x + 2.0}]
         }
-        set ring [ring_of [dict get $device cell]]
         set cx [ongrid [expr {$x - [lindex $box 0]}]]
-        set cy [ongrid [expr {-[lindex $ring 1]}]]
+        if {[dict get $device kind] eq "cap"} {
+            # no ring, so the plate sits just above the rails' level
+            set ring $box
+            set cy [ongrid [expr {0.6 - [lindex $box 1]}]]
+        } else {
+            set ring [ring_of [dict get $device cell]]
+            set cy [ongrid [expr {-[lindex $ring 1]}]]
+        }
         place [dict get $device cell] $cx $cy
         dict set device x $cx
         dict set device y $cy
         dict set device ring [list [expr {$cx + [lindex $ring 0]}] 0 [expr {$cx + [lindex $ring 2]}] [expr {$cy + [lindex $ring 3]}]]
-        dict set device top [expr {$cy + [lindex $box 3]}]
+        dict set device box $box
+        dict set device top [expr {$cy + [lindex $box 3] + ([dict get $device kind] eq "cap" ? 2.0 : 0)}]
         dict set device bottom [expr {$cy + [lindex $box 1]}]
         dict set device left [expr {$cx + [lindex $box 0]}]
         dict set device right [expr {$cx + [lindex $box 2]}]
@@ -197,8 +228,17 @@ proc lay_row {{widths {}}} {
     rails
 }
 
-# Straps, gate bar and stubs of one device
 proc wire_device {device widths} {
+    switch [dict get $device kind] {
+        mos { wire_mos $device $widths }
+        res { wire_res $device $widths }
+        cap { wire_cap $device $widths }
+    }
+}
+
+# Straps, gate bar and stubs of one MOS. With an even number of fingers the sources take
+# the outer columns, so the drain has the smaller junction.
+proc wire_mos {device widths} {
     global rule
     dict with device {}
     set pitch [expr {$l + 0.29}]
@@ -208,8 +248,8 @@ proc wire_device {device widths} {
     for {set k 0} {$k <= $nf} {incr k} { lappend columns [expr {$x + ($k - $nf / 2.0) * $pitch}] }
     set drains {}
     set sources {}
-    foreach column $columns {
-        if {[llength $drains] == [llength $sources]} { lappend drains $column } else { lappend sources $column }
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {($k + $nf) % 2 == 1} { lappend drains [lindex $columns $k] } else { lappend sources [lindex $columns $k] }
     }
     if {$nf == 1} {
         set drain_y $y
@@ -256,6 +296,37 @@ proc wire_device {device widths} {
     }
 }
 
+# Both ends of a resistor leave upwards, the lower one beside the body. A lower end on the
+# body net is tied to the ring's bottom side instead.
+proc wire_res {device widths} {
+    dict with device {}
+    set end [expr {$l / 2.0 + 1.0}]
+    via $x [expr {$y + $end}] 1 2
+    stub $drain $x [expr {$y + $end}] [net_width $drain $widths]
+    if {$source eq $body} {
+        rect m1 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$y - $end}]
+    } else {
+        set side [expr {$x + 1.0}]
+        via $x [expr {$y - $end}] 1 2
+        wire m2 0.3 [list $x [expr {$y - $end}] $side [expr {$y - $end}]]
+        stub $source $side [expr {$y - $end}] [net_width $source $widths]
+    }
+}
+
+# The generator puts the top plate on m4 over the capacitor and the bottom plate on m3 around
+# it. The top plate rises on m4 past the bottom plate's edge and drops to an m3 stub there,
+# and the bottom plate's stub starts on the plate itself.
+proc wire_cap {device widths} {
+    dict with device {}
+    lassign $box x1 y1 x2 y2
+    set plate_x [expr {$x - 0.73}]
+    set turn [expr {$y + $y2 + 1.7}]
+    wire m4 0.5 [list $plate_x $y $plate_x $turn]
+    via $plate_x $turn 3 4
+    stub $drain $plate_x $turn [net_width $drain $widths]
+    stub $source [expr {$x + $x2 - 0.45}] [expr {$y + $y2 - 0.4}] [net_width $source $widths]
+}
+
 proc net_width {net widths} {
     global rule
     return [expr {[dict exists $widths $net] ? [dict get $widths $net] : $rule(wire)}]
@@ -300,6 +371,13 @@ proc channel {ports {widths {}}} {
         set right [expr {max($right, [dict get $device right])}]
     }
 
+    # A supply that some terminal needs gets a track too, with a stub up from its rail's exit.
+    set supplies [lmap rail $rails { lindex $rail 0 }]
+    foreach rail $rails {
+        lassign $rail net x y
+        if {[lsearch -index 0 $stubs $net] >= 0} { stub $net $x $y }
+    }
+
     # No two stubs may come near each other, since every stub runs up into the channel.
     set sorted [lsort -real -index 1 $stubs]
     foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
@@ -324,7 +402,7 @@ proc channel {ports {widths {}}} {
     set exit_x [expr {$right + 3.0}]
     set exits {}
     foreach net $ports {
-        if {![info exists span($net)]} continue
+        if {![info exists span($net)] || $net in $supplies} continue
         lassign $span($net) low high
         set span($net) [list $low $exit_x]
         dict set exits $net $exit_x
@@ -423,15 +501,62 @@ proc cell_end {name} {
     puts "CELL $name $extent($name)"
 }
 
-proc mos_cell {name table ports {widths {}}} {
+# A cell from its device table. Options: widths of nets, matched pairs as {A B pattern}
+# with A and B devices of the table, resistors as {name length upper lower} and
+# capacitors as {name W L plate bottom}. Resistors close the NMOS group and capacitors
+# end the row.
+proc mos_cell {name table ports {options {}}} {
+    global row
+    set widths [expr {[dict exists $options widths] ? [dict get $options widths] : {}}]
+    set pairs [expr {[dict exists $options matched] ? [dict get $options matched] : {}}]
     cell_begin $name
+    set lines [dict create]
     foreach {device type width length count fingers drain gate source} $table {
-        mos $device $type $width $length $count $fingers $drain $gate $source
+        dict set lines $device [list $type [finger_width $device $width $count $fingers] $length $fingers $drain $gate $source]
+    }
+    set drawn {}
+    dict for {device line} $lines {
+        if {$device in $drawn} continue
+        set pair [lsearch -inline -index 0 $pairs $device]
+        if {$pair eq ""} {
+            mos $device {*}$line
+            continue
+        }
+        matched_pair [dict get $lines [lindex $pair 0]] [dict get $lines [lindex $pair 1]] {*}$pair
+        lappend drawn {*}[lrange $pair 0 1]
+    }
+    if {[dict exists $options resistors]} {
+        set devices $row
+        set row {}
+        foreach entry [dict get $options resistors] { resistor {*}$entry }
+        set split [llength [lmap device $devices { expr {[dict get $device type] eq "n" ? 1 : [continue]} }]]
+        set row [concat [lrange $devices 0 $split-1] $row [lrange $devices $split end]]
+    }
+    if {[dict exists $options capacitors]} {
+        foreach entry [dict get $options capacitors] { mim {*}$entry }
     }
     lay_row $widths
     channel $ports $widths
     ports $ports
     cell_end $name
+}
+
+# Units of a matched pair in the order of its pattern, A for the first device and B for
+# the second, each unit with an equal share of its device's fingers, and a one-finger
+# dummy of the same size at each end with every terminal on the body.
+proc matched_pair {first second a b pattern} {
+    set units [dict create A [list $a {*}$first] B [list $b {*}$second]]
+    lassign $first type finger length
+    set body [expr {$type eq "n" ? "VSS" : "VDD"}]
+    mos ${a}_dummy $type $finger $length 1 $body $body $body
+    set index 0
+    foreach letter [split $pattern ""] {
+        lassign [dict get $units $letter] device type finger length fingers drain gate source
+        set count [llength [lsearch -all [split $pattern ""] $letter]]
+        if {$fingers % $count} { error "$device: $fingers fingers do not split into $count units" }
+        mos ${device}_[incr index] $type $finger $length [expr {$fingers / $count}] $drain $gate $source
+    }
+    mos ${b}_dummy $type $finger $length 1 $body $body $body
 }
 
 # A straight res_high_po of 1.41 um, laid along x in its own substrate ring. The ends
@@ -459,16 +584,6 @@ proc res_cell {name length left_end right_end body} {
     pin $right_end m1 [expr {$x + $end + 0.6}] $y 2
     pin $body m1 -0.7 $rail_y 3
     cell_end $name
-}
-
-# An empty cell of the given size, with its ports on the bottom edge
-proc reserve {name width height ports} {
-    global extent pins
-    load $name -silent
-    set scale [cif scale out]
-    property FIXED_BBOX "0 0 [expr {round($width / $scale)}] [expr {round($height / $scale)}]"
-    set extent($name) [list 0 0 $width $height]
-    set pins($name) [dict map {port x} $ports { list $x 0 }]
 }
 
 # Top cell
@@ -597,23 +712,23 @@ proc top_wires {left right edges widths stubs} {
 # The buffer: bias and the output section in the bottom row, the input stage and the
 # comparators in the top row, and one channel between them.
 proc top_cell {} {
-    global top_pins top_track extent devices reserved pins
+    global top_pins top_track extent devices pins
     cell_begin rakline
     set top_pins {}
     array unset top_track
     set widths {VDD 2.0 VSS 2.0 OUT 1.0 OUT1 0.6}
     set stubs {VDD 1.0 VSS 1.0 OUT 1.0}
 
-    # Top row: each comparator over the class-AB reference that it mirrors, the input
-    # stage to their left and the clamp to their right
+    # Top row: each comparator over the class-AB reference that it mirrors, the clamp to
+    # their left and the input stage to their right
     set references [dict create {*}[join [lmap device $devices(bias) { list [lindex $device 0] [lrange $device 1 2] }]]]
     set middle [expr {([lindex [dict get $references mn4a] 1] + [lindex [dict get $references mp5a] 0]) / 2.0 - [lindex $extent(bias) 0]}]
     set places [dict create]
     dict set places cmp_pull [expr {$middle - 1.0 - [lindex $extent(cmp_pull) 2]}]
     dict set places cmp_push [expr {$middle + 1.0}]
-    dict set places input_stage [expr {[dict get $places cmp_pull] - 4.0 - [lindex $extent(input_stage) 2]}]
-    dict set places clamp [expr {[dict get $places cmp_push] + [lindex $extent(cmp_push) 2] + 4.0}]
-    set start [expr {max(0, -[dict get $places input_stage])}]
+    dict set places clamp [expr {[dict get $places cmp_pull] - 4.0 - [lindex $extent(clamp) 2]}]
+    dict set places input_stage [expr {[dict get $places cmp_push] + [lindex $extent(cmp_push) 2] + 4.0}]
+    set start [expr {max(0, -[dict get $places clamp])}]
     set places [dict map {cell x} $places { expr {$x + $start} }]
 
     # Bottom row, ending with the drive stage at OUT
@@ -631,10 +746,10 @@ proc top_cell {} {
     set right [expr {[lindex $box 2] + 4}]
 
     set nets [dict create \
-        input_stage {VDD VDD VSS VSS INP IN INN OUT1 VBN IBIAS VBNC VBNC VBP VBP VBPC VBPC VFN VFN VFP VFP GP GP GN GN} \
+        input_stage {VDD VDD VSS VSS INP IN INN OUT1 VBN IBIAS VBNC VBNC VBP VBP VBPC VBPC VFN VFN VFP VFP VRN VRN VRP VRP GP GP GN GN} \
         cmp_pull {VDD VDD VSS VSS GP GP GN GN VGN VGN} \
         cmp_push {VDD VDD VSS VSS GP GP GN GN VGP VGP} \
-        clamp {VDD VDD VSS VSS VBN IBIAS VBP VBP VGN VGN VGP VGP}]
+        clamp {VDD VDD VSS VSS VBN IBIAS VFN VFN VFP VFP GP GP GN GN VGN VGN VGP VGP}]
 
     # The channel needs only the x of the top row's ports, so it is sized first.
     set bottom_pins $top_pins
@@ -700,27 +815,91 @@ set bias {
     mp3s   p  1    18   1  1  pcas2 VBPC  VDD
 }
 
-# Reserved areas of the cells that are drawn elsewhere: width, height, and each port's
-# point on the bottom edge, in um from the left edge. A drawn cell must bring its port
-# to that point on m4.
-set reserved {
-    input_stage 72 60 {VDD 3 VSS 7 INP 11 INN 15 VBN 19 VBNC 23 VBP 27 VBPC 31 VFN 35 VFP 39 GP 43 GN 47}
-    cmp_pull    22 20 {VDD 3 VSS 7 GP 11 GN 15 VGN 19}
-    cmp_push    22 20 {VDD 3 VSS 7 GP 11 GN 15 VGP 19}
-    clamp       20 14 {VDD 3 VSS 7 VBN 11 VBP 14 VGN 17 VGP 20}
+# Input pairs, tails and switches, cascodes, floating control, summing mirror and rest
+# loads. The pairs and the fold sources are split into units of two fingers each, so that
+# every unit keeps its drain between its fingers as the schematic's two-finger device does.
+set input_stage {
+    mln1   n  0.42  20   1  1  GN    VDD   nl1
+    mln2   n  0.42  20   1  1  nl1   VDD   VRN
+    mnt    n  8     8    1  1  tn    VBN   VSS
+    mns1   n  4     1    1  1  fa    VBNC  tn
+    mn1    n  20    3    1  4  fa    INP   tn
+    mn2    n  20    3    1  4  fb    INN   tn
+    mns2   n  4     1    1  1  fb    VBNC  tn
+    mnca   n  4     1    1  1  gni   VBNC  ba
+    mncb   n  4     1    1  1  GN    VBNC  bb
+    mna    n  1.2   3.3  1  1  ba    gni   VSS
+    mnb    n  1.2   3.3  1  1  bb    gni   VSS
+    mnfa   n  4     0.5  1  1  gpi   VFN   gni
+    mnfb   n  4     0.5  1  1  GP    VFN   GN
+    mpfa   p  8     0.5  1  1  gni   VFP   gpi
+    mpfb   p  8     0.5  1  1  GN    VFP   GP
+    mpca   p  6     1    1  1  gpi   VBPC  fa
+    mpcb   p  6     1    1  1  GP    VBPC  fb
+    mpa    p  36    8    1  4  fa    VBP   VDD
+    mpb    p  36    8    1  4  fb    VBP   VDD
+    mps1   p  8     1    1  1  ba    VBPC  tp
+    mp1    p  40    3    1  4  ba    INP   tp
+    mp2    p  40    3    1  4  bb    INN   tp
+    mps2   p  8     1    1  1  bb    VBPC  tp
+    mpt    p  24    8    1  2  tp    VBP   VDD
+    mlp1   p  0.42  20   1  1  GP    VSS   VRP
+    mlp2   p  0.42  20   1  1  GP    VSS   VRP
+}
+set input_matched {
+    {mn1 mn2 ABBA}
+    {mna mnb AB}
+    {mpa mpb ABBA}
+    {mp1 mp2 ABBA}
 }
 
-mos_cell stage_loop $stage_loop {VDD VSS VGP VGN OUT1} {OUT1 0.6}
-mos_cell stage_drive $stage_drive {VDD VSS VGP VGN OUT} {OUT 1.0}
+# The comparators' devices take the finger widths of the devices that they mirror, the
+# class-AB references in bias and the output stages.
+set cmp_pull {
+    mn  n  12  1    1  6  VGN  GN   VSS
+    md  n  7   0.5  1  2  VGN  VGN  nd
+    mp  p  12  1    1  6  VGN  GP   VDD
+}
+set cmp_push {
+    mn  n  4   1    1  2  VGP  GN   VSS
+    mp  p  16  1    1  8  VGP  GP   VDD
+    md  p  16  0.5  1  4  VGP  VGP  pd
+}
+
+# Diode source resistors, about 1 kohm
+set diode_resistor 3.5
+
+set clamp {
+    mns   n  8     8    1  1  nhold  VBN    VSS
+    min   n  1     1    1  1  hold   nhold  VSS
+    mcfn  n  0.42  0.5  1  1  VFN    nhold  VSS
+    mcn   n  0.42  0.5  1  1  GN     nhold  VSS
+    mcgn  n  0.42  0.5  1  1  VGN    nhold  VSS
+    mpu1  p  0.42  20   1  1  pu1    VBN    VDD
+    mpu2  p  0.42  20   1  1  pu2    VBN    pu1
+    mpf   p  0.42  1    1  1  nhold  hold   pu2
+    mip   p  0.42  4    1  1  hold   nhold  VDD
+    mcfp  p  0.42  0.5  1  1  VFP    hold   VDD
+    mcp   p  0.42  0.5  1  1  GP     hold   VDD
+    mcgp  p  0.42  0.5  1  1  VGP    hold   VDD
+}
+set clamp_capacitors {
+    {cup  4  4  nhold  VDD}
+    {cdn  4  4  hold   VSS}
+}
+
+mos_cell stage_loop $stage_loop {VDD VSS VGP VGN OUT1} {widths {OUT1 0.6}}
+mos_cell stage_drive $stage_drive {VDD VSS VGP VGN OUT} {widths {OUT 1.0}}
 mos_cell bias $bias {VDD VSS IBIAS VBN VBNC VBP VBPC VFN VFP VRN VRP}
+mos_cell input_stage $input_stage {VDD VSS INP INN VBN VBNC VBP VBPC VFN VFP VRN VRP GP GN} \
+    [dict create matched $input_matched]
+mos_cell cmp_pull $cmp_pull {VDD VSS GP GN VGN} [dict create resistors [list [list rd $diode_resistor nd VSS]]]
+mos_cell cmp_push $cmp_push {VDD VSS GP GN VGP} [dict create resistors [list [list rd $diode_resistor VDD pd]]]
+mos_cell clamp $clamp {VDD VSS VBN VFN VFP GP GN VGN VGP} [dict create capacitors $clamp_capacitors]
 
 # Rc length in um, about 5.6 kohm
 set rcomp_length 29.3
 res_cell rcomp $rcomp_length OUT1 OUT VSS
-
-foreach {name width height ports} $reserved {
-    reserve $name $width $height $ports
-}
 
 top_cell
 
