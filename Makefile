@@ -40,6 +40,10 @@ build/layout/rakline.png: build/layout/rakline.gds layout/snapshot.py
 layout-check: layout $(DRAWN:%=build/schematic/%.spice)
 	$(SIGNOFF) run signoff/rakline_leaves.toml --only drc,lvs,pex
 
+# The whole buffer's schematic for its own configuration, the top with every leaf
+build/schematic/rakline_core.spice: schematic/rakline.spice $(DRAWN:%=build/schematic/%.spice)
+	cat $^ > $@
+
 build/schematic/%.spice: schematic/%.spice
 	mkdir -p build/schematic
 	grep -v -i '^c' $< > $@

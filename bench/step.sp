@@ -43,6 +43,12 @@ meas tran fall_t10 when v(out)=$&lev10 fall=1 from=19.754u
 meas tran fall_t90 when v(out)=$&lev90 fall=1 from=19.754u
 let slew_fall = 0.8*swing/(fall_t90 - fall_t10)/1e6
 
-print settle_rise_us settle_fall_us slew_rise slew_fall
+* the worse edge
+let settle_us = settle_rise_us
+if settle_fall_us > settle_rise_us
+  let settle_us = settle_fall_us
+end
+
+print settle_us settle_rise_us settle_fall_us slew_rise slew_fall
 .endc
 .end

@@ -588,6 +588,11 @@ proc res_cell {name length left_end right_end body} {
 
 # Top cell
 
+proc width_of {cell} {
+    global extent
+    return [expr {[lindex $extent($cell) 2] - [lindex $extent($cell) 0]}]
+}
+
 # Place a leaf with its lower left corner at (x, y), and add its ports, renamed to the
 # top's nets, to the channel's pins: side "below" leaves upwards, "above" downwards.
 proc put {cell x y side nets} {
@@ -604,7 +609,7 @@ proc put {cell x y side nets} {
 # Tracks on m3 between the rows, stubs on m4. Where a stub from below and one from above
 # share an x, the lower one's track must lie below the upper one's, so nets are packed
 # in that order. Returns the channel's top.
-proc top_tracks {floor widths stubs} {
+proc top_tracks {floor widths stubs edges left right} {
     global top_pins top_track
     array unset span
     array unset after
@@ -617,6 +622,11 @@ proc top_tracks {floor widths stubs} {
             set span($net) [list $x $x]
         }
         set after($net) {}
+    }
+    # The ports' tracks run on to the cell's edge.
+    dict for {net edge} $edges {
+        lassign $span($net) low high
+        set span($net) [expr {$edge eq "left" ? [list $left $high] : [list $low $right]}]
     }
     foreach a $top_pins {
         foreach b $top_pins {
@@ -677,7 +687,7 @@ proc top_tracks {floor widths stubs} {
     return [expr {$y + $previous / 2.0 + 1.0}]
 }
 
-proc top_wires {left right edges widths stubs} {
+proc top_wires {widths stubs} {
     global top_pins top_track
     # A stub from below and one from above may not pass each other at the same x.
     foreach a $top_pins {
@@ -701,10 +711,6 @@ proc top_wires {left right edges widths stubs} {
     }
     foreach net [array names top_track] {
         lassign $top_track($net) track width low high
-        if {[dict exists $edges $net]} {
-            if {[dict get $edges $net] eq "left"} { set low $left } else { set high $right }
-            set top_track($net) [list $track $width $low $high]
-        }
         wire m3 $width [list $low $track $high $track]
     }
 }
@@ -724,10 +730,10 @@ proc top_cell {} {
     set references [dict create {*}[join [lmap device $devices(bias) { list [lindex $device 0] [lrange $device 1 2] }]]]
     set middle [expr {([lindex [dict get $references mn4a] 1] + [lindex [dict get $references mp5a] 0]) / 2.0 - [lindex $extent(bias) 0]}]
     set places [dict create]
-    dict set places cmp_pull [expr {$middle - 1.0 - [lindex $extent(cmp_pull) 2]}]
+    dict set places cmp_pull [expr {$middle - 1.0 - [width_of cmp_pull]}]
     dict set places cmp_push [expr {$middle + 1.0}]
-    dict set places clamp [expr {[dict get $places cmp_pull] - 4.0 - [lindex $extent(clamp) 2]}]
-    dict set places input_stage [expr {[dict get $places cmp_push] + [lindex $extent(cmp_push) 2] + 4.0}]
+    dict set places clamp [expr {[dict get $places cmp_pull] - 4.0 - [width_of clamp]}]
+    dict set places input_stage [expr {[dict get $places cmp_push] + [width_of cmp_push] + 4.0}]
     set start [expr {max(0, -[dict get $places clamp])}]
     set places [dict map {cell x} $places { expr {$x + $start} }]
 
@@ -755,23 +761,24 @@ proc top_cell {} {
     set bottom_pins $top_pins
     dict for {cell x} $places {
         dict for {port net} [dict get $nets $cell] {
-            lappend top_pins [list $net [ongrid [expr {$x + [lindex [dict get $pins($cell) $port] 0]}]] 0 above]
+            lappend top_pins [list $net [ongrid [expr {$x + [lindex [dict get $pins($cell) $port] 0] - [lindex $extent($cell) 0]}]] 0 above]
         }
     }
-    set ceiling [top_tracks [expr {$floor + 1.0}] $widths $stubs]
+    set right [expr {max($right, [dict get $places input_stage] + [width_of input_stage] + 4)}]
+    set edges {VDD left VSS left IBIAS left IN right OUT right}
+    set ceiling [top_tracks [expr {$floor + 1.0}] $widths $stubs $edges -4.0 $right]
     set top_pins $bottom_pins
     dict for {cell x} $places {
         put $cell $x $ceiling above [dict get $nets $cell]
     }
-    set left [expr {-4.0}]
-    top_wires $left $right {VDD left VSS left IBIAS left IN left OUT right} $widths $stubs
+    top_wires $widths $stubs
 
     # Ports at the ends of their tracks, and the probed nets on theirs
     set index 0
     foreach net {VDD VSS IBIAS IN OUT} {
         incr index
         lassign $top_track($net) track width low high
-        pin $net m3 [expr {$net eq "OUT" ? $high - 0.5 : $low + 0.5}] $track $index
+        pin $net m3 [expr {[dict get $edges $net] eq "right" ? $high - 0.5 : $low + 0.5}] $track $index
     }
     foreach net {OUT1 VGN VGP GP GN VBNC VBP VBPC VFN VFP} {
         lassign $top_track($net) track width low high
