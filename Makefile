@@ -1,5 +1,6 @@
 # Rakline column buffer
-# The circuits are hand-written netlists and need no build step; signoff simulates them as they are.
+# The circuits are hand-written netlists. signoff simulates the leaves from their drawn layouts,
+# which make layout draws into build/.
 
 SIGNOFF ?= signoff
 CONFIG := signoff/rakline.toml
@@ -15,14 +16,14 @@ CROSSING_CASES := small:30p small:1n step:600p powerup:600p idle:600p static:600
 
 all: test
 
-sim:
+sim: layout $(DRAWN:%=build/schematic/%.spice)
 	$(SIGNOFF) sim $(CONFIG) line --corner tt
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pending
+test: pending layout $(DRAWN:%=build/schematic/%.spice)
 	$(SIGNOFF) run $(CONFIG)
 
 layout: build/layout/rakline.gds build/layout/rakline.png
@@ -37,8 +38,9 @@ build/layout/rakline.png: build/layout/rakline.gds layout/snapshot.py
 
 # The drawn cells are checked against copies of their schematics without the estimated
 # wire loads, which LVS refuses as ideal elements.
-layout-check: layout $(DRAWN:%=build/schematic/%.spice)
+layout-check: layout $(DRAWN:%=build/schematic/%.spice) build/schematic/rakline_core.spice
 	$(SIGNOFF) run signoff/rakline_leaves.toml --only drc,lvs,pex
+	$(SIGNOFF) run signoff/rakline_core.toml --only drc,lvs,pex
 
 # The whole buffer's schematic for its own configuration, the top with every leaf
 build/schematic/rakline_core.spice: schematic/rakline.spice $(DRAWN:%=build/schematic/%.spice)
