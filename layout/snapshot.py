@@ -17,15 +17,13 @@ if options.get("cell"):
     view.select_cell(layout.cell(options["cell"]).cell_index(), 0)
 top = view.active_cellview().cell
 
-# name the reserved areas, which hold nothing but their outline
+# name each leaf at its centre
 names = layout.layer(1000, 0)
-boundary = layout.find_layer(235, 4)
 for instance in top.each_inst():
-    child = instance.cell
-    if all(layer == boundary or child.shapes(layer).is_empty() for layer in layout.layer_indexes()) and child.child_cells() == 0:
-        centre = instance.dbbox().center()
-        top.shapes(names).insert(pya.DText(child.name, pya.DTrans(centre)))
-LAYERS.append(((1000, 0), 0xffffff, "reserved"))
+    if instance.cell.name.startswith("sky130_"):
+        continue
+    top.shapes(names).insert(pya.DText(instance.cell.name, pya.DTrans(instance.dbbox().center())))
+LAYERS.append(((1000, 0), 0xffffff, "names"))
 for (layer, datatype), colour, name in LAYERS:
     entry = pya.LayerPropertiesNode()
     entry.source = f"{layer}/{datatype}@1"

@@ -48,9 +48,9 @@ The rows of our own and the figures at the other corners are listed in the desig
 | Command | What it does |
 |---|---|
 | `make sim` | runs the `line` bench at tt and prints its figures |
-| `make test` | prints `signoff/pending`, then runs `signoff run signoff/rakline.toml` over every corner |
+| `make test` | prints `signoff/pending`, draws the layout, then runs `signoff run signoff/rakline.toml` over every corner on the leaves' extracted layouts |
 | `make layout` | draws the layout with Magic into `build/layout/rakline.gds`, with a picture in `build/layout/rakline.png` |
-| `make layout-check` | runs signoff's DRC, LVS and extraction on the drawn cells (`signoff/rakline_leaves.toml`) |
+| `make layout-check` | runs signoff's DRC, LVS and extraction on every leaf (`signoff/rakline_leaves.toml`) and on the whole buffer (`signoff/rakline_core.toml`) |
 | `make crossings` | runs the shortest case of each bench once at the crossing corners of `crossings/rakline_crossings.toml`, outside CI, and writes the figures to `build/crossings/figures.txt` |
 
 `.ci/run` installs what CI needs and calls `make test`.

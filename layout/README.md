@@ -1,18 +1,18 @@
 # Rakline layout
 
-The layout is drawn by one Magic Tcl script, `rakline.tcl`, from the SKY130 kit's device generators. `make layout` runs it and writes every cell into one file, `build/layout/rakline.gds`, with a picture of the top cell in `build/layout/rakline.png`. `make layout-check` then runs signoff's DRC, LVS and extraction on the drawn leaves through `signoff/rakline_leaves.toml`.
+The layout is drawn by one Magic Tcl script, `rakline.tcl`, from the SKY130 kit's device generators. `make layout` runs it and writes every cell into one file, `build/layout/rakline.gds`, with a picture of the top cell in `build/layout/rakline.png`. `make layout-check` then runs signoff's DRC, LVS and extraction on the eight leaves (`signoff/rakline_leaves.toml`) and on the whole buffer (`signoff/rakline_core.toml`).
 
 ## How a cell is built
 
-Each leaf is one row of devices. Every MOS sits in its own guard ring, and the rings are placed with their bottom sides on one line, so that an m1 rail under the NMOS group ties their bodies to VSS and one under the PMOS group ties theirs to VDD. The PMOS group shares one n-well. A source on the body net is strapped to its ring and through m1 to the rail.
+Each leaf is one row of devices, the NMOS group first and the PMOS group after it. Every device sits in its own guard ring, and the rings are placed with their bottom sides on one line, so that an m1 rail under the NMOS group ties their bodies to VSS and one under the PMOS group ties theirs to VDD. The PMOS group shares one n-well. A source on the body net is strapped to its ring and through m1 to the rail.
 
-Every other terminal leaves its device on an m3 stub going straight up: the drain at the ring's left side, the gate at the centre and the source at the right side. The stubs land on m2 tracks in a channel above the row, one track per net, packed left to right. Since every stub runs upwards, no two stubs may share an x, and the script stops with an error if two come too close. Ports leave at the right end of their tracks through a via stack up to m4, and the supplies at the outer end of their rails.
+Every other terminal leaves its device on an m3 stub going straight up: the drain at the ring's left side, the gate at the centre and the source at the right side. The stubs land on m2 tracks in a channel above the row, one track per net, packed left to right. Since every stub runs upwards, no two stubs may share an x, and the script stops with an error if two come too close. A gate or drain on a supply lands on that supply's track, which a stub from the rail's exit joins to the rail. Ports leave at the right end of their tracks through a via stack up to m4, and the supplies at the outer end of their rails.
 
-The top cell `rakline` uses the same scheme one level up. The bias cell and the output section (`stage_loop`, `rcomp`, `stage_drive`) form the bottom row, with OUT at the right. The input stage, the two comparators and the clamp form the top row. A channel of m3 tracks runs between the rows, and m4 stubs reach it from the leaves' exits. A stub from below and one from above that share an x are resolved by putting the lower net's track below the upper one's.
+A resistor (`res_high_po`, 1.41 um wide) is a straight body along y in its own substrate ring, at the end of the NMOS group. Its upper end leaves on a stub over the body, its lower end on a stub beside it, or, if it is on VSS, straight down to the ring. A MIM capacitor from the kit's generator ends the row. Its bottom plate leaves on an m3 stub from the plate, and its top plate rises on m4 past the plate before it drops to an m3 stub, since a bottom plate must keep 1.34 um from any other m3.
 
-## Changing sizes
+## Device tables
 
-Each MOS cell has one table in the script, with a line per drawn device:
+Each cell has one table in the script, with a line per device of the schematic:
 
 | Column | Meaning |
 |---|---|
@@ -23,20 +23,30 @@ Each MOS cell has one table in the script, with a line per drawn device:
 | fingers | the fingers it is drawn with; each finger is W·count/fingers wide, rounded to 10 nm |
 | drain, gate, source | nets |
 
-A new W or L in a schematic is therefore a change in one line. For example, the drive stage is six loop stages: its PMOS line is `mp p 12 0.5 6 12`, which draws one device of 12 fingers of 6 um, 72 um in all. LVS merges parallel devices, so the schematic's six instances of 12 um match it. Rc's length is `rcomp_length`.
+A new W or L in a schematic is therefore a change in one line. For example, the drive stage is six loop stages: its PMOS line is `mp p 8 0.5 6 12`, which draws one device of 12 fingers of 4 um. LVS merges parallel devices, so the schematic's six instances of 8 um match it. With an even number of fingers the sources take the outer columns, so that the drain, which is the signal node, has the smaller junction.
 
-## Reserved areas
+The resistors, the capacitors and the matched pairs are options of the cell, next to its table: `diode_resistor` is the length of the comparators' source resistors, `clamp_capacitors` lists the clamp's MIMs, and `rcomp_length` is Rc's length.
 
-`input_stage`, `cmp_pull`, `cmp_push` and `clamp` are drawn elsewhere. Until then each is an empty cell of the size given in the `reserved` table, with only its outline, and the top cell runs an m4 stub to each of its ports on the bottom edge. A drawn cell replaces its empty one under the same name. It must bring each port up to m4 at the point that the table gives, or the table must follow the cell.
+## Matching
 
-| Cell | Size (um) | Ports on the bottom edge (um from the left) |
+A matched pair is given as its two devices and a pattern, A for the first and B for the second. Each letter is one unit, which takes an equal share of its device's fingers, and a one-finger dummy of the same size, with every terminal on the body net, stands at each end. LVS drops the dummies as shorted devices.
+
+| Pair | Pattern | Units |
 |---|---|---|
-| `input_stage` | 72 x 60 | VDD 3, VSS 7, INP 11, INN 15, VBN 19, VBNC 23, VBP 27, VBPC 31, VFN 35, VFP 39, GP 43, GN 47 |
-| `cmp_pull` | 22 x 20 | VDD 3, VSS 7, GP 11, GN 15, VGN 19 |
-| `cmp_push` | 22 x 20 | VDD 3, VSS 7, GP 11, GN 15, VGP 19 |
-| `clamp` | 20 x 14 | VDD 3, VSS 7, VBN 11, VBP 14, VGN 17, VGP 20 |
+| `mn1`, `mn2` (NMOS input pair) | ABBA | two units of 2 x 5 um each |
+| `mp1`, `mp2` (PMOS input pair) | ABBA | two units of 2 x 10 um each |
+| `mpa`, `mpb` (fold sources) | ABBA | two units of 2 x 9 um each |
+| `mna`, `mnb` (summing mirror) | AB | one unit each |
 
-The comparators sit side by side above the class-AB reference devices of `bias` (`mn4a`, `mn4b`, `mp5a`, `mp5b`), with the same orientation.
+The schematic draws the pairs and the fold sources as two-finger devices, with the drain between the fingers. Each unit keeps that form at half the width, so the drain and source areas of a device are those of the schematic. Each unit has its own ring, so the common centroid holds along the row but the units do not share a diffusion.
+
+The comparators take the finger widths of the devices that they mirror: 2 um fingers at L = 1 um like the class-AB references `mn4a` and `mp5a` in `bias` (whose 1 um NMOS is too narrow for two straps), and the output stages' 3.5 um and 4 um fingers in their diodes.
+
+## Floor plan
+
+The top cell `rakline` has two rows with a channel of m3 tracks between them, and m4 stubs reach the channel from the leaves' exits. The bottom row holds `bias` and the output section (`stage_loop`, `rcomp`, `stage_drive`), with OUT at the right. The top row holds `clamp`, the two comparators and `input_stage`. The comparators sit side by side over the class-AB references of `bias`, in the same orientation. A stub from below and one from above that share an x are resolved by putting the lower net's track below the upper one's.
+
+The ports VDD, VSS and IBIAS are labelled at the left end of their tracks, IN and OUT at the right end. OUT1, VGN, VGP, GP, GN and the bias lines are labelled on their tracks.
 
 ## Traps
 
