@@ -361,13 +361,15 @@ proc rails {} {
 }
 
 # Assign the channel's tracks and draw stubs, tracks and the exits of the ports.
-# Ports leave at the right end of their track through a stack up to m4.
-proc channel {ports {widths {}}} {
+# Ports leave at one end of their tracks, the right unless told, through a stack up to m4.
+proc channel {ports {widths {}} {side right}} {
     global row stubs rule exits rails tracks
     set floor 0
+    set left 0
     set right 0
     foreach device $row {
         set floor [expr {max($floor, [dict get $device top])}]
+        set left [expr {min($left, [dict get $device left])}]
         set right [expr {max($right, [dict get $device right])}]
     }
 
@@ -398,15 +400,16 @@ proc channel {ports {widths {}}} {
             set span($net) [list $x $x]
         }
     }
-    # The first exit stays clear of the VDD rail's own exit.
-    set exit_x [expr {$right + 3.0}]
+    # The first exit stays clear of the rail's own exit at that end.
+    set step [expr {$side eq "left" ? -1.5 : 1.5}]
+    set exit_x [expr {$side eq "left" ? $left - 3.0 : $right + 3.0}]
     set exits {}
     foreach net $ports {
         if {![info exists span($net)] || $net in $supplies} continue
         lassign $span($net) low high
-        set span($net) [list $low $exit_x]
+        set span($net) [expr {$side eq "left" ? [list $exit_x $high] : [list $low $exit_x]}]
         dict set exits $net $exit_x
-        set exit_x [expr {$exit_x + 1.5}]
+        set exit_x [expr {$exit_x + $step}]
     }
 
     # Left-edge packing: ports first, each on a level of its own
@@ -479,7 +482,7 @@ proc ports {ports} {
         incr index
         if {[dict exists $exits $net]} {
             lassign [dict get $exits $net] x y
-            pin $net m2 [expr {$x - 0.7}] $y $index
+            pin $net m2 $x $y $index
             continue
         }
         set rail [lsearch -inline -index 0 $rails $net]
@@ -502,8 +505,8 @@ proc cell_end {name} {
 }
 
 # A cell from its device table. Options: widths of nets, matched pairs as {A B pattern}
-# with A and B devices of the table, resistors as {name length upper lower} and
-# capacitors as {name W L plate bottom}. Resistors close the NMOS group and capacitors
+# with A and B devices of the table, resistors as {name length upper lower},
+# capacitors as {name W L plate bottom}, and the end where the ports leave (exits). Resistors close the NMOS group and capacitors
 # end the row.
 proc mos_cell {name table ports {options {}}} {
     global row
@@ -536,7 +539,7 @@ proc mos_cell {name table ports {options {}}} {
         foreach entry [dict get $options capacitors] { mim {*}$entry }
     }
     lay_row $widths
-    channel $ports $widths
+    channel $ports $widths [expr {[dict exists $options exits] ? [dict get $options exits] : "right"}]
     ports $ports
     cell_end $name
 }
@@ -765,7 +768,7 @@ proc top_cell {} {
         }
     }
     set right [expr {max($right, [dict get $places input_stage] + [width_of input_stage] + 4)}]
-    set edges {VDD left VSS left IBIAS left IN right OUT right}
+    set edges {VDD left VSS left IBIAS left IN left OUT right}
     set ceiling [top_tracks [expr {$floor + 1.0}] $widths $stubs $edges -4.0 $right]
     set top_pins $bottom_pins
     dict for {cell x} $places {
@@ -822,36 +825,39 @@ set bias {
     mp3s   p  1    18   1  1  pcas2 VBPC  VDD
 }
 
-# Input pairs, tails and switches, cascodes, floating control, summing mirror and rest
-# loads. The pairs and the fold sources are split into units of two fingers each, so that
-# every unit keeps its drain between its fingers as the schematic's two-finger device does.
+# Tails, pairs, summing mirror, cascodes, floating control and rest loads. Every signal
+# net joins the two groups, so the floating control and the cascodes sit on either side of
+# the boundary between them, with the summing mirror and the rest loads on GP next. The
+# ports leave at the left end, next to the comparators. The pairs and the fold sources are
+# split into units of two fingers each, so that every unit keeps its drain between its
+# fingers as the schematic's two-finger device does.
 set input_stage {
-    mln1   n  0.42  20   1  1  GN    VDD   nl1
-    mln2   n  0.42  20   1  1  nl1   VDD   VRN
     mnt    n  8     8    1  1  tn    VBN   VSS
+    mln2   n  0.42  20   1  1  nl1   VDD   VRN
+    mln1   n  0.42  20   1  1  GN    VDD   nl1
     mns1   n  4     1    1  1  fa    VBNC  tn
     mn1    n  20    3    1  4  fa    INP   tn
     mn2    n  20    3    1  4  fb    INN   tn
     mns2   n  4     1    1  1  fb    VBNC  tn
-    mnca   n  4     1    1  1  gni   VBNC  ba
-    mncb   n  4     1    1  1  GN    VBNC  bb
     mna    n  1.2   3.3  1  1  ba    gni   VSS
     mnb    n  1.2   3.3  1  1  bb    gni   VSS
+    mnca   n  4     1    1  1  gni   VBNC  ba
+    mncb   n  4     1    1  1  GN    VBNC  bb
     mnfa   n  4     0.5  1  1  gpi   VFN   gni
     mnfb   n  4     0.5  1  1  GP    VFN   GN
     mpfa   p  8     0.5  1  1  gni   VFP   gpi
     mpfb   p  8     0.5  1  1  GN    VFP   GP
     mpca   p  6     1    1  1  gpi   VBPC  fa
     mpcb   p  6     1    1  1  GP    VBPC  fb
-    mpa    p  36    8    1  4  fa    VBP   VDD
-    mpb    p  36    8    1  4  fb    VBP   VDD
+    mlp1   p  0.42  20   1  1  GP    VSS   VRP
+    mlp2   p  0.42  20   1  1  GP    VSS   VRP
     mps1   p  8     1    1  1  ba    VBPC  tp
     mp1    p  40    3    1  4  ba    INP   tp
     mp2    p  40    3    1  4  bb    INN   tp
     mps2   p  8     1    1  1  bb    VBPC  tp
+    mpa    p  36    8    1  4  fa    VBP   VDD
+    mpb    p  36    8    1  4  fb    VBP   VDD
     mpt    p  24    8    1  2  tp    VBP   VDD
-    mlp1   p  0.42  20   1  1  GP    VSS   VRP
-    mlp2   p  0.42  20   1  1  GP    VSS   VRP
 }
 set input_matched {
     {mn1 mn2 ABBA}
@@ -899,7 +905,7 @@ mos_cell stage_loop $stage_loop {VDD VSS VGP VGN OUT1} {widths {OUT1 0.6}}
 mos_cell stage_drive $stage_drive {VDD VSS VGP VGN OUT} {widths {OUT 1.0}}
 mos_cell bias $bias {VDD VSS IBIAS VBN VBNC VBP VBPC VFN VFP VRN VRP}
 mos_cell input_stage $input_stage {VDD VSS INP INN VBN VBNC VBP VBPC VFN VFP VRN VRP GP GN} \
-    [dict create matched $input_matched]
+    [dict create matched $input_matched exits left]
 mos_cell cmp_pull $cmp_pull {VDD VSS GP GN VGN} [dict create resistors [list [list rd $diode_resistor nd VSS]]]
 mos_cell cmp_push $cmp_push {VDD VSS GP GN VGP} [dict create resistors [list [list rd $diode_resistor VDD pd]]]
 mos_cell clamp $clamp {VDD VSS VBN VFN VFP GP GN VGN VGP} [dict create capacitors $clamp_capacitors]

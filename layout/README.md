@@ -6,7 +6,7 @@ The layout is drawn by one Magic Tcl script, `rakline.tcl`, from the SKY130 kit'
 
 Each leaf is one row of devices, the NMOS group first and the PMOS group after it. Every device sits in its own guard ring, and the rings are placed with their bottom sides on one line, so that an m1 rail under the NMOS group ties their bodies to VSS and one under the PMOS group ties theirs to VDD. The PMOS group shares one n-well. A source on the body net is strapped to its ring and through m1 to the rail.
 
-Every other terminal leaves its device on an m3 stub going straight up: the drain at the ring's left side, the gate at the centre and the source at the right side. The stubs land on m2 tracks in a channel above the row, one track per net, packed left to right. Since every stub runs upwards, no two stubs may share an x, and the script stops with an error if two come too close. A gate or drain on a supply lands on that supply's track, which a stub from the rail's exit joins to the rail. Ports leave at the right end of their tracks through a via stack up to m4, and the supplies at the outer end of their rails.
+Every other terminal leaves its device on an m3 stub going straight up: the drain at the ring's left side, the gate at the centre and the source at the right side. The stubs land on m2 tracks in a channel above the row, one track per net, packed left to right. Since every stub runs upwards, no two stubs may share an x, and the script stops with an error if two come too close. A gate or drain on a supply lands on that supply's track, which a stub from the rail's exit joins to the rail. Ports leave at one end of their tracks through a via stack up to m4, the right end except in `input_stage`, whose ports leave at the left end next to the comparators. The supplies leave at the outer end of their rails.
 
 A resistor (`res_high_po`, 1.41 um wide) is a straight body along y in its own substrate ring, at the end of the NMOS group. Its upper end leaves on a stub over the body, its lower end on a stub beside it, or, if it is on VSS, straight down to the ring. A MIM capacitor from the kit's generator ends the row. Its bottom plate leaves on an m3 stub from the plate, and its top plate rises on m4 past the plate before it drops to an m3 stub, since a bottom plate must keep 1.34 um from any other m3.
 
@@ -44,9 +44,9 @@ The comparators take the finger widths of the devices that they mirror: 2 um fin
 
 ## Floor plan
 
-The top cell `rakline` has two rows with a channel of m3 tracks between them, and m4 stubs reach the channel from the leaves' exits. The bottom row holds `bias` and the output section (`stage_loop`, `rcomp`, `stage_drive`), with OUT at the right. The top row holds `clamp`, the two comparators and `input_stage`. The comparators sit side by side over the class-AB references of `bias`, in the same orientation. A stub from below and one from above that share an x are resolved by putting the lower net's track below the upper one's.
+The top cell `rakline` has two rows with a channel of m3 tracks between them, and m4 stubs reach the channel from the leaves' exits. The bottom row holds `bias` and the output section (`stage_loop`, `rcomp`, `stage_drive`), with OUT at the right. The top row holds `clamp`, the two comparators and `input_stage`. The comparators sit side by side over the class-AB references of `bias`, in the same orientation, with the clamp to their left and the input stage to their right, so that GP and GN run only from the clamp's ports to the input stage's. A stub from below and one from above that share an x are resolved by putting the lower net's track below the upper one's.
 
-The ports VDD, VSS and IBIAS are labelled at the left end of their tracks, IN and OUT at the right end. OUT1, VGN, VGP, GP, GN and the bias lines are labelled on their tracks.
+The ports VDD, VSS, IBIAS and IN are labelled at the left end of their tracks, and OUT at the right end. OUT1, VGN, VGP, GP, GN and the bias lines are labelled on their tracks.
 
 ## Traps
 
