@@ -505,9 +505,9 @@ proc cell_end {name} {
 }
 
 # A cell from its device table. Options: widths of nets, matched pairs as {A B pattern}
-# with A and B devices of the table, resistors as {name length upper lower},
-# capacitors as {name W L plate bottom}, and the end where the ports leave (exits). Resistors close the NMOS group and capacitors
-# end the row.
+# with A and B devices of the table, resistors as {name length upper lower}, capacitors
+# as {name W L plate bottom}, and the end where the ports leave (exits). Resistors close
+# the NMOS group and capacitors end the row.
 proc mos_cell {name table ports {options {}}} {
     global row
     set widths [expr {[dict exists $options widths] ? [dict get $options widths] : {}}]
@@ -718,8 +718,8 @@ proc top_wires {widths stubs} {
     }
 }
 
-# The buffer: bias and the output section in the bottom row, the input stage and the
-# comparators in the top row, and one channel between them.
+# The buffer: bias and the output section in the bottom row, the clamp, the comparators
+# and the input stage in the top row, and one channel between them.
 proc top_cell {} {
     global top_pins top_track extent devices pins
     cell_begin rakline
