@@ -8,6 +8,7 @@ set rule(stub_space) 0.3
 set rule(track_space) 0.2
 set rule(wire) 0.3
 set rule(rail) 1.0
+set rule(leaf_gap) 2.0
 
 # Via pads (m1 to m4): cut area as Magic draws it, and the metal drawn around it
 array set via_cut {1 0.26 2 0.28 3 0.32}
@@ -16,6 +17,20 @@ array set metal {1 m1 2 m2 3 m3 4 m4}
 array set cut {1 via1 2 via2 3 via3}
 
 # Geometry helpers
+#
+# A row is drawn in its own frame, with the rings' bottoms on y = 0 and its stubs going up.
+# The cell's y is sense * y + offset, so that a row of the band can be shifted or turned
+# upside down. While drawing is off, nothing is painted or placed and only the stubs are
+# recorded.
+
+set frame {1 0}
+set drawing 1
+
+proc frame_y {y} {
+    global frame
+    lassign $frame sense offset
+    return [expr {$sense * $y + $offset}]
+}
 
 proc ongrid {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -26,6 +41,10 @@ proc um {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    global drawing
+    if {!$drawing} return
+    set y1 [frame_y $y1]
+    set y2 [frame_y $y2]
     box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
         [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
@@ -62,6 +81,12 @@ proc via {x y bottom top {size 0}} {
     }
 }
 
+proc mean {values} {
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    return [expr {$sum / [llength $values]}]
+}
+
 # The metal around a via that a wire of this width ends on
 proc pad {width {least 0.5}} {
     return [expr {$width > 0.5 ? $width + 0.24 : $least}]
@@ -73,6 +98,7 @@ proc via_size {width} {
 }
 
 proc pin {name layer x y {index 0}} {
+    set y [frame_y $y]
     box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
     label $name c $layer
     if {$index > 0} { port make $index }
@@ -89,6 +115,10 @@ proc cell_box {} {
 
 # Place a generated cell with its own origin at (x, y) of the edited cell.
 proc place {cell x y {orient 0}} {
+    global drawing frame
+    if {!$drawing} return
+    set y [frame_y $y]
+    if {[lindex $frame 0] < 0} { set orient [expr {$orient eq "0" ? "v" : "${orient}v"}] }
     box values [um $x] [um $y] [um $x] [um $y]
     set instance [getcell $cell $orient child 0 0 parent [um $x] [um $y]]
     select clear
@@ -107,10 +137,13 @@ proc ring_of {cell} {
     return $found
 }
 
-# Outline of a generated cell, taken from an instance placed and removed again
+# Outline of a generated cell, taken from an instance placed upright and removed again
 proc outline_of {cell} {
-    global outline
+    global outline frame drawing
     if {![info exists outline($cell)]} {
+        set kept [list $frame $drawing]
+        set frame {1 0}
+        set drawing 1
         set instance [place $cell 0 0]
         select cell $instance
         set scale [cif scale out]
@@ -119,6 +152,7 @@ proc outline_of {cell} {
         delete
         select clear
         set outline($cell) $found
+        lassign $kept frame drawing
     }
     return $outline($cell)
 }
@@ -149,14 +183,17 @@ proc finger_width {name width count fingers} {
     return $finger
 }
 
-# One drawn MOS of the given finger width, length and fingers
-proc mos {name type finger length fingers drain gate source} {
+# One drawn MOS of the given finger width, length and fingers. A mirrored device has its
+# drain on the right and its source on the left.
+proc mos {name type finger length fingers drain gate source {mirror 0}} {
     global row
     set device [expr {$type eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
     set body [expr {$type eq "n" ? "VSS" : "VDD"}]
-    # The ring bottom carries the rail; a source on the body net is tied to the ring's right side.
-    set parameters [list w $finger l $length nf $fingers viagb 100 viagr [expr {$source eq $body ? 80 : 0}]]
-    lappend row [dict create kind mos name $name type $type w $finger l $length nf $fingers \
+    # The ring bottom carries the rail; a source on the body net is tied to the ring's side.
+    set tie [expr {$source eq $body ? 80 : 0}]
+    set parameters [list w $finger l $length nf $fingers viagb 100 \
+        viagr [expr {$mirror ? 0 : $tie}] viagl [expr {$mirror ? $tie : 0}]]
+    lappend row [dict create kind mos name $name type $type w $finger l $length nf $fingers mirror $mirror \
         cell [generated $device $parameters] drain $drain gate $gate source $source body $body]
 }
 
@@ -167,6 +204,14 @@ proc resistor {name length upper lower} {
     set parameters [list l $length viagb 100]
     lappend row [dict create kind res name $name type n l $length \
         cell [generated sky130_fd_pr__res_high_po_1p41 $parameters] drain $upper source $lower body VSS]
+}
+
+# The same resistor laid along x, the left end as "drain" and the right one as "source"
+proc resistor_across {name length left right} {
+    global row
+    set parameters [list l $length viagr 100]
+    lappend row [dict create kind across name $name type n l $length \
+        cell [generated sky130_fd_pr__res_high_po_1p41 $parameters] drain $left source $right body VSS]
 }
 
 # A MIM capacitor, top plate first as in the schematic
@@ -181,17 +226,18 @@ proc mim {name width length plate bottom} {
 proc stub {net x y {width 0}} {
     global stubs rule
     if {$width == 0} { set width $rule(wire) }
-    lappend stubs [list $net [ongrid $x] [ongrid $y] $width]
+    lappend stubs [list $net [ongrid $x] [ongrid [frame_y $y]] $width]
 }
 
-# Lay the row from x = 0, a group of each type with its own rail and well.
-proc lay_row {{widths {}}} {
+# Lay the row from x = start, a group of each type with its own rail and well.
+proc lay_row {{widths {}} {start 0}} {
     global row
-    set x 0
+    set x $start
     set previous ""
     set placed {}
     foreach device $row {
         set type [dict get $device type]
+        set kind [dict get $device kind]
         set box [outline_of [dict get $device cell]]
         # A MIM's bottom plate keeps 1.34 um from any other m3.
         if {$previous ne "" && $previous ne $type} {
@@ -201,21 +247,31 @@ proc lay_row {{widths {}}} {
         } elseif {$previous eq "c"} {
             set x [expr {$x + 2.0}]
         }
-        set cx [ongrid [expr {$x - [lindex $box 0]}]]
-        if {[dict get $device kind] eq "cap"} {
+        set orient 0
+        if {$kind eq "across"} {
+            # turned a quarter, so that the generator's y is our x
+            set ring [ring_of [dict get $device cell]]
+            set cx [ongrid [expr {$x - [lindex $box 1]}]]
+            set cy [ongrid [expr {-[lindex $ring 0]}]]
+            set orient 90
+            set ring [list [lindex $ring 1] [lindex $ring 0] [lindex $ring 3] [lindex $ring 2]]
+            set box [list [lindex $box 1] [lindex $box 0] [lindex $box 3] [lindex $box 2]]
+        } elseif {$kind eq "cap"} {
             # no ring, so the plate sits just above the rails' level
             set ring $box
+            set cx [ongrid [expr {$x - [lindex $box 0]}]]
             set cy [ongrid [expr {0.6 - [lindex $box 1]}]]
         } else {
             set ring [ring_of [dict get $device cell]]
+            set cx [ongrid [expr {$x - [lindex $box 0]}]]
             set cy [ongrid [expr {-[lindex $ring 1]}]]
         }
-        place [dict get $device cell] $cx $cy
+        place [dict get $device cell] $cx $cy $orient
         dict set device x $cx
         dict set device y $cy
         dict set device ring [list [expr {$cx + [lindex $ring 0]}] 0 [expr {$cx + [lindex $ring 2]}] [expr {$cy + [lindex $ring 3]}]]
         dict set device box $box
-        dict set device top [expr {$cy + [lindex $box 3] + ([dict get $device kind] eq "cap" ? 2.0 : 0)}]
+        dict set device top [expr {$cy + [lindex $box 3] + ($kind eq "cap" ? 2.0 : 0)}]
         dict set device bottom [expr {$cy + [lindex $box 1]}]
         dict set device left [expr {$cx + [lindex $box 0]}]
         dict set device right [expr {$cx + [lindex $box 2]}]
@@ -232,20 +288,25 @@ proc wire_device {device widths} {
     switch [dict get $device kind] {
         mos { wire_mos $device $widths }
         res { wire_res $device $widths }
+        across { wire_across $device $widths }
         cap { wire_cap $device $widths }
     }
 }
 
 # Straps, gate bar and stubs of one MOS. With an even number of fingers the sources take
-# the outer columns, so the drain has the smaller junction.
+# the outer columns, so the drain has the smaller junction. Offsets along the row are
+# taken from the device's centre towards its source side.
 proc wire_mos {device widths} {
     global rule
     dict with device {}
+    set side [expr {$mirror ? -1 : 1}]
     set pitch [expr {$l + 0.29}]
     set gate_gap [expr {$type eq "n" ? 0.275 : 0.32}]
     lassign $ring left bottom right top
+    set near [expr {$mirror ? $x - $right : $left - $x}]
+    set far [expr {$mirror ? $x - $left : $right - $x}]
     set columns {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend columns [expr {$x + ($k - $nf / 2.0) * $pitch}] }
+    for {set k 0} {$k <= $nf} {incr k} { lappend columns [expr {($k - $nf / 2.0) * $pitch}] }
     set drains {}
     set sources {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -270,29 +331,31 @@ proc wire_mos {device widths} {
     via $x $gate_via 1 2
     stub $gate $x $gate_via [net_width $gate $widths]
 
-    # Drain strap to the ring's left side, or beyond it where a wide stub's pad needs room
-    foreach column $drains { via $column $drain_y 1 2 }
+    # Drain strap to the ring's near side, or beyond it where a wide stub's pad needs room
+    foreach column $drains { via [expr {$x + $side * $column}] $drain_y 1 2 }
     set width [net_width $drain $widths]
-    set at [expr {min($left, [lindex $drains 0] - [pad $width 0.38] / 2.0 - 0.35)}]
-    wire m2 $strap [list $at $drain_y [lindex $drains end] $drain_y]
-    stub $drain $at $drain_y $width
+    set at [expr {min($near, [lindex $drains 0] - [pad $width 0.38] / 2.0 - 0.35)}]
+    wire m2 $strap [list [expr {$x + $side * $at}] $drain_y [expr {$x + $side * [lindex $drains end]}] $drain_y]
+    stub $drain [expr {$x + $side * $at}] $drain_y $width
 
-    # Source strap to the ring's right side, tied to the ring where the source is the body
-    foreach column $sources { via $column $source_y 1 2 }
-    wire m2 $strap [list [lindex $sources 0] $source_y [expr {max($right, [lindex $sources end])}] $source_y]
+    # Source strap to the ring's far side, tied to the ring where the source is the body
+    foreach column $sources { via [expr {$x + $side * $column}] $source_y 1 2 }
+    set end [expr {max($far, [lindex $sources end])}]
+    wire m2 $strap [list [expr {$x + $side * [lindex $sources 0]}] $source_y [expr {$x + $side * $end}] $source_y]
     if {$source eq $body} {
         # m1 down the ring's side to the rail, since the ring's own li would drop tens of
         # ohms. A multi-finger device gets a cut array just outside its ring.
         set tie [expr {$nf > 1 ? 0.6 : 0}]
         set out [expr {$nf > 1 ? 0.3 : 0}]
-        wire m2 $strap [list $right $source_y [expr {$right + $out}] $source_y]
-        via [expr {$right + $out}] $source_y 1 2 $tie
-        rect m1 [expr {$right - 0.115}] 0 [expr {$right + $out + max(0.3, [pad $tie 0] / 2.0)}] $source_y
+        set tie_x [expr {$x + $side * ($far + $out)}]
+        wire m2 $strap [list [expr {$x + $side * $far}] $source_y $tie_x $source_y]
+        via $tie_x $source_y 1 2 $tie
+        rect m1 [expr {$x + $side * ($far - 0.115)}] 0 [expr {$x + $side * ($far + $out + max(0.3, [pad $tie 0] / 2.0))}] $source_y
     } else {
         set width [net_width $source $widths]
-        set at [expr {max($right, [lindex $sources end] + [pad $width 0.38] / 2.0 + 0.35)}]
-        wire m2 $strap [list $right $source_y $at $source_y]
-        stub $source $at $source_y $width
+        set at [expr {max($far, [lindex $sources end] + [pad $width 0.38] / 2.0 + 0.35)}]
+        wire m2 $strap [list [expr {$x + $side * $far}] $source_y [expr {$x + $side * $at}] $source_y]
+        stub $source [expr {$x + $side * $at}] $source_y $width
     }
 }
 
@@ -310,6 +373,16 @@ proc wire_res {device widths} {
         via $x [expr {$y - $end}] 1 2
         wire m2 0.3 [list $x [expr {$y - $end}] $side [expr {$y - $end}]]
         stub $source $side [expr {$y - $end}] [net_width $source $widths]
+    }
+}
+
+# A resistor along x: each end leaves upwards over the ring.
+proc wire_across {device widths} {
+    dict with device {}
+    set end [expr {$l / 2.0 + 1.0}]
+    foreach net [list $drain $source] at [list [expr {$x - $end}] [expr {$x + $end}]] {
+        via $at $y 1 2
+        stub $net $at $y [net_width $net $widths]
     }
 }
 
@@ -333,9 +406,11 @@ proc net_width {net widths} {
 }
 
 # m1 rail under the rings of each group, with its exit to m4 at the outer end, and one
-# well over the PMOS group so that no two wells stand closer than the well spacing
+# well over the PMOS group so that no two wells stand closer than the well spacing. A row
+# of the band has one group, and its rail runs 2 um past both ends without an exit, for
+# the top cell to join.
 proc rails {} {
-    global row rule rails exits
+    global row rule rails band_mode
     set rails {}
     foreach type {n p} {
         set group [lmap device $row { expr {[dict get $device type] eq $type ? $device : [continue]} }]
@@ -344,10 +419,15 @@ proc rails {} {
         set right [dict get [lindex $group end] right]
         set net [dict get [lindex $group 0] body]
         set y [expr {(0.115 - $rule(rail)) / 2.0}]
-        set exit [expr {$type eq "n" ? $left - 1.5 : $right + 1.5}]
-        rect m1 [expr {min($left, $exit - 0.5)}] [expr {-$rule(rail)}] [expr {max($right, $exit + 0.5)}] 0.115
-        via $exit $y 1 4 0.9
-        lappend rails [list $net $exit $y [expr {$type eq "n" ? $exit + 0.8 : $exit - 0.8}]]
+        if {$band_mode} {
+            rect m1 [expr {$left - 2.0}] [expr {-$rule(rail)}] [expr {$right + 2.0}] 0.115
+            lappend rails [list $net [expr {$left - 1.5}] [expr {$right + 1.5}] [frame_y $y] [expr {$left - 2.0}] [expr {$right + 2.0}]]
+        } else {
+            set exit [expr {$type eq "n" ? $left - 1.5 : $right + 1.5}]
+            rect m1 [expr {min($left, $exit - 0.5)}] [expr {-$rule(rail)}] [expr {max($right, $exit + 0.5)}] 0.115
+            via $exit $y 1 4 0.9
+            lappend rails [list $net $exit $y [expr {$type eq "n" ? $exit + 0.8 : $exit - 0.8}]]
+        }
         if {$type eq "p"} {
             set bottom 0
             set top 0
@@ -359,10 +439,12 @@ proc rails {} {
         }
     }
 }
+set band_mode 0
 
 # Assign the channel's tracks and draw stubs, tracks and the exits of the ports.
 # Ports leave at one end of their tracks, the right unless told, through a stack up to m4.
-proc channel {ports {widths {}} {side right}} {
+# Those listed in at_stub leave upwards from the top of their first stub instead.
+proc channel {ports {widths {}} {side right} {at_stub {}}} {
     global row stubs rule exits rails tracks
     set floor 0
     set left 0
@@ -405,7 +487,7 @@ proc channel {ports {widths {}} {side right}} {
     set exit_x [expr {$side eq "left" ? $left - 3.0 : $right + 3.0}]
     set exits {}
     foreach net $ports {
-        if {![info exists span($net)] || $net in $supplies} continue
+        if {![info exists span($net)] || $net in $supplies || $net in $at_stub} continue
         lassign $span($net) low high
         set span($net) [expr {$side eq "left" ? [list $exit_x $high] : [list $low $exit_x]}]
         dict set exits $net $exit_x
@@ -471,6 +553,12 @@ proc channel {ports {widths {}} {side right}} {
             dict set exits $net [list $x $track]
         }
     }
+    foreach net $at_stub {
+        set x [lindex [lsearch -inline -index 0 $stubs $net] 1]
+        lassign $tracks($net) track
+        via $x $track 3 4
+        dict set exits $net [list $x $track]
+    }
     return $top
 }
 
@@ -494,25 +582,24 @@ proc ports {ports} {
 }
 
 proc cell_end {name} {
-    global exits pins extent row devices
+    global exits pins extent
     select top cell
     expand
     select clear
     set extent($name) [cell_box]
     set pins($name) $exits
-    set devices($name) [lmap device $row { list [dict get $device name] [dict get $device left] [dict get $device right] }]
     puts "CELL $name $extent($name)"
 }
 
-# A cell from its device table. Options: widths of nets, matched pairs as {A B pattern}
-# with A and B devices of the table, resistors as {name length upper lower}, capacitors
-# as {name W L plate bottom}, and the end where the ports leave (exits). Resistors close
-# the NMOS group and capacitors end the row.
-proc mos_cell {name table ports {options {}}} {
+# The devices of a table, in its order, with the matched pairs split into their units.
+# Options: matched pairs as {A B pattern} with A and B devices of the table, mirrored
+# devices, resistors as {name length upper lower}, which close the NMOS group, and
+# capacitors as {name W L plate bottom}, which end the row.
+proc table_row {table options} {
     global row
-    set widths [expr {[dict exists $options widths] ? [dict get $options widths] : {}}]
     set pairs [expr {[dict exists $options matched] ? [dict get $options matched] : {}}]
-    cell_begin $name
+    set mirrored [expr {[dict exists $options mirrored] ? [dict get $options mirrored] : {}}]
+    set row {}
     set lines [dict create]
     foreach {device type width length count fingers drain gate source} $table {
         dict set lines $device [list $type [finger_width $device $width $count $fingers] $length $fingers $drain $gate $source]
@@ -522,7 +609,7 @@ proc mos_cell {name table ports {options {}}} {
         if {$device in $drawn} continue
         set pair [lsearch -inline -index 0 $pairs $device]
         if {$pair eq ""} {
-            mos $device {*}$line
+            mos $device {*}$line [expr {$device in $mirrored}]
             continue
         }
         matched_pair [dict get $lines [lindex $pair 0]] [dict get $lines [lindex $pair 1]] {*}$pair
@@ -538,8 +625,20 @@ proc mos_cell {name table ports {options {}}} {
     if {[dict exists $options capacitors]} {
         foreach entry [dict get $options capacitors] { mim {*}$entry }
     }
+    return $row
+}
+
+# A one-row cell from its device table. Options as for table_row, and widths of nets,
+# the end where the ports leave (exits) and the ports that leave from a stub (at_stub).
+proc mos_cell {name table ports {options {}}} {
+    global row
+    set widths [expr {[dict exists $options widths] ? [dict get $options widths] : {}}]
+    set side [expr {[dict exists $options exits] ? [dict get $options exits] : "right"}]
+    set at_stub [expr {[dict exists $options at_stub] ? [dict get $options at_stub] : {}}]
+    cell_begin $name
+    set row [table_row $table $options]
     lay_row $widths
-    channel $ports $widths [expr {[dict exists $options exits] ? [dict get $options exits] : "right"}]
+    channel $ports $widths $side $at_stub
     ports $ports
     cell_end $name
 }
@@ -562,30 +661,277 @@ proc matched_pair {first second a b pattern} {
     mos ${b}_dummy $type $finger $length 1 $body $body $body
 }
 
-# A straight res_high_po of 1.41 um, laid along x in its own substrate ring. The ends
-# leave through stacks up to m4, and the ring is tied by an m1 rail under it.
-proc res_cell {name length left_end right_end body} {
-    global rule exits
+# The band
+#
+# The input stage, both comparators, both output stages and Rc stand side by side in one
+# band of two rows. The NMOS devices face up from a VSS rail below, and the PMOS devices,
+# drawn upside down, face down from a VDD rail above, so that each leaf has its channel
+# between its rows. The nets that run from leaf to leaf keep one level of the channel all
+# along the band, and the top cell joins them with straight m2. A leaf's other nets are
+# packed above those levels. In a cell of the band, y = 0 is the top of its NMOS devices.
+
+# The shared levels from the bottom, each with the nets of the top cell that it carries
+set band_levels {GN OUT1 VGN VGP {GP OUT}}
+set band_widths {OUT 1.0}
+
+# y and width of each net of the shared levels, and the top of the last level
+proc shared_levels {} {
+    global band_levels band_widths rule
+    set found [dict create]
+    set y 0.6
+    set previous 0
+    foreach level $band_levels {
+        set width $rule(wire)
+        foreach net $level { set width [expr {max($width, [net_width $net $band_widths])}] }
+        set size [pad $width]
+        set y [ongrid [expr {$y + $previous / 2.0 + $size / 2.0 + ($previous == 0 ? 0.2 : $rule(stub_space))}]]
+        foreach net $level { dict set found $net [list $y $width] }
+        set previous $size
+    }
+    return [list $found [expr {$y + $previous / 2.0}]]
+}
+
+# Lay one row of the band and return its stubs, its rail and the top of its devices.
+proc band_row {devices widths start} {
+    global row stubs rails
+    if {![llength $devices]} { return [list {} {} 0] }
+    set row $devices
+    set stubs {}
+    lay_row $widths $start
+    set top 0
+    foreach device $row { set top [expr {max($top, [dict get $device top])}] }
+    return [list $stubs [lindex $rails 0] $top]
+}
+
+# The stubs of both rows, each marked with its row, n or p. A supply that a terminal
+# needs gets a stub from its rail at the end nearer to the terminals.
+proc band_stubs {lower upper lower_rail upper_rail} {
+    global rule
+    set all {}
+    foreach stub $lower { lappend all [list {*}$stub n] }
+    foreach stub $upper { lappend all [list {*}$stub p] }
+    foreach rail [list $lower_rail $upper_rail] side {n p} {
+        if {$rail eq ""} continue
+        lassign $rail net left right y
+        set users [lmap stub $all { expr {[lindex $stub 0] eq $net ? [lindex $stub 1] : [continue]} }]
+        if {![llength $users]} continue
+        set mean [mean $users]
+        set x [expr {abs($mean - $left) < abs($mean - $right) ? $left : $right}]
+        lappend all [list $net $x $y $rule(wire) $side rail]
+    }
+    return $all
+}
+
+# Tracks of a band cell. A stub from below must end under any stub from above at the same
+# x, so a net of the shared levels that comes from above cannot pass over a net of the
+# leaf's own that comes from below. Returns each net's track as {y width low high}, and
+# the channel's top.
+proc band_tracks {stubs fixed base edges left right widths} {
+    global rule
+    foreach side {n p} {
+        set sorted [lsort -real -index 1 [lmap stub $stubs { expr {[lindex $stub 4] eq $side ? $stub : [continue]} }]]
+        foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+            set need [expr {[pad [lindex $a 3]] / 2 + [pad [lindex $b 3]] / 2 + $rule(stub_space)}]
+            if {[lindex $b 1] - [lindex $a 1] < $need - 0.001} {
+                error "stubs of [lindex $a 0] and [lindex $b 0] at x = [lindex $a 1] and [lindex $b 1] are too close"
+            }
+        }
+    }
+
+    # Spans, with the shared nets run on to the leaf's edges
+    array set span {}
+    foreach stub $stubs {
+        lassign $stub net x
+        if {[info exists span($net)]} {
+            lassign $span($net) low high
+            set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            set span($net) [list $x $x]
+        }
+    }
+    dict for {net sides} $edges {
+        if {![info exists span($net)]} { error "port $net has no terminal" }
+        lassign $span($net) low high
+        if {"left" in $sides} { set low $left }
+        if {"right" in $sides} { set high $right }
+        set span($net) [list $low $high]
+    }
+
+    # Nets that must lie above others
+    foreach net [array names span] { set after($net) {} }
+    foreach a $stubs {
+        lassign $a net_a xa - width_a side_a
+        if {$side_a ne "n"} continue
+        foreach b $stubs {
+            lassign $b net_b xb - width_b side_b
+            if {$side_b ne "p" || $net_a eq $net_b} continue
+            set need [expr {[pad $width_a] / 2 + [pad $width_b] / 2 + $rule(stub_space)}]
+            if {abs($xa - $xb) >= $need} continue
+            set fixed_a [dict exists $fixed $net_a]
+            set fixed_b [dict exists $fixed $net_b]
+            if {$fixed_a && $fixed_b} {
+                if {[lindex [dict get $fixed $net_b] 0] - [lindex [dict get $fixed $net_a] 0] < $need} {
+                    error "stubs of $net_a and $net_b cross at x = $xa"
+                }
+            } elseif {$fixed_b} {
+                error "stub of $net_a at x = $xa would cross $net_b"
+            } elseif {!$fixed_a && $net_a ni $after($net_b)} {
+                lappend after($net_b) $net_a
+            }
+        }
+    }
+
+    # The leaf's own nets, each after those that must lie below it, two levels apart
+    set rest [lsort [lmap net [array names span] { expr {[dict exists $fixed $net] ? [continue] : $net} }]]
+    set order {}
+    while {[llength $rest]} {
+        set ready [lmap net $rest { expr {[llength [lmap other $after($net) { expr {$other in $order ? [continue] : $other} }]] ? [continue] : $net} }]
+        if {![llength $ready]} { error "stubs cross in a cycle among $rest" }
+        lappend order {*}[lsort -command [list compare_spans [array get span]] $ready]
+        set rest [lmap net $rest { expr {$net in $ready ? [continue] : $net} }]
+    }
+    set levels {}
+    foreach net $order {
+        lassign $span($net) low high
+        set lowest 0
+        foreach other $after($net) { set lowest [expr {max($lowest, $level_of($other) + 2)}] }
+        for {set i $lowest} {$i < [llength $levels]} {incr i} {
+            set free 1
+            foreach other [lindex $levels $i] {
+                lassign $span($other) olow ohigh
+                if {$low < $ohigh + 1.0 && $high > $olow - 1.0} { set free 0 }
+            }
+            if {$free} break
+        }
+        while {[llength $levels] <= $i} { lappend levels {} }
+        lset levels $i [concat [lindex $levels $i] [list $net]]
+        set level_of($net) $i
+    }
+
+    set tracks [dict create]
+    dict for {net level} $fixed {
+        if {[info exists span($net)]} { dict set tracks $net [list [lindex $level 0] [net_width $net $widths] {*}$span($net)] }
+    }
+    set y $base
+    set previous 0
+    foreach level $levels {
+        set width $rule(wire)
+        foreach net $level { set width [expr {max($width, [net_width $net $widths])}] }
+        if {$previous == 0} {
+            set y [ongrid [expr {$y + $rule(stub_space) + [pad $width] / 2.0}]]
+            set size [expr {max($width, 0.38)}]
+        } else {
+            set size [expr {max($width, 0.38)}]
+            set y [ongrid [expr {$y + $previous / 2.0 + $size / 2.0 + $rule(track_space)}]]
+        }
+        foreach net $level { dict set tracks $net [list $y [net_width $net $widths] {*}$span($net)] }
+        set previous $size
+    }
+    return [list $tracks [expr {$y + $previous / 2.0}]]
+}
+
+proc compare_spans {spans a b} {
+    return [expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}]
+}
+
+# A leaf of the band from its device table: the ports, their nets in the top cell, and
+# the ports whose tracks run on to the leaf's left or right edge. Options as for
+# mos_cell, and a resistor along x ("across") that closes the NMOS row.
+proc band_cell {name table ports nets edges {options {}}} {
+    global row stubs rails frame drawing band_mode band_info rule
+    set widths [expr {[dict exists $options widths] ? [dict get $options widths] : {}}]
     cell_begin $name
-    set cell [generated sky130_fd_pr__res_high_po_1p41 [list l $length viagr 100]]
-    # turned a quarter, so that the generator's y is our x
-    set ring_x1 [lindex [ring_of $cell] 0]
-    lassign [outline_of $cell] box_x1 box_y1 box_x2 box_y2
-    set x [ongrid [expr {-$box_y1}]]
-    set y [ongrid [expr {-$ring_x1}]]
-    place $cell $x $y 90
-    set end [expr {$length / 2.0 + 1.0}]
-    via [expr {$x - $end}] $y 1 4
-    via [expr {$x + $end}] $y 1 4
-    set rail_y [expr {(0.115 - $rule(rail)) / 2.0}]
-    set right [expr {$x + $box_y2}]
-    rect m1 -2.0 [expr {-$rule(rail)}] $right 0.115
-    via -1.5 $rail_y 1 4 0.9
-    set exits [dict create $left_end [list [expr {$x - $end}] $y] $right_end [list [expr {$x + $end}] $y] \
-        $body [list -1.5 $rail_y]]
-    pin $left_end m1 [expr {$x - $end - 0.6}] $y 1
-    pin $right_end m1 [expr {$x + $end + 0.6}] $y 2
-    pin $body m1 -0.7 $rail_y 3
+    set devices [table_row $table $options]
+    if {[dict exists $options across]} {
+        set row $devices
+        resistor_across {*}[dict get $options across]
+        set devices $row
+    }
+    set lower [lmap device $devices { expr {[dict get $device type] eq "p" ? [continue] : $device} }]
+    set upper [lmap device $devices { expr {[dict get $device type] eq "p" ? $device : [continue]} }]
+    lassign [shared_levels] levels base
+    set fixed [dict create]
+    dict for {port net} $nets {
+        if {[dict exists $levels $net]} { dict set fixed $port [dict get $levels $net] }
+    }
+    set band_mode 1
+
+    # Both rows are laid first without drawing, to align their right ends and to find a
+    # shift of the upper row under which the stubs can be given tracks.
+    set drawing 0
+    set frame {1 0}
+    lassign [band_row $lower $widths 0] - lower_rail lower_top
+    lassign [band_row $upper $widths 0] - upper_rail upper_top
+    set lower_right [lindex $lower_rail 5]
+    set upper_right [expr {[llength $upper_rail] ? [lindex $upper_rail 5] : $lower_right}]
+    set lower_start [expr {max(0, $upper_right - $lower_right)}]
+    set upper_start [expr {max(0, $lower_right - $upper_right)}]
+    lassign [band_row $lower $widths $lower_start] lower_stubs lower_rail
+    set found ""
+    for {set try 0} {$try < 24} {incr try} {
+        set shift [expr {$upper_start + ($try % 2 ? -1 : 1) * 0.35 * (($try + 1) / 2)}]
+        lassign [band_row $upper $widths $shift] upper_stubs upper_rail
+        set left [lindex $lower_rail 4]
+        set right [lindex $lower_rail 5]
+        if {[llength $upper_rail]} {
+            set left [expr {min($left, [lindex $upper_rail 4])}]
+            set right [expr {max($right, [lindex $upper_rail 5])}]
+        }
+        set all [band_stubs $lower_stubs $upper_stubs $lower_rail $upper_rail]
+        if {![catch {band_tracks $all $fixed $base $edges $left $right $widths} result]} {
+            set found $result
+            break
+        }
+        set problem $result
+    }
+    if {$found eq ""} { error "$name: $problem" }
+    lassign $found tracks top
+
+    # Now drawn: the lower row with its devices' tops on y = 0, the upper row upside down
+    # just above the channel
+    set drawing 1
+    set frame [list 1 [expr {-$lower_top}]]
+    lassign [band_row $lower $widths $lower_start] lower_stubs lower_rail
+    set frame [list -1 [expr {$top + 0.6 + $upper_top}]]
+    lassign [band_row $upper $widths $shift] upper_stubs upper_rail
+    set frame {1 0}
+    set band_mode 0
+    set all [band_stubs $lower_stubs $upper_stubs $lower_rail $upper_rail]
+
+    set extents {}
+    foreach stub $all {
+        lassign $stub net x start width side kind
+        lassign [dict get $tracks $net] track
+        wire m3 $width [list $x $start $x $track]
+        if {$kind eq "rail"} { via $x $start 1 3 } else { via $x $start 2 3 [via_size $width] }
+        via $x $track 2 3 [via_size $width]
+        lappend extents [list $x [expr {min($start, $track)}] [expr {max($start, $track)}] $width $net]
+    }
+    dict for {net track} $tracks {
+        lassign $track y width low high
+        wire m2 $width [list $low $y $high $y]
+    }
+
+    # Ports on their tracks, at the end that runs on, or on their rails
+    set index 0
+    set rail_of [dict create]
+    foreach rail [list $lower_rail $upper_rail] side {n p} {
+        if {$rail ne ""} { dict set rail_of $side [list [lindex $rail 3] [lindex $rail 4] [lindex $rail 5] [lindex $rail 0]] }
+    }
+    foreach port $ports {
+        incr index
+        if {[dict exists $tracks $port]} {
+            lassign [dict get $tracks $port] y width low high
+            set sides [expr {[dict exists $edges $port] ? [dict get $edges $port] : {}}]
+            pin $port m2 [expr {"right" in $sides ? $high - 0.2 : $low + 0.2}] $y $index
+            continue
+        }
+        set rail [lsearch -inline -index 3 [dict values $rail_of] $port]
+        if {$rail eq ""} { error "$name: port $port reaches neither a track nor a rail" }
+        lassign $rail y low
+        pin $port m1 [expr {$low + 0.5}] $y $index
+    }
+    set band_info($name) [dict create tracks $tracks stubs $extents rails $rail_of]
     cell_end $name
 }
 
@@ -697,7 +1043,7 @@ proc top_wires {widths stubs} {
         foreach b $top_pins {
             lassign $a net_a xa ya side_a
             lassign $b net_b xb yb side_b
-            if {$side_a ne "below" || $side_b ne "above"} continue
+            if {$side_a ne "below" || $side_b ne "above" || $net_a eq $net_b} continue
             set need [expr {[pad [net_width $net_a $stubs]] / 2 + [pad [net_width $net_b $stubs]] / 2 + 0.3}]
             if {abs($xa - $xb) < $need && [lindex $top_track($net_a) 0] > [lindex $top_track($net_b) 0] - 0.5} {
                 error "stubs of $net_a and $net_b cross at x = $xa"
@@ -718,72 +1064,214 @@ proc top_wires {widths stubs} {
     }
 }
 
-# The buffer: bias and the output section in the bottom row, the clamp, the comparators
-# and the input stage in the top row, and one channel between them.
+# A landing: the top of an m4 stub that rises from the channel below the band onto a track
+# of a band leaf. Its m3 pad keeps clear of every stub of another net that passes its
+# level, and its m4 of the other landings. Returns the free x nearest the wanted one, and
+# the y.
+proc landing {net segments wanted blocked taken} {
+    global rule
+    set best ""
+    foreach segment $segments {
+        lassign $segment y low high
+        set near {}
+        set own {}
+        foreach stub $blocked {
+            lassign $stub x bottom top width other
+            set reach [expr {[pad $width] / 2.0 + $rule(stub_space) + 0.25}]
+            if {$y + $reach > $bottom && $y - $reach < $top} { lappend near [list $x $reach $other] }
+            if {$other eq $net && $x >= $low && $x <= $high} { lappend own $x }
+        }
+        # On the net's own stub the stacks coincide.
+        set candidates $own
+        for {set k 0} {$k <= int(($high - $low) / 0.05)} {incr k} { lappend candidates [ongrid [expr {$low + 0.05 * $k}]] }
+        foreach x $candidates {
+            if {$best ne "" && abs($x - $wanted) >= abs([lindex $best 0] - $wanted)} continue
+            set free 1
+            foreach entry [concat $near $taken] {
+                lassign $entry other reach name
+                if {abs($x - $other) < $reach && !($name eq $net && $x == $other)} { set free 0; break }
+            }
+            if {$free} { set best [list $x $y] }
+        }
+    }
+    if {$best eq ""} { error "no free landing for $net" }
+    return $best
+}
+
+# m1 from the end of one rail to the start of the next, with a step in the gap if their
+# heights differ
+proc join_rails {from to y0} {
+    global rule
+    lassign $from y1 - high
+    lassign $to y2 low
+    set middle [expr {($high + $low) / 2.0}]
+    wire m1 $rule(rail) [list [expr {$high - 0.5}] [expr {$y0 + $y1}] $middle [expr {$y0 + $y1}] \
+        $middle [expr {$y0 + $y2}] [expr {$low + 0.5}] [expr {$y0 + $y2}]]
+}
+
+# The buffer: the band of the input stage, the comparators, the output stages and Rc
+# above, bias and the clamp below, with a channel between them that brings the bias lines,
+# the clamp's outputs and the supplies up to the band.
 proc top_cell {} {
-    global top_pins top_track extent devices pins
+    global top_pins top_track extent pins band_info band_nets band_order rule
     cell_begin rakline
     set top_pins {}
     array unset top_track
-    set widths {VDD 2.0 VSS 2.0 OUT 1.0 OUT1 0.6}
-    set stubs {VDD 1.0 VSS 1.0 OUT 1.0}
+    set widths {VDD 2.0 VSS 2.0}
+    set stubs {VDD 1.0 VSS 1.0}
 
-    # Top row: each comparator over the class-AB reference that it mirrors, the clamp to
-    # their left and the input stage to their right
-    set references [dict create {*}[join [lmap device $devices(bias) { list [lindex $device 0] [lrange $device 1 2] }]]]
-    set middle [expr {([lindex [dict get $references mn4a] 1] + [lindex [dict get $references mp5a] 0]) / 2.0 - [lindex $extent(bias) 0]}]
-    set places [dict create]
-    dict set places cmp_pull [expr {$middle - 1.0 - [width_of cmp_pull]}]
-    dict set places cmp_push [expr {$middle + 1.0}]
-    dict set places clamp [expr {[dict get $places cmp_pull] - 4.0 - [width_of clamp]}]
-    dict set places input_stage [expr {[dict get $places cmp_push] + [width_of cmp_push] + 4.0}]
-    set start [expr {max(0, -[dict get $places clamp])}]
-    set places [dict map {cell x} $places { expr {$x + $start} }]
+    # Band, left to right, with room for the supply landings at its left end and before Rc
+    set x 0
+    set origin [dict create]
+    foreach cell $band_order {
+        if {$cell eq "rcomp"} { set x [expr {$x + 3.5}] }
+        dict set origin $cell [expr {$x - [lindex $extent($cell) 0]}]
+        set x [expr {$x + [width_of $cell] + $rule(leaf_gap)}]
+    }
 
-    # Bottom row, ending with the drive stage at OUT
-    set box [put bias $start 0 below {VDD VDD VSS VSS IBIAS IBIAS VBN IBIAS VBNC VBNC VBP VBP VBPC VBPC VFN VFN VFP VFP VRN VRN VRP VRP}]
+    # The clamp's switches stand under the comparators, and bias left of the clamp.
+    set switches 0
+    foreach net {GP GN VGN VGP} { set switches [expr {$switches + [lindex [dict get $pins(clamp) $net] 0] / 4.0}] }
+    set middle [expr {([dict get $origin cmp_pull] + [lindex $extent(cmp_pull) 0] + \
+        [dict get $origin cmp_push] + [lindex $extent(cmp_push) 2]) / 2.0}]
+    set clamp_x [expr {$middle - ($switches - [lindex $extent(clamp) 0])}]
+    set bias_x [expr {$clamp_x - 4.0 - [width_of bias]}]
+    set shift [expr {max(6.0, -$bias_x)}]
+    set origin [dict map {cell x} $origin { expr {$x + $shift} }]
+    set clamp_x [expr {$clamp_x + $shift}]
+    set bias_x [expr {$bias_x + $shift}]
+
+    set box [put bias $bias_x 0 below {VDD VDD VSS VSS IBIAS IBIAS VBN IBIAS VBNC VBNC VBP VBP VBPC VBPC VFN VFN VFP VFP VRN VRN VRP VRP}]
     set floor [lindex $box 3]
-    set x [expr {[lindex $box 2] + 4}]
-    set box [put stage_loop $x 0 below {VDD VDD VSS VSS VGP VGP VGN VGN OUT1 OUT1}]
+    set right [lindex $box 2]
+    set box [put clamp $clamp_x 0 below {VDD VDD VSS VSS VBN IBIAS VFN VFN VFP VFP GP GP GN GN VGN VGN VGP VGP}]
     set floor [expr {max($floor, [lindex $box 3])}]
-    set x [expr {[lindex $box 2] + 4}]
-    set box [put rcomp $x 0 below {OUT1 OUT1 OUT OUT VSS VSS}]
-    set floor [expr {max($floor, [lindex $box 3])}]
-    set x [expr {[lindex $box 2] + 4}]
-    set box [put stage_drive $x 0 below {VDD VDD VSS VSS VGP VGP VGN VGN OUT OUT}]
-    set floor [expr {max($floor, [lindex $box 3])}]
-    set right [expr {[lindex $box 2] + 4}]
+    set right [expr {max($right, [lindex $box 2], [dict get $origin rcomp] + [lindex $extent(rcomp) 2]) + 4.0}]
 
-    set nets [dict create \
-        input_stage {VDD VDD VSS VSS INP IN INN OUT1 VBN IBIAS VBNC VBNC VBP VBP VBPC VBPC VFN VFN VFP VFP VRN VRN VRP VRP GP GP GN GN} \
-        cmp_pull {VDD VDD VSS VSS GP GP GN GN VGN VGN} \
-        cmp_push {VDD VDD VSS VSS GP GP GN GN VGP VGP} \
-        clamp {VDD VDD VSS VSS VBN IBIAS VFN VFN VFP VFP GP GP GN GN VGN VGN VGP VGP}]
-
-    # The channel needs only the x of the top row's ports, so it is sized first.
-    set bottom_pins $top_pins
-    dict for {cell x} $places {
-        dict for {port net} [dict get $nets $cell] {
-            lappend top_pins [list $net [ongrid [expr {$x + [lindex [dict get $pins($cell) $port] 0] - [lindex $extent($cell) 0]}]] 0 above]
+    # Tracks and stubs of the band in the top cell's x, and the band's y
+    set blocked {}
+    set segments [dict create]
+    set lowest 0
+    foreach cell $band_order {
+        set dx [dict get $origin $cell]
+        set lowest [expr {min($lowest, [lindex $extent($cell) 1])}]
+        set nets [dict get $band_nets $cell]
+        foreach stub [dict get $band_info($cell) stubs] {
+            lassign $stub x bottom top width net
+            set net [expr {[dict exists $nets $net] ? [dict get $nets $net] : "$cell/$net"}]
+            lappend blocked [list [expr {$x + $dx}] $bottom $top $width $net]
+        }
+        dict for {port net} [dict get $band_nets $cell] {
+            if {![dict exists $band_info($cell) tracks $port]} continue
+            lassign [dict get $band_info($cell) tracks $port] y width low high
+            dict lappend segments $net [list $y [expr {$low + $dx}] [expr {$high + $dx}] $width]
         }
     }
-    set right [expr {max($right, [dict get $places input_stage] + [width_of input_stage] + 4)}]
-    set edges {VDD left VSS left IBIAS left IN left OUT right}
+
+    # Supply landings at the band's left end and in the gap before Rc
+    set rails_of [dict create]
+    foreach cell $band_order {
+        dict for {side rail} [dict get $band_info($cell) rails] {
+            lassign $rail y low high
+            dict set rails_of $cell $side [list $y [expr {$low + [dict get $origin $cell]}] [expr {$high + [dict get $origin $cell]}]]
+        }
+    }
+    lassign [dict get $rails_of input_stage n] vss_y vss_low
+    lassign [dict get $rails_of input_stage p] vdd_y vdd_low
+    set supplies [list [list VSS [expr {$vss_low - 1.0}] $vss_y $vss_low] \
+        [list VDD [expr {min($vss_low, $vdd_low) - 3.0}] $vdd_y $vdd_low]]
+    lassign [dict get $rails_of stage_drive n] vss_y - vss_high
+    lassign [dict get $rails_of stage_drive p] vdd_y - vdd_high
+    lappend supplies [list VSS [expr {$vss_high + 1.0}] $vss_y $vss_high] [list VDD [expr {$vss_high + 4.0}] $vdd_y $vdd_high]
+    set taken {}
+    foreach supply $supplies {
+        lassign $supply net x
+        lappend taken [list $x [expr {[pad 1.0] / 2.0 + $rule(stub_space) + 0.25}] ""]
+    }
+
+    # Landings of the bias lines and the clamp's outputs, each near the nets' stubs below
+    set landings {}
+    foreach net {GP GN VGN VGP IBIAS VBNC VBP VBPC VFN VFP VRN VRP} {
+        set below [lmap pin $top_pins { expr {[lindex $pin 0] eq $net ? [lindex $pin 1] : [continue]} }]
+        set wanted [mean $below]
+        lassign [landing $net [dict get $segments $net] $wanted $blocked $taken] x y
+        lappend taken [list $x [expr {0.25 + $rule(stub_space) + 0.5}] ""]
+        lappend landings [list $net $x $y]
+    }
+
+    # The channel needs only the x of the landings, so it is sized first.
+    set bottom_pins $top_pins
+    foreach entry [concat $landings $supplies] {
+        lassign $entry net x
+        lappend top_pins [list $net $x 0 above]
+    }
+    set edges {VDD left VSS left IBIAS left}
     set ceiling [top_tracks [expr {$floor + 1.0}] $widths $stubs $edges -4.0 $right]
+    set y0 [expr {$ceiling - $lowest}]
     set top_pins $bottom_pins
-    dict for {cell x} $places {
-        put $cell $x $ceiling above [dict get $nets $cell]
+    foreach entry [concat $landings $supplies] {
+        lassign $entry net x y
+        lappend top_pins [list $net $x [expr {$y0 + $y}] above]
     }
     top_wires $widths $stubs
 
+    # Band leaves, the landings' stacks, the supplies' ends of rail, and the rails joined
+    foreach cell $band_order { place $cell [dict get $origin $cell] $y0 }
+    foreach entry $landings {
+        lassign $entry net x y
+        via $x [expr {$y0 + $y}] 2 4
+    }
+    foreach supply $supplies {
+        lassign $supply net x y end
+        via $x [expr {$y0 + $y}] 1 4 0.9
+        wire m1 $rule(rail) [list $x [expr {$y0 + $y}] $end [expr {$y0 + $y}]]
+    }
+    foreach side {n p} {
+        set previous ""
+        foreach cell $band_order {
+            if {![dict exists $rails_of $cell $side]} continue
+            set rail [dict get $rails_of $cell $side]
+            if {$previous ne ""} { join_rails $previous $rail $y0 }
+            set previous $rail
+        }
+    }
+
+    # Shared nets from leaf to leaf, IN from the left edge and OUT to the right edge
+    set shared [dict create]
+    foreach net {GN OUT1 VGN VGP GP OUT} {
+        set low 1e9
+        set high -1e9
+        set size 0
+        foreach segment [dict get $segments $net] {
+            lassign $segment y from to width
+            set low [expr {min($low, $from)}]
+            set high [expr {max($high, $to)}]
+            set size [expr {max($size, $width)}]
+        }
+        if {$net eq "OUT"} { set high $right }
+        wire m2 $size [list $low [expr {$y0 + $y}] $high [expr {$y0 + $y}]]
+        dict set shared $net [list [expr {$y0 + $y}] $low $high]
+    }
+    lassign [lindex [dict get $segments IN] 0] y from
+    wire m2 $rule(wire) [list -4.0 [expr {$y0 + $y}] $from [expr {$y0 + $y}]]
+    dict set shared IN [list [expr {$y0 + $y}] -4.0 $from]
+
     # Ports at the ends of their tracks, and the probed nets on theirs
     set index 0
-    foreach net {VDD VSS IBIAS IN OUT} {
+    foreach net {VDD VSS IBIAS} {
         incr index
         lassign $top_track($net) track width low high
-        pin $net m3 [expr {[dict get $edges $net] eq "right" ? $high - 0.5 : $low + 0.5}] $track $index
+        pin $net m3 [expr {$low + 0.5}] $track $index
     }
-    foreach net {OUT1 VGN VGP GP GN VBNC VBP VBPC VFN VFP} {
+    lassign [dict get $shared IN] y low high
+    pin IN m2 [expr {$low + 0.5}] $y [incr index]
+    lassign [dict get $shared OUT] y low high
+    pin OUT m2 [expr {$high - 0.5}] $y [incr index]
+    foreach net {OUT1 VGN VGP GP GN} {
+        lassign [dict get $shared $net] y low high
+        pin $net m2 [expr {($low + $high) / 2.0}] $y
+    }
+    foreach net {VBNC VBP VBPC VFN VFP} {
         lassign $top_track($net) track width low high
         pin $net m3 [expr {($low + $high) / 2.0}] $track
     }
@@ -791,18 +1279,8 @@ proc top_cell {} {
 }
 
 # Device tables: name, type, W and L of one schematic instance, how many instances the
-# drawn device stands for, its fingers, and its drain, gate and source
-
-set stage_loop {
-    mn  n  3.5  0.5  1  1  OUT1 VGN VSS
-    mp  p  8    0.5  1  2  OUT1 VGP VDD
-}
-
-# six loop stages, drawn as one device of each type with the loop stage's fingers
-set stage_drive {
-    mn  n  3.5  0.5  6  6   OUT VGN VSS
-    mp  p  8    0.5  6  12  OUT VGP VDD
-}
+# drawn device stands for, its fingers, and its drain, gate and source. In the band, the
+# NMOS lines form the lower row and the PMOS lines the upper row, each in table order.
 
 set bias {
     mn2t   n  1    20   1  1  ncas2 VBNC  VSS
@@ -825,16 +1303,13 @@ set bias {
     mp3s   p  1    18   1  1  pcas2 VBPC  VDD
 }
 
-# Tails, pairs, summing mirror, cascodes, floating control and rest loads. Every signal
-# net joins the two groups, so the floating control and the cascodes sit on either side of
-# the boundary between them, with the summing mirror and the rest loads on GP next. The
-# ports leave at the left end, next to the comparators. The pairs and the fold sources are
-# split into units of two fingers each, so that every unit keeps its drain between its
-# fingers as the schematic's two-finger device does.
+# Tails, pairs, summing mirror, cascodes, floating control and rest loads. The devices on
+# GP and GN close both rows at the right, next to the comparators, and the rest loads
+# mln1 and mlp1 are mirrored so that their drains face that group. The pairs and the
+# fold sources are split into units of two fingers each, so that every unit keeps its
+# drain between its fingers as the schematic's two-finger device does.
 set input_stage {
     mnt    n  8     8    1  1  tn    VBN   VSS
-    mln2   n  0.42  20   1  1  nl1   VDD   VRN
-    mln1   n  0.42  20   1  1  GN    VDD   nl1
     mns1   n  4     1    1  1  fa    VBNC  tn
     mn1    n  20    3    1  4  fa    INP   tn
     mn2    n  20    3    1  4  fb    INN   tn
@@ -842,22 +1317,24 @@ set input_stage {
     mna    n  1.2   3.3  1  1  ba    gni   VSS
     mnb    n  1.2   3.3  1  1  bb    gni   VSS
     mnca   n  4     1    1  1  gni   VBNC  ba
-    mncb   n  4     1    1  1  GN    VBNC  bb
     mnfa   n  4     0.5  1  1  gpi   VFN   gni
+    mln2   n  0.42  20   1  1  nl1   VDD   VRN
+    mln1   n  0.42  20   1  1  GN    VDD   nl1
+    mncb   n  4     1    1  1  GN    VBNC  bb
     mnfb   n  4     0.5  1  1  GP    VFN   GN
-    mpfa   p  8     0.5  1  1  gni   VFP   gpi
-    mpfb   p  8     0.5  1  1  GN    VFP   GP
-    mpca   p  6     1    1  1  gpi   VBPC  fa
-    mpcb   p  6     1    1  1  GP    VBPC  fb
-    mlp1   p  0.42  20   1  1  GP    VSS   VRP
-    mlp2   p  0.42  20   1  1  GP    VSS   VRP
+    mpt    p  24    8    1  2  tp    VBP   VDD
+    mpa    p  36    8    1  4  fa    VBP   VDD
+    mpb    p  36    8    1  4  fb    VBP   VDD
     mps1   p  8     1    1  1  ba    VBPC  tp
     mp1    p  40    3    1  4  ba    INP   tp
     mp2    p  40    3    1  4  bb    INN   tp
     mps2   p  8     1    1  1  bb    VBPC  tp
-    mpa    p  36    8    1  4  fa    VBP   VDD
-    mpb    p  36    8    1  4  fb    VBP   VDD
-    mpt    p  24    8    1  2  tp    VBP   VDD
+    mpca   p  6     1    1  1  gpi   VBPC  fa
+    mpfa   p  8     0.5  1  1  gni   VFP   gpi
+    mlp1   p  0.42  20   1  1  GP    VSS   VRP
+    mpcb   p  6     1    1  1  GP    VBPC  fb
+    mpfb   p  8     0.5  1  1  GN    VFP   GP
+    mlp2   p  0.42  20   1  1  GP    VSS   VRP
 }
 set input_matched {
     {mn1 mn2 ABBA}
@@ -867,7 +1344,8 @@ set input_matched {
 }
 
 # The comparators' devices take the finger widths of the devices that they mirror, the
-# class-AB references in bias and the output stages.
+# class-AB references in bias and the output stages. The devices that drive VGN and VGP
+# are mirrored, so that their drains face the output stages.
 set cmp_pull {
     mn  n  12  1    1  6  VGN  GN   VSS
     md  n  7   0.5  1  2  VGN  VGN  nd
@@ -882,37 +1360,76 @@ set cmp_push {
 # Diode source resistors, about 1 kohm
 set diode_resistor 3.5
 
+set stage_loop {
+    mn  n  3.5  0.5  1  1  OUT1 VGN VSS
+    mp  p  8    0.5  1  2  OUT1 VGP VDD
+}
+
+# six loop stages, drawn as one device of each type with the loop stage's fingers
+set stage_drive {
+    mn  n  3.5  0.5  6  6   OUT VGN VSS
+    mp  p  8    0.5  6  12  OUT VGP VDD
+}
+
+# Rc length in um, about 5.6 kohm
+set rcomp_length 29.3
+
+# The switches on GP, GN, VGN and VGP stand together, and their ports leave upwards from
+# their stubs, so that the clamp adds only short stubs to the fast nets.
 set clamp {
     mns   n  8     8    1  1  nhold  VBN    VSS
     min   n  1     1    1  1  hold   nhold  VSS
     mcfn  n  0.42  0.5  1  1  VFN    nhold  VSS
-    mcn   n  0.42  0.5  1  1  GN     nhold  VSS
     mcgn  n  0.42  0.5  1  1  VGN    nhold  VSS
-    mpu1  p  0.42  20   1  1  pu1    VBN    VDD
-    mpu2  p  0.42  20   1  1  pu2    VBN    pu1
-    mpf   p  0.42  1    1  1  nhold  hold   pu2
-    mip   p  0.42  4    1  1  hold   nhold  VDD
-    mcfp  p  0.42  0.5  1  1  VFP    hold   VDD
+    mcn   n  0.42  0.5  1  1  GN     nhold  VSS
     mcp   p  0.42  0.5  1  1  GP     hold   VDD
     mcgp  p  0.42  0.5  1  1  VGP    hold   VDD
+    mcfp  p  0.42  0.5  1  1  VFP    hold   VDD
+    mip   p  0.42  4    1  1  hold   nhold  VDD
+    mpf   p  0.42  1    1  1  nhold  hold   pu2
+    mpu2  p  0.42  20   1  1  pu2    VBN    pu1
+    mpu1  p  0.42  20   1  1  pu1    VBN    VDD
 }
 set clamp_capacitors {
     {cup  4  4  nhold  VDD}
     {cdn  4  4  hold   VSS}
 }
 
-mos_cell stage_loop $stage_loop {VDD VSS VGP VGN OUT1} {widths {OUT1 0.6}}
-mos_cell stage_drive $stage_drive {VDD VSS VGP VGN OUT} {widths {OUT 1.0}}
-mos_cell bias $bias {VDD VSS IBIAS VBN VBNC VBP VBPC VFN VFP VRN VRP}
-mos_cell input_stage $input_stage {VDD VSS INP INN VBN VBNC VBP VBPC VFN VFP VRN VRP GP GN} \
-    [dict create matched $input_matched exits left]
-mos_cell cmp_pull $cmp_pull {VDD VSS GP GN VGN} [dict create resistors [list [list rd $diode_resistor nd VSS]]]
-mos_cell cmp_push $cmp_push {VDD VSS GP GN VGP} [dict create resistors [list [list rd $diode_resistor VDD pd]]]
-mos_cell clamp $clamp {VDD VSS VBN VFN VFP GP GN VGN VGP} [dict create capacitors $clamp_capacitors]
+# The band from left to right: each leaf's ports with their nets in the top cell, and the
+# ports whose tracks run on to the leaf's edges
+set band_order {input_stage cmp_pull cmp_push stage_loop stage_drive rcomp}
+set band_nets {
+    input_stage {VDD VDD VSS VSS INP IN INN OUT1 VBN IBIAS VBNC VBNC VBP VBP VBPC VBPC VFN VFN VFP VFP VRN VRN VRP VRP GP GP GN GN}
+    cmp_pull {VDD VDD VSS VSS GP GP GN GN VGN VGN}
+    cmp_push {VDD VDD VSS VSS GP GP GN GN VGP VGP}
+    stage_loop {VDD VDD VSS VSS VGP VGP VGN VGN OUT1 OUT1}
+    stage_drive {VDD VDD VSS VSS VGP VGP VGN VGN OUT OUT}
+    rcomp {OUT1 OUT1 OUT OUT VSS VSS}
+}
+set band_edges {
+    input_stage {INP left INN right GP right GN right}
+    cmp_pull {GP {left right} GN {left right} VGN right}
+    cmp_push {GP left GN left VGP right}
+    stage_loop {VGN {left right} VGP {left right} OUT1 {left right}}
+    stage_drive {VGN left VGP left OUT right}
+    rcomp {OUT1 left OUT right}
+}
 
-# Rc length in um, about 5.6 kohm
-set rcomp_length 29.3
-res_cell rcomp $rcomp_length OUT1 OUT VSS
+proc band_leaf {name table options} {
+    global band_nets band_edges
+    set nets [dict get $band_nets $name]
+    band_cell $name $table [dict keys $nets] $nets [dict get $band_edges $name] $options
+}
+
+mos_cell bias $bias {VDD VSS IBIAS VBN VBNC VBP VBPC VFN VFP VRN VRP}
+mos_cell clamp $clamp {VDD VSS VBN VFN VFP GP GN VGN VGP} \
+    [dict create capacitors $clamp_capacitors exits left at_stub {GP GN VGN VGP}]
+band_leaf input_stage $input_stage [dict create matched $input_matched mirrored {mln2 mln1 mlp1}]
+band_leaf cmp_pull $cmp_pull [dict create resistors [list [list rd $diode_resistor nd VSS]] mirrored {mn mp}]
+band_leaf cmp_push $cmp_push [dict create resistors [list [list rd $diode_resistor VDD pd]] mirrored {mn mp}]
+band_leaf stage_loop $stage_loop {}
+band_leaf stage_drive $stage_drive {widths {OUT 1.0}}
+band_leaf rcomp {} [dict create across [list rc $rcomp_length OUT1 OUT] widths {OUT 1.0}]
 
 top_cell
 
