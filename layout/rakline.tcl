@@ -9,6 +9,7 @@ set rule(track_space) 0.2
 set rule(wire) 0.3
 set rule(rail) 1.0
 set rule(leaf_gap) 2.0
+set rule(shared_space) 1.0
 
 # Via pads (m1 to m4): cut area as Magic draws it, and the metal drawn around it
 array set via_cut {1 0.26 2 0.28 3 0.32}
@@ -229,16 +230,25 @@ proc stub {net x y {width 0}} {
     lappend stubs [list $net [ongrid $x] [ongrid [frame_y $y]] $width]
 }
 
-# Lay the row from x = start, a group of each type with its own rail and well.
+# Lay the row from x = start, a group of each type with its own rail and well. In a row of
+# the band every device's top is on one line, so that no stub of a short device runs
+# past a tall one's height, and the rail rises to each ring's bottom.
 proc lay_row {{widths {}} {start 0}} {
-    global row
+    global row band_mode
+    set line 0
+    if {$band_mode} {
+        foreach device $row {
+            lassign [device_frame $device] - - - bottom top
+            set line [expr {max($line, $top - $bottom)}]
+        }
+    }
     set x $start
     set previous ""
     set placed {}
     foreach device $row {
         set type [dict get $device type]
         set kind [dict get $device kind]
-        set box [outline_of [dict get $device cell]]
+        lassign [device_frame $device] box ring orient bottom top
         # A MIM's bottom plate keeps 1.34 um from any other m3.
         if {$previous ne "" && $previous ne $type} {
             set x [expr {$x + ($type eq "c" ? 4.0 : 3.0)}]
@@ -247,31 +257,15 @@ proc lay_row {{widths {}} {start 0}} {
         } elseif {$previous eq "c"} {
             set x [expr {$x + 2.0}]
         }
-        set orient 0
-        if {$kind eq "across"} {
-            # turned a quarter, so that the generator's y is our x
-            set ring [ring_of [dict get $device cell]]
-            set cx [ongrid [expr {$x - [lindex $box 1]}]]
-            set cy [ongrid [expr {-[lindex $ring 0]}]]
-            set orient 90
-            set ring [list [lindex $ring 1] [lindex $ring 0] [lindex $ring 3] [lindex $ring 2]]
-            set box [list [lindex $box 1] [lindex $box 0] [lindex $box 3] [lindex $box 2]]
-        } elseif {$kind eq "cap"} {
-            # no ring, so the plate sits just above the rails' level
-            set ring $box
-            set cx [ongrid [expr {$x - [lindex $box 0]}]]
-            set cy [ongrid [expr {0.6 - [lindex $box 1]}]]
-        } else {
-            set ring [ring_of [dict get $device cell]]
-            set cx [ongrid [expr {$x - [lindex $box 0]}]]
-            set cy [ongrid [expr {-[lindex $ring 1]}]]
-        }
+        set cx [ongrid [expr {$x - [lindex $box 0]}]]
+        set rise [expr {$band_mode ? $line - ($top - $bottom) : 0}]
+        set cy [ongrid [expr {$rise - $bottom}]]
         place [dict get $device cell] $cx $cy $orient
         dict set device x $cx
         dict set device y $cy
-        dict set device ring [list [expr {$cx + [lindex $ring 0]}] 0 [expr {$cx + [lindex $ring 2]}] [expr {$cy + [lindex $ring 3]}]]
+        dict set device ring [list [expr {$cx + [lindex $ring 0]}] [expr {$cy + $bottom}] [expr {$cx + [lindex $ring 2]}] [expr {$cy + [lindex $ring 3]}]]
         dict set device box $box
-        dict set device top [expr {$cy + [lindex $box 3] + ($kind eq "cap" ? 2.0 : 0)}]
+        dict set device top [expr {$cy + $top}]
         dict set device bottom [expr {$cy + [lindex $box 1]}]
         dict set device left [expr {$cx + [lindex $box 0]}]
         dict set device right [expr {$cx + [lindex $box 2]}]
@@ -282,6 +276,29 @@ proc lay_row {{widths {}} {start 0}} {
     set row $placed
     foreach device $row { wire_device $device $widths }
     rails
+}
+
+# Outline and ring of a device as placed in a row, its orientation, and the heights of its
+# ring's bottom (or, for a MIM, the rails' level) and of its top about its own origin
+proc device_frame {device} {
+    set box [outline_of [dict get $device cell]]
+    switch [dict get $device kind] {
+        across {
+            # turned a quarter, so that the generator's y is our x
+            set ring [ring_of [dict get $device cell]]
+            set ring [list [lindex $ring 1] [lindex $ring 0] [lindex $ring 3] [lindex $ring 2]]
+            set box [list [lindex $box 1] [lindex $box 0] [lindex $box 3] [lindex $box 2]]
+            return [list $box $ring 90 [lindex $ring 1] [lindex $box 3]]
+        }
+        cap {
+            # no ring, so the plate sits just above the rails' level
+            return [list $box $box 0 [expr {[lindex $box 1] - 0.6}] [expr {[lindex $box 3] + 2.0}]]
+        }
+        default {
+            set ring [ring_of [dict get $device cell]]
+            return [list $box $ring 0 [lindex $ring 1] [lindex $box 3]]
+        }
+    }
 }
 
 proc wire_device {device widths} {
@@ -350,7 +367,7 @@ proc wire_mos {device widths} {
         set tie_x [expr {$x + $side * ($far + $out)}]
         wire m2 $strap [list [expr {$x + $side * $far}] $source_y $tie_x $source_y]
         via $tie_x $source_y 1 2 $tie
-        rect m1 [expr {$x + $side * ($far - 0.115)}] 0 [expr {$x + $side * ($far + $out + max(0.3, [pad $tie 0] / 2.0))}] $source_y
+        rect m1 [expr {$x + $side * ($far - 0.115)}] $bottom [expr {$x + $side * ($far + $out + max(0.3, [pad $tie 0] / 2.0))}] $source_y
     } else {
         set width [net_width $source $widths]
         set at [expr {max($far, [lindex $sources end] + [pad $width 0.38] / 2.0 + 0.35)}]
@@ -367,7 +384,7 @@ proc wire_res {device widths} {
     via $x [expr {$y + $end}] 1 2
     stub $drain $x [expr {$y + $end}] [net_width $drain $widths]
     if {$source eq $body} {
-        rect m1 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$y - $end}]
+        rect m1 [expr {$x - 0.3}] [lindex $ring 1] [expr {$x + 0.3}] [expr {$y - $end}]
     } else {
         set side [expr {$x + 1.0}]
         via $x [expr {$y - $end}] 1 2
@@ -421,6 +438,11 @@ proc rails {} {
         set y [expr {(0.115 - $rule(rail)) / 2.0}]
         if {$band_mode} {
             rect m1 [expr {$left - 2.0}] [expr {-$rule(rail)}] [expr {$right + 2.0}] 0.115
+            foreach device $group {
+                set bottom [lindex [dict get $device ring] 1]
+                lassign [dict get $device ring] ring_left - ring_right
+                if {$bottom > 0 && $ring_right - $ring_left > 2.0} { rect m1 [expr {$ring_left + 0.5}] 0 [expr {$ring_right - 0.5}] [expr {$bottom + 0.115}] }
+            }
             lappend rails [list $net [expr {$left - 1.5}] [expr {$right + 1.5}] [frame_y $y] [expr {$left - 2.0}] [expr {$right + 2.0}]]
         } else {
             set exit [expr {$type eq "n" ? $left - 1.5 : $right + 1.5}]
@@ -684,7 +706,7 @@ proc shared_levels {} {
         set width $rule(wire)
         foreach net $level { set width [expr {max($width, [net_width $net $band_widths])}] }
         set size [pad $width]
-        set y [ongrid [expr {$y + $previous / 2.0 + $size / 2.0 + ($previous == 0 ? 0.2 : $rule(stub_space))}]]
+        set y [ongrid [expr {$y + $previous / 2.0 + $size / 2.0 + ($previous == 0 ? 0.2 : $rule(shared_space))}]]
         foreach net $level { dict set found $net [list $y $width] }
         set previous $size
     }
