@@ -337,7 +337,7 @@ proc wire_mos {device widths} {
         set drain_y [ongrid [expr {$y + $w / 4.0}]]
         set source_y [ongrid [expr {$y - $w / 4.0}]]
     }
-    set strap [expr {$nf == 1 ? $rule(wire) : min(1.0, $w / 4.0)}]
+    set strap_width [expr {$nf == 1 ? $rule(wire) : min(1.0, $w / 4.0)}]
 
     # Gate bar over the top contacts, via up at the device's centre
     set gate_y [expr {$y + $w / 2.0 + $gate_gap}]
@@ -352,28 +352,34 @@ proc wire_mos {device widths} {
     foreach column $drains { via [expr {$x + $side * $column}] $drain_y 1 2 }
     set width [net_width $drain $widths]
     set at [expr {min($near, [lindex $drains 0] - [pad $width 0.38] / 2.0 - 0.35)}]
-    wire m2 $strap [list [expr {$x + $side * $at}] $drain_y [expr {$x + $side * [lindex $drains end]}] $drain_y]
+    strap [expr {$x + $side * $at}] [expr {$x + $side * [lindex $drains end]}] $drain_y $strap_width
     stub $drain [expr {$x + $side * $at}] $drain_y $width
 
     # Source strap to the ring's far side, tied to the ring where the source is the body
     foreach column $sources { via [expr {$x + $side * $column}] $source_y 1 2 }
     set end [expr {max($far, [lindex $sources end])}]
-    wire m2 $strap [list [expr {$x + $side * [lindex $sources 0]}] $source_y [expr {$x + $side * $end}] $source_y]
+    strap [expr {$x + $side * [lindex $sources 0]}] [expr {$x + $side * $end}] $source_y $strap_width
     if {$source eq $body} {
         # m1 down the ring's side to the rail, since the ring's own li would drop tens of
         # ohms. A multi-finger device gets a cut array just outside its ring.
         set tie [expr {$nf > 1 ? 0.6 : 0}]
         set out [expr {$nf > 1 ? 0.3 : 0}]
         set tie_x [expr {$x + $side * ($far + $out)}]
-        wire m2 $strap [list [expr {$x + $side * $far}] $source_y $tie_x $source_y]
+        wire m2 $strap_width [list [expr {$x + $side * $far}] $source_y $tie_x $source_y]
         via $tie_x $source_y 1 2 $tie
         rect m1 [expr {$x + $side * ($far - 0.115)}] $bottom [expr {$x + $side * ($far + $out + max(0.3, [pad $tie 0] / 2.0))}] $source_y
     } else {
         set width [net_width $source $widths]
         set at [expr {max($far, [lindex $sources end] + [pad $width 0.38] / 2.0 + 0.35)}]
-        wire m2 $strap [list [expr {$x + $side * $far}] $source_y [expr {$x + $side * $at}] $source_y]
+        strap [expr {$x + $side * $far}] [expr {$x + $side * $at}] $source_y $strap_width
         stub $source [expr {$x + $side * $at}] $source_y $width
     }
+}
+
+# An m2 strap that ends on the vias at its ends, so that the straps of neighbours keep
+# their spacing however wide they are
+proc strap {from to y width} {
+    rect m2 $from [expr {$y - $width / 2.0}] $to [expr {$y + $width / 2.0}]
 }
 
 # Both ends of a resistor leave upwards, the lower one beside the body. A lower end on the
