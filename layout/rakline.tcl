@@ -160,10 +160,10 @@ proc outline_of {cell} {
 
 # Cell building
 #
-# A leaf is a row of devices, each in its own guard ring, with the ring bottoms on y = 0
-# so that an m1 rail under them ties the bodies. Every terminal leaves on an m3 stub going
-# up to an m2 track in a channel above the row. A stub crosses every track below its own,
-# so no two stubs may share an x.
+# A row holds devices each in its own guard ring, with the ring bottoms on y = 0 so that
+# an m1 rail under them ties the bodies. Every terminal leaves on an m3 stub going up to
+# an m2 track in a channel above the row. A stub crosses every track below its own, so no
+# two stubs may share an x.
 
 proc cell_begin {name} {
     global row stubs tracks exits
@@ -983,9 +983,9 @@ proc put {cell x y side nets} {
     return [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
 }
 
-# Tracks on m3 between the rows, stubs on m4. Where a stub from below and one from above
-# share an x, the lower one's track must lie below the upper one's, so nets are packed
-# in that order. Returns the channel's top.
+# Tracks on m3 in the channel under the band, stubs on m4. Where a stub from below and one
+# from above share an x, the lower one's track must lie below the upper one's, so nets are
+# packed in that order. Returns the channel's top.
 proc top_tracks {floor widths stubs edges left right} {
     global top_pins top_track
     array unset span
@@ -1332,8 +1332,8 @@ set bias {
 }
 
 # Tails, pairs, summing mirror, cascodes, floating control and rest loads. The devices on
-# GP and GN close both rows at the right, next to the comparators, and the rest loads
-# mln1 and mlp1 are mirrored so that their drains face that group. The pairs and the
+# GP and GN close both rows at the right, next to the comparators, and mln2, mln1 and
+# mlp1 are mirrored so that the rest loads' drains face that group. The pairs and the
 # fold sources are split into units of two fingers each, so that every unit keeps its
 # drain between its fingers as the schematic's two-finger device does.
 set input_stage {

@@ -2,17 +2,51 @@
 
 The layout is drawn by one Magic Tcl script, `rakline.tcl`, from the SKY130 kit's device generators. `make layout` runs it and writes every cell into one file, `build/layout/rakline.gds`, with a picture of the top cell in `build/layout/rakline.png`. `make layout-check` then runs signoff's DRC, LVS and extraction on the eight leaves (`signoff/rakline_leaves.toml`) and on the whole buffer (`signoff/rakline_core.toml`).
 
-## How a cell is built
+## Floor plan
 
-Each leaf is one row of devices, the NMOS group first and the PMOS group after it. Every device sits in its own guard ring, and the rings are placed with their bottom sides on one line, so that an m1 rail under the NMOS group ties their bodies to VSS and one under the PMOS group ties theirs to VDD. The PMOS group shares one n-well. A source on the body net is strapped to its ring and through m1 to the rail.
+The buffer is drawn for short signal nets. The input stage, both comparators, both output stages and Rc stand side by side in one band, in that order from left to right, so that GP and GN run only from the input stage's right end into the comparators, VGN and VGP only from the comparators into the output stages, and OUT1 from the input pairs past the comparators to the loop stage and Rc. OUT leaves at the right end of Rc and IN at the left end of the input stage.
 
-Every other terminal leaves its device on an m3 stub going straight up: the drain at the ring's left side, the gate at the centre and the source at the right side. The stubs land on m2 tracks in a channel above the row, one track per net, packed left to right. Since every stub runs upwards, no two stubs may share an x, and the script stops with an error if two come too close. A gate or drain on a supply lands on that supply's track, which a stub from the rail's exit joins to the rail. Ports leave at one end of their tracks through a via stack up to m4, the right end except in `input_stage`, whose ports leave at the left end next to the comparators. The supplies leave at the outer end of their rails.
+Below the band lie `bias` and `clamp`, with a channel of m3 tracks between them and the band. The bias lines, the clamp's four outputs and the supplies rise on m4 from that channel and land on the band's own tracks. The clamp sits with its switches under the comparators, so each of GP, GN, VGN and VGP gets only a short stub from it. `bias` lies to its left, under the input stage.
 
-A resistor (`res_high_po`, 1.41 um wide) is a straight body along y in its own substrate ring, at the end of the NMOS group. Its upper end leaves on a stub over the body, its lower end on a stub beside it, or, if it is on VSS, straight down to the ring. A MIM capacitor from the kit's generator ends the row. Its bottom plate leaves on an m3 stub from the plate, and its top plate rises on m4 past the plate before it drops to an m3 stub, since a bottom plate must keep 1.34 um from any other m3.
+The comparators take the finger widths of the class-AB references `mn4a` and `mp5a` in `bias`, but they do not stand beside them. There they would be about 90 um from the end of the input stage where GP and GN are formed, so they stand beside that end instead, about 100 um from the references. The references set the comparators' rest current only to first order anyway. The comparators' PMOS devices are drawn upside down, while `mp5a` is upright, and the current flows along x in both.
+
+The supplies reach the band at its left end and in the gap between the drive stage and Rc, where the drive stage's current enters its own rails. VDD, VSS and IBIAS are labelled at the left end of their tracks in the channel, IN at the left edge and OUT at the right edge. OUT1, VGN, VGP, GP and GN are labelled on their levels in the band, and VBNC, VBP, VBPC, VFN and VFP on their tracks in the channel.
+
+## The band
+
+Each leaf of the band has two rows. The NMOS devices (and the resistors) face up from a VSS rail below, and the PMOS devices, drawn upside down, face down from a VDD rail above, so that the leaf's channel of m2 tracks lies between its rows. Every terminal leaves its device on an m3 stub into that channel, from below or from above. A stub from below must end under a stub from above at the same x, and the script orders the tracks to suit.
+
+The nets that pass from leaf to leaf keep one level of the channel all along the band:
+
+| Level, from the bottom | Nets | Width (um) |
+|---|---|---|
+| 1 | GN | 0.3 |
+| 2 | OUT1 | 0.3 |
+| 3 | VGN | 0.3 |
+| 4 | VGP | 0.3 |
+| 5 | GP, OUT | 0.3, 1.0 |
+
+The levels are 1 um apart, so that the fast nets couple little to each other. A leaf runs such a track on to its left or right edge where the net goes on, and the top cell joins the leaves with straight m2 at that level. The leaf's other nets are packed above the shared levels. Where a stub of a shared net from above would have to pass one of the leaf's own nets from below, the script shifts the upper row a little along x until no stub crosses.
+
+Within a row the devices are lined up on their channel side rather than on their rail, so that a short device's stubs do not run the height of the tallest one. The rail rises in m1 to the bottom of each shorter ring. Both rows end together at the right, next to the following leaf, and the rows of neighbouring leaves are joined by m1 steps in the 2 um gaps.
+
+The input stage closes both rows at the right with the devices on GP and GN: `mln2`, `mln1`, `mncb` and `mnfb` below, and `mlp1`, `mpcb`, `mpfb` and `mlp2` above. `mln2`, `mln1` and `mlp1` are mirrored, so that the rest loads' drains face that group. The pairs sit as close to it as the summing mirror, the cascodes and the floating control allow, since OUT1 runs from them.
+
+## One-row cells
+
+`bias` and `clamp` are each one row of devices, the NMOS group first and the PMOS group after it. Every device sits in its own guard ring, and the rings are placed with their bottoms on one line, so that an m1 rail under the NMOS group ties their bodies to VSS and one under the PMOS group ties theirs to VDD. The PMOS group shares one n-well. A source on the body net is strapped to its ring and through m1 to the rail.
+
+Every other terminal leaves its device on an m3 stub going straight up, to an m2 track in a channel above the row. A gate or drain on a supply lands on that supply's track, which a stub from the rail's exit joins to the rail. Ports leave at one end of their tracks through a via stack up to m4, the right end in `bias` and the left end in `clamp`. The clamp's outputs GP, GN, VGN and VGP leave instead straight up from the top of their stubs, since their switches stand next to each other in the middle of the row.
+
+## Devices
+
+The drain of a MOS leaves at the ring's left side, the gate at the centre and the source at the right side. A mirrored device has its drain on the right and its source on the left. With an even number of fingers the sources take the outer columns, so that the drain, which is the signal node, has the smaller junction. The straps end on their vias, so that wider fingers do not bring the straps of neighbours together.
+
+A resistor (`res_high_po`, 1.41 um wide) is a straight body along y in its own substrate ring, at the end of the NMOS row. Its upper end leaves on a stub over the body, its lower end on a stub beside it, or, if it is on VSS, straight down to the ring. Rc is the same resistor laid along x, with a stub up from each end. A MIM capacitor from the kit's generator ends the clamp's row. Its bottom plate leaves on an m3 stub from the plate, and its top plate rises on m4 past the plate before it drops to an m3 stub, since a bottom plate must keep 1.34 um from any other m3.
 
 ## Device tables
 
-Each cell has one table in the script, with a line per device of the schematic:
+Each cell has one table in the script, with a line per device of the schematic. In the band, the NMOS lines form the lower row and the PMOS lines the upper row, each in table order.
 
 | Column | Meaning |
 |---|---|
@@ -23,9 +57,9 @@ Each cell has one table in the script, with a line per device of the schematic:
 | fingers | the fingers it is drawn with; each finger is W·count/fingers wide, rounded to 10 nm |
 | drain, gate, source | nets |
 
-A new W or L in a schematic is therefore a change in one line. For example, the drive stage is six loop stages: its PMOS line is `mp p 8 0.5 6 12`, which draws one device of 12 fingers of 4 um. LVS merges parallel devices, so the schematic's six instances of 8 um match it. With an even number of fingers the sources take the outer columns, so that the drain, which is the signal node, has the smaller junction.
+A new W or L in a schematic is therefore a change in one line. For example, the drive stage is six loop stages: its PMOS line is `mp p 8 0.5 6 12`, which draws one device of 12 fingers of 4 um. LVS merges parallel devices, so the schematic's six instances of 8 um match it. The script has been built with the comparators' devices and the input stage's pairs, tails, fold devices, cascodes and floating control at 0.7 and at 1.5 times their widths, and both passed DRC.
 
-The resistors, the capacitors and the matched pairs are options of the cell, next to its table: `diode_resistor` is the length of the comparators' source resistors, `clamp_capacitors` lists the clamp's MIMs, and `rcomp_length` is Rc's length.
+The resistors, the capacitors, the matched pairs and the mirrored devices are options of the cell, next to its table: `diode_resistor` is the length of the comparators' source resistors, `clamp_capacitors` lists the clamp's MIMs, and `rcomp_length` is Rc's length. The table `band_nets` gives each leaf of the band its ports' nets in the top cell, and `band_edges` the ports that run on to the leaf's edges.
 
 ## Matching
 
@@ -40,16 +74,26 @@ A matched pair is given as its two devices and a pattern, A for the first and B 
 
 The schematic draws the pairs and the fold sources as two-finger devices, with the drain between the fingers. Each unit keeps that form at half the width, so the drain and source areas of a device are those of the schematic. Each unit has its own ring, so the common centroid holds along the row but the units do not share a diffusion.
 
-The comparators take the finger widths of the devices that they mirror: 2 um fingers at L = 1 um like the class-AB references `mn4a` and `mp5a` in `bias` (whose 1 um NMOS is too narrow for two straps), and the output stages' 3.5 um and 4 um fingers in their diodes.
+## Wiring of the fast nets
 
-## Floor plan
+Wiring capacitance of each net in signoff's extraction of the whole buffer (`build/signoff/rakline_core/netlists/rakline.spice`), the sum of every extracted capacitor on the net:
 
-The top cell `rakline` has two rows with a channel of m3 tracks between them, and m4 stubs reach the channel from the leaves' exits. The bottom row holds `bias` and the output section (`stage_loop`, `rcomp`, `stage_drive`), with OUT at the right. The top row holds `clamp`, the two comparators and `input_stage`. The comparators sit side by side over the class-AB references of `bias`, in the same orientation, with the clamp to their left and the input stage to their right, so that GP and GN run only from the clamp's ports to the input stage's. A stub from below and one from above that share an x are resolved by putting the lower net's track below the upper one's.
+| Net | One row per leaf (fF) | Band (fF) |
+|---|---|---|
+| GP | 120.6 | 36.1 |
+| GN | 113.7 | 28.2 |
+| VGN | 96.9 | 27.8 |
+| VGP | 86.1 | 32.3 |
+| OUT1 | 100.3 | 56.6 |
+| OUT | 52.6 | 24.1 |
+| IN | 117.4 | 48.4 |
 
-The ports VDD, VSS, IBIAS and IN are labelled at the left end of their tracks, and OUT at the right end. OUT1, VGN, VGP, GP, GN and the bias lines are labelled on their tracks.
+Part of what is left is in the devices themselves, which the extraction counts as wiring: the gate contacts, and the contacted source and drain columns beside the gate fingers. In an extraction of the bare generated devices, the gates alone carry about 10 fF on GP (the comparators' PMOS), 6 fF on GN (their NMOS) and 21 fF on each of OUT1 and IN (the input pairs).
 
 ## Traps
 
 Magic drops a res_high_po's RPM layer (86/20) from every GDS that it writes after the first one holding that resistor, in the same session. The resistor then extracts as a plain poly resistor. The script therefore writes one GDS at the end and never one per cell.
 
 LVS does not compare a resistor's body terminal, so a guard ring of `rcomp` that is not tied to VSS still passes. The ring's tie to its rail is drawn on m1 over the ring's mcon strip.
+
+The MOS generator puts m1 on the gate contacts at both ends of every finger. In a row lined up on its channel side, that m1 at the rail's end of a tall device comes close to a shorter neighbour's rising rail, so the rail rises only under the middle of each ring, 0.5 um inside it.
