@@ -1,27 +1,54 @@
 # Rakline column buffer
-# The circuits are hand-written netlists and need no build step; signoff simulates them as they are.
+# The circuits are hand-written netlists. signoff simulates the leaves from their drawn layouts,
+# which make layout draws into build/.
 
 SIGNOFF ?= signoff
 CONFIG := signoff/rakline.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := bias input_stage cmp_pull cmp_push stage_loop stage_drive rcomp clamp
 
 # crossing runs, one bench and load at a time
 CROSSINGS := crossings/rakline_crossings.toml
 CROSSING_CORNERS := sf_cold sf_hot fs_cold fs_hot ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high ff_hot_3v0
 CROSSING_CASES := small:30p small:1n step:600p powerup:600p idle:600p static:600p
 
-.PHONY: all sim test pending crossings clean
+.PHONY: all sim test pending crossings clean layout layout-check
 
 all: test
 
-sim:
+sim: layout $(DRAWN:%=build/schematic/%.spice)
 	$(SIGNOFF) sim $(CONFIG) line --corner tt
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pending
+test: pending layout $(DRAWN:%=build/schematic/%.spice)
 	$(SIGNOFF) run $(CONFIG)
+
+layout: build/layout/rakline.gds build/layout/rakline.png
+
+build/layout/rakline.gds: layout/rakline.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rakline.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^LAYOUT WRITTEN' build/layout/magic.log || { grep -i -A2 error build/layout/magic.log; rm -f $@; exit 1; }
+
+build/layout/rakline.png: build/layout/rakline.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
+
+# The drawn cells are checked against copies of their schematics without the estimated
+# wire loads, which LVS refuses as ideal elements.
+layout-check: layout $(DRAWN:%=build/schematic/%.spice) build/schematic/rakline_core.spice
+	$(SIGNOFF) run signoff/rakline_leaves.toml --only drc,lvs,pex
+	$(SIGNOFF) run signoff/rakline_core.toml --only drc,lvs,pex
+
+# The whole buffer's schematic for its own configuration, the top with every leaf
+build/schematic/rakline_core.spice: schematic/rakline.spice $(DRAWN:%=build/schematic/%.spice)
+	cat $^ > $@
+
+build/schematic/%.spice: schematic/%.spice
+	mkdir -p build/schematic
+	grep -v -i '^c' $< > $@
 
 # A missed row exits 1 and the runs go on. Runs of one bench share a folder, so they never
 # run in parallel, and an exit of 2 or more (a run that could not be made) fails the target.

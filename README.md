@@ -48,7 +48,9 @@ The rows of our own and the figures at the other corners are listed in the desig
 | Command | What it does |
 |---|---|
 | `make sim` | runs the `line` bench at tt and prints its figures |
-| `make test` | prints `signoff/pending`, then runs `signoff run signoff/rakline.toml` over every corner |
+| `make test` | prints `signoff/pending`, draws the layout, then runs `signoff run signoff/rakline.toml` over every corner on the leaves' extracted layouts |
+| `make layout` | draws the layout with Magic into `build/layout/rakline.gds`, with a picture in `build/layout/rakline.png` |
+| `make layout-check` | runs signoff's DRC, LVS and extraction on every leaf (`signoff/rakline_leaves.toml`) and on the whole buffer (`signoff/rakline_core.toml`) |
 | `make crossings` | runs the shortest case of each bench once at the crossing corners of `crossings/rakline_crossings.toml`, outside CI, and writes the figures to `build/crossings/figures.txt` |
 
 `.ci/run` installs what CI needs and calls `make test`.
@@ -60,6 +62,7 @@ The rows of our own and the figures at the other corners are listed in the desig
 | `signoff` | the sign-off command: simulates the benches at every corner and holds each figure to its limit |
 | ngspice | the simulator that signoff drives |
 | SKY130 PDK in `$PDK_ROOT` | the g5v0d10v5 MOS, `res_high_po` and MIM capacitor models |
+| Magic and KLayout | the layout script, and the picture of the layout |
 | GNU make | the commands above |
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -70,6 +73,7 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 |---|---|
 | `schematic/` | one hand-written subcircuit per block, and the top cell `rakline` |
 | `bench/` | the ngspice testbenches |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `layout/` | the Magic script that draws the layout, and the script for its picture |
+| `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `doc/` | the design note, the design review and the design failures |
