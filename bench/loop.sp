@@ -48,6 +48,21 @@ meas ac fc when gain_db=0 fall=1
 meas ac phase_c find phase at=fc
 let pm = 180 + phase_c
 echo load 3e-6 crossover $&fc phase margin $&pm
+set fc_light = $&fc
+set pm_light = $&pm
+
+* segment phases at this crossover, from the voltage-injection run
+setplot ac1
+let front_phase = 180/pi*cph(v(gn)/v(inn))
+let comparator_phase = 180/pi*cph(v(vgp)/v(gn))
+let output_phase = 180/pi*cph(v(out1)/v(vgp))
+meas ac front_at_fc find front_phase at=$fc_light
+meas ac comparator_at_fc find comparator_phase at=$fc_light
+meas ac output_at_fc find output_phase at=$fc_light
+set front_light = $&front_at_fc
+set comparator_light = $&comparator_at_fc
+set output_light = $&output_at_fc
+setplot ac2
 if pm < worst_pm
   let worst_pm = pm
   let worst_fc = fc
@@ -121,6 +136,11 @@ end
 
 let phase_margin = worst_pm
 let crossover_mhz = worst_fc/1e6
-print phase_margin crossover_mhz
+let light_pm = $pm_light
+let light_fc_mhz = $fc_light/1e6
+let front_deg = $front_light
+let comparator_deg = $comparator_light
+let output_deg = $output_light
+print phase_margin crossover_mhz light_pm light_fc_mhz front_deg comparator_deg output_deg
 .endc
 .end
