@@ -23,8 +23,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pending layout $(DRAWN:%=build/schematic/%.spice)
+test: pending layout $(DRAWN:%=build/schematic/%.spice) build/schematic/rakline_core.spice
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/rakline_core.toml
+	$(SIGNOFF) run signoff/rakline_leaves.toml
 
 layout: build/layout/rakline.gds build/layout/rakline.png
 

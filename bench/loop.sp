@@ -16,6 +16,15 @@ xloop vdd 0 vgp vgn out1 stage_loop
 xdrive vdd 0 vgp vgn out stage_drive
 xrc out1 out 0 rcomp
 xclamp vdd 0 ib vfn vfp gp gn vgn vgp clamp
+
+* wiring between the leaves, as in the top cell
+cgp gp 0 4f
+cgn gn 0 4f
+cvgn vgn 0 6f
+cvgp vgp 0 5f
+cout1 out1 0 7f
+cout out 0 4f
+cin in 0 1f
 cl out 0 {cload}
 
 * INN follows OUT1 at DC, so the loop sets its own operating point

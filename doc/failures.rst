@@ -1,7 +1,7 @@
 Rakline design failures
 =======================
 
-Each failure met while building the first cut, with its cause and fix. Figures come from ``signoff sim signoff/rakline.toml BENCH --corner tt`` on the schematic, or from an AC run of the loop where that is said.
+Each failure met while building the buffer, with its cause and fix. Figures of the first cut come from ``signoff sim signoff/rakline.toml BENCH --corner tt`` on the schematic, or from an AC run of the loop where that is said. Figures of the second cut come from exploratory ngspice runs of the schematic outside signoff (one 20 mV or full step from rest into the given load, at the corner named, with the kit's corner models and the project's cells), unless a ``signoff run`` is named.
 
 Reference current with nowhere to go
 ------------------------------------
@@ -38,8 +38,8 @@ An overshoot measure that an oscillation passes
 
 The first ``small`` bench took the final value at the last instant of the line and divided by the output's own step. A 30 pF limit cycle then read as 0.8 % and 3 % in two runs, because the line happened to end near the top of a swing. The final value is now the mean of the line's last microsecond and the step is the 20 mV of the input, so the same limit cycle reads over 7000 %.
 
-Limit cycle at 30 pF (open)
----------------------------
+Limit cycle at 30 pF in the first cut
+-------------------------------------
 
 After any step into 30 pF the buffer oscillates rail to rail at about 2 MHz, at every corner, while 600 pF and 1 nF are well damped. An AC run of the loop opened at INN, with 3 uA to 300 uA of load current to set the output stages' bias, shows the cause. The loop has two integrators (the Miller comparator and the load) and the Rc zero sits at 1/(2π·Reff·CL), 9 to 12 MHz at 30 pF. The crossover lies between 4 and 13 MHz, and the comparator's Miller stage adds a pole near 3 MHz because its rest current is 0.5 uA. The phase at crossover was -213° to -263°.
 
@@ -51,4 +51,56 @@ Five attempts were recorded, each with ``small`` at 30 pF and 1 nF and ``step`` 
 #. A second capacitor of 0.2 to 2 pF from OUT1 into the input-side top fold node, which feeds back through the summing mirror. 0.5 pF read 3 % overshoot with the old measure, but the waveform showed the limit cycle.
 #. Indirect compensation into the cascode sources, with the comparators at two and four times their width and with output stages of half the width (AC only). The phase at crossover improved to between -186° and -240°, still short of -180°.
 
-None is kept. The fix must move the comparator's second pole well above the Rc zero at 30 pF, or put the loop's crossover above that zero at the small output currents of a 20 mV step, without raising the rest current past the 20 uA limit. Every 30 pF row stays in ``signoff/pending`` with its figure.
+None was kept. The second cut below changes the structure instead.
+
+Second cut: where the lag sat
+-----------------------------
+
+The second cut first kept the Miller comparators and moved their capacitors to the fold cascode sources. An AC run at tt, 30 pF and 3 uA of load current crossed at 7.6 to 7.8 MHz with a phase margin of 0 to 6 degrees. The segments showed three lags of similar size at 10 MHz: the comparator's second pole (about 40 degrees), the summing mirror's gate node gni (about 40 degrees, with the mirror in triode because VBNC left it too little drain voltage) and the fold nodes (about 20 degrees, with only 0.76 uA in each cascode). Raising the fold sources to 3 uA, giving VBNC and VBPC a larger triode drop and shrinking the mirror moved the margin by only a few degrees, because the comparator pole stayed.
+
+With L = 0.5 um in the comparators both comparators conducted at rest (4.7 uA each, with both output stages on). Drain-induced barrier lowering at the different output voltages ate the 2:1 skew. The comparator devices now use L = 1 um.
+
+Diode-loaded comparators
+------------------------
+
+Each comparator now drives a diode that both output stages mirror, so VGN and VGP swing only as far as the output current needs and GP and GN are the only high-impedance node ahead of the output stages. The first version (no Miller capacitor, Rc 5.6 kohm) cycled around the dead zone at 30 pF with about 10 mV of amplitude near 2.5 MHz (tt). The loop's phase stays near -180 degrees below the Rc zero, because GP and GN integrate, so any gain that the dead zone removes leaves the loop at that phase.
+
+Fix: rest loads of about 0.5 to 1 Mohm from GP and GN to their rest levels give the front end a finite gain (about 20 to 40). The output can then rest inside the dead band, and below the front end's own pole the loop has one integrator only. With the loads, the tt step overshot by 12 % instead of cycling. The band costs a static error of the dead zone divided by that gain, under 1 mV at mid-scale.
+
+Slew limited by the comparators
+-------------------------------
+
+With the diodes the output current is a mirror of the comparator current, and the first diode version slewed at 1.6 to 2.2 V/us into 600 pF at ss_hot (the limit is 3 V/us). The pull comparator's PMOS on GP limited the falling edge at about 280 uA. Four attempts were made:
+
+#. A diode ratio of one instead of two: 3.1 and 2.5 V/us, and the 30 pF step overshot by 35 %.
+#. A source resistor on each diode (about 1 to 2.6 kohm), which raises the mirror ratio only at high current: up to 4.0 and 3.2 V/us, but with 2.6 kohm the 30 pF full step went into a large-signal cycle at tt.
+#. A slew booster (a comparator device stacked on a diode, so that it conducts only for a large GP or GN swing): no gain in slew at ss_cold and 10 points more overshoot at 30 pF, from its gate load on GP and GN.
+#. Source resistors on the loop stage (kept): the loop stage then falls behind the drive stage at high current, so the drive stage takes more than six times the loop stage's current during a full step, and Reff shrinks while the error is large. Slew rose to 3.8 V/us and more at ss_hot, and the 600 pF settling fell below 4.5 us.
+
+Large-signal cycle at 30 pF
+---------------------------
+
+A full step into 30 pF left the buffer in a sustained cycle of about 1 V at 8 to 10 MHz at ss_cold and sometimes ss_hot (for example a final level of 1.70 V for 1.65 V). GP and GN swing by half a volt in that cycle, and the folded cascode slews them at only a few volts per microsecond, so the turn-round comes too late. The loop bench shows the same thing linearly. At 300 uA of load current the loop crosses near 40 MHz with a negative phase margin.
+
+Raising every bias current by half removed the cycle at every corner, but drew 24 uA (the limit is 20 uA). Raising only the input stage's currents did not remove it. A Miller capacitor of about 8 fF from each comparator's output back to the gate that it senses (VGN to GP, VGP to GN) did: the comparator's own output swing pulls GP and GN back during the turn-round. At small signals the same capacitors slow the front end, which Rc of 12 kohm and the loop-stage resistors pay for.
+
+Static error from the rest loads
+--------------------------------
+
+The first rest loads returned GP to the comparator replica's level in ``bias``. GP rests 20 to 70 mV below that level once the floating control shares the fold current, so the load carried a current that the front end had to match with an input error. Falling lines ended 4 to 6.7 mV high (``signoff run`` on the schematic, 600 pF, ff_cold and ff_hot), against 1 to 2 mV on rising lines. GP's load now returns to a diode of its own in ``bias`` that sits about 40 mV lower, and the worst static error fell to 3.9 mV (ff_cold, 600 pF, ``signoff run`` on the schematic with the layout's wire loads).
+
+Wire loads from the first layout
+--------------------------------
+
+The first full layout put 114 to 121 fF of wiring on GP and GN. With 30 fF instead of the schematic's 5 fF on each, the 20 mV step at ss_hot overshot by 25 %. The layout was redrawn as one band of two rows, which brought GP and GN down to 36 and 28 fF, and Rc went from 10 to 12 kohm, with the loop-stage resistors at 1.6 kohm, to restore the margin.
+
+Open: phase margin at 300 uA and at the rails
+---------------------------------------------
+
+The ``loop`` bench's row of our own asks for 45 degrees at 3 uA and 300 uA, sunk and sourced. The second cut gives 14 to 55 degrees at 3 uA and negative margins at 300 uA, where the comparator's transconductance and the loop stage's have grown about tenfold and the crossover sits near 40 MHz, above the fold nodes' and the comparator's poles. Three attempts were recorded on AC at tt and 30 pF (3 uA / 300 uA margins, sourced):
+
+#. Loop-stage resistors 1.1 kohm, Miller capacitors 8 fF, diode resistors 1.1 kohm: 23 / -98 degrees.
+#. Loop-stage resistors 2.6 kohm: 23 / -40 degrees.
+#. Loop-stage resistors 2.6 kohm, Miller capacitors 18 fF, diode resistors 0.5 kohm: 28 / -16 degrees, but with the layout's wire loads the 20 mV step at ss_hot then overshot by 32 %.
+
+The time-domain rows hold at every corner all the same, because a transient passes through the high-current state in tens of nanoseconds. The row stays in ``signoff/pending`` with its best figure. The steps near the rails have the same cause: at VDD-0.25 V only the NMOS pair is on and the output PMOS is in triode. Three settings of the Miller capacitor gave 12, 14.5 and 17.6 % on the rising step at ff_hot and 26, 15 and 2.5 % on the falling step at ff_cold, so no single value met both. That row stays in ``signoff/pending`` too.

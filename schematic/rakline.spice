@@ -12,4 +12,13 @@ xdrive VDD VSS VGP VGN OUT stage_drive
 xrc OUT1 OUT VSS rcomp
 xclamp VDD VSS IBIAS VFN VFP GP GN VGN VGP clamp
 
+* wiring between the leaves, from the whole buffer's extraction
+cgp GP VSS 4f
+cgn GN VSS 4f
+cvgn VGN VSS 6f
+cvgp VGP VSS 5f
+cout1 OUT1 VSS 7f
+cout OUT VSS 4f
+cin IN VSS 1f
+
 .ends rakline
