@@ -126,7 +126,19 @@ proc place {cell x y {orient 0}} {
     return $instance
 }
 
+# Magic names a generated cell by a hash of its parameters' values, and two devices can
+# share one. The second would then be drawn into the first one's cell. A length written
+# with one more zero is the same device under another name.
 proc generated {device parameters} {
+    global generated_cells
+    while 1 {
+        set full [magic::gencell_defaults $device sky130 [dict create {*}$parameters]]
+        set name ${device}_[magic::get_gencell_hash $full]
+        if {![info exists generated_cells($name)] || $generated_cells($name) eq $full} break
+        set length [dict get $parameters l]
+        dict set parameters l [string cat $length [expr {[string first . $length] < 0 ? ".0" : "0"}]]
+    }
+    set generated_cells($name) $full
     return [magic::gencell_makecell sky130::$device {*}$parameters]
 }
 

@@ -97,3 +97,5 @@ Magic drops a res_high_po's RPM layer (86/20) from every GDS that it writes afte
 LVS does not compare a resistor's body terminal, so a guard ring of `rcomp` that is not tied to VSS still passes. The ring's tie to its rail is drawn on m1 over the ring's mcon strip.
 
 The MOS generator puts m1 on the gate contacts at both ends of every finger. In a row lined up on its channel side, that m1 at the rail's end of a tall device comes close to a shorter neighbour's rising rail, so the rail rises only under the middle of each ring, 0.5 um inside it.
+
+Magic names a generated device's cell by a hash of its parameters' values, and two different devices can get one name. The loop stage's PMOS (two fingers of 4 um) and the input stage's floating PMOS (one finger of 8 um, both 0.5 um long) did, and the second was drawn into the first one's cell, on top of it. The script keeps the parameters of every name that it has made, and on a clash writes the length with one more zero, which draws the same device under another name.
