@@ -792,8 +792,8 @@ proc band_tracks {stubs fixed base edges left right widths} {
     dict for {net sides} $edges {
         if {![info exists span($net)]} { error "port $net has no terminal" }
         lassign $span($net) low high
-        if {"left" in $sides} { set low $left }
-        if {"right" in $sides} { set high $right }
+        if {"left" in $sides} { set low [expr {min($low, $left)}] }
+        if {"right" in $sides} { set high [expr {max($high, $right)}] }
         set span($net) [list $low $high]
     }
 
@@ -887,8 +887,11 @@ proc band_cell {name table ports nets edges {options {}}} {
         resistor_across {*}[dict get $options across]
         set devices $row
     }
-    set lower [lmap device $devices { expr {[dict get $device type] eq "p" ? [continue] : $device} }]
-    set upper [lmap device $devices { expr {[dict get $device type] eq "p" ? $device : [continue]} }]
+    # A MIM capacitor opens the upper row, since the top cell's m4 stubs rise past the lower
+    # row to the channel.
+    set lower [lmap device $devices { expr {[dict get $device type] eq "n" ? $device : [continue]} }]
+    set upper [concat [lmap device $devices { expr {[dict get $device type] eq "c" ? $device : [continue]} }] \
+        [lmap device $devices { expr {[dict get $device type] eq "p" ? $device : [continue]} }]]
     lassign [shared_levels] levels base
     set fixed [dict create]
     dict for {port net} $nets {
@@ -950,6 +953,21 @@ proc band_cell {name table ports nets edges {options {}}} {
     dict for {net track} $tracks {
         lassign $track y width low high
         wire m2 $width [list $low $y $high $y]
+    }
+
+    # Stubs of one net from both rows may meet on their track closer than two pads may
+    # stand, and their pads are then joined.
+    foreach a $all {
+        lassign $a net xa - width_a side_a
+        if {$side_a ne "n"} continue
+        foreach b $all {
+            lassign $b net_b xb - width_b side_b
+            if {$side_b ne "p" || $net_b ne $net || $xa == $xb} continue
+            set size [expr {max([pad $width_a], [pad $width_b])}]
+            if {abs($xa - $xb) >= $size + $rule(stub_space)} continue
+            lassign [dict get $tracks $net] y
+            rect m3 [expr {min($xa, $xb)}] [expr {$y - $size / 2.0}] [expr {max($xa, $xb)}] [expr {$y + $size / 2.0}]
+        }
     }
 
     # Ports on their tracks, at the end that runs on, or on their rails
@@ -1333,8 +1351,10 @@ set bias {
     mn5    n  2    8    1  1  VFP   VBN   VSS
     mn4b   n  2    0.5  1  1  VFN   VFN   VRN
     mn4a   n  1    1    1  1  VRN   VRN   VSS
-    mp5a   p  2    1    1  1  VRP   VRP   VDD
-    mp5b   p  4    0.5  1  1  VFP   VFP   VRP
+    mn6    n  1    8    1  1  VRP   VBN   VSS
+    mp6    p  0.42 1.2  1  1  VRP   VRP   VDD
+    mp5a   p  2    1    1  1  fp1   fp1   VDD
+    mp5b   p  4    0.5  1  1  VFP   VFP   fp1
     mp4    p  6    8    1  1  VFN   VBP   VDD
     mp1    p  6    8    1  1  pref2 VBP   VDD
     mp1c   p  6    1    1  1  VBP   VBPC  pref2
@@ -1344,8 +1364,8 @@ set bias {
 }
 
 # Tails, pairs, summing mirror, cascodes, floating control and rest loads. The devices on
-# GP and GN close both rows at the right, next to the comparators, and mln2, mln1 and
-# mlp1 are mirrored so that the rest loads' drains face that group. The pairs and the
+# GP and GN close both rows at the right, next to the comparators, and mln3, mln2, mln1
+# and mlp1 are mirrored so that the rest loads' drains face that group. The pairs and the
 # fold sources are split into units of two fingers each, so that every unit keeps its
 # drain between its fingers as the schematic's two-finger device does.
 set input_stage {
@@ -1358,7 +1378,8 @@ set input_stage {
     mnb    n  1.2   3.3  1  1  bb    gni   VSS
     mnca   n  4     1    1  1  gni   VBNC  ba
     mnfa   n  4     0.5  1  1  gpi   VFN   gni
-    mln2   n  0.42  20   1  1  nl1   VDD   VRN
+    mln3   n  0.42  20   1  1  nl2   VDD   VRN
+    mln2   n  0.42  20   1  1  nl1   VDD   nl2
     mln1   n  0.42  20   1  1  GN    VDD   nl1
     mncb   n  4     1    1  1  GN    VBNC  bb
     mnfb   n  4     0.5  1  1  GP    VFN   GN
@@ -1384,12 +1405,15 @@ set input_matched {
 }
 
 # The comparators' devices take the finger widths of the devices that they mirror, the
-# class-AB references in bias and the output stages. The devices that drive VGN and VGP
-# are mirrored, so that their drains face the output stages.
+# class-AB references in bias and the output stages, with two exceptions. The NMOS on GN
+# have fingers of 2 um, twice those of mn4a, since a finger of a multi-finger device needs
+# 1.2 um for its two straps. The pull diode's 4.5 um make no whole number of the loop
+# stage's 3.5 um fingers, so it has two of 2.25 um. The devices that drive VGN and VGP are
+# mirrored, so that their drains face the output stages.
 set cmp_pull {
-    mn  n  12  1    1  6  VGN  GN   VSS
-    md  n  7   0.5  1  2  VGN  VGN  nd
-    mp  p  12  1    1  6  VGN  GP   VDD
+    mn  n  10   1    1  5   VGN  GN   VSS
+    md  n  4.5  0.5  1  2   VGN  VGN  nd
+    mp  p  12   1    1  6   VGN  GP   VDD
 }
 set cmp_push {
     mn  n  4   1    1  2  VGP  GN   VSS
@@ -1400,10 +1424,17 @@ set cmp_push {
 # Diode source resistors, about 1 kohm
 set diode_resistor 3.5
 
+# Miller capacitors, top plate first
+set pull_capacitor {cc 2 2 VGN GP}
+set push_capacitor {cc 2 2 VGP GN}
+
 set stage_loop {
-    mn  n  3.5  0.5  1  1  OUT1 VGN VSS
-    mp  p  8    0.5  1  2  OUT1 VGP VDD
+    mn  n  3.5  0.5  1  1  OUT1 VGN sn
+    mp  p  8    0.5  1  2  OUT1 VGP sp
 }
+
+# Source resistors, about 1.6 kohm
+set source_resistor 6
 
 # six loop stages, drawn as one device of each type with the loop stage's fingers
 set stage_drive {
@@ -1411,8 +1442,8 @@ set stage_drive {
     mp  p  8    0.5  6  12  OUT VGP VDD
 }
 
-# Rc length in um, about 5.6 kohm
-set rcomp_length 29.3
+# Rc length in um, about 12 kohm
+set rcomp_length 50.9
 
 # The switches on GP, GN, VGN and VGP stand together, and their ports leave upwards from
 # their stubs, so that the clamp adds only short stubs to the fast nets.
@@ -1464,10 +1495,13 @@ proc band_leaf {name table options} {
 mos_cell bias $bias {VDD VSS IBIAS VBN VBNC VBP VBPC VFN VFP VRN VRP}
 mos_cell clamp $clamp {VDD VSS VBN VFN VFP GP GN VGN VGP} \
     [dict create capacitors $clamp_capacitors exits left at_stub {GP GN VGN VGP}]
-band_leaf input_stage $input_stage [dict create matched $input_matched mirrored {mln2 mln1 mlp1}]
-band_leaf cmp_pull $cmp_pull [dict create resistors [list [list rd $diode_resistor nd VSS]] mirrored {mn mp}]
-band_leaf cmp_push $cmp_push [dict create resistors [list [list rd $diode_resistor VDD pd]] mirrored {mn mp}]
-band_leaf stage_loop $stage_loop {}
+band_leaf input_stage $input_stage [dict create matched $input_matched mirrored {mln3 mln2 mln1 mlp1}]
+band_leaf cmp_pull $cmp_pull [dict create resistors [list [list rd $diode_resistor nd VSS]] \
+    capacitors [list $pull_capacitor] mirrored {mn mp}]
+band_leaf cmp_push $cmp_push [dict create resistors [list [list rd $diode_resistor VDD pd]] \
+    capacitors [list $push_capacitor] mirrored {mn mp}]
+band_leaf stage_loop $stage_loop [dict create resistors [list \
+    [list rn $source_resistor sn VSS] [list rp $source_resistor VDD sp]]]
 band_leaf stage_drive $stage_drive {widths {OUT 1.0}}
 band_leaf rcomp {} [dict create across [list rc $rcomp_length OUT1 OUT] widths {OUT 1.0}]
 

@@ -8,7 +8,7 @@ The buffer is drawn for short signal nets. The input stage, both comparators, bo
 
 Below the band lie `bias` and `clamp`, with a channel of m3 tracks between them and the band. The bias lines, the clamp's four outputs and the supplies rise on m4 from that channel and land on the band's own tracks. The clamp sits with its switches under the comparators, so each of GP, GN, VGN and VGP gets only a short stub from it. `bias` lies to its left, under the input stage.
 
-The comparators take the finger widths of the class-AB references `mn4a` and `mp5a` in `bias`, but they do not stand beside them. There they would be about 90 um from the end of the input stage where GP and GN are formed, so they stand beside that end instead, about 100 um from the references. The references set the comparators' rest current only to first order anyway. The comparators' PMOS devices are drawn upside down, while `mp5a` is upright, and the current flows along x in both.
+The comparators' PMOS take the finger width of the class-AB reference `mp5a` in `bias`. Their NMOS have fingers of 2 um, twice those of `mn4a`, since a finger of a multi-finger device needs 1.2 um for its two straps. The comparators do not stand beside the references. There they would be 90 to 110 um from the end of the input stage where GP and GN are formed, so they stand beside that end instead, 100 to 150 um from the references. The references set the comparators' rest current only to first order anyway. The comparators' PMOS devices are drawn upside down, while `mp5a` is upright, and the current flows along x in both.
 
 The supplies reach the band at its left end and in the gap between the drive stage and Rc, where the drive stage's current enters its own rails. VDD, VSS and IBIAS are labelled at the left end of their tracks in the channel, IN at the left edge and OUT at the right edge. OUT1, VGN, VGP, GP and GN are labelled on their levels in the band, and VBNC, VBP, VBPC, VFN and VFP on their tracks in the channel.
 
@@ -26,11 +26,13 @@ The nets that pass from leaf to leaf keep one level of the channel all along the
 | 4 | VGP | 0.3 |
 | 5 | GP, OUT | 0.3, 1.0 |
 
-The levels are 1 um apart, so that the fast nets couple little to each other. A leaf runs such a track on to its left or right edge where the net goes on, and the top cell joins the leaves with straight m2 at that level. The leaf's other nets are packed above the shared levels. Where a stub of a shared net from above would have to pass one of the leaf's own nets from below, the script shifts the upper row a little along x until no stub crosses.
+The levels are 1 um apart, so that the fast nets couple little to each other. A leaf runs such a track on to its left or right edge where the net goes on, and the top cell joins the leaves with straight m2 at that level. The leaf's other nets are packed above the shared levels. Where a stub of a shared net from above would have to pass one of the leaf's own nets from below, the script shifts the upper row a little along x until no stub crosses. Where stubs of one net from both rows meet on their track closer than two pads may stand, their pads are joined on m3.
+
+The comparators' Miller capacitors open the upper row at its left end, because the m4 stubs that the top cell raises from the channel below pass the lower row. In the pull comparator the capacitor fits over the longer lower row, and it makes the push comparator about 5 um wider.
 
 Within a row the devices are lined up on their channel side rather than on their rail, so that a short device's stubs do not run the height of the tallest one. The rail rises in m1 to the bottom of each shorter ring. Both rows end together at the right, next to the following leaf, and the rows of neighbouring leaves are joined by m1 steps in the 2 um gaps.
 
-The input stage closes both rows at the right with the devices on GP and GN: `mln2`, `mln1`, `mncb` and `mnfb` below, and `mlp1`, `mpcb`, `mpfb` and `mlp2` above. `mln2`, `mln1` and `mlp1` are mirrored, so that the rest loads' drains face that group. The pairs sit as close to it as the summing mirror, the cascodes and the floating control allow, since OUT1 runs from them.
+The input stage closes both rows at the right with the devices on GP and GN: `mln3`, `mln2`, `mln1`, `mncb` and `mnfb` below, and `mlp1`, `mpcb`, `mpfb` and `mlp2` above. `mln3`, `mln2`, `mln1` and `mlp1` are mirrored, so that the rest loads' drains face that group. The pairs sit as close to it as the summing mirror, the cascodes and the floating control allow, since OUT1 runs from them.
 
 ## One-row cells
 
@@ -42,7 +44,7 @@ Every other terminal leaves its device on an m3 stub going straight up, to an m2
 
 The drain of a MOS leaves at the ring's left side, the gate at the centre and the source at the right side. A mirrored device has its drain on the right and its source on the left. With an even number of fingers the sources take the outer columns, so that the drain, which is the signal node, has the smaller junction. The straps end on their vias, so that wider fingers do not bring the straps of neighbours together.
 
-A resistor (`res_high_po`, 1.41 um wide) is a straight body along y in its own substrate ring, at the end of the NMOS row. Its upper end leaves on a stub over the body, its lower end on a stub beside it, or, if it is on VSS, straight down to the ring. Rc is the same resistor laid along x, with a stub up from each end. A MIM capacitor from the kit's generator ends the clamp's row. Its bottom plate leaves on an m3 stub from the plate, and its top plate rises on m4 past the plate before it drops to an m3 stub, since a bottom plate must keep 1.34 um from any other m3.
+A resistor (`res_high_po`, 1.41 um wide) is a straight body along y in its own substrate ring, at the end of the NMOS row. Its upper end leaves on a stub over the body, its lower end on a stub beside it, or, if it is on VSS, straight down to the ring. Rc is the same resistor laid along x, with a stub up from each end. A MIM capacitor from the kit's generator ends the clamp's row and opens the upper row of each comparator. Its bottom plate leaves on an m3 stub from the plate, and its top plate rises on m4 past the plate before it drops to an m3 stub, since a bottom plate must keep 1.34 um from any other m3.
 
 ## Device tables
 
@@ -59,7 +61,7 @@ Each cell has one table in the script, with a line per device of the schematic. 
 
 A new W or L in a schematic is therefore a change in one line. For example, the drive stage is six loop stages: its PMOS line is `mp p 8 0.5 6 12`, which draws one device of 12 fingers of 4 um. LVS merges parallel devices, so the schematic's six instances of 8 um match it. The script has been built with the comparators' devices and the input stage's pairs, tails, fold devices, cascodes and floating control at 0.7 and at 1.5 times their widths, and both passed DRC.
 
-The resistors, the capacitors, the matched pairs and the mirrored devices are options of the cell, next to its table: `diode_resistor` is the length of the comparators' source resistors, `clamp_capacitors` lists the clamp's MIMs, and `rcomp_length` is Rc's length. The table `band_nets` gives each leaf of the band its ports' nets in the top cell, and `band_edges` the ports that run on to the leaf's edges.
+The resistors, the capacitors, the matched pairs and the mirrored devices are options of the cell, next to its table: `diode_resistor` is the length of the comparators' source resistors, `pull_capacitor` and `push_capacitor` are their Miller capacitors, `source_resistor` is the length of the loop stage's source resistors, `clamp_capacitors` lists the clamp's MIMs, and `rcomp_length` is Rc's length. The table `band_nets` gives each leaf of the band its ports' nets in the top cell, and `band_edges` the ports that run on to the leaf's edges.
 
 ## Matching
 
@@ -76,19 +78,19 @@ The schematic draws the pairs and the fold sources as two-finger devices, with t
 
 ## Wiring of the fast nets
 
-Wiring capacitance of each net in signoff's extraction of the whole buffer (`build/signoff/rakline_core/netlists/rakline.spice`), the sum of every extracted capacitor on the net:
+Wiring capacitance of each net, the sum of every extracted capacitor on it, in signoff's extraction of the whole buffer (`build/signoff/rakline_core/netlists/rakline.spice`) and of the leaves (`build/signoff/rakline_leaves/netlists/`). The leaves' column adds up the leaves' ports on the net. The difference is what the top cell's wiring adds, which the leaves' extracted netlists leave out.
 
-| Net | One row per leaf (fF) | Band (fF) |
-|---|---|---|
-| GP | 120.6 | 36.1 |
-| GN | 113.7 | 28.2 |
-| VGN | 96.9 | 27.8 |
-| VGP | 86.1 | 32.3 |
-| OUT1 | 100.3 | 56.6 |
-| OUT | 52.6 | 24.1 |
-| IN | 117.4 | 48.4 |
+| Net | Whole buffer (fF) | In the leaves (fF) | Added by the top cell (fF) |
+|---|---|---|---|
+| GP | 39.6 | 35.1 | 4.5 |
+| GN | 31.3 | 26.2 | 5.1 |
+| VGN | 30.9 | 23.7 | 7.2 |
+| VGP | 35.6 | 31.6 | 3.9 |
+| OUT1 | 60.9 | 52.9 | 7.9 |
+| OUT | 26.1 | 19.8 | 6.2 |
+| IN | 57.6 | 56.6 | 0.9 |
 
-Part of what is left is in the devices themselves, which the extraction counts as wiring: the gate contacts, and the contacted source and drain columns beside the gate fingers. In an extraction of the bare generated devices, the gates alone carry about 10 fF on GP (the comparators' PMOS), 6 fF on GN (their NMOS) and 21 fF on each of OUT1 and IN (the input pairs).
+In the first floor plan, with every leaf drawn as one row, the same nets carried 53 to 121 fF. Part of what is left is in the devices themselves, which the extraction counts as wiring: the gate contacts, and the contacted source and drain columns beside the gate fingers. In an extraction of the bare generated devices, the gates alone carry about 10 fF on GP (the comparators' PMOS) and 21 fF on each of OUT1 and IN (the input pairs).
 
 ## Traps
 
