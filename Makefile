@@ -42,8 +42,9 @@ layout-check: layout $(DRAWN:%=build/schematic/%.spice) build/schematic/rakline_
 	$(SIGNOFF) run signoff/rakline_leaves.toml --only drc,lvs,pex
 	$(SIGNOFF) run signoff/rakline_core.toml --only drc,lvs,pex
 
-# The whole buffer's schematic for its own configuration, the top with every leaf
-build/schematic/rakline_core.spice: schematic/rakline.spice $(DRAWN:%=build/schematic/%.spice)
+# The whole buffer's schematic for its own configuration, the top with every leaf. The
+# top's wire loads between the leaves are stripped too, since the drawn wiring stands for them.
+build/schematic/rakline_core.spice: build/schematic/rakline.spice $(DRAWN:%=build/schematic/%.spice)
 	cat $^ > $@
 
 build/schematic/%.spice: schematic/%.spice
