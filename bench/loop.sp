@@ -18,13 +18,13 @@ xrc out1 out 0 rcomp
 xclamp vdd 0 ib vfn vfp gp gn vgn vgp clamp
 
 * wiring between the leaves, as in the top cell
-cgp gp 0 4f
-cgn gn 0 4f
-cvgn vgn 0 6f
-cvgp vgp 0 5f
-cout1 out1 0 7f
-cout out 0 4f
-cin in 0 1f
+cgp gp 0 4.5f
+cgn gn 0 5.1f
+cvgn vgn 0 7.2f
+cvgp vgp 0 3.9f
+cout1 out1 0 7.9f
+cout out 0 6.2f
+cin in 0 0.9f
 cl out 0 {cload}
 
 * INN follows OUT1 at DC, so the loop sets its own operating point

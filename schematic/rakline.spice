@@ -13,12 +13,12 @@ xrc OUT1 OUT VSS rcomp
 xclamp VDD VSS IBIAS VFN VFP GP GN VGN VGP clamp
 
 * wiring between the leaves, from the whole buffer's extraction
-cgp GP VSS 4f
-cgn GN VSS 4f
-cvgn VGN VSS 6f
-cvgp VGP VSS 5f
-cout1 OUT1 VSS 7f
-cout OUT VSS 4f
-cin IN VSS 1f
+cgp GP VSS 4.5f
+cgn GN VSS 5.1f
+cvgn VGN VSS 7.2f
+cvgp VGP VSS 3.9f
+cout1 OUT1 VSS 7.9f
+cout OUT VSS 6.2f
+cin IN VSS 0.9f
 
 .ends rakline
