@@ -1,126 +1,139 @@
 Rakline design note
 ===================
 
-This note describes the first cut of the Rakline buffer as transistors and shows how it meets the design budgets. Every figure comes either from a hand calculation (said so) or from ``signoff run signoff/rakline.toml``, run on 2026-12-23 on the schematic with estimated wire loads. No layout exists yet, so no figure here is extracted.
+This note describes the second cut of the Rakline buffer, the one that is drawn. Unless a figure says otherwise it comes from ``signoff run signoff/rakline.toml``, run on 2026-12-24 with every leaf simulated from its extracted layout (Magic, capacitance only) under the top netlist, whose few nets between leaves carry wire loads taken from the extraction of the whole buffer. Hand estimates are said to be so.
 
 How the buffer works
 --------------------
 
-The input stage is a complementary folded cascode. Its two pairs fold into a cascoded summing circuit whose output nodes GP and GN are joined by a floating class-AB control. GP and GN are therefore the gates of a class-AB pair with a defined rest current, set by two translinear loops in ``bias``. Each comparator is a copy of that pair with a 2:1 skew. In ``cmp_pull`` the NMOS is the stronger, so at rest it sits in triode and holds VGN about 20 mV above VSS. In ``cmp_push`` the PMOS is the stronger and holds VGP near VDD. Both output stages are then off.
+The input stage is a complementary folded cascode. Its pairs fold into a cascoded summing circuit whose output nodes GP and GN are joined by a floating class-AB control, biased by VFP and VFN from translinear stacks in ``bias``. GP and GN are the only high-impedance node ahead of the output stages.
 
-When IN rises above OUT1, the folded cascode pushes GP and GN up. The floating control holds GP near its rest level while GN rises, so the NMOS of ``cmp_push`` overpowers its PMOS and pulls VGP down, and the PMOS sides of both stages turn on. A falling input does the mirror image through GP and ``cmp_pull``. The loop stage closes the loop at OUT1, the drive stage carries six times its current into the panel, and Rc between OUT1 and OUT adds the stabilising zero without throttling the drive stage.
+Each comparator is a PMOS on GP against an NMOS on GN, ratioed 2:1 against its replica in ``bias``. In ``cmp_pull`` the NMOS is the stronger device, so at rest it sits in triode and holds VGN near VSS. In ``cmp_push`` the PMOS is the stronger and holds VGP near VDD. Both output stages are then off. Unlike the first cut, the comparator's output is not a high-impedance node. Each comparator drives a diode (``xmd``) that both output stages mirror, so a comparator that wins passes its excess current into the diode and the output stages carry a fixed multiple of it. VGN and VGP therefore swing only as far as the output current needs, and the diode is the swing clamp that the plan asks for.
 
-Each comparator carries a 0.1 pF MIM capacitor from its output back to the gate that it senses (VGN to GP, VGP to GN). Without it GP and GN wind up by volts during a step, and the buffer limit-cycles rail to rail at every load (see the Design failures note). With it the comparator becomes a Miller integrator of the input stage's current. The skew still decides which output stage may turn on, and the integrator removes the dead zone, so the line error at 600 pF stays under 1.2 mV at every corner.
+When IN rises above OUT1, GP and GN rise, the push comparator's NMOS overpowers its PMOS and the PMOS sides of both output stages turn on. A falling input does the mirror image through ``cmp_pull``. The loop stage closes the loop at OUT1, the drive stage carries six times its current into the panel, and Rc between OUT1 and OUT adds the zero that keeps the loop stable at small loads.
+
+Four details are not in the reference paper, and each answers a failure recorded in the Rakline design failures note:
+
+- Rest loads (long thin MOS, about 0.5 to 1 Mohm) return GP and GN to their rest levels, so the front end has a finite gain of 20 to 40. The output then rests inside the dead zone instead of the integrator hunting from one comparator to the other. GP's load returns to a diode of its own in ``bias`` (``xmp6``), GN's to the comparator replica's level VRN.
+- A Miller capacitor of 8 fF from each comparator's output to the gate that it senses (VGN to GP, VGP to GN) pulls GP and GN back while the comparator turns round after a large step. Without it a full step into 30 pF could leave a sustained cycle of about 1 V.
+- A source resistor of about 1.1 kohm under each diode raises the mirror ratio at hundreds of microamperes.
+- Source resistors of about 2.6 kohm under the loop stage's devices let the drive stage take more than six times the loop stage's current during a large step. Reff = Rc/(1+N) then shrinks while the error is large, which sets the slew rate, and returns to its small-signal value near the end of a step.
 
 Blocks and currents
 -------------------
 
-The designed rest currents follow from the device ratios. The measured total is the ``iq`` figure of the ``idle`` bench.
-
 ================ ==================================================================== ============
-Cell             Branches                                                             Rest current
+Cell             Branches at rest                                                     Current
 ================ ==================================================================== ============
-``bias``         1 uA reference, 0.5 uA for VBP, 0.25 uA each for VBNC and VBPC,      3.0 uA
-                 0.5 uA each for the VFN and VFP stacks
-``input_stage``  2 uA PMOS tail and two 2 uA top fold sources from VDD                6.0 uA
-``cmp_pull``     unit PMOS on GP against a double NMOS on GN                          0.5 uA
-``cmp_push``     double PMOS on GP against a unit NMOS on GN                          0.5 uA
+``bias``         1 uA reference, 0.5 uA for VBP, 0.3 and 0.2 uA for VBNC and VBPC,    3.3 uA
+                 0.5 uA each for the VFN and VFP stacks, 0.25 uA for GP's rest level
+``input_stage``  2 uA PMOS tail and two 3 uA top fold sources from VDD                8.0 uA
+``cmp_pull``     PMOS unit on GP (12/1) against the NMOS (10/1) on GN                 about 3 uA
+``cmp_push``     PMOS (16/1) on GP against the NMOS unit (4/1) on GN                  about 2 uA
 output stages    off at rest                                                          leakage only
 ``clamp``        detector latch and six clamps, all off once the reference flows      leakage only
-``rakline``      sum, reference included                                              10.0 uA
+``rakline``      the ``iq`` figure of the ``idle`` bench at tt, reference included    17.5 uA
 ================ ==================================================================== ============
 
-The ``idle`` bench measured 10.02 uA at 1.65 V and 10.22 uA as the worst of 0.15 V, 1.65 V and VDD-0.15 V (tt, 600 pF). This is 2 uA above the 8 uA first planned, because the tails were doubled from 1 uA to 2 uA to speed up the Miller integrator. It meets the 20 uA limit and just misses the 10 uA stretch row.
+The 30 mismatch samples of the ``offset`` bench draw 14.3 to 18.8 uA. The 10 uA stretch row is given up, as the plan allows.
 
 Sizes
 -----
 
-All devices are g5v0d10v5. The current sources are long (L = 8 um) for matching, and the NMOS unit is 2/8 and the PMOS unit 6/8, each at 0.5 uA.
-
 =============================== ======================= ==================================================
 Devices                         W/L (um)                Reason
 =============================== ======================= ==================================================
-NMOS input pair                 30/2                    60 um² each for the 2.2 mV share of the offset
-PMOS input pair                 60/2                    120 um² each, the same share
-tail switches                   as their pair           switch the tail at VBNC and VBPC
-tails, folds, summing mirror    24/8 (P), 8/8 (N)       2 uA each, long for matching
-cascodes                        6/1 (P), 4/1 (N)        weak inversion, little headroom
-floating control                8/1 (P), 4/1 (N)        the density of the stack replicas in ``bias``    
-comparator unit                 4/1 (P), 2/1 (N)        0.5 uA at the replica's gate voltage
-loop stage                      12/0.5 (P), 5/0.5 (N)   one seventh of the slew current
-drive stage                     6 x loop stage          N = 6, repeated instances
-Rc                              res_high_po 1.41 x 14.3 3.57 kohm at tt
-Miller capacitors               MIM 7 x 7               about 0.1 pF
+NMOS input pair                 20/3, two fingers       60 um² each for the input pairs' offset share
+PMOS input pair                 40/3, two fingers       120 um² each, the same share
+tails                           8/8 (N), 24/8 (P)       2 uA each, four bias units
+top fold sources                36/8, two fingers       3 uA each, so each cascode carries about 2 uA
+summing mirror                  1.2/3.3                 strong inversion with a small gate, for a fast gni
+floating control                8/0.5 (P), 4/0.5 (N)    1 uA each at the density of the replicas in bias
+rest loads                      0.42/20                 two in parallel on GP, three in series on GN
+comparators                     12/1, 10/1, 16/1, 4/1   L = 1 um, because L = 0.5 um lost the skew to DIBL
+diodes                          4.5/0.5 (N), 16/0.5 (P) mirror ratio 1.3 and 2 to the loop stage
+Miller capacitors               MIM 2 x 2               about 8 fF
+loop stage                      8/0.5 (P), 3.5/0.5 (N)  one seventh of the slew current
+drive stage                     6 x loop stage          N = 6
+Rc                              res_high_po 1.41 x 68.3 16.0 kohm at tt
 =============================== ======================= ==================================================
 
-Rc came out at 3.57 kohm rather than the planned 3.3 kohm, because the contacts add to the body. With N = 6 this gives Reff = Rc/(1+N) = 510 ohm at tt and 594 ohm at ss_hot, inside the 560 ohm (tt) and 660 ohm (ss_hot) bounds of the settling budget (the values below come from a one-point operating-point run of ``rcomp`` at each corner's models).
+Rc moved from 12 kohm on the schematic to 16 kohm once the extracted layout was simulated (see the Design failures note). An operating-point run of ``rcomp`` at the earlier 50.9 um length gave 12.0 kohm at tt, 14.0 kohm at ss_hot and 10.1 kohm at ff_cold, so the 68.3 um body is about 16.0, 18.7 and 13.5 kohm, and Reff = Rc/7 is 2.3, 2.7 and 1.9 kohm (hand scaling of that run).
 
-========== ========== ==========
-Corner     Rc (kohm)  Reff (ohm)
-========== ========== ==========
-tt         3.57       510
-ss_cold    3.95       564
-ss_hot     4.16       594
-ff_cold    3.01       430
-ff_hot     3.17       453
-========== ========== ==========
+Loop gain
+---------
 
-Settling and slew
------------------
+The ``loop`` bench breaks the loop at INN, sets the output stages' current with a DC load current at OUT (3 uA and 300 uA, sunk and sourced), and injects a voltage and then a current at the break, because OUT1 drives the large input pair through Rc and a voltage injection alone reads high above 30 MHz. It prints the worst phase margin of the four loads and, for the light load (3 uA sourced), the crossover, the margin and the phase of each segment of the loop at that crossover: the front end (GN over INN), the push comparator with its diode (VGP over GN) and the output (OUT1 over VGP). The ideal phases are +90° (an inverting integrator), 180° (an inverting flat stage) and 90° plus the Rc zero's lead, so the lag of each segment is the distance from those.
 
-The 600 pF step settles in 1.07 us (rising) and 1.95 us (falling) at tt, and in at most 2.24 us at ss_hot, against 5 us. Slew is 6.7 V/us at worst (rising, ss_cold) against 3 V/us. The 1 nF stretch rows settle in at most 2.66 us.
+=========== ====== ========== ========== ========== ========== ========== ===============
+Corner      Load   Crossover  Margin,    Front end  Comparator Output     Worst margin
+                   (MHz)      3 uA       (deg)      (deg)      (deg)      of four (deg)
+=========== ====== ========== ========== ========== ========== ========== ===============
+tt          30 pF  10.8       5.0        74.2       141.6      149.2      -114
+tt          1 nF   9.7        28.1       76.7       144.7      166.1      -67
+ss_cold     30 pF  7.7        26.9       72.8       161.3      152.1      -128
+ss_hot      30 pF  5.7        27.6       76.2       160.6      150.2      -106
+ff_cold     30 pF  13.8       -4.9       74.5       132.4      148.1      -89
+ff_hot      30 pF  9.3        6.4        79.5       137.3      149.6      -60
+=========== ====== ========== ========== ========== ========== ========== ===============
 
-Damping at 30 pF
-----------------
+At 30 pF the Rc zero sits at 1/(2π·Reff·CL), 2.3 MHz at tt and 2.8 MHz at ff_cold (hand estimate from the Reff above), so the output segment should read about 90° + 78° = 168° at tt. It reads 149°, about 19° of lag from the OUT1 node. The comparator with its diode lags 20° to 48° and the front end 11° to 17°. Together that is a lag of 44° to 84° at the crossover, a Στ of 17 to 21 ns against the plan's 6 ns. The integrating speed of the front end is far below the plan's 1.5 Grad/s as well. An AC impedance run of the GN node at 5 MHz, with the loop opened by an inductor at INN (exploratory, on the schematic one tuning step before the final Rc), gave an effective 420 to 610 fF, most of it the Miller capacitors multiplied by the comparator's gain, so gm1/Cint (gm1 is 20 to 43 uS over the corners) is 0.04 to 0.07 Grad/s.
 
-With the Miller capacitor Cc in place, the loop is two integrators and one zero, so the estimate of the reference (Section II-C) becomes
+The light-load margins are 27° to 58° at ss and at 1 nF, and near zero at tt and ff with 30 pF. At 300 uA every corner is unstable in the linear sense, with crossovers of 20 to 37 MHz, because the comparator's and the loop stage's transconductances have grown about tenfold. The buffer is stable in the time domain all the same, because a step passes through the high-current state in tens of nanoseconds, and the rows at 30 pF and 1 nF show it (below). The ``phase_margin`` row of our own stays in ``signoff/pending`` with these figures and the attempts of the Design failures note.
 
-    ζ = (Reff/2) · √(gm1 · (1+N) · gmo · CL / Cc)
+Rest margins
+------------
 
-where gm1 is the input stage's transconductance and gmo that of the loop stage. For a 20 mV step into 30 pF we take 10 uA of output current, so the loop stage carries 1.4 uA in weak inversion, and both pairs are on at mid-scale (gm1 = 2 uA/(n·UT), n = 1.4). This is a hand calculation, not a simulation.
+The ``idle`` bench prints VGN and VGP at the end of each held line. The largest excursions from the rails are at 1 nF. The output devices' nominal thresholds are about 0.8 V (NMOS) and 0.9 V (PMOS) at tt, and higher at the slow corners.
 
-========== ============ ============ ======= =================
-Corner     gm1 (uS)     7·gmo (uS)   ζ       zero 1/(2π·Reff·CL)
-========== ============ ============ ======= =================
-tt         55           276          0.55    10.4 MHz
-ss_cold    66           328          0.72    9.4 MHz
-ss_hot     46           232          0.53    8.9 MHz
-ff_cold    66           328          0.55    12.3 MHz
-ff_hot     46           232          0.41    11.7 MHz
-========== ============ ============ ======= =================
+=========== ================= =================
+Corner      VGN, worst (V)    VDD - VGP, worst (V)
+=========== ================= =================
+tt          0.40              0.55
+ss_cold     0.55              0.74
+ss_hot      0.33              0.47
+ff_cold     0.45              0.62
+ff_hot      0.24              0.37
+=========== ================= =================
 
-The estimate is wrong in practice. The simulated buffer limit-cycles at 30 pF at every corner. An AC run of the loop, opened at INN with 10 uA to 300 uA of load current, shows the reason. The comparator's Miller stage has a second pole near 3 MHz, because the comparator carries only 0.5 uA at rest, and the loop crosses 0 dB between 4 MHz and 13 MHz, below the Rc zero. The phase at crossover lies between -213° and -263°. The second-order formula leaves out exactly that pole. The attempts to move it are recorded in the Design failures note.
+At 30 pF the gates rest within 0.09 V of VSS and 0.33 V of VDD. The held-line current stays at 15.8 to 19.1 uA at every corner (``hold_iq``), so no output stage conducts at rest.
 
 Results at every corner
 -----------------------
 
-From ``signoff run signoff/rakline.toml`` on 2026-12-23, on the schematic.
+================== ========= ======== ======== ======== ======== ======== ==============
+Row                Load      tt       ss_cold  ss_hot   ff_cold  ff_hot   Limit
+================== ========= ======== ======== ======== ======== ======== ==============
+function (mV)      600 pF    2.31     1.32     2.59     2.35     3.71     at most 6
+settle_rise (us)   600 pF    4.38     4.56     5.56     4.00     4.51     at most 5
+settle_fall (us)   600 pF    4.04     3.86     5.31     3.67     4.50     at most 5
+slew_rise (V/us)   600 pF    5.84     5.13     3.76     8.19     6.20     at least 3
+slew_fall (V/us)   600 pF    6.46     5.77     4.32     8.66     6.64     at least 3
+overshoot (%)      30 pF     10.4     15.7     0.48     14.6     5.10     at most 15
+overshoot (%)      1 nF      0.37     0.46     0.56     0.21     0.29     at most 15
+static_error (mV)  30 pF     1.45     921      1.72     2.18     3.29     at most 6
+static_error (mV)  600 pF    2.59     1.43     2.62     2.87     3.97     at most 6
+overshoot_rails    30 pF     14.5     27.5     1.99     30.2     9.55     at most 15 %
+hold_ripple (mV)   30 pF     0.05     0.01     0.27     0.02     0.16     at most 2
+hold_ripple (mV)   1 nF      0.14     0.14     0.32     0.09     0.21     at most 2
+hold_iq (uA)       1 nF      17.6     16.4     17.0     18.3     19.1     at most 20
+powerup_settle     600 pF    4.38     4.56     5.57     4.03     4.51     at most 5 us
+comparator_edge    600 pF    2680     8056     2227     3543     528      at most 200 ns
+settle, 1 nF (us)  stretch   7.69     7.79     8.26     7.10     7.64     at most 5
+================== ========= ======== ======== ======== ======== ======== ==============
 
-================= ========= ======== ======== ======== ======== ======== ==============
-Row               Load      tt       ss_cold  ss_hot   ff_cold  ff_hot   Limit
-================= ========= ======== ======== ======== ======== ======== ==============
-function (mV)     600 pF    0.98     0.81     1.19     0.75     0.86     at most 6
-settle_rise (us)  600 pF    1.07     1.75     1.83     1.44     1.55     at most 5
-settle_fall (us)  600 pF    1.95     2.10     2.24     1.66     1.72     at most 5
-slew_rise (V/us)  600 pF    9.8      6.7      7.9      12.0     12.9     at least 3
-slew_fall (V/us)  600 pF    14.6     12.8     10.6     18.6     15.9     at least 3
-overshoot (%)     1 nF      0.005    0        0.005    0.005    2.3      at most 15
-overshoot (%)     30 pF     cycles   cycles   cycles   cycles   cycles   at most 15
-static_error (mV) 600 pF    0.77     0.82     1.10     0.59     0.88     at most 6
-static_error      30 pF     cycles   cycles   cycles   cycles   cycles   at most 6
-hold_ripple (mV)  1 nF      0.02     0.78     0.06     0.02     0.78     at most 2
-hold_iq (uA)      1 nF      10.1     9.9      10.0     10.5     10.4     at most 20
-comparator_edge   open loop 1070     1209     1235     951      1151     at most 200 ns
-================= ========= ======== ======== ======== ======== ======== ==============
+The offset at 1.65 V has a sigma of 2.74 mV over the 30 samples (the limit is 4 mV), and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.033 uA at any corner.
 
-The offset rows use a 30 pF load, so they read the limit cycle as well (sigma 1129 mV, supply 213 to 279 uA). The offset of a stable buffer has not been measured yet.
+Four binding rows are missed, each at one corner. The 600 pF step settles in 5.56 and 5.31 us at ss_hot, where Rc is 18.7 kohm. The 20 mV step into 30 pF overshoots by 15.7 % at ss_cold. One of the seventeen lines of the ``static`` bench at ss_cold and 30 pF (the fall from 1.65 V to 1.275 V) ends in a large-signal cycle and reads 921 mV. Rc sets the trade between settling and overshoot. At 12 kohm the schematic met both. On the extracted layout, Rc of about 15 kohm with 3.1 kohm loop-stage resistors settled in 4.76 us at ss_hot while the 30 pF step overshot by 17.2 % at ss_cold and 19.2 % at ff_cold (``signoff sim`` of ``step`` and ``small``). Each stays in ``signoff/pending`` with its figure.
 
-The ``comparator`` bench runs the input stage open loop with INN held at 1.65 V. Once a comparator output reaches its rail, GP and GN wind up, and the reversal has to undo that first, which takes about 1 us. In closed loop the Miller capacitor keeps GP and GN near their rest levels, and the 600 pF step shows no such delay. The same bench gave a turn-on of 1468 ns and a peak comparator current of 3.2 uA at tt (``signoff sim signoff/rakline.toml comparator --corner tt``).
+The ``step`` bench also prints the full step's overshoot in millivolts. At 600 pF it is zero at every corner (the output approaches its level from one side), and at 1 nF under 0.005 mV.
+
+The ``comparator`` bench measures the turn-off in closed loop after the 600 pF full step, from OUT1 first reaching IN to the gate back at the output devices' nominal threshold. The gate cannot be back within 200 ns in this structure, because the settling tail after OUT1 has reached IN is carried by the output stages at the current (IN - OUT)/Reff, which the gate holds until the output is within millivolts. The figure is therefore about the length of the tail (0.5 to 8 us).
 
 Power-up
 --------
 
-Without the reference every current source of the buffer is off, and GP and GN are left floating. In the ``powerup`` bench without clamps they settled at 0.83 V and 2.10 V at tt, which turns on both devices of both comparators. The supply then drew 250 uA (ss_cold), 293 uA (tt) and 322 uA (ff_hot), while VGN and VGP sat 0.2 to 0.5 V inside the rails with the output stages just below threshold. Holding VGN and VGP alone does not help, because a small clamp can't hold against a comparator that is fully on (309 uA at tt in that trial). The ``clamp`` cell therefore cuts the comparators off at their inputs and then holds the output gates.
+Without the reference every current source of the buffer is off, and GP and GN are left floating. In the ``powerup`` bench without clamps (first cut) they settled at 0.83 V and 2.10 V at tt, which turns on both devices of both comparators, and the supply drew 250 to 322 uA. The ``clamp`` cell therefore cuts the comparators off at their inputs and then holds the output gates.
 
 ============ ============ ================================================================
 Net          Held at      Why
@@ -133,34 +146,25 @@ VGP          VDD          PMOS of both output stages off
 VGN          VSS          NMOS of both output stages off
 ============ ============ ================================================================
 
-The clamps are driven by a small latch that senses VBN (the IBIAS line of the top cell). While VBN carries no current, a long PMOS chain gated by VBN holds the latch in its hold state, and two 30 fF MIM capacitors make sure that it starts there while VDD ramps. Once the reference flows, an 8/8 mirror of the reference diode sinks about 2 uA and flips the latch, which then cuts its own pull-up, so the whole cell carries only leakage in operation. The reason for each size is given beside the device in the netlist. ``bias`` is unchanged.
+The clamps are driven by a small latch that senses VBN (the IBIAS line of the top cell). While VBN carries no current, a long PMOS chain gated by VBN holds the latch in its hold state, and two 30 fF MIM capacitors make sure that it starts there while VDD ramps. Once the reference flows, an 8/8 mirror of the reference diode flips the latch, which then cuts its own pull-up, so the cell carries only leakage in operation.
 
-The ``powerup`` bench ramps VDD from 0 in 10 us, starts IBIAS 50 us after VDD is up (at 60 us, with a 50 ns edge), holds the input at 0.15 V for two lines, and then steps it to VDD-0.15 V into 600 pF. It prints the worst 1 us average of the supply current between 11 us and 60 us, and the settling time to 5 mV of the step. Two rows of our own hold these at every corner (``powerup_iq`` at most 20 uA and ``powerup_settle`` at most 5 us). The figures below come from ``signoff sim signoff/rakline.toml powerup --corner CORNER``, on the schematic.
-
-====================== ======== ======== ======== ======== ========
-Figure                 tt       ss_cold  ss_hot   ff_cold  ff_hot
-====================== ======== ======== ======== ======== ========
-iq_nobias_ua (uA)      0.0003   0.0001   0.0008   0.0002   0.0056
-settle_us (us)         1.73     1.02     2.05     1.42     1.53
-====================== ======== ======== ======== ======== ========
-
-The latch releases about 0.35 us after the reference edge. The settling times differ from the ``step`` bench's rising edge (1.07 us at tt) only in where the correction pulses land after the output overshoots into the rail. The clamps leave normal operation alone. At tt the 600 pF step settles in 1.07 us and 1.97 us, the ``idle`` current is 10.02 uA, the ``line`` error is 0.98 mV and the 600 pF static error is 0.77 mV. At ss_hot the step settles in 1.83 us and 2.25 us, and at ff_hot in 1.55 us and 1.74 us, against 1.83, 2.24, 1.55 and 1.72 us in the results table above.
-
-Note that the clamps cannot help while the reference is present but small. With the reference ramped from 0 to 1 uA over 40 us, the latch released near 0.12 uA at tt, ss_hot and ff_cold, and the buffer then went through a relaxation cycle at 600 pF, drawing up to 600 uA in 2 us averages (mostly over 100 uA) until the reference passed 0.35 to 0.5 uA. The comparators' rest current scales with the reference, so this belongs to the loop at low bias. A 1 ms supply ramp still left the latch in its hold state, with 1 nA or less of supply current.
+The ``powerup`` bench ramps VDD from 0 in 10 us, starts IBIAS 50 us after VDD is up, holds the input at 0.15 V for two lines and then steps it to VDD-0.15 V into 600 pF. The supply current without the reference stays under 0.04 uA at every corner, and the step after it settles as the ``step`` bench does (5.57 us at ss_hot, the same miss). Note that the clamps cannot help while the reference is present but small. On the first cut a reference ramped over 40 us released the latch near 0.12 uA and the buffer went through a relaxation cycle until the reference passed 0.35 to 0.5 uA. That case has not been run on the second cut.
 
 Steps near the rails
 --------------------
 
-The ``small`` bench also steps 20 mV up and down at 0.25 V and at VDD-0.25 V, each pair after a line that takes the output there. ``overshoot_pct`` stays the mid-scale figure, and ``overshoot_rails_pct`` is the worst of the four rail edges, held to 15 % at 30 pF by a row of our own (``overshoot_rails``). Every final value is the mean of the last microsecond of its line. At 30 pF the buffer limit-cycles after these steps as after the mid-scale ones. At 330 pF (tt) the figures were 13.9 % mid-scale and 13.8 % at the rails, which were checked by hand against the printed peaks and means.
+The ``small`` bench also steps 20 mV up and down at 0.25 V and at VDD-0.25 V, and ``overshoot_rails`` (a row of our own, at most 15 % at 30 pF) holds the worst of the four edges. Near a rail only one input pair is on and the loop stage's device is in triode, so the loop has half its front-end gain and a slower output segment. The row is met at tt (14.5 %), ss_hot and ff_hot and missed at ss_cold (27.5 %) and ff_cold (30.2 %), both on the rising step near VDD. It stays in ``signoff/pending``.
 
-========================== ======== ======== ======== ======== ========
-overshoot_rails_pct (%)    tt       ss_cold  ss_hot   ff_cold  ff_hot
-========================== ======== ======== ======== ======== ========
-30 pF                      13270    12659    10467    15648    14826
-1 nF                       0.005    0.005    0.01     0.005    3.23
-========================== ======== ======== ======== ======== ========
+Layout
+------
+
+The layout is drawn by ``layout/rakline.tcl`` and described in its own notes beside the script. The whole buffer is 403 by 77 um (30910 um²). The input stage, both comparators, both output stages and Rc stand side by side in one band of two rows, so GP, GN, VGN, VGP and OUT1 run straight from leaf to leaf. The extraction of the whole buffer gives them 32 to 61 fF of wiring each, and the input stage's fold nodes 22 to 45 fF. ``signoff run signoff/rakline_core.toml`` runs DRC, LVS and extraction of the whole buffer and its one row, ``core_settle``.
+
+.. image:: layout.png
+
+The picture was drawn by ``klayout -zz -r layout/snapshot.py`` from the GDS that ``make layout`` writes.
 
 Crossing corners
 ----------------
 
-The corners of CI move the passives with the transistors. The crossings (sf and fs at -20 °C and 85 °C and 3.3 V, ss at 85 °C with low resistors and capacitors, ff at -20 °C and 85 °C with high ones, and ff at 85 °C and 3.0 V) live in ``crossings/rakline_crossings.toml``, outside ``signoff/``, so CI does not run them. That configuration includes ``signoff/rakline.toml`` and adds eight corners with names of their own, because a corner of an included file can't be changed. It holds the same cells, benches and rows, and the lock check passes on it. ``make crossings`` runs the shortest case of ``small`` (30 pF and 1 nF), ``step`` (600 pF), ``powerup``, ``idle`` (600 pF) and ``static`` (600 pF) once at each crossing, one run at a time, and collects the figures in ``build/crossings/figures.txt``. The crossing figures will be recorded once the loop is redesigned.
+The crossings outside CI are recorded in the Rakline crossing runs note.
