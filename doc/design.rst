@@ -158,7 +158,7 @@ The ``small`` bench also steps 20 mV up and down at 0.25 V and at VDD-0.25 V, an
 Layout
 ------
 
-The layout is drawn by ``layout/rakline.tcl`` and described in its own notes beside the script. The whole buffer is 403 by 77 um (30910 um²). The input stage, both comparators, both output stages and Rc stand side by side in one band of two rows, so GP, GN, VGN, VGP and OUT1 run straight from leaf to leaf. The extraction of the whole buffer gives them 32 to 61 fF of wiring each, and the input stage's fold nodes 22 to 45 fF. ``signoff run signoff/rakline_core.toml`` runs DRC, LVS and extraction of the whole buffer and its one row, ``core_settle``.
+The layout is drawn by ``layout/rakline.tcl`` and described in its own notes beside the script. The whole buffer covers 33926 um² (signoff's figure from the whole buffer's extraction). The input stage, both comparators, both output stages and Rc stand side by side in one band of two rows, so GP, GN, VGN, VGP and OUT1 run straight from leaf to leaf. The extraction of the whole buffer gives them 32 to 61 fF of wiring each, and the input stage's fold nodes 22 to 45 fF. ``signoff run signoff/rakline_core.toml`` runs DRC, LVS and extraction of the whole buffer and its one row, ``core_settle``.
 
 .. image:: layout.png
 

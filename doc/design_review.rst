@@ -3,7 +3,9 @@ Rakline design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. The plan was fixed before the first cut. A second review of the plan later added two cases (S1 and S2), which we checked by simulating the first cut.
 
-The last column says what has been run. A figure there comes from ``signoff run signoff/rakline.toml`` on 2026-12-23, on the schematic.
+The first cut was then simulated at every corner and its AC runs were read. A second review, of the first cut and of a revised loop, added R11 to R18. The loop was then redesigned (the second cut), and the buffer was drawn.
+
+The last column says what has been run. Unless it says otherwise, a figure there comes from ``signoff run signoff/rakline.toml`` on 2026-12-24, on the second cut with every leaf extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -20,70 +22,118 @@ The last column says what has been run. A figure there comes from ``signoff run 
      - serious
      - Comparators sit on GP and GN, behind the folded cascode's gain. Tail switches at VBNC and VBPC steer a cut-off pair's tail through its own fold nodes.
      - ``static`` at nine levels, ``idle`` at three levels
-     - Run. 600 pF static error at most 1.10 mV, held-line current 10.2 uA at worst (tt). The 30 pF half of ``static`` is open (S1).
+     - Run. Static error at most 3.97 mV at 600 pF and 3.29 mV at 30 pF over the nine levels, except one line at ss_cold and 30 pF that ends in a large-signal cycle (see R11). Held-line current 15.8 to 19.1 uA at every corner.
    * - R2
      - The summing branches had no defined current, so the comparator rest current followed mismatch or the supply.
      - serious
      - A floating class-AB control between GP and GN, biased by VFN and VFP from translinear stacks in ``bias``.
      - ``idle`` at every corner, ``offset_iq``
-     - Run. 9.9 to 10.5 uA at 1 nF over all corners. ``offset_iq`` is open (S1).
+     - Run. Held-line current 15.8 to 19.1 uA over the corners, and 14.3 to 18.8 uA over the 30 mismatch samples (``offset_iq`` met).
    * - R3
      - A comparator that mirrors a 1.25 uA branch takes 0.5 to 1.7 us to swing the output gates.
      - serious
      - GP and GN swing by volts during a transient, so the replica current grows.
      - ``comparator`` bench, VGN and VGP in ``step``
-     - Run, unmet. Open-loop turn-off takes 951 to 1235 ns against the 200 ns row, because GP and GN wind up once a comparator output is at its rail. The 600 pF step still settles in at most 2.2 us.
+     - Run. Each comparator now drives a diode that the output stages mirror, and delivers hundreds of microamperes in a full step (slew at least 3.76 V/us at ss_hot). The closed-loop ``comparator_edge`` reads 528 to 8056 ns, because the gate carries the settling tail after OUT1 reaches IN (see R18).
    * - R4
      - Skew and replica mismatch reach the input through the same factor, so a skew large enough for mismatch makes an 8 to 16 mV dead zone.
      - serious
      - Behind the folded cascode both are divided by its gain. The Miller capacitor of the first cut removes the dead zone altogether.
      - ``static`` at the range ends, ``offset``
-     - Run at 600 pF (see R1). ``offset`` is open (S1).
+     - Run. ``offset`` sigma 2.74 mV over the 30 samples, and no sample turns an output stage on at rest.
    * - R5
      - No Rc and N met both the 30 pF overshoot and the 600 pF tail with a current-mirror comparator.
      - serious
      - gmc includes the folded cascode's gain, Rc = 3.3 kohm and N = 6 to start.
      - ``small`` at 30 pF, ``step`` at 600 pF
-     - Run. 600 pF settles at every corner. 30 pF limit-cycles (S1), so this case is still open.
+     - Run. The second cut uses Rc = 16 kohm with N = 6. The 600 pF step misses 5 us at ss_hot only (5.56 us), and the 30 pF overshoot misses 15 % at ss_cold only (15.7 %). Both are listed in ``signoff/pending``.
    * - R6
      - The damping target, the worst corner and the Rc spread were wrong.
      - moderate
      - Design for ζ of at least 0.55 at ff_hot with low Rc, and use the temperature-inclusive spread.
      - crossing runs outside CI
-     - Pending. ``make crossings`` and its configuration exist, but the crossing set has not been run. The ζ estimates per corner are in the Design note.
+     - Run once outside CI with ``make crossings``, recorded in the Rakline crossing runs note.
    * - R7
      - A late reference current could leave VGN and VGP floating and turn both stages on.
      - serious
      - Clamps hold VGN at VSS and VGP at VDD until the bias mirror carries current. Without the reference GP and GN float to levels that turn both comparators on, so GP, GN, VFP and VFN are clamped too.
      - ``powerup`` bench, rows ``powerup_iq`` and ``powerup_settle``
-     - Run with ``signoff sim`` at the five corners. Without the reference the supply draws at most 0.006 uA (ff_hot), against 250 to 322 uA unclamped, and the step after power-up settles in 1.02 to 2.05 us.
+     - Run at the five corners in CI. Without the reference the supply draws at most 0.033 uA, and the step after power-up settles in 4.03 to 4.56 us except ss_hot (5.57 us, the same miss as R5).
    * - R8
      - Stability near the rails was never shown.
      - moderate
      - 20 mV steps at 0.25 V and VDD-0.25 V at 30 pF.
      - ``small`` rail steps, row ``overshoot_rails``
-     - Run with ``signoff sim`` at the five corners. 30 pF limit-cycles (S1), so the row is open. 1 nF gives at most 3.2 % (ff_hot).
+     - Run. ``overshoot_rails`` is met at tt (14.5 %), ss_hot and ff_hot and missed at ss_cold (27.5 %) and ff_cold (30.2 %). Listed in ``signoff/pending``.
    * - R9
      - The offset budget left a 30-sample sigma near the limit.
      - moderate
      - Aim at 3.0 mV.
      - ``offset``
-     - Run, but the 30 pF bench reads the limit cycle (S1).
+     - Run. Sigma 2.74 mV against 4 mV.
    * - R10
      - Kind models judges no layout.
      - moderate
      - A second configuration of kind analog for the drawn core.
      - ``signoff run`` on the core's configuration
-     - Pending. No layout yet.
+     - Run in CI. ``signoff run signoff/rakline_core.toml``: DRC, LVS and extraction pass on the whole buffer, the planted layout fault is caught by LVS, and ``core_settle`` is 3.96 to 4.49 us except ss_hot (5.53 us, listed).
    * - S1
      - GP and GN are a second high-impedance node ahead of the output stages, so the loop has more poles than the second-order damping estimate counts, and a 20 mV step at 30 pF rings or limit-cycles.
      - serious
      - The plain plan limit-cycled at every load. A Miller capacitor across each comparator cured 600 pF and 1 nF, but 30 pF still limit-cycles: the comparator's Miller stage keeps a pole near 3 MHz, below the Rc zero at 9 to 12 MHz.
      - ``small``, ``static``, ``offset`` and ``idle`` at 30 pF
-     - Still open. Every 30 pF row fails and is listed in ``signoff/pending``.
+     - Fixed by the second cut (R11). Every 30 pF row now gives a settled figure.
    * - S2
      - A sustained oscillation could pass every row, because the held-line ripple had no row, and the overshoot took its final value at one instant.
      - moderate
      - Rows of our own for held-line ripple (``hold_ripple``, at most 2 mV) and supply current (``hold_iq``, at most 20 uA) at 30 pF and 1 nF, at every corner, each level reached by a full step. ``small`` takes its final value as the mean of the last microsecond.
      - ``idle`` at 30 pF and 1 nF, ``small``
-     - Run. The first ``small`` bench read the 30 pF limit cycle as 0.8 % and 3 % overshoot. The rows now fail it (3.0 to 3.6 V of ripple).
+     - Run. Held-line ripple at most 0.32 mV at every corner and both loads.
+   * - R11
+     - Two high-impedance nodes ahead of the output stages made the loop unstable at light loads. First cut: a rail-to-rail limit cycle near 2 MHz at 30 to 150 pF.
+     - serious
+     - The comparators drive diodes that both output stages mirror, so GP and GN are the only high-impedance node. Rest loads give the front end a finite gain, and Miller capacitors of 8 fF stop a large-signal cycle after a full step.
+     - ``loop`` with ``phase_margin``, ``small`` and ``idle`` at 30 pF at every corner
+     - Run. No limit cycle after any 20 mV step or in any held line (ripple at most 0.32 mV). Overshoot at 30 pF 0.5 to 15.7 %, missed at ss_cold only. One ``static`` line at ss_cold and 30 pF still ends in a large-signal cycle (listed).
+   * - R12
+     - A small sustained oscillation could pass the overshoot and static rows.
+     - serious
+     - Final values are the mean of the last microsecond, and ``hold_ripple`` and ``hold_iq`` hold the held lines.
+     - ``small``, ``idle``
+     - Run. Both rows met at every corner.
+   * - R13
+     - The second pole of a plain Miller comparator was estimated without the GP and GN nodes.
+     - serious
+     - The comparator's output is a diode node, so its pole is gm/C of the diode and rises with the current. The Miller capacitor is kept small (8 fF) and only bounds large swings.
+     - ``loop``, the comparator segment's phase
+     - Run. The comparator with its diode lags 19 to 48 degrees at the light-load crossover.
+   * - R14
+     - The right-half-plane zero of a plain Miller capacitor was left out.
+     - serious
+     - With a diode-loaded output and 8 fF the zero sits above 1 GHz (gm of the comparator over 8 fF, hand estimate).
+     - ``loop``
+     - Run, no sign of it below 100 MHz.
+   * - R15
+     - The loop gain of a 20 mV step was overstated, and the rail steps are worse.
+     - serious
+     - The rail steps are in ``small`` with the ``overshoot_rails`` row.
+     - ``small`` rail steps
+     - Run, unmet at ss_cold and ff_cold (see R8).
+   * - R16
+     - The input stage's own lag made small-current stability impossible (Στ of 17 to 20 ns).
+     - serious
+     - The summing mirror is small and in strong inversion, the fold currents went up to put 2 uA in each cascode, and the layout keeps GP and GN to 32 to 40 fF of wiring.
+     - ``loop`` at 3 uA, segment phases in the Design note
+     - Run. The front end lags 11 to 17 degrees, but the whole loop still lags 44 to 84 degrees at the crossover (Στ 17 to 21 ns). The plan's 6 ns was not reached. Rc of 16 kohm buys the damping instead.
+   * - R17
+     - The class-B loop gain grows about fivefold with output current.
+     - serious
+     - The diode-loaded comparator makes the gain at small currents nearly independent of the output current. At high current the comparator's own transconductance still grows.
+     - ``loop`` at 300 uA
+     - Run, unmet. Negative margin at 300 uA at every corner (crossover 20 to 37 MHz). Three attempts are recorded. The time-domain rows hold at every load, and the row is listed in ``signoff/pending``.
+   * - R18
+     - The full step overshot into the rail, and the comparator turn-off was measured where the loop never goes.
+     - moderate
+     - The diodes bound the gate swing to what the output current needs. The ``comparator`` bench measures the turn-off in closed loop.
+     - ``step`` (``overshoot_mv``), ``comparator``
+     - Run. The full step no longer overshoots at 600 pF or 1 nF (0 mV). ``comparator_edge`` reads 528 to 8056 ns, because the gate holds the settling tail until the output is within millivolts, so the 200 ns row cannot be met by this structure. Listed in ``signoff/pending``.

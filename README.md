@@ -17,38 +17,44 @@ The buffer uses the dual output stage of C.-W. Lu, "High-Speed Driving Scheme an
                                                       [stage_drive] -----------------+
 ```
 
-The comparators sit behind the folded cascode on the class-AB gates GP and GN, and each carries a 0.1 pF Miller capacitor from its output back to the gate it senses. The design is explained in the Rakline design note.
+Each comparator drives a diode that both output stages mirror, so the gates swing only as far as the output current needs. Rest loads on GP and GN give the front end a finite gain, and an 8 fF Miller capacitor from each comparator's output to the gate it senses bounds the swing after a full step. The design is explained in the Rakline design note, and its failures and their fixes in the Rakline design failures note.
 
-## Results at the typical corner
+## Results
 
-Every figure below comes from `signoff run signoff/rakline.toml`, run on 2026-12-23 on the commit that added this table, and is a schematic figure (no layout exists yet). The typical corner is tt, 3.3 V, 27 °C.
+Every figure below comes from `signoff run signoff/rakline.toml`, run on 2026-12-24 on the commit that added this table, with every leaf simulated from its extracted layout (Magic, capacitance only). The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
-| Row | Limit | tt figure | Status |
-|---|---|---|---|
-| function_tt, gray-level lines into 600 pF | at most 6 mV | 0.98 mV | met |
-| settle_rise, 600 pF | at most 5 us | 1.07 us | met |
-| settle_fall, 600 pF | at most 5 us | 1.95 us | met |
-| slew_rise, 600 pF | at least 3 V/us | 9.8 V/us | met |
-| slew_fall, 600 pF | at least 3 V/us | 14.6 V/us | met |
-| overshoot, 1 nF | at most 15 % | 0.005 % | met |
-| overshoot, 30 pF | at most 15 % | limit cycle | open |
-| static_error, 600 pF | at most 6 mV | 0.77 mV | met |
-| static_error, 30 pF | at most 6 mV | limit cycle | open |
-| offset_sigma (30 pF bench) | at most 4 mV | limit cycle | open |
-| offset_iq (30 pF bench) | at most 20 uA | 213 to 279 uA | open |
-| iq | at most 20 uA | 10.0 uA | met |
-| model_settling | within 15 % | no model yet | open |
-| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 2.38 and 2.08 us | met |
-| iq_stretch (stretch) | at most 10 uA | 10.0 uA | missed |
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| function, gray-level lines into 600 pF | at most 6 mV | 2.31 mV | 3.71 mV (ff_hot) | met |
+| settle_rise, 600 pF | at most 5 us | 4.38 us | 5.56 us (ss_hot) | missed at ss_hot |
+| settle_fall, 600 pF | at most 5 us | 4.04 us | 5.31 us (ss_hot) | missed at ss_hot |
+| slew_rise, 600 pF | at least 3 V/us | 5.84 V/us | 3.76 V/us (ss_hot) | met |
+| slew_fall, 600 pF | at least 3 V/us | 6.46 V/us | 4.32 V/us (ss_hot) | met |
+| overshoot, 30 pF | at most 15 % | 10.4 % | 15.7 % (ss_cold) | missed at ss_cold |
+| overshoot, 1 nF | at most 15 % | 0.37 % | 0.56 % (ss_hot) | met |
+| static_error, 30 pF | at most 6 mV | 1.45 mV | 921 mV (ss_cold, one line cycles) | missed at ss_cold |
+| static_error, 600 pF | at most 6 mV | 2.59 mV | 3.97 mV (ff_hot) | met |
+| offset_sigma, 30 samples | at most 4 mV | 2.74 mV | | met |
+| offset_iq, 30 samples | at most 20 uA | 14.3 to 18.8 uA | | met |
+| iq | at most 20 uA | 17.5 uA | | met |
+| model_settling | within 15 % | no model yet | | open |
+| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 7.69 and 7.47 us | 8.26 us (ss_hot) | missed |
+| iq_stretch (stretch) | at most 10 uA | 17.5 uA | | missed |
 
-The rows of our own and the figures at the other corners are listed in the design note. At 600 pF and 1 nF every row holds at all five corners. At 30 pF the buffer falls into a rail-to-rail limit cycle after a step, so every row measured at 30 pF is open. `signoff/pending` lists each open item with its best figure and reason.
+`signoff run signoff/rakline_core.toml` on the whole buffer's extraction passes DRC and LVS and gives `core_settle` of 4.31 us at tt and 5.53 us at ss_hot (missed there). The rows of our own and every corner are in the design note. `signoff/pending` lists each open item with its best figure and reason.
+
+## Layout
+
+The buffer is drawn by `layout/rakline.tcl` from the kit's device generators. Its area is 33926 um², from signoff's extraction of the whole buffer. The picture below is a copy of `build/layout/rakline.png`, which `make layout` draws.
+
+![Rakline layout](doc/layout.png)
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the `line` bench at tt and prints its figures |
-| `make test` | prints `signoff/pending`, draws the layout, then runs `signoff run signoff/rakline.toml` over every corner on the leaves' extracted layouts |
+| `make test` | prints `signoff/pending`, draws the layout, then runs `signoff run` on `signoff/rakline.toml` (every row at every corner on the leaves' extracted layouts), `signoff/rakline_core.toml` (the whole buffer) and `signoff/rakline_leaves.toml` (each leaf) |
 | `make layout` | draws the layout with Magic into `build/layout/rakline.gds`, with a picture in `build/layout/rakline.png` |
 | `make layout-check` | runs signoff's DRC, LVS and extraction on every leaf (`signoff/rakline_leaves.toml`) and on the whole buffer (`signoff/rakline_core.toml`) |
 | `make crossings` | runs the shortest case of each bench once at the crossing corners of `crossings/rakline_crossings.toml`, outside CI, and writes the figures to `build/crossings/figures.txt` |
@@ -76,4 +82,5 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `layout/` | the Magic script that draws the layout, and the script for its picture |
 | `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
-| `doc/` | the design note, the design review and the design failures |
+| `doc/` | the design note, the design review, the design failures, the crossing runs and the layout picture |
+| `tests/faults/` | the planted faults that signoff applies to a copy of the project |
