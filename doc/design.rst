@@ -124,7 +124,7 @@ settle, 1 nF (us)  stretch   7.69     7.79     8.26     7.10     7.64     at mos
 
 The offset at 1.65 V has a sigma of 2.74 mV over the 30 samples (the limit is 4 mV), and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.033 uA at any corner.
 
-Four binding rows are missed, each at one corner. The 600 pF step settles in 5.56 and 5.31 us at ss_hot, where Rc is 18.7 kohm. The 20 mV step into 30 pF overshoots by 15.7 % at ss_cold. One of the seventeen lines of the ``static`` bench at ss_cold and 30 pF (the fall from 1.65 V to 1.275 V) ends in a large-signal cycle and reads 921 mV. Rc sets the trade between settling and overshoot. At 12 kohm the schematic met both. On the extracted layout, Rc of about 15 kohm with 3.1 kohm loop-stage resistors settled in 4.76 us at ss_hot while the 30 pF step overshot by 17.2 % at ss_cold and 19.2 % at ff_cold (``signoff sim`` of ``step`` and ``small``). Each stays in ``signoff/pending`` with its figure.
+Four binding rows are missed, each at one corner. The 600 pF step settles in 5.56 and 5.31 us at ss_hot, where Rc is 18.7 kohm. The 20 mV step into 30 pF overshoots by 15.7 % at ss_cold. One of the seventeen lines of the ``static`` bench at ss_cold and 30 pF (the fall from 1.65 V to 1.275 V) ends in a large-signal cycle and reads 921 mV. Rc sets the trade between settling and overshoot. At 12 kohm the schematic met both. On the extracted layout, Rc of about 15 kohm with 3.0 kohm loop-stage resistors settled in 4.76 us at ss_hot while the 30 pF step overshot by 17.2 % at ss_cold and 19.2 % at ff_cold (``signoff sim`` of ``step`` and ``small``). Each stays in ``signoff/pending`` with its figure.
 
 The ``step`` bench also prints the full step's overshoot in millivolts. At 600 pF it is zero at every corner (the output approaches its level from one side), and at 1 nF under 0.005 mV.
 

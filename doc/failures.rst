@@ -106,7 +106,7 @@ Rc, loop-stage resistors       600 pF settling,   20 mV into 30 pF,    Run
                                ss_hot (us)        worst (%)
 ============================== ================== ==================== ========================
 12 kohm, 1.6 kohm              4.54               23.1 (ff_cold)       ``signoff run``
-15 kohm, 3.1 kohm              4.76               19.2 (ff_cold)       ``signoff sim``
+15 kohm, 3.0 kohm              4.76               19.2 (ff_cold)       ``signoff sim``
 16 kohm, 2.6 kohm (kept)       5.56               15.7 (ss_cold)       ``signoff run``
 ============================== ================== ==================== ========================
 
