@@ -1433,8 +1433,8 @@ set stage_loop {
     mp  p  8    0.5  1  2  OUT1 VGP sp
 }
 
-# Source resistors, about 2.6 kohm
-set source_resistor 10
+# Source resistors, about 3 kohm
+set source_resistor 12
 
 # six loop stages, drawn as one device of each type with the loop stage's fingers
 set stage_drive {
@@ -1443,7 +1443,7 @@ set stage_drive {
 }
 
 # Rc length in um, about 12 kohm
-set rcomp_length 68.3
+set rcomp_length 64
 
 # The switches on GP, GN, VGN and VGP stand together, and their ports leave upwards from
 # their stubs, so that the clamp adds only short stubs to the fast nets.

@@ -8,8 +8,8 @@ xmp OUT1 VGP sp VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 xmn OUT1 VGN sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
 * source resistors
-xrp VDD sp VSS sky130_fd_pr__res_high_po_1p41 l=10
-xrn sn VSS VSS sky130_fd_pr__res_high_po_1p41 l=10
+xrp VDD sp VSS sky130_fd_pr__res_high_po_1p41 l=12
+xrn sn VSS VSS sky130_fd_pr__res_high_po_1p41 l=12
 
 * estimated wire load of OUT1 and the INN line
 cw OUT1 VSS 30f
