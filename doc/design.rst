@@ -17,7 +17,7 @@ Four details are not in the reference paper, and each answers a failure recorded
 - Rest loads (long thin MOS, about 0.5 to 1 Mohm) return GP and GN to their rest levels, so the front end has a finite gain of 20 to 40. The output then rests inside the dead zone instead of the integrator hunting from one comparator to the other. GP's load returns to a diode of its own in ``bias`` (``xmp6``), GN's to the comparator replica's level VRN.
 - A Miller capacitor of 8 fF from each comparator's output to the gate that it senses (VGN to GP, VGP to GN) pulls GP and GN back while the comparator turns round after a large step. Without it a full step into 30 pF could leave a sustained cycle of about 1 V.
 - A source resistor of about 1.1 kohm under each diode raises the mirror ratio at hundreds of microamperes.
-- Source resistors of about 2.6 kohm under the loop stage's devices let the drive stage take more than six times the loop stage's current during a large step. Reff = Rc/(1+N) then shrinks while the error is large, which sets the slew rate, and returns to its small-signal value near the end of a step.
+- Source resistors of about 3 kohm under the loop stage's devices let the drive stage take more than six times the loop stage's current during a large step. Reff = Rc/(1+N) then shrinks while the error is large, which sets the slew rate, and returns to its small-signal value near the end of a step.
 
 Blocks and currents
 -------------------
@@ -55,10 +55,10 @@ diodes                          4.5/0.5 (N), 16/0.5 (P) mirror ratio 1.3 and 2 t
 Miller capacitors               MIM 2 x 2               about 8 fF
 loop stage                      8/0.5 (P), 3.5/0.5 (N)  one seventh of the slew current
 drive stage                     6 x loop stage          N = 6
-Rc                              res_high_po 1.41 x 68.3 16.0 kohm at tt
+Rc                              res_high_po 1.41 x 64   15.0 kohm at tt
 =============================== ======================= ==================================================
 
-Rc moved from 12 kohm on the schematic to 16 kohm once the extracted layout was simulated (see the Design failures note). An operating-point run of ``rcomp`` at the earlier 50.9 um length gave 12.0 kohm at tt, 14.0 kohm at ss_hot and 10.1 kohm at ff_cold, so the 68.3 um body is about 16.0, 18.7 and 13.5 kohm, and Reff = Rc/7 is 2.3, 2.7 and 1.9 kohm (hand scaling of that run).
+Rc moved from 12 kohm on the schematic to 15 kohm once the extracted layout was simulated (see the Design failures note). An operating-point run of ``rcomp`` at the earlier 50.9 um length gave 12.0 kohm at tt, 14.0 kohm at ss_hot and 10.1 kohm at ff_cold, so the 64 um body is about 15.0, 17.5 and 12.6 kohm, and Reff = Rc/7 is 2.1, 2.5 and 1.8 kohm (hand scaling of that run). The loop-stage source resistors are 12 um long, about 3.0 kohm.
 
 Loop gain
 ---------
@@ -69,17 +69,17 @@ The ``loop`` bench breaks the loop at INN, sets the output stages' current with 
 Corner      Load   Crossover  Margin,    Front end  Comparator Output     Worst margin
                    (MHz)      3 uA       (deg)      (deg)      (deg)      of four (deg)
 =========== ====== ========== ========== ========== ========== ========== ===============
-tt          30 pF  10.8       5.0        74.2       141.6      149.2      -114
-tt          1 nF   9.7        28.1       76.7       144.7      166.1      -67
-ss_cold     30 pF  7.7        26.9       72.8       161.3      152.1      -128
-ss_hot      30 pF  5.7        27.6       76.2       160.6      150.2      -106
-ff_cold     30 pF  13.8       -4.9       74.5       132.4      148.1      -89
-ff_hot      30 pF  9.3        6.4        79.5       137.3      149.6      -60
+tt          30 pF  10.2       8.7        75.6       143.4      149.7      -85
+tt          1 nF   9.1        33.9       78.1       146.7      168.1      -47
+ss_cold     30 pF  7.3        28.5       74.0       162.4      151.4      -92
+ss_hot      30 pF  5.4        28.2       77.1       161.6      148.8      -243
+ff_cold     30 pF  13.1       -1.2       75.9       134.1      148.8      -66
+ff_hot      30 pF  8.9        8.7        80.5       138.9      149.2      -45
 =========== ====== ========== ========== ========== ========== ========== ===============
 
-At 30 pF the Rc zero sits at 1/(2π·Reff·CL), 2.3 MHz at tt and 2.8 MHz at ff_cold (hand estimate from the Reff above), so the output segment should read about 90° + 78° = 168° at tt. It reads 149°, about 19° of lag from the OUT1 node. The comparator with its diode lags 20° to 48° and the front end 11° to 17°. Together that is a lag of 44° to 84° at the crossover, a Στ of 17 to 21 ns against the plan's 6 ns. The integrating speed of the front end is far below the plan's 1.5 Grad/s as well. An AC impedance run of the GN node at 5 MHz, with the loop opened by an inductor at INN (exploratory, on the schematic one tuning step before the final Rc), gave an effective 420 to 610 fF, most of it the Miller capacitors multiplied by the comparator's gain, so gm1/Cint (gm1 is 20 to 43 uS over the corners) is 0.04 to 0.07 Grad/s.
+At 30 pF the Rc zero sits at 1/(2π·Reff·CL), 2.5 MHz at tt and 3.0 MHz at ff_cold (hand estimate from the Reff above), so the output segment should read about 90° + 76° = 166° at tt. It reads 150°, about 17° of lag from the OUT1 node. The comparator with its diode lags 18° to 46° and the front end 10° to 16°. Together that is a lag of 41° to 79° at the crossover, a Στ of 17 to 21 ns against the plan's 6 ns. The integrating speed of the front end is far below the plan's 1.5 Grad/s as well. An AC impedance run of the GN node at 5 MHz, with the loop opened by an inductor at INN (exploratory, on the schematic one tuning step before the final Rc), gave an effective 420 to 610 fF, most of it the Miller capacitors multiplied by the comparator's gain, so gm1/Cint (gm1 is 20 to 43 uS over the corners) is 0.04 to 0.07 Grad/s.
 
-The light-load margins are 27° to 58° at ss and at 1 nF, and near zero at tt and ff with 30 pF. At 300 uA every corner is unstable in the linear sense, with crossovers of 20 to 37 MHz, because the comparator's and the loop stage's transconductances have grown about tenfold. The buffer is stable in the time domain all the same, because a step passes through the high-current state in tens of nanoseconds, and the rows at 30 pF and 1 nF show it (below). The ``phase_margin`` row of our own stays in ``signoff/pending`` with these figures and the attempts of the Design failures note.
+The light-load margins are 21° to 61° at 1 nF and 28° at ss with 30 pF, but -1° to 9° at tt and ff with 30 pF. At 300 uA every corner is unstable in the linear sense, with crossovers of 22 to 35 MHz, because the comparator's and the loop stage's transconductances have grown about tenfold. The buffer is stable in the time domain all the same, because a step passes through the high-current state in tens of nanoseconds, and the rows at 30 pF and 1 nF show it (below). The ``phase_margin`` row of our own stays in ``signoff/pending`` with these figures and the attempts of the Design failures note.
 
 Rest margins
 ------------
@@ -89,14 +89,14 @@ The ``idle`` bench prints VGN and VGP at the end of each held line. The largest 
 =========== ================= =================
 Corner      VGN, worst (V)    VDD - VGP, worst (V)
 =========== ================= =================
-tt          0.40              0.55
-ss_cold     0.55              0.74
-ss_hot      0.33              0.47
-ff_cold     0.45              0.62
-ff_hot      0.24              0.37
+tt          0.39              0.54
+ss_cold     0.53              0.72
+ss_hot      0.31              0.45
+ff_cold     0.45              0.61
+ff_hot      0.23              0.37
 =========== ================= =================
 
-At 30 pF the gates rest within 0.09 V of VSS and 0.33 V of VDD. The held-line current stays at 15.8 to 19.1 uA at every corner (``hold_iq``), so no output stage conducts at rest.
+At 30 pF the gates rest within 0.15 V of VSS and 0.33 V of VDD. The held-line current stays at 16.1 to 19.1 uA at every corner (``hold_iq``), so no output stage conducts at rest.
 
 Results at every corner
 -----------------------
@@ -104,31 +104,31 @@ Results at every corner
 ================== ========= ======== ======== ======== ======== ======== ==============
 Row                Load      tt       ss_cold  ss_hot   ff_cold  ff_hot   Limit
 ================== ========= ======== ======== ======== ======== ======== ==============
-function (mV)      600 pF    2.31     1.32     2.59     2.35     3.71     at most 6
-settle_rise (us)   600 pF    4.38     4.56     5.56     4.00     4.51     at most 5
-settle_fall (us)   600 pF    4.04     3.86     5.31     3.67     4.50     at most 5
-slew_rise (V/us)   600 pF    5.84     5.13     3.76     8.19     6.20     at least 3
-slew_fall (V/us)   600 pF    6.46     5.77     4.32     8.66     6.64     at least 3
-overshoot (%)      30 pF     10.4     15.7     0.48     14.6     5.10     at most 15
-overshoot (%)      1 nF      0.37     0.46     0.56     0.21     0.29     at most 15
-static_error (mV)  30 pF     1.45     921      1.72     2.18     3.29     at most 6
-static_error (mV)  600 pF    2.59     1.43     2.62     2.87     3.97     at most 6
-overshoot_rails    30 pF     14.5     27.5     1.99     30.2     9.55     at most 15 %
-hold_ripple (mV)   30 pF     0.05     0.01     0.27     0.02     0.16     at most 2
-hold_ripple (mV)   1 nF      0.14     0.14     0.32     0.09     0.21     at most 2
+function (mV)      600 pF    2.11     1.09     2.19     2.26     3.56     at most 6
+settle_rise (us)   600 pF    3.24     3.36     4.76     2.81     3.70     at most 5
+settle_fall (us)   600 pF    2.10     0.62     4.38     1.68     3.68     at most 5
+slew_rise (V/us)   600 pF    5.86     5.15     3.79     8.24     6.24     at least 3
+slew_fall (V/us)   600 pF    6.51     5.85     4.38     8.75     6.73     at least 3
+overshoot (%)      30 pF     11.5     17.2     3.46     19.2     7.84     at most 15
+overshoot (%)      1 nF      0.30     0.39     0.48     0.17     0.23     at most 15
+static_error (mV)  30 pF     1.12     941      1.72     1.56     3.27     at most 6
+static_error (mV)  600 pF    2.49     1.30     2.41     2.83     3.90     at most 6
+overshoot_rails    30 pF     18.6     29.0     4.38     33.5     11.4     at most 15 %
+hold_ripple (mV)   30 pF     0.04     0.01     0.29     0.02     0.10     at most 2
+hold_ripple (mV)   1 nF      0.10     0.08     0.21     0.07     0.18     at most 2
 hold_iq (uA)       1 nF      17.6     16.4     17.0     18.3     19.1     at most 20
-powerup_settle     600 pF    4.38     4.56     5.57     4.03     4.51     at most 5 us
-comparator_edge    600 pF    2680     8056     2227     3543     528      at most 200 ns
-settle, 1 nF (us)  stretch   7.69     7.79     8.26     7.10     7.64     at most 5
+powerup_settle     600 pF    3.25     3.36     4.77     2.79     3.71     at most 5 us
+comparator_edge    600 pF    1656     6657     1615     2390     232      at most 200 ns
+settle, 1 nF (us)  stretch   7.13     7.21     7.83     6.48     7.14     at most 5
 ================== ========= ======== ======== ======== ======== ======== ==============
 
-The offset at 1.65 V has a sigma of 2.74 mV over the 30 samples (the limit is 4 mV), and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.033 uA at any corner.
+The offset at 1.65 V has a sigma of 2.79 mV over the 30 samples (the limit is 4 mV), and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.033 uA at any corner.
 
-Four binding rows are missed, each at one corner. The 600 pF step settles in 5.56 and 5.31 us at ss_hot, where Rc is 18.7 kohm. The 20 mV step into 30 pF overshoots by 15.7 % at ss_cold. One of the seventeen lines of the ``static`` bench at ss_cold and 30 pF (the fall from 1.65 V to 1.275 V) ends in a large-signal cycle and reads 921 mV. Rc sets the trade between settling and overshoot. At 12 kohm the schematic met both. On the extracted layout, Rc of about 15 kohm with 3.0 kohm loop-stage resistors settled in 4.76 us at ss_hot while the 30 pF step overshot by 17.2 % at ss_cold and 19.2 % at ff_cold (``signoff sim`` of ``step`` and ``small``). Each stays in ``signoff/pending`` with its figure.
+Two binding rows are missed. The 20 mV step into 30 pF overshoots by 17.2 % at ss_cold and 19.2 % at ff_cold. One of the seventeen lines of the ``static`` bench at ss_cold and 30 pF (the fall from 1.65 V to 1.275 V) ends in a large-signal cycle and reads 941 mV. Rc sets the trade between the overshoot and the 600 pF settling. At 12 kohm the schematic met both. On the extracted layout, 16 kohm (with 2.6 kohm loop-stage resistors) brought the overshoot down to 15.7 % but settled the 600 pF step in 5.56 us at ss_hot, a row that the first cut had met, so 15 kohm was kept. Both misses stay in ``signoff/pending``.
 
 The ``step`` bench also prints the full step's overshoot in millivolts. At 600 pF it is zero at every corner (the output approaches its level from one side), and at 1 nF under 0.005 mV.
 
-The ``comparator`` bench measures the turn-off in closed loop after the 600 pF full step, from OUT1 first reaching IN to the gate back at the output devices' nominal threshold. The gate cannot be back within 200 ns in this structure, because the settling tail after OUT1 has reached IN is carried by the output stages at the current (IN - OUT)/Reff, which the gate holds until the output is within millivolts. The figure is therefore about the length of the tail (0.5 to 8 us).
+The ``comparator`` bench measures the turn-off in closed loop after the 600 pF full step, from OUT1 first reaching IN to the gate back at the output devices' nominal threshold. The gate cannot be back within 200 ns in this structure, because the settling tail after OUT1 has reached IN is carried by the output stages at the current (IN - OUT)/Reff, which the gate holds until the output is within millivolts. The figure is therefore about the length of the tail (0.2 to 6.7 us).
 
 Power-up
 --------
@@ -148,17 +148,17 @@ VGN          VSS          NMOS of both output stages off
 
 The clamps are driven by a small latch that senses VBN (the IBIAS line of the top cell). While VBN carries no current, a long PMOS chain gated by VBN holds the latch in its hold state, and two 30 fF MIM capacitors make sure that it starts there while VDD ramps. Once the reference flows, an 8/8 mirror of the reference diode flips the latch, which then cuts its own pull-up, so the cell carries only leakage in operation.
 
-The ``powerup`` bench ramps VDD from 0 in 10 us, starts IBIAS 50 us after VDD is up, holds the input at 0.15 V for two lines and then steps it to VDD-0.15 V into 600 pF. The supply current without the reference stays under 0.04 uA at every corner, and the step after it settles as the ``step`` bench does (5.57 us at ss_hot, the same miss). Note that the clamps cannot help while the reference is present but small. On the first cut a reference ramped over 40 us released the latch near 0.12 uA and the buffer went through a relaxation cycle until the reference passed 0.35 to 0.5 uA. That case has not been run on the second cut.
+The ``powerup`` bench ramps VDD from 0 in 10 us, starts IBIAS 50 us after VDD is up, holds the input at 0.15 V for two lines and then steps it to VDD-0.15 V into 600 pF. The supply current without the reference stays under 0.04 uA at every corner, and the step after it settles as the ``step`` bench does (at most 4.77 us, at ss_hot). Note that the clamps cannot help while the reference is present but small. On the first cut a reference ramped over 40 us released the latch near 0.12 uA and the buffer went through a relaxation cycle until the reference passed 0.35 to 0.5 uA. That case has not been run on the second cut.
 
 Steps near the rails
 --------------------
 
-The ``small`` bench also steps 20 mV up and down at 0.25 V and at VDD-0.25 V, and ``overshoot_rails`` (a row of our own, at most 15 % at 30 pF) holds the worst of the four edges. Near a rail only one input pair is on and the loop stage's device is in triode, so the loop has half its front-end gain and a slower output segment. The row is met at tt (14.5 %), ss_hot and ff_hot and missed at ss_cold (27.5 %) and ff_cold (30.2 %), both on the rising step near VDD. It stays in ``signoff/pending``.
+The ``small`` bench also steps 20 mV up and down at 0.25 V and at VDD-0.25 V, and ``overshoot_rails`` (a row of our own, at most 15 % at 30 pF) holds the worst of the four edges. Near a rail only one input pair is on and the loop stage's device is in triode, so the loop has half its front-end gain and a slower output segment. The row is met at ss_hot (4.4 %) and ff_hot (11.4 %) and missed at tt (18.6 %), ss_cold (29.0 %) and ff_cold (33.5 %), on the rising step near VDD. It stays in ``signoff/pending``.
 
 Layout
 ------
 
-The layout is drawn by ``layout/rakline.tcl`` and described in its own notes beside the script. The whole buffer covers 33926 um² (signoff's figure from the whole buffer's extraction). The input stage, both comparators, both output stages and Rc stand side by side in one band of two rows, so GP, GN, VGN, VGP and OUT1 run straight from leaf to leaf. The extraction of the whole buffer gives them 32 to 61 fF of wiring each, and the input stage's fold nodes 22 to 45 fF. ``signoff run signoff/rakline_core.toml`` runs DRC, LVS and extraction of the whole buffer and its one row, ``core_settle``.
+The layout is drawn by ``layout/rakline.tcl`` and described in its own notes beside the script. The whole buffer covers 34411 um² (signoff's figure from the whole buffer's extraction). The input stage, both comparators, both output stages and Rc stand side by side in one band of two rows, so GP, GN, VGN, VGP and OUT1 run straight from leaf to leaf. The extraction of the whole buffer gives them 32 to 61 fF of wiring each, and the input stage's fold nodes 22 to 45 fF. ``signoff run signoff/rakline_core.toml`` runs DRC, LVS and extraction of the whole buffer and its one row, ``core_settle``.
 
 .. image:: layout.png
 

@@ -22,31 +22,31 @@ The last column says what has been run. Unless it says otherwise, a figure there
      - serious
      - Comparators sit on GP and GN, behind the folded cascode's gain. Tail switches at VBNC and VBPC steer a cut-off pair's tail through its own fold nodes.
      - ``static`` at nine levels, ``idle`` at three levels
-     - Run. Static error at most 3.97 mV at 600 pF and 3.29 mV at 30 pF over the nine levels, except one line at ss_cold and 30 pF that ends in a large-signal cycle (see R11). Held-line current 15.8 to 19.1 uA at every corner.
+     - Run. Static error at most 3.90 mV at 600 pF and 3.27 mV at 30 pF over the nine levels, except one line at ss_cold and 30 pF that ends in a large-signal cycle (see R11). Held-line current 16.1 to 19.1 uA at every corner.
    * - R2
      - The summing branches had no defined current, so the comparator rest current followed mismatch or the supply.
      - serious
      - A floating class-AB control between GP and GN, biased by VFN and VFP from translinear stacks in ``bias``.
      - ``idle`` at every corner, ``offset_iq``
-     - Run. Held-line current 15.8 to 19.1 uA over the corners, and 14.3 to 18.8 uA over the 30 mismatch samples (``offset_iq`` met).
+     - Run. Held-line current 16.1 to 19.1 uA over the corners, and 14.2 to 18.8 uA over the 30 mismatch samples (``offset_iq`` met).
    * - R3
      - A comparator that mirrors a 1.25 uA branch takes 0.5 to 1.7 us to swing the output gates.
      - serious
      - GP and GN swing by volts during a transient, so the replica current grows.
      - ``comparator`` bench, VGN and VGP in ``step``
-     - Run. Each comparator now drives a diode that the output stages mirror, and delivers hundreds of microamperes in a full step (slew at least 3.76 V/us at ss_hot). The closed-loop ``comparator_edge`` reads 528 to 8056 ns, because the gate carries the settling tail after OUT1 reaches IN (see R18).
+     - Run. Each comparator now drives a diode that the output stages mirror, and delivers hundreds of microamperes in a full step (slew at least 3.79 V/us at ss_hot). The closed-loop ``comparator_edge`` reads 232 to 6657 ns, because the gate carries the settling tail after OUT1 reaches IN (see R18).
    * - R4
      - Skew and replica mismatch reach the input through the same factor, so a skew large enough for mismatch makes an 8 to 16 mV dead zone.
      - serious
      - Behind the folded cascode both are divided by its gain. The Miller capacitor of the first cut removes the dead zone altogether.
      - ``static`` at the range ends, ``offset``
-     - Run. ``offset`` sigma 2.74 mV over the 30 samples, and no sample turns an output stage on at rest.
+     - Run. ``offset`` sigma 2.79 mV over the 30 samples, and no sample turns an output stage on at rest.
    * - R5
      - No Rc and N met both the 30 pF overshoot and the 600 pF tail with a current-mirror comparator.
      - serious
      - gmc includes the folded cascode's gain, Rc = 3.3 kohm and N = 6 to start.
      - ``small`` at 30 pF, ``step`` at 600 pF
-     - Run. The second cut uses Rc = 16 kohm with N = 6. The 600 pF step misses 5 us at ss_hot only (5.56 us), and the 30 pF overshoot misses 15 % at ss_cold only (15.7 %). Both are listed in ``signoff/pending``.
+     - Run. The second cut uses Rc = 15 kohm with N = 6. The 600 pF step settles in at most 4.76 us (ss_hot). The 30 pF overshoot misses 15 % at ss_cold (17.2 %) and ff_cold (19.2 %), listed in ``signoff/pending``.
    * - R6
      - The damping target, the worst corner and the Rc spread were wrong.
      - moderate
@@ -58,25 +58,25 @@ The last column says what has been run. Unless it says otherwise, a figure there
      - serious
      - Clamps hold VGN at VSS and VGP at VDD until the bias mirror carries current. Without the reference GP and GN float to levels that turn both comparators on, so GP, GN, VFP and VFN are clamped too.
      - ``powerup`` bench, rows ``powerup_iq`` and ``powerup_settle``
-     - Run at the five corners in CI. Without the reference the supply draws at most 0.033 uA, and the step after power-up settles in 4.03 to 4.56 us except ss_hot (5.57 us, the same miss as R5).
+     - Run at the five corners in CI. Without the reference the supply draws at most 0.033 uA, and the step after power-up settles in 2.79 to 4.77 us.
    * - R8
      - Stability near the rails was never shown.
      - moderate
      - 20 mV steps at 0.25 V and VDD-0.25 V at 30 pF.
      - ``small`` rail steps, row ``overshoot_rails``
-     - Run. ``overshoot_rails`` is met at tt (14.5 %), ss_hot and ff_hot and missed at ss_cold (27.5 %) and ff_cold (30.2 %). Listed in ``signoff/pending``.
+     - Run. ``overshoot_rails`` is met at ss_hot (4.4 %) and ff_hot (11.4 %) and missed at tt (18.6 %), ss_cold (29.0 %) and ff_cold (33.5 %). Listed in ``signoff/pending``.
    * - R9
      - The offset budget left a 30-sample sigma near the limit.
      - moderate
      - Aim at 3.0 mV.
      - ``offset``
-     - Run. Sigma 2.74 mV against 4 mV.
+     - Run. Sigma 2.79 mV against 4 mV.
    * - R10
      - Kind models judges no layout.
      - moderate
      - A second configuration of kind analog for the drawn core.
      - ``signoff run`` on the core's configuration
-     - Run in CI. ``signoff run signoff/rakline_core.toml``: DRC, LVS and extraction pass on the whole buffer, the planted layout fault is caught by LVS, and ``core_settle`` is 3.96 to 4.49 us except ss_hot (5.53 us, listed).
+     - Run in CI. ``signoff run signoff/rakline_core.toml``: DRC, LVS and extraction pass on the whole buffer, the planted layout fault is caught by LVS, and ``core_settle`` is 2.68 to 4.71 us.
    * - S1
      - GP and GN are a second high-impedance node ahead of the output stages, so the loop has more poles than the second-order damping estimate counts, and a 20 mV step at 30 pF rings or limit-cycles.
      - serious
@@ -88,25 +88,25 @@ The last column says what has been run. Unless it says otherwise, a figure there
      - moderate
      - Rows of our own for held-line ripple (``hold_ripple``, at most 2 mV) and supply current (``hold_iq``, at most 20 uA) at 30 pF and 1 nF, at every corner, each level reached by a full step. ``small`` takes its final value as the mean of the last microsecond.
      - ``idle`` at 30 pF and 1 nF, ``small``
-     - Run. Held-line ripple at most 0.32 mV at every corner and both loads.
+     - Run. Held-line ripple at most 0.29 mV at every corner and both loads.
    * - R11
      - Two high-impedance nodes ahead of the output stages made the loop unstable at light loads. First cut: a rail-to-rail limit cycle near 2 MHz at 30 to 150 pF.
      - serious
      - The comparators drive diodes that both output stages mirror, so GP and GN are the only high-impedance node. Rest loads give the front end a finite gain, and Miller capacitors of 8 fF stop a large-signal cycle after a full step.
      - ``loop`` with ``phase_margin``, ``small`` and ``idle`` at 30 pF at every corner
-     - Run. No limit cycle after any 20 mV step or in any held line (ripple at most 0.32 mV). Overshoot at 30 pF 0.5 to 15.7 %, missed at ss_cold only. One ``static`` line at ss_cold and 30 pF still ends in a large-signal cycle (listed).
+     - Run. No limit cycle after any 20 mV step or in any held line (ripple at most 0.29 mV). Overshoot at 30 pF 3.5 to 19.2 %, missed at ss_cold and ff_cold. One ``static`` line at ss_cold and 30 pF still ends in a large-signal cycle (listed).
    * - R12
      - A small sustained oscillation could pass the overshoot and static rows.
      - serious
      - Final values are the mean of the last microsecond, and ``hold_ripple`` and ``hold_iq`` hold the held lines.
      - ``small``, ``idle``
-     - Run. Both rows met at every corner.
+     - Run. Both rows met at every corner (ripple at most 0.29 mV).
    * - R13
      - The second pole of a plain Miller comparator was estimated without the GP and GN nodes.
      - serious
      - The comparator's output is a diode node, so its pole is gm/C of the diode and rises with the current. The Miller capacitor is kept small (8 fF) and only bounds large swings.
      - ``loop``, the comparator segment's phase
-     - Run. The comparator with its diode lags 19 to 48 degrees at the light-load crossover.
+     - Run. The comparator with its diode lags 15 to 46 degrees at the light-load crossover.
    * - R14
      - The right-half-plane zero of a plain Miller capacitor was left out.
      - serious
@@ -124,16 +124,16 @@ The last column says what has been run. Unless it says otherwise, a figure there
      - serious
      - The summing mirror is small and in strong inversion, the fold currents went up to put 2 uA in each cascode, and the layout keeps GP and GN to 32 to 40 fF of wiring.
      - ``loop`` at 3 uA, segment phases in the Design note
-     - Run. The front end lags 11 to 17 degrees, but the whole loop still lags 44 to 84 degrees at the crossover (Στ 17 to 21 ns). The plan's 6 ns was not reached. Rc of 16 kohm buys the damping instead.
+     - Run. The front end lags 10 to 16 degrees, but the whole loop still lags 41 to 79 degrees at the crossover (Στ 17 to 21 ns). The plan's 6 ns was not reached. Rc of 15 kohm buys the damping instead.
    * - R17
      - The class-B loop gain grows about fivefold with output current.
      - serious
      - The diode-loaded comparator makes the gain at small currents nearly independent of the output current. At high current the comparator's own transconductance still grows.
      - ``loop`` at 300 uA
-     - Run, unmet. Negative margin at 300 uA at every corner (crossover 20 to 37 MHz). Three attempts are recorded. The time-domain rows hold at every load, and the row is listed in ``signoff/pending``.
+     - Run, unmet. Negative margin at 300 uA at every corner (crossover 22 to 35 MHz). Three attempts are recorded. The time-domain rows hold at every load, and the row is listed in ``signoff/pending``.
    * - R18
      - The full step overshot into the rail, and the comparator turn-off was measured where the loop never goes.
      - moderate
      - The diodes bound the gate swing to what the output current needs. The ``comparator`` bench measures the turn-off in closed loop.
      - ``step`` (``overshoot_mv``), ``comparator``
-     - Run. The full step no longer overshoots at 600 pF or 1 nF (0 mV). ``comparator_edge`` reads 528 to 8056 ns, because the gate holds the settling tail until the output is within millivolts, so the 200 ns row cannot be met by this structure. Listed in ``signoff/pending``.
+     - Run. The full step no longer overshoots at 600 pF or 1 nF (0 mV). ``comparator_edge`` reads 232 to 6657 ns, because the gate holds the settling tail until the output is within millivolts, so the 200 ns row cannot be met by this structure. Listed in ``signoff/pending``.

@@ -106,11 +106,11 @@ Rc, loop-stage resistors       600 pF settling,   20 mV into 30 pF,    Run
                                ss_hot (us)        worst (%)
 ============================== ================== ==================== ========================
 12 kohm, 1.6 kohm              4.54               23.1 (ff_cold)       ``signoff run``
-15 kohm, 3.0 kohm              4.76               19.2 (ff_cold)       ``signoff sim``
-16 kohm, 2.6 kohm (kept)       5.56               15.7 (ss_cold)       ``signoff run``
+15 kohm, 3.0 kohm (kept)       4.76               19.2 (ff_cold)       ``signoff run``
+16 kohm, 2.6 kohm              5.56               15.7 (ss_cold)       ``signoff run``
 ============================== ================== ==================== ========================
 
-No setting met both rows, so the kept one misses each at one corner, and both stay in ``signoff/pending``. The next step is a shorter fold-node route (the fold sources sit at the far end of the input stage's row from the cascodes that they feed) or more current in the input stage, for which the 20 uA budget leaves about 1 uA.
+No setting met both rows. The settling rows were met by the first cut, so the kept setting holds them (at most 4.76 us) and misses the overshoot at ss_cold and ff_cold, which stays in ``signoff/pending``. The next step is a shorter fold-node route (the fold sources sit at the far end of the input stage's row from the cascodes that they feed) or more current in the input stage, for which the 20 uA budget leaves about 1 uA.
 
 Open: phase margin at 300 uA and at the rails
 ---------------------------------------------

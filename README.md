@@ -25,27 +25,27 @@ Every figure below comes from `signoff run signoff/rakline.toml`, run on 2026-12
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function, gray-level lines into 600 pF | at most 6 mV | 2.31 mV | 3.71 mV (ff_hot) | met |
-| settle_rise, 600 pF | at most 5 us | 4.38 us | 5.56 us (ss_hot) | missed at ss_hot |
-| settle_fall, 600 pF | at most 5 us | 4.04 us | 5.31 us (ss_hot) | missed at ss_hot |
-| slew_rise, 600 pF | at least 3 V/us | 5.84 V/us | 3.76 V/us (ss_hot) | met |
-| slew_fall, 600 pF | at least 3 V/us | 6.46 V/us | 4.32 V/us (ss_hot) | met |
-| overshoot, 30 pF | at most 15 % | 10.4 % | 15.7 % (ss_cold) | missed at ss_cold |
-| overshoot, 1 nF | at most 15 % | 0.37 % | 0.56 % (ss_hot) | met |
-| static_error, 30 pF | at most 6 mV | 1.45 mV | 921 mV (ss_cold, one line cycles) | missed at ss_cold |
-| static_error, 600 pF | at most 6 mV | 2.59 mV | 3.97 mV (ff_hot) | met |
-| offset_sigma, 30 samples | at most 4 mV | 2.74 mV | | met |
-| offset_iq, 30 samples | at most 20 uA | 14.3 to 18.8 uA | | met |
+| function, gray-level lines into 600 pF | at most 6 mV | 2.11 mV | 3.56 mV (ff_hot) | met |
+| settle_rise, 600 pF | at most 5 us | 3.24 us | 4.76 us (ss_hot) | met |
+| settle_fall, 600 pF | at most 5 us | 2.10 us | 4.38 us (ss_hot) | met |
+| slew_rise, 600 pF | at least 3 V/us | 5.86 V/us | 3.79 V/us (ss_hot) | met |
+| slew_fall, 600 pF | at least 3 V/us | 6.51 V/us | 4.38 V/us (ss_hot) | met |
+| overshoot, 30 pF | at most 15 % | 11.5 % | 19.2 % (ff_cold) | missed at ss_cold and ff_cold |
+| overshoot, 1 nF | at most 15 % | 0.30 % | 0.48 % (ss_hot) | met |
+| static_error, 30 pF | at most 6 mV | 1.12 mV | 941 mV (ss_cold, one line cycles) | missed at ss_cold |
+| static_error, 600 pF | at most 6 mV | 2.49 mV | 3.90 mV (ff_hot) | met |
+| offset_sigma, 30 samples | at most 4 mV | 2.79 mV | | met |
+| offset_iq, 30 samples | at most 20 uA | 14.2 to 18.8 uA | | met |
 | iq | at most 20 uA | 17.5 uA | | met |
 | model_settling | within 15 % | no model yet | | open |
-| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 7.69 and 7.47 us | 8.26 us (ss_hot) | missed |
+| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 7.13 and 6.81 us | 7.83 us (ss_hot) | missed |
 | iq_stretch (stretch) | at most 10 uA | 17.5 uA | | missed |
 
-`signoff run signoff/rakline_core.toml` on the whole buffer's extraction passes DRC and LVS and gives `core_settle` of 4.31 us at tt and 5.53 us at ss_hot (missed there). The rows of our own and every corner are in the design note. `signoff/pending` lists each open item with its best figure and reason.
+`signoff run signoff/rakline_core.toml` on the whole buffer's extraction passes DRC, LVS and its planted layout fault, and gives `core_settle` of 3.10 us at tt and at most 4.71 us (ss_hot), so it ends in SIGNOFF PASS. The rows of our own and every corner are in the design note. `signoff/pending` lists each open item with its best figure and reason.
 
 ## Layout
 
-The buffer is drawn by `layout/rakline.tcl` from the kit's device generators. Its area is 33926 um², from signoff's extraction of the whole buffer. The picture below is a copy of `build/layout/rakline.png`, which `make layout` draws.
+The buffer is drawn by `layout/rakline.tcl` from the kit's device generators. Its area is 34411 um², from signoff's extraction of the whole buffer. The picture below is a copy of `build/layout/rakline.png`, which `make layout` draws.
 
 ![Rakline layout](doc/layout.png)
 
