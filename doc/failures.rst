@@ -95,7 +95,7 @@ Wire loads from the first layout
 The first full layout put 114 to 121 fF of wiring on GP and GN. With 30 fF instead of the schematic's 5 fF on each, the 20 mV step at ss_hot overshot by 25 %. The layout was redrawn as one band of two rows, which brought GP and GN down to 36 and 28 fF, and Rc went from 10 to 12 kohm, with the loop-stage resistors at 1.6 kohm, to restore the margin.
 
 Overshoot and settling on the extracted layout
----------------------------------------------
+----------------------------------------------
 
 The first ``signoff run`` on the extracted leaves (Rc 12 kohm, loop-stage resistors 1.6 kohm) overshot the 20 mV step into 30 pF by 13 to 23 % at four corners, against 0.5 to 9 % on the schematic with its estimated wire loads. Exchanging one leaf at a time for its extraction in an exploratory run showed the input stage as the cause (the drive stage, when paired with the schematic's loop stage, gave a false figure, because the layout draws both stages with 4 um PMOS fingers and the schematic with 8 um ones, which fall in other model bins). The extraction puts 22 to 48 fF of wiring on the fold nodes fa, fb, ba and bb and on gni, and narrower tracks there gained only 1 to 3 fF.
 
