@@ -84,7 +84,7 @@ A full step into 30 pF left the buffer in a sustained cycle of about 1 V at 8 to
 
 Raising every bias current by half removed the cycle at every corner, but drew 24 uA (the limit is 20 uA). Raising only the input stage's currents did not remove it. A Miller capacitor of about 8 fF from each comparator's output back to the gate that it senses (VGN to GP, VGP to GN) did: the comparator's own output swing pulls GP and GN back during the turn-round. At small signals the same capacitors slow the front end, which Rc of 12 kohm and the loop-stage resistors pay for.
 
-On the extracted layout one case is left. At ss_cold and 30 pF the ``static`` bench's fall from 1.65 V to 1.275 V still ends in the cycle (941 mV at the end of the line), while every other line and corner settles. Three settings were run on it with ``signoff run`` (Rc 12, 15 and 16 kohm with their loop-stage resistors) and all three cycled on that line, as did a Miller capacitor of 4.5 fF in an exploratory run. The row stays in ``signoff/pending``.
+On the extracted layout one case is left. At ss_cold and 30 pF the ``static`` bench's fall from 1.65 V to 1.275 V still ends in the cycle (941 mV at the end of the line), while every other line and corner settles. Three settings were run on it with ``signoff run`` (Rc 12, 15 and 16 kohm with their loop-stage resistors) and all three cycled on that line. In an exploratory run with 4.5 fF Miller capacitors the full step from 0.15 V to 1.65 V into 30 pF at ss_cold cycled as well. The row stays in ``signoff/pending``.
 
 Static error from the rest loads
 --------------------------------
