@@ -2,11 +2,11 @@
 
 .subckt cmp_pull VDD VSS GP GN VGN
 
-* PMOS unit on GP, 2 uA at rest
+* PMOS unit on GP, about 3 uA at rest
 xmp VGN GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* NMOS at twice the unit, in triode at rest, so VGN sits near VSS
+* NMOS at about 1.7 times the unit, in triode at rest, so VGN sits near VSS
 xmn VGN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* diode, a loop-stage NMOS, takes the excess current once the PMOS wins
+* diode, 1.3 loop-stage NMOS widths, takes the excess current once the PMOS wins
 * Both stages mirror it, so VGN never swings past what their current needs.
 xmd VGN VGN nd VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
 * source resistor, about 1 kohm

@@ -45,7 +45,7 @@ xmncb GN VBNC bb VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xmna ba gni VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=3.3 ad=0.35 as=0.35 pd=3.38 ps=3.38
 xmnb bb gni VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=3.3 ad=0.35 as=0.35 pd=3.38 ps=3.38
 
-* rest loads, about 1 Mohm from each class-AB gate to its rest level
+* rest loads, about 0.6 to 0.7 Mohm from each class-AB gate to its rest level
 * They give the front end a finite gain, so the output can rest inside the dead zone
 * instead of the integrator hunting from one comparator to the other.
 xmlp1 GP VSS VRP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -54,7 +54,7 @@ xmln1 GN VDD nl1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd
 xmln2 nl1 VDD nl2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmln3 nl2 VDD VRN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire load of the outputs, until the core is drawn
+* estimated wire load of the outputs, for runs on the schematic
 cgp GP VSS 30f
 cgn GN VSS 30f
 
