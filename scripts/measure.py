@@ -1,0 +1,76 @@
+"""Waveform measurements for the Rakline benches."""
+
+import numpy as np
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not header:
+        raise ValueError(f"{path}: no header line")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)} in {' '.join(header)}")
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+    if any(len(row) != len(header) for row in rows):
+        raise ValueError(f"{path}: a row does not have {len(header)} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: unparsed value ({error})") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: a value is not finite")
+    return {name: table[:, header.index(name)] for name in names}
+
+
+def value_at(time, wave, at):
+    if not time[0] <= at <= time[-1]:
+        raise ValueError(f"time {at} is outside the record ({time[0]} to {time[-1]})")
+    return float(np.interp(at, time, wave))
+
+
+def settling_time(time, wave, start, end, band):
+    """Time from start until the wave last enters the band around its value at end."""
+    final = value_at(time, wave, end)
+    inside = (time >= start) & (time <= end)
+    t = time[inside]
+    error = np.abs(wave[inside] - final)
+    if len(t) < 2:
+        raise ValueError("fewer than two samples between start and end")
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise ValueError("the wave is outside the band at the end")
+
+    # crossing between the last sample outside and the next one
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def relative_difference_pct(value, reference):
+    if reference == 0:
+        raise ValueError("the reference is zero")
+    return abs(value - reference) / abs(reference) * 100
+
+
+def rise_time(time, wave, start):
+    """10 % to 90 % rise time, after start, of a wave that rises from near zero to its peak."""
+    after = time >= start
+    t, v = time[after], wave[after]
+    if len(t) < 2:
+        raise ValueError("fewer than two samples after start")
+    peak = v.max()
+    if peak <= 0:
+        raise ValueError("the wave never rises")
+    edges = []
+    for level in (0.1 * peak, 0.9 * peak):
+        k = np.nonzero(v >= level)[0][0]
+        if k == 0:
+            raise ValueError("the wave starts above 10 % of its peak")
+        edges.append(t[k - 1] + (level - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]))
+    return float(edges[1] - edges[0])
