@@ -23,6 +23,11 @@ rsrc src in 20k
 .control
 tran 1n 88.893u
 
+* waveforms for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata small.txt v(in) v(out)
+
 * Every final value is the mean of its line's last microsecond, so that a sustained
 * oscillation reads as overshoot and never as a settled level.
 

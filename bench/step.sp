@@ -17,6 +17,11 @@ rsrc src in 20k
 .control
 tran 2n 29.631u
 
+* waveforms for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(in) v(out)
+
 * rising line
 meas tran rise_start find v(out) at=9.875u
 meas tran rise_final find v(out) at=19.752u
