@@ -12,7 +12,13 @@ CROSSINGS := crossings/rakline_crossings.toml
 CROSSING_CORNERS := sf_cold sf_hot fs_cold fs_hot ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high ff_hot_3v0
 CROSSING_CASES := small:30p small:1n step:600p powerup:600p idle:600p static:600p
 
-.PHONY: all sim test pending crossings clean layout layout-check
+# datasheet
+PYTHON ?= build/venv/bin/python3
+MODEL_RUN := build/signoff/rakline.sim.model/spec/model/tt
+# A missed row exits 1 and still leaves its waveforms, while 2 or more is a run that was not made.
+sim_tt = $(SIGNOFF) sim $(CONFIG) $(1) --corner tt $(2) || [ $$? -eq 1 ]
+
+.PHONY: all sim test pending crossings clean layout layout-check triangle plots script-test
 
 all: test
 
@@ -73,6 +79,43 @@ crossings:
 	done; \
 	cat build/crossings/figures.txt; \
 	exit $$status
+
+# Every sim empties its bench's run folder, so each load's waveform is
+# copied out before the next load runs.
+plots: layout $(DRAWN:%=build/schematic/%.spice) $(PYTHON)
+	mkdir -p build/plots
+	$(call sim_tt,step,--at cload=600p)
+	cp build/signoff/rakline.sim.step/spec/step/tt_cload_600p/step.txt build/plots/step_600p.txt
+	$(call sim_tt,small,--at cload=30p)
+	cp build/signoff/rakline.sim.small/spec/small/tt_cload_30p/small.txt build/plots/small_30p.txt
+	$(call sim_tt,small,--at cload=1n)
+	cp build/signoff/rakline.sim.small/spec/small/tt_cload_1n/small.txt build/plots/small_1n.txt
+	$(call sim_tt,offset,--samples 30)
+	$(call sim_tt,model)
+	$(PYTHON) scripts/plots.py
+
+# The triangle takes the fitted parameters of the last model run at tt.
+triangle: build/model/rakline.osdi $(MODEL_RUN)/model.inc $(PYTHON)
+	mkdir -p build/triangle
+	rm -f build/triangle/triangle.txt
+	OMP_NUM_THREADS=1 ngspice -b model/triangle.sp > build/triangle/triangle.log 2>&1 || { tail -20 build/triangle/triangle.log; exit 1; }
+	@! grep -i -e '^error' -e 'fatal' build/triangle/triangle.log || { echo "triangle: ngspice reported an error, see build/triangle/triangle.log"; exit 1; }
+	$(PYTHON) scripts/triangle.py --run "make triangle, $$(date +%F)"
+
+$(MODEL_RUN)/model.inc: | layout $(DRAWN:%=build/schematic/%.spice)
+	$(call sim_tt,model)
+	@test -s $@ || { echo "$@: the model bench did not write it"; exit 1; }
+
+build/model/rakline.osdi: model/rakline.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+script-test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+$(PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --no-cache-dir numpy pytest matplotlib
 
 clean:
 	rm -rf build spec

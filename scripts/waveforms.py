@@ -1,0 +1,72 @@
+"""Reader for the ngspice wrdata files of the Rakline benches."""
+
+import math
+from pathlib import Path
+
+import numpy
+
+COLUMNS = ("time", "v(in)", "v(out)")
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_wrdata(path, columns=COLUMNS, least_rows=10):
+    """Return {column: array} from a file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise WaveformError(f"{path}: empty")
+
+    header = [name.lower() for name in lines[0]]
+    if header != list(columns):
+        raise WaveformError(f"{path}: columns are {' '.join(lines[0])}, expected {' '.join(columns)}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(columns):
+            raise WaveformError(f"{path}, line {number}: {len(fields)} fields, expected {len(columns)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise WaveformError(f"{path}, line {number}: not a number: {' '.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise WaveformError(f"{path}, line {number}: not finite: {' '.join(fields)}")
+        rows.append(values)
+    if len(rows) < least_rows:
+        raise WaveformError(f"{path}: {len(rows)} rows, expected at least {least_rows}")
+
+    data = numpy.array(rows)
+    time = data[:, 0]
+    # A second analysis in the same wrdata call starts the time over.
+    if numpy.any(numpy.diff(time) < 0):
+        raise WaveformError(f"{path}: time runs backwards, so the file holds more than one analysis")
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def window(wave, start, stop):
+    """The part of a waveform from start to stop in seconds."""
+    time = wave["time"]
+    if start < time[0] or stop > time[-1]:
+        raise WaveformError(f"window {start:g} to {stop:g} s is outside the run, {time[0]:g} to {time[-1]:g} s")
+    keep = (time >= start) & (time <= stop)
+    return {name: values[keep] for name, values in wave.items()}
+
+
+def triangle_halves(wave, period):
+    """The rising and falling halves of the last full period of a triangle on v(in)."""
+    last = window(wave, wave["time"][-1] - period, wave["time"][-1])
+    # Each turning point starts the half that follows it, so the period is taken half-open
+    # and no sample is plotted twice.
+    last = {name: values[:-1] for name, values in last.items()}
+    top = int(numpy.argmax(last["v(in)"]))
+    bottom = int(numpy.argmin(last["v(in)"][:top + 1])) if top > 0 else 0
+    rising = {name: values[bottom:top] for name, values in last.items()}
+    falling = {name: values[top:] for name, values in last.items()}
+    for name, half in (("rising", rising), ("falling", falling)):
+        if len(half["time"]) < 10:
+            raise WaveformError(f"the {name} half of the last period has {len(half['time'])} points")
+    return rising, falling
