@@ -1442,7 +1442,7 @@ set stage_drive {
     mp  p  8    0.5  6  12  OUT VGP VDD
 }
 
-# Rc length in um, about 12 kohm
+# Rc length in um, about 15 kohm
 set rcomp_length 64
 
 # The switches on GP, GN, VGN and VGP stand together, and their ports leave upwards from

@@ -3,29 +3,6 @@
 import numpy as np
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if not header:
-        raise ValueError(f"{path}: no header line")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise ValueError(f"{path}: no column {', '.join(missing)} in {' '.join(header)}")
-    if not rows:
-        raise ValueError(f"{path}: no data rows")
-    if any(len(row) != len(header) for row in rows):
-        raise ValueError(f"{path}: a row does not have {len(header)} columns")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path}: unparsed value ({error})") from None
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: a value is not finite")
-    return {name: table[:, header.index(name)] for name in names}
-
-
 def value_at(time, wave, at):
     if not time[0] <= at <= time[-1]:
         raise ValueError(f"time {at} is outside the record ({time[0]} to {time[-1]})")

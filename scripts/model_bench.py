@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fit  # noqa: E402
 import measure  # noqa: E402
+import waveforms  # noqa: E402
 
 TOP = "schematic/rakline.spice"
 OSDI = "build/model/rakline.osdi"
@@ -237,7 +238,7 @@ def fit_parameters(folder, vdd, rest):
 
     # input stage
     names = ["v-sweep", "i_low", "i_mid", "i_high", "x_front"]
-    dc = measure.read_wrdata(os.path.join(folder, "input_dc.txt"), names)
+    dc = waveforms.read_wrdata(os.path.join(folder, "input_dc.txt"), names)
     vid = dc["v-sweep"]
     gm_mid, _ = fit.transconductance(vid, dc["i_mid"])
     gm_low, _ = fit.transconductance(vid, dc["i_low"])
@@ -247,8 +248,8 @@ def fit_parameters(folder, vdd, rest):
         raise SystemExit(f"model: the front end's DC gain is {gain:.3g}")
     parameters.update(gm_low=gm_low, gm_mid=gm_mid, gm_high=gm_high, r_int=gain / gm_mid)
 
-    ac = measure.read_wrdata(os.path.join(folder, "input_ac.txt"), ["frequency", "x_gain", "c_in"])
-    node = measure.read_wrdata(os.path.join(folder, "out1_ac.txt"), ["frequency", "c_out1", "g_out1"])
+    ac = waveforms.read_wrdata(os.path.join(folder, "input_ac.txt"), ["frequency", "x_gain", "c_in"])
+    node = waveforms.read_wrdata(os.path.join(folder, "out1_ac.txt"), ["frequency", "c_out1", "g_out1"])
     unity = fit.unity_frequency(ac["frequency"], ac["x_gain"])
     parameters["c_int"] = np.sqrt(gain ** 2 - 1) / (2 * np.pi * unity * parameters["r_int"])
     parameters["c_in"] = float(np.interp(1e5, ac["frequency"], ac["c_in"]))
@@ -256,7 +257,7 @@ def fit_parameters(folder, vdd, rest):
     parameters["r_comp"] = 1 / float(node["g_out1"][0])
 
     # comparators and output stages
-    stage = measure.read_wrdata(os.path.join(folder, "stage_dc.txt"),
+    stage = waveforms.read_wrdata(os.path.join(folder, "stage_dc.txt"),
                                 ["v-sweep", "i_loop", "i_drive", "vsg", "vgs"])
     delta = stage["v-sweep"]
     push = delta > 0
@@ -288,7 +289,7 @@ def fit_parameters(folder, vdd, rest):
     parameters.update(k_loop_p=k_lp, r_source_p=r_p, k_loop_n=k_ln, r_source_n=r_n)
 
     # large-signal speed of X, read through the comparator curves
-    tran = measure.read_wrdata(os.path.join(folder, "input_tran.txt"), ["time", "i_push", "i_pull"])
+    tran = waveforms.read_wrdata(os.path.join(folder, "input_tran.txt"), ["time", "i_push", "i_pull"])
     for side, sign, start, name in (("push", 1, 100e-9, "i_in_rise"), ("pull", -1, 1.1e-6, "i_in_fall")):
         curve = fit.comparator_current(delta, parameters[f"k_{side}"], parameters[f"origin_{side}"],
                                        parameters[f"th_{side}"], parameters[f"w_{side}"], sign,
@@ -304,6 +305,7 @@ def fit_parameters(folder, vdd, rest):
 
 
 def stimulus(vdd):
+    low, high = 0.15, vdd - 0.15
     t = LINE
     return (f"vsrc src 0 pwl(0 {low} {t} {low} {t + EDGE} {high} {2 * t} {high} "
             f"{2 * t + EDGE} {low})\nrsrc src in 20k\ncl out 0 {LOAD}\n")
@@ -353,7 +355,7 @@ pre_osdi {os.path.abspath(OSDI)}
 
 
 def settling(folder, name):
-    wave = measure.read_wrdata(os.path.join(folder, name + ".txt"), ["time", "v(out)"])
+    wave = waveforms.read_wrdata(os.path.join(folder, name + ".txt"))
     t, v = wave["time"], wave["v(out)"]
     rise = measure.settling_time(t, v, LINE, 2 * LINE - 0.125e-6, BAND)
     fall = measure.settling_time(t, v, 2 * LINE, 3 * LINE - 0.002e-6, BAND)
