@@ -14,6 +14,7 @@ CROSSING_CASES := small:30p small:1n step:600p powerup:600p idle:600p static:600
 
 # datasheet
 PYTHON ?= build/venv/bin/python3
+VENV := build/venv/installed
 MODEL_RUN := build/signoff/rakline.sim.model/spec/model/tt
 # A missed row exits 1 and still leaves its waveforms, while 2 or more is a run that was not made.
 sim_tt = $(SIGNOFF) sim $(CONFIG) $(1) --corner tt $(2) || [ $$? -eq 1 ]
@@ -29,7 +30,9 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pending layout $(DRAWN:%=build/schematic/%.spice) build/schematic/rakline_core.spice
+# pytest exits 5 when it collects nothing, which fails here like any other non-zero exit
+test: pending script-test layout $(DRAWN:%=build/schematic/%.spice) build/schematic/rakline_core.spice \
+		build/model/rakline.osdi
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/rakline_core.toml
 	$(SIGNOFF) run signoff/rakline_leaves.toml
@@ -82,7 +85,7 @@ crossings:
 
 # Every sim empties its bench's run folder, so each load's waveform is
 # copied out before the next load runs.
-plots: layout $(DRAWN:%=build/schematic/%.spice) $(PYTHON)
+plots: layout $(DRAWN:%=build/schematic/%.spice) $(VENV)
 	mkdir -p build/plots
 	$(call sim_tt,step,--at cload=600p)
 	cp build/signoff/rakline.sim.step/spec/step/tt_cload_600p/step.txt build/plots/step_600p.txt
@@ -95,14 +98,14 @@ plots: layout $(DRAWN:%=build/schematic/%.spice) $(PYTHON)
 	$(PYTHON) scripts/plots.py
 
 # The triangle takes the fitted parameters of the last model run at tt.
-triangle: build/model/rakline.osdi $(MODEL_RUN)/model.inc $(PYTHON)
+triangle: build/model/rakline.osdi $(MODEL_RUN)/model.inc $(VENV)
 	mkdir -p build/triangle
 	rm -f build/triangle/triangle.txt
 	OMP_NUM_THREADS=1 ngspice -b model/triangle.sp > build/triangle/triangle.log 2>&1 || { tail -20 build/triangle/triangle.log; exit 1; }
 	@! grep -i -e '^error' -e 'fatal' build/triangle/triangle.log || { echo "triangle: ngspice reported an error, see build/triangle/triangle.log"; exit 1; }
 	$(PYTHON) scripts/triangle.py --run "make triangle, $$(date +%F)"
 
-$(MODEL_RUN)/model.inc: | layout $(DRAWN:%=build/schematic/%.spice)
+$(MODEL_RUN)/model.inc: | layout $(DRAWN:%=build/schematic/%.spice) build/model/rakline.osdi $(VENV)
 	$(call sim_tt,model)
 	@test -s $@ || { echo "$@: the model bench did not write it"; exit 1; }
 
@@ -110,12 +113,13 @@ build/model/rakline.osdi: model/rakline.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-script-test: $(PYTHON)
+script-test: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-$(PYTHON):
+$(VENV):
 	python3 -m venv build/venv
 	build/venv/bin/pip install --no-cache-dir numpy pytest matplotlib
+	touch $@
 
 clean:
 	rm -rf build spec

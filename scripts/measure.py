@@ -51,3 +51,10 @@ def rise_time(time, wave, start):
             raise ValueError("the wave starts above 10 % of its peak")
         edges.append(t[k - 1] + (level - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]))
     return float(edges[1] - edges[0])
+
+
+def worse_edge_difference_pct(model, reference):
+    """Relative difference of the worse (longer) of two edges' settling times."""
+    if len(model) != 2 or len(reference) != 2:
+        raise ValueError("give the rising and the falling edge of each")
+    return relative_difference_pct(max(model), max(reference))

@@ -111,58 +111,70 @@ print iq gp_rest gn_rest ibias_v
 """
 
 
-def input_deck(env, vdd, rest):
-    mid = vdd / 2
+# signoff runs ngspice in its HSPICE compatibility mode, in which every point of a DC sweep
+# starts again from gmin stepping here, so the sweeps are slow transient ramps instead.
+SWEEP = 200e-6
+
+
+def transconductance_deck(env, vdd, rest):
     held = ""
-    for name, level in {"l": 0.15, "m": mid, "h": vdd - 0.15}.items():
+    for name, level in {"l": 0.15, "m": vdd / 2, "h": vdd - 0.15}.items():
         s = "g" + name
         held += f"""vdd{s} vdd{s} 0 {vdd}
 ib{s} vdd{s} ib{s} 1u
 xb{s} vdd{s} 0 ib{s} ib{s} vbnc{s} vbp{s} vbpc{s} vfn{s} vfp{s} vrn{s} vrp{s} bias
 xi{s} vdd{s} 0 in{s} inn{s} ib{s} vbnc{s} vbp{s} vbpc{s} vfn{s} vfp{s} vrn{s} vrp{s} gp{s} gn{s} input_stage
-bin{s} bin{s} 0 v = {level} + v(vid)
-vin{s} bin{s} in{s} 0
+bin{s} in{s} 0 v = {level} + v(vid)
 vinn{s} inn{s} 0 {level}
 vgp{s} gp{s} 0 {rest['gp_rest']}
 vgn{s} gn{s} 0 {rest['gn_rest']}
 
 """
-    return f"""* Rakline model fit, input stage
+    return f"""* Rakline model fit, input stage transconductance
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 
-* input voltage shared by every copy
-vid vid 0 dc 0 ac 1
+* input ramp shared by every copy
+vid vid 0 pwl(0 -0.4 {SWEEP} 0.4)
 
 * GP and GN held at rest, at the bottom, middle and top of the range
 {held}
-* front end open at INN, every block attached
+.control
+set wr_singlescale
+set wr_vecnames
+tran {SWEEP / 2000} {SWEEP}
+let vid = v(vid)
+let i_low = i(vgpgl) + i(vgngl)
+let i_mid = i(vgpgm) + i(vgngm)
+let i_high = i(vgpgh) + i(vgngh)
+wrdata input_dc.txt vid i_low i_mid i_high
+.endc
+.end
+"""
+
+
+def front_deck(env, vdd):
+    mid = vdd / 2
+    return f"""* Rakline model fit, front end open at INN
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+
+* every block attached, OUT1 and OUT held at mid-scale
 {buffer_blocks('f', vdd, 'inf', 'o1f', 'of')}
-binf binf 0 v = {mid} + v(vid) + v(step)
-vinf binf inf 0
+vinf inf 0 dc {mid} ac 1 pwl(0 {mid} 100n {mid} 150n {mid + 1} 1.1u {mid + 1} 1.15u {mid - 1})
 vo1f o1f 0 {mid}
 vof of 0 {mid}
-
-* 1 V steps each way for the transient only
-vstep step 0 dc 0 pwl(0 0 100n 0 150n 1 1.1u 1 1.15u -1)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-dc vid -0.4 0.4 2m
-let i_low = i(vgpgl) + i(vgngl)
-let i_mid = i(vgpgm) + i(vgngm)
-let i_high = i(vgpgh) + i(vgngh)
-let x_front = (v(gpf) + v(gnf))/2
-wrdata input_dc.txt i_low i_mid i_high x_front
-
-
 ac dec 40 1k 1g
 let x_gain = mag((v(gpf) + v(gnf))/2)
-let c_in = imag(i(vingm))/(2*pi*real(frequency))
+let c_in = -imag(i(vinf))/(2*pi*real(frequency))
 wrdata input_ac.txt x_gain c_in
 
+* 1 V steps up and down, for the large-signal speed
 tran 1n 2.1u
 let i_push = i(vof)
 let i_pull = -i(vof)
@@ -180,7 +192,7 @@ def stage_deck(env, vdd, rest):
 
 * GP and GN moved together from rest
 vdd vdd 0 {vdd}
-vdelta delta 0 0
+vdelta delta 0 pwl(0 {-rest['gp_rest']:.4f} {2 * SWEEP} {vdd - rest['gn_rest']:.4f})
 bgp gp 0 v = max(min({rest['gp_rest']} + v(delta), {vdd}), 0)
 bgn gn 0 v = max(min({rest['gn_rest']} + v(delta), {vdd}), 0)
 xpull vdd 0 gp gn vgn cmp_pull
@@ -193,12 +205,13 @@ vout out 0 {mid}
 .control
 set wr_singlescale
 set wr_vecnames
-dc vdelta {-rest['gp_rest']:.4f} {vdd - rest['gn_rest']:.4f} 5m
+tran {SWEEP / 1000} {2 * SWEEP}
+let delta = v(delta)
 let i_loop = -i(vout1)
 let i_drive = -i(vout)
 let vsg = {vdd} - v(vgp)
 let vgs = v(vgn)
-wrdata stage_dc.txt i_loop i_drive vsg vgs
+wrdata stage_dc.txt delta i_loop i_drive vsg vgs
 .endc
 .end
 """
@@ -237,18 +250,18 @@ def fit_parameters(folder, vdd, rest):
     parameters = {}
 
     # input stage
-    names = ["v-sweep", "i_low", "i_mid", "i_high", "x_front"]
+    names = ["time", "vid", "i_low", "i_mid", "i_high"]
     dc = waveforms.read_wrdata(os.path.join(folder, "input_dc.txt"), names)
-    vid = dc["v-sweep"]
+    vid = dc["vid"]
     gm_mid, _ = fit.transconductance(vid, dc["i_mid"])
     gm_low, _ = fit.transconductance(vid, dc["i_low"])
     gm_high, _ = fit.transconductance(vid, dc["i_high"])
-    gain = fit.slope_at(vid, dc["x_front"], 0.0)
+    ac = waveforms.read_wrdata(os.path.join(folder, "input_ac.txt"), ["frequency", "x_gain", "c_in"])
+    gain = float(ac["x_gain"][0])
     if gain <= 1:
         raise SystemExit(f"model: the front end's DC gain is {gain:.3g}")
     parameters.update(gm_low=gm_low, gm_mid=gm_mid, gm_high=gm_high, r_int=gain / gm_mid)
 
-    ac = waveforms.read_wrdata(os.path.join(folder, "input_ac.txt"), ["frequency", "x_gain", "c_in"])
     node = waveforms.read_wrdata(os.path.join(folder, "out1_ac.txt"), ["frequency", "c_out1", "g_out1"])
     unity = fit.unity_frequency(ac["frequency"], ac["x_gain"])
     parameters["c_int"] = np.sqrt(gain ** 2 - 1) / (2 * np.pi * unity * parameters["r_int"])
@@ -258,8 +271,8 @@ def fit_parameters(folder, vdd, rest):
 
     # comparators and output stages
     stage = waveforms.read_wrdata(os.path.join(folder, "stage_dc.txt"),
-                                ["v-sweep", "i_loop", "i_drive", "vsg", "vgs"])
-    delta = stage["v-sweep"]
+                                ["time", "delta", "i_loop", "i_drive", "vsg", "vgs"])
+    delta = stage["delta"]
     push = delta > 0
     pull = delta < 0
     push_drive = np.where(push, -stage["i_drive"], 0)
@@ -371,7 +384,8 @@ def main():
 
     log = run_deck(folder, "rest", rest_deck(env, vdd))
     rest = printed(log, ["iq", "gp_rest", "gn_rest", "ibias_v"])
-    run_deck(folder, "input", input_deck(env, vdd, rest))
+    run_deck(folder, "transconductance", transconductance_deck(env, vdd, rest))
+    run_deck(folder, "front", front_deck(env, vdd))
     run_deck(folder, "stage", stage_deck(env, vdd, rest))
     run_deck(folder, "out1", out1_deck(env, vdd))
     parameters = fit_parameters(folder, vdd, rest)
@@ -382,7 +396,7 @@ def main():
     run_deck(folder, "model_step", model_step(vdd))
     transistor = settling(folder, "transistor_step")
     model = settling(folder, "model_step")
-    error = measure.relative_difference_pct(max(model), max(transistor))
+    error = measure.worse_edge_difference_pct(model, transistor)
 
     for name, value in parameters.items():
         print(f"model_{name} = {value:.6g}")
