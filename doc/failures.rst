@@ -124,3 +124,13 @@ The ``loop`` bench's row of our own asks for 45 degrees at 3 uA and 300 uA, sunk
 #. Loop-stage resistors 2.6 kohm, Miller capacitors 18 fF, diode resistors 0.5 kohm: 28 / -16 degrees, but with the layout's wire loads the 20 mV step at ss_hot then overshot by 32 %.
 
 The time-domain rows hold at every corner all the same, because a transient passes through the high-current state in tens of nanoseconds. The row stays in ``signoff/pending`` with its best figure. The steps near the rails have the same cause: at VDD-0.25 V only the NMOS pair is on and the output PMOS is in triode. Three settings of the Miller capacitor gave 12, 14.5 and 17.6 % on the rising step at ff_hot and 26, 15 and 2.5 % on the falling step at ff_cold, so no single value met both. That row stays in ``signoff/pending`` too.
+
+DC sweeps that restart from gmin stepping
+-----------------------------------------
+
+The first ``model`` bench swept the input stage and the comparators with ``dc``. Run by hand the sweeps took seconds, but under signoff every point of them started again from gmin stepping and one corner took over eight minutes. signoff runs ngspice with ``ngbehavior=hsa``, and the same deck with that one setting in a ``.spiceinit`` reproduced it (261 gmin steppings and a minute for one sweep, against 6 and 4 s without it). The operating point also moves by about 1 mV in VBNC between the two modes, so the block simulations keep signoff's settings and sweep by slow transient ramps instead.
+
+Model agreement at ff_cold
+--------------------------
+
+The ``model`` bench meets ``model_settling`` at tt, ss_cold, ss_hot and ff_hot (7.1 to 11.2 %) but reads 23.2 % at ff_cold, where the model's rising edge settles in 3.46 us against the transistors' 2.81 us. The model's single node X cannot follow GN running ahead of GP in a large step, so its wind-up is slower than the transistors'. Five ways of setting the input stage's large-signal speed are recorded in the Rakline behavioural model note (section Agreement), and the row stays in ``signoff/pending`` with this figure.
