@@ -86,12 +86,16 @@ xrc{s} {inn} {out} 0 rcomp
 """
 
 
-def rest_deck(env, vdd):
-    mid = vdd / 2
-    return f"""* Rakline model fit, rest levels and supply current
+def preamble(title, env):
+    return f"""* Rakline {title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
+"""
 
+
+def rest_deck(env, vdd):
+    mid = vdd / 2
+    return f"""{preamble("model fit, rest levels and supply current", env)}
 * the buffer's blocks with OUT1 and OUT held at mid-scale
 {buffer_blocks('f', vdd, 'inf', 'o1f', 'of')}
 vinf inf 0 {mid}
@@ -130,10 +134,7 @@ vgp{s} gp{s} 0 {rest['gp_rest']}
 vgn{s} gn{s} 0 {rest['gn_rest']}
 
 """
-    return f"""* Rakline model fit, input stage transconductance
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-
+    return f"""{preamble("model fit, input stage transconductance", env)}
 * input ramp shared by every copy
 vid vid 0 pwl(0 -0.4 {SWEEP} 0.4)
 
@@ -155,10 +156,7 @@ wrdata input_dc.txt vid i_low i_mid i_high
 
 def front_deck(env, vdd):
     mid = vdd / 2
-    return f"""* Rakline model fit, front end open at INN
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-
+    return f"""{preamble("model fit, front end open at INN", env)}
 * every block attached, OUT1 and OUT held at mid-scale
 {buffer_blocks('f', vdd, 'inf', 'o1f', 'of')}
 vinf inf 0 dc {mid} ac 1 pwl(0 {mid} 100n {mid} 150n {mid + 1} 1.1u {mid + 1} 1.15u {mid - 1})
@@ -186,10 +184,7 @@ wrdata input_tran.txt i_push i_pull
 
 def stage_deck(env, vdd, rest):
     mid = vdd / 2
-    return f"""* Rakline model fit, comparators and output stages
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-
+    return f"""{preamble("model fit, comparators and output stages", env)}
 * GP and GN moved together from rest
 vdd vdd 0 {vdd}
 vdelta delta 0 pwl(0 {-rest['gp_rest']:.4f} {2 * SWEEP} {vdd - rest['gn_rest']:.4f})
@@ -221,10 +216,7 @@ def out1_deck(env, vdd):
     mid = vdd / 2
     blocks = buffer_blocks('o', vdd, 'ino', 'o1o', 'oo')
     blocks = "\n".join(line for line in blocks.split("\n") if not line.startswith(("xplo", "xpso")))
-    return f"""* Rakline model fit, OUT1 node and Rc
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-
+    return f"""{preamble("model fit, OUT1 node and Rc", env)}
 * the input stage's INN, the loop stage held off and Rc to a held OUT
 {blocks}
 vino ino 0 {mid}
@@ -336,10 +328,7 @@ wrdata {name}.txt v(in) v(out)
 
 
 def transistor_step(env, vdd):
-    return f"""* Rakline full-swing step, transistors
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-.include {os.path.abspath(TOP)}
+    return preamble("full-swing step, transistors", env) + f""".include {os.path.abspath(TOP)}
 
 vdd vdd 0 {vdd}
 ibias vdd ib 1u

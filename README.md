@@ -54,12 +54,12 @@ The buffer is drawn by `layout/rakline.tcl` from the kit's device generators. It
 | Command | What it does |
 |---|---|
 | `make sim` | runs the `line` bench at tt and prints its figures |
-| `make test` | prints `signoff/pending`, draws the layout, then runs `signoff run` on `signoff/rakline.toml` (every row at every corner on the leaves' extracted layouts), `signoff/rakline_core.toml` (the whole buffer) and `signoff/rakline_leaves.toml` (each leaf) |
+| `make test` | prints `signoff/pending`, runs the pytest tests, draws the layout, compiles the model, then runs `signoff run` on `signoff/rakline.toml` (every row at every corner on the leaves' extracted layouts), `signoff/rakline_core.toml` (the whole buffer) and `signoff/rakline_leaves.toml` (each leaf) |
 | `make layout` | draws the layout with Magic into `build/layout/rakline.gds`, with a picture in `build/layout/rakline.png` |
 | `make layout-check` | runs signoff's DRC, LVS and extraction on every leaf (`signoff/rakline_leaves.toml`) and on the whole buffer (`signoff/rakline_core.toml`) |
 | `make plots` | runs the `step`, `small`, `offset` and `model` benches at tt with `signoff sim` and draws the datasheet plots into `doc/plots/` |
 | `make triangle` | runs the Verilog-A model on a 20 kHz triangle into 600 pF (`model/triangle.sp`) and writes the plot and `doc/triangle_record.rst` |
-| `make script-test` | runs the pytest tests of the datasheet scripts in a virtual environment under `build/venv` |
+| `make script-test` | runs the pytest tests of the scripts in a virtual environment under `build/venv` |
 | `make crossings` | runs the shortest case of each bench once at the crossing corners of `crossings/rakline_crossings.toml`, outside CI, and writes the figures to `build/crossings/figures.txt` |
 
 `.ci/run` installs what CI needs and calls `make test`.
@@ -74,7 +74,7 @@ The buffer is drawn by `layout/rakline.tcl` from the kit's device generators. It
 | Magic and KLayout | the layout script, and the picture of the layout |
 | GNU make | the commands above |
 | OpenVAF | compiles the Verilog-A model for ngspice |
-| Python 3 with numpy, matplotlib and pytest | the datasheet scripts and their tests |
+| Python 3 with numpy, matplotlib and pytest | the model bench's measurements and fits, the datasheet scripts, and their tests |
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -88,7 +88,7 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `model/` | the Verilog-A model and its triangle deck |
-| `scripts/` | the scripts of the datasheet: its table, its plots and the triangle record |
-| `doc/` | the datasheet, the design note, the design review, the design failures, the crossing runs and the layout picture |
-| `tests/` | the tests of the datasheet scripts, with their inputs in `tests/cases/` |
+| `scripts/` | the model bench with its measurements and fits, and the scripts of the datasheet: its table, its plots and the triangle record |
+| `doc/` | the datasheet with its plots, the design note, the model note, the design review, the design failures, the crossing runs and the layout picture |
+| `tests/` | the pytest tests of the scripts, with their inputs in `tests/cases/` |
 | `tests/faults/` | the planted faults that signoff applies to a copy of the project |
