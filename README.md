@@ -43,6 +43,10 @@ Every figure below comes from `signoff run signoff/rakline.toml`, run on 2026-12
 
 `signoff run signoff/rakline_core.toml` on the whole buffer's extraction passes DRC, LVS and its planted layout fault, and gives `core_settle` of 3.10 us at tt and at most 4.71 us (ss_hot), so it ends in SIGNOFF PASS. The rows of our own and every corner are in the design note. `signoff/pending` lists each open item with its best figure and reason.
 
+## Model and datasheet
+
+The Verilog-A model `model/rakline.va` follows the blocks, with the comparators as smooth thresholds, and takes its parameters from block simulations of the extracted leaves that the `model` bench makes at each corner. The Rakline behavioural model note explains its equations, the fit and its agreement with the transistors. Every row at every corner, the main waveforms and the triangle record on the model are in the [Rakline column buffer datasheet](doc/datasheet.rst).
+
 ## Layout
 
 The buffer is drawn by `layout/rakline.tcl` from the kit's device generators. Its area is 34411 um², from signoff's extraction of the whole buffer. The picture below is a copy of `build/layout/rakline.png`, which `make layout` draws.
