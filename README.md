@@ -21,7 +21,7 @@ Each comparator drives a diode that both output stages mirror, so the gates swin
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rakline.toml`, run on 2026-12-24 on the commit that added this table, with every leaf simulated from its extracted layout (Magic, capacitance only). The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below comes from `signoff run signoff/rakline.toml --release`, run on 2026-12-24 at commit ea81b99, with every leaf simulated from its extracted layout (Magic, capacitance only). The commits after it changed documents, plots and the layout of the model bench's script, whose decks stayed the same. The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -37,11 +37,27 @@ Every figure below comes from `signoff run signoff/rakline.toml`, run on 2026-12
 | offset_sigma, 30 samples | at most 4 mV | 2.79 mV | | met |
 | offset_iq, 30 samples | at most 20 uA | 14.2 to 18.8 uA | | met |
 | iq | at most 20 uA | 17.5 uA | | met |
-| model_settling | within 15 % | no model yet | | open |
+| model_settling, Verilog-A model against the extracted leaves | within 15 % | 10.0 % | 23.2 % (ff_cold) | missed at ff_cold |
 | settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 7.13 and 6.81 us | 7.83 us (ss_hot) | missed |
 | iq_stretch (stretch) | at most 10 uA | 17.5 uA | | missed |
 
 `signoff run signoff/rakline_core.toml` on the whole buffer's extraction passes DRC, LVS and its planted layout fault, and gives `core_settle` of 3.10 us at tt and at most 4.71 us (ss_hot), so it ends in SIGNOFF PASS. The rows of our own and every corner are in the design note. `signoff/pending` lists each open item with its best figure and reason.
+
+## Release run
+
+`signoff run signoff/rakline.toml --release` was run once, on 2026-12-24 at commit ea81b99. It ended in SIGNOFF FAIL (exit 1), because a release allows no open item. The lock check passed (2 of 2). The spec check met 14 of 20 rows and missed the six that `signoff/pending` lists, and both planted circuit faults were caught (`push_skew_reversed` by `iq`, `drive_stage_short` by `settle_rise`). `signoff run signoff/rakline_core.toml` on the same tree ended in SIGNOFF PASS.
+
+Each of these rows missed after three or more recorded attempts, so each can be considered for `out_of_reach`:
+
+| Row | Best figure | Attempts |
+|---|---|---|
+| overshoot, 30 pF | 19.2 % at ff_cold, 17.2 % at ss_cold | Rakline design failures, section Overshoot and settling on the extracted layout |
+| static_error, 30 pF | 941 mV on one of 17 lines at ss_cold, at most 3.90 mV elsewhere | Rakline design failures, section Large-signal cycle at 30 pF |
+| overshoot_rails (our own) | 33.5 % at ff_cold | Rakline design failures, section Open: phase margin at 300 uA and at the rails |
+| phase_margin (our own) | 61° at best, negative at 300 uA at every corner | Rakline design failures, section Open: phase margin at 300 uA and at the rails |
+| model_settling | 23.2 % at ff_cold, 7.1 to 11.2 % elsewhere | Rakline behavioural model note, section Agreement |
+
+`comparator_edge` (our own, 232 to 6657 ns) is open for another reason. Its measure follows the Rc-limited settling tail rather than the comparator, as `signoff/pending` says, so its definition is the next thing to mend and not the circuit.
 
 ## Model and datasheet
 
