@@ -3,6 +3,11 @@
 import numpy as np
 
 
+def crossing(time, wave, k, level):
+    """Time at which wave passes level between samples k and k + 1, interpolated linearly."""
+    return float(time[k] + (level - wave[k]) / (wave[k + 1] - wave[k]) * (time[k + 1] - time[k]))
+
+
 def value_at(time, wave, at):
     if not time[0] <= at <= time[-1]:
         raise ValueError(f"time {at} is outside the record ({time[0]} to {time[-1]})")
@@ -24,9 +29,7 @@ def settling_time(time, wave, start, end, band):
     if last == len(t) - 1:
         raise ValueError("the wave is outside the band at the end")
 
-    # crossing between the last sample outside and the next one
-    fraction = (error[last] - band) / (error[last] - error[last + 1])
-    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+    return crossing(t, error, last, band) - start
 
 
 def relative_difference_pct(value, reference):
@@ -49,7 +52,7 @@ def rise_time(time, wave, start):
         k = np.nonzero(v >= level)[0][0]
         if k == 0:
             raise ValueError("the wave starts above 10 % of its peak")
-        edges.append(t[k - 1] + (level - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]))
+        edges.append(crossing(t, v, k - 1, level))
     return float(edges[1] - edges[0])
 
 
