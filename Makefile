@@ -85,7 +85,7 @@ crossings:
 
 # Every sim empties its bench's run folder, so each load's waveform is
 # copied out before the next load runs.
-plots: layout $(DRAWN:%=build/schematic/%.spice) $(VENV)
+plots: layout $(DRAWN:%=build/schematic/%.spice) build/model/rakline.osdi $(VENV)
 	mkdir -p build/plots
 	$(call sim_tt,step,--at cload=600p)
 	cp build/signoff/rakline.sim.step/spec/step/tt_cload_600p/step.txt build/plots/step_600p.txt
