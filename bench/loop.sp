@@ -2,10 +2,12 @@
 
 .include $ROOT/schematic/rakline.spice
 .param cload=30p
+.param tstep=0.5u te=50n
 
 vdd vdd 0 {vdd}
 ibias vdd ib 1u
-vsrc src 0 1.65
+* 1.65 V for AC, and a 10 mV step for the closed-loop transient
+vsrc src 0 dc 1.65 pwl(0 1.65 {tstep} 1.65 {tstep+te} 1.66)
 rsrc src in 20k
 
 xbias vdd 0 ib ib vbnc vbp vbpc vfn vfp vrn vrp bias
@@ -27,9 +29,9 @@ cout out 0 6.2f
 cin in 0 0.9f
 cl out 0 {cload}
 
-* INN follows OUT1 at DC, so the loop sets its own operating point
-* Voltage and current are injected in turn, because OUT1 drives the large input pair
-* through Rc and a voltage injection alone reads high above 30 MHz.
+* INN follows OUT1 at DC, so the loop sets its own operating point and a transient runs
+* it closed. Voltage and current are injected in turn, because OUT1 drives the large
+* input pair through Rc and a voltage injection alone reads high above 30 MHz.
 vsense out1 xm dc 0
 vinj inn xm dc 0 ac 1
 iinj 0 xm dc 0 ac 0
@@ -37,119 +39,66 @@ iinj 0 xm dc 0 ac 0
 iload out 0 dc 3u
 
 .control
-let worst_pm = 360
-let worst_fc = 0
+option noinit
+set wr_singlescale
+set wr_vecnames
+save v(src) v(inn) v(out1) v(out) v(gn) v(gp) v(vgn) v(vgp) vsense#branch vinj#branch
+set directions = ( source sink )
+set signs = ( 1 -1 )
 
-* load 3e-6 A
-alter iload dc = 3e-6
-alter vinj ac = 1
-alter iinj ac = 0
-ac dec 50 10k 2g
-let tv = -v(out1)/v(inn)
-alter vinj ac = 0
-alter iinj ac = 1
-ac dec 50 10k 2g
-let ti = -i(vsense)/i(vinj)
-let gain = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let gain_db = db(gain)
-let phase = 180/pi*cph(gain)
-meas ac fc when gain_db=0 fall=1
-meas ac phase_c find phase at=fc
-let pm = 180 + phase_c
-echo load 3e-6 crossover $&fc phase margin $&pm
-set fc_light = $&fc
-set pm_light = $&pm
-
-* segment phases at this crossover, from the voltage-injection run
-setplot ac1
-let front_phase = 180/pi*cph(v(gn)/v(inn))
-let comparator_phase = 180/pi*cph(v(vgp)/v(gn))
-let output_phase = 180/pi*cph(v(out1)/v(vgp))
-meas ac front_at_fc find front_phase at=$fc_light
-meas ac comparator_at_fc find comparator_phase at=$fc_light
-meas ac output_at_fc find output_phase at=$fc_light
-set front_light = $&front_at_fc
-set comparator_light = $&comparator_at_fc
-set output_light = $&output_at_fc
-setplot ac2
-if pm < worst_pm
-  let worst_pm = pm
-  let worst_fc = fc
+* 3 us after the step, longer at heavy loads so that a 1 nF tail has settled
+let tstop = 0.5e-6 + 20e3*@cl[capacitance]
+if tstop < 3.5e-6
+  let tstop = 3.5e-6
 end
 
-* load -3e-6 A
-alter iload dc = -3e-6
-alter vinj ac = 1
-alter iinj ac = 0
-ac dec 50 10k 2g
-let tv = -v(out1)/v(inn)
-alter vinj ac = 0
-alter iinj ac = 1
-ac dec 50 10k 2g
-let ti = -i(vsense)/i(vinj)
-let gain = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let gain_db = db(gain)
-let phase = 180/pi*cph(gain)
-meas ac fc when gain_db=0 fall=1
-meas ac phase_c find phase at=fc
-let pm = 180 + phase_c
-echo load -3e-6 crossover $&fc phase margin $&pm
-if pm < worst_pm
-  let worst_pm = pm
-  let worst_fc = fc
-end
+* Each case writes loop_CASE.txt (complex Tv, Ti and the node ratios of the lag split)
+* and step_CASE.txt (the closed-loop step), which scripts/loop_margin.py reads.
+foreach amount 3 30 100 300 1000
+  let k = 1
+  repeat 2
+    set case = {$directions[$&k]}_{$amount}u
+    let current = $signs[$&k]*$amount*1e-6
+    alter iload dc = $&current
 
-* load 300e-6 A
-alter iload dc = 300e-6
-alter vinj ac = 1
-alter iinj ac = 0
-ac dec 50 10k 2g
-let tv = -v(out1)/v(inn)
-alter vinj ac = 0
-alter iinj ac = 1
-ac dec 50 10k 2g
-let ti = -i(vsense)/i(vinj)
-let gain = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
-let gain_db = db(gain)
-let phase = 180/pi*cph(gain)
-meas ac fc when gain_db=0 fall=1
-meas ac phase_c find phase at=fc
-let pm = 180 + phase_c
-echo load 300e-6 crossover $&fc phase margin $&pm
-if pm < worst_pm
-  let worst_pm = pm
-  let worst_fc = fc
-end
+    * voltage injection
+    alter vinj ac = 1
+    alter iinj ac = 0
+    ac dec 200 10k 2g
+    let tv = -v(out1)/v(inn)
+    let front_gn = v(gn)/v(inn)
+    let front_gp = v(gp)/v(inn)
+    let push = v(vgp)/v(gn)
+    let pull = v(vgn)/v(gp)
+    let path_vgp = v(out1)/v(vgp)
+    let path_vgn = v(out1)/v(vgn)
+    let zero = v(out1)/v(out)
+    set voltage_plot = $curplot
 
-* load -300e-6 A
-alter iload dc = -300e-6
-alter vinj ac = 1
-alter iinj ac = 0
-ac dec 50 10k 2g
-let tv = -v(out1)/v(inn)
-alter vinj ac = 0
-alter iinj ac = 1
-ac dec 50 10k 2g
-let ti = -i(vsense)/i(vinj)
-let gain = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
-let gain_db = db(gain)
-let phase = 180/pi*cph(gain)
-meas ac fc when gain_db=0 fall=1
-meas ac phase_c find phase at=fc
-let pm = 180 + phase_c
-echo load -300e-6 crossover $&fc phase margin $&pm
-if pm < worst_pm
-  let worst_pm = pm
-  let worst_fc = fc
-end
+    * current injection
+    alter vinj ac = 0
+    alter iinj ac = 1
+    ac dec 200 10k 2g
+    let ti = -i(vsense)/i(vinj)
+    let tv = {$voltage_plot}.tv
+    let front_gn = {$voltage_plot}.front_gn
+    let front_gp = {$voltage_plot}.front_gp
+    let push = {$voltage_plot}.push
+    let pull = {$voltage_plot}.pull
+    let path_vgp = {$voltage_plot}.path_vgp
+    let path_vgn = {$voltage_plot}.path_vgn
+    let zero = {$voltage_plot}.zero
+    wrdata loop_{$case}.txt tv ti front_gn front_gp push pull path_vgp path_vgn zero
 
-let phase_margin = worst_pm
-let crossover_mhz = worst_fc/1e6
-let light_pm = $pm_light
-let light_fc_mhz = $fc_light/1e6
-let front_deg = $front_light
-let comparator_deg = $comparator_light
-let output_deg = $output_light
-print phase_margin crossover_mhz light_pm light_fc_mhz front_deg comparator_deg output_deg
+    * closed-loop step at the same load current
+    alter vinj ac = 0
+    tran 1n $&tstop
+    wrdata step_{$case}.txt v(src) v(out)
+    echo case $case load $&current A written
+
+    destroy all
+    let k = k + 1
+  end
+end
 .endc
 .end

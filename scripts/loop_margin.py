@@ -1,0 +1,273 @@
+"""Phase margin, Middlebrook conditioning, lag split and closed-loop steps of the loop bench."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+AMOUNTS_UA = (3, 30, 100, 300, 1000)
+DIRECTIONS = ("source", "sink")
+CASES = tuple(f"{direction}_{amount}u" for amount in AMOUNTS_UA for direction in DIRECTIONS)
+# the four cases of the phase_margin row
+ROW_CASES = ("source_3u", "sink_3u", "source_300u", "sink_300u")
+
+AC_COLUMNS = ("tv", "ti", "front_gn", "front_gp", "push", "pull", "path_vgp", "path_vgn", "zero")
+STEP_COLUMNS = ("time", "v(src)", "v(out)")
+SWEEP_HZ = (10e3, 2e9)
+POINTS_PER_DECADE = 200
+
+ILL_CONDITIONED = 0.05
+STEP_OVERSHOOT_PCT = 15
+# ringing over the last 0.5 us, as a share of the input step
+STEP_RINGING_SHARE = 0.1
+STEP_TAIL = 0.5e-6
+STEP_SETTLED = 2.5e-6
+
+
+class LoopError(Exception):
+    pass
+
+
+def _numbers(path, names, least_rows):
+    """Rows of a wrdata file with the given header, as an array of floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise LoopError(f"{path}: empty")
+    if [name.lower() for name in lines[0]] != list(names):
+        raise LoopError(f"{path}: columns are {' '.join(lines[0])}, expected {' '.join(names)}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise LoopError(f"{path}, line {number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise LoopError(f"{path}, line {number}: not a number: {' '.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise LoopError(f"{path}, line {number}: not finite: {' '.join(fields)}")
+        rows.append(values)
+    if len(rows) < least_rows:
+        raise LoopError(f"{path}: {len(rows)} rows, expected at least {least_rows}")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise LoopError(f"{path}: the first column does not rise, so the file holds more than one analysis")
+    return data
+
+
+def read_ac(path, sweep=SWEEP_HZ, density=POINTS_PER_DECADE):
+    """{name: complex array} and the frequencies of a loop_CASE.txt file."""
+    # wrdata writes a complex vector as its real and imaginary parts under the same name
+    header = ("frequency",) + tuple(name for name in AC_COLUMNS for _ in range(2))
+    decades = math.log10(sweep[1] / sweep[0])
+    data = _numbers(path, header, int(density * decades))
+    frequency = data[:, 0]
+    if not (math.isclose(frequency[0], sweep[0], rel_tol=1e-3) and math.isclose(frequency[-1], sweep[1], rel_tol=1e-3)):
+        raise LoopError(f"{path}: the sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                        f"expected {sweep[0]:g} to {sweep[1]:g} Hz")
+    values = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(AC_COLUMNS)}
+    return frequency, values
+
+
+def read_step(path):
+    data = _numbers(path, STEP_COLUMNS, 100)
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def middlebrook(tv, ti):
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_deg(values):
+    """Phase in degrees, unwrapped from the lowest frequency."""
+    return np.degrees(np.unwrap(np.angle(values)))
+
+
+def wrap_deg(angle):
+    """An angle in (-180, 180]."""
+    return 180 - (180 - angle) % 360
+
+
+def _at(frequency, values, at):
+    """Linear interpolation in log frequency."""
+    return float(np.interp(math.log10(at), np.log10(frequency), values))
+
+
+def zero_db_crossings(frequency, loop):
+    """(frequency, unwrapped phase) at every 0 dB crossing of |loop|, interpolated in log frequency."""
+    gain_db = 20 * np.log10(np.abs(loop))
+    phase = phase_deg(loop)
+    log_frequency = np.log10(frequency)
+    above = gain_db >= 0
+    found = []
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        share = -gain_db[k] / (gain_db[k + 1] - gain_db[k])
+        at = 10 ** (log_frequency[k] + share * (log_frequency[k + 1] - log_frequency[k]))
+        found.append((float(at), float(phase[k] + share * (phase[k + 1] - phase[k]))))
+    return found
+
+
+def case_margin(frequency, loop):
+    """Worst of 180 + phase over every 0 dB crossing: (margin, its frequency, number of crossings)."""
+    found = zero_db_crossings(frequency, loop)
+    if not found:
+        low, high = 20 * np.log10(np.abs(loop[[0, -1]]))
+        raise LoopError(f"|T| never crosses 0 dB ({low:.1f} dB at {frequency[0]:g} Hz, {high:.1f} dB at {frequency[-1]:g} Hz)")
+    at, phase = min(found, key=lambda crossing: crossing[1])
+    return 180 + phase, at, len(found)
+
+
+def conditioning(frequency, tv, ti, crossover):
+    """Smallest |Tv+Ti+2| / (|Tv|+|Ti|+2) within a decade around the crossover, and the band
+    (low, high) around that point where the ratio stays under ILL_CONDITIONED, or None."""
+    ratio = np.abs(tv + ti + 2) / (np.abs(tv) + np.abs(ti) + 2)
+    near = np.nonzero((frequency >= crossover / math.sqrt(10)) & (frequency <= crossover * math.sqrt(10)))[0]
+    if len(near) == 0:
+        raise LoopError(f"no point of the sweep lies within a decade around {crossover:g} Hz")
+    lowest = near[np.argmin(ratio[near])]
+    if ratio[lowest] >= ILL_CONDITIONED:
+        return float(ratio[lowest]), None
+    low = high = lowest
+    while low > 0 and ratio[low - 1] < ILL_CONDITIONED:
+        low -= 1
+    while high < len(ratio) - 1 and ratio[high + 1] < ILL_CONDITIONED:
+        high += 1
+    return float(ratio[lowest]), (float(frequency[low]), float(frequency[high]))
+
+
+def lag_split(frequency, values, direction, crossover):
+    """Lags in degrees at the crossover, positive for lag, against the ideal of each segment.
+
+    Sourcing, GN drives the push comparator onto VGP; sinking, GP drives the pull
+    comparator onto VGN."""
+    if direction == "source":
+        front, comparator, path = values["front_gn"], values["push"], values["path_vgp"]
+    elif direction == "sink":
+        front, comparator, path = values["front_gp"], values["pull"], values["path_vgn"]
+    else:
+        raise LoopError(f"unknown direction {direction}")
+
+    def phase_at(ratio):
+        return _at(frequency, phase_deg(ratio), crossover)
+
+    # The difference to the ideal is wrapped, because an inverting stage with a finite DC
+    # gain can start its unwrapped phase at either +180 or -180.
+    lead = wrap_deg(phase_at(values["zero"]))
+    return {
+        "front": wrap_deg(90 - phase_at(front)),
+        "comparator": wrap_deg(180 - phase_at(comparator)),
+        "output": wrap_deg(90 + lead - phase_at(path)),
+        "lead": lead,
+    }
+
+
+def step_response(time, source, out):
+    """Overshoot in percent of the input step and peak-to-peak ringing in volts over the last 0.5 us.
+
+    The final value is the mean of that last 0.5 us, so that a sustained oscillation reads as
+    overshoot. The ringing is taken about a straight-line fit, so that a slow tail is no ringing."""
+    start, end = source[0], source[-1]
+    step = end - start
+    if abs(step) < 1e-3:
+        raise LoopError(f"the input moves by {step * 1e3:.3f} mV, so the record holds no step")
+    edge = time[np.nonzero(np.abs(source - start) > abs(step) / 2)[0][0]]
+    if time[-1] - edge < STEP_SETTLED:
+        raise LoopError(f"the record ends {(time[-1] - edge) * 1e6:.2f} us after the step, "
+                        f"expected at least {STEP_SETTLED * 1e6:g} us")
+
+    tail = time >= time[-1] - STEP_TAIL
+    if np.count_nonzero(tail) < 10:
+        raise LoopError("fewer than ten samples in the last 0.5 us")
+    final = float(np.mean(out[tail]))
+    after = out[time >= edge]
+    peak = after.max() if step > 0 else after.min()
+    overshoot = (peak - final) / step * 100
+
+    slope, offset = np.polyfit(time[tail] - time[tail][0], out[tail], 1)
+    residual = out[tail] - (offset + slope * (time[tail] - time[tail][0]))
+    return float(overshoot), float(np.ptp(residual))
+
+
+def step_passes(overshoot_pct, ringing, step):
+    return overshoot_pct < STEP_OVERSHOOT_PCT and ringing < STEP_RINGING_SHARE * abs(step)
+
+
+def worst(margins, cases):
+    """(case, margin) of the lowest margin among the cases."""
+    missing = [case for case in cases if case not in margins]
+    if missing:
+        raise LoopError(f"no margin for {', '.join(missing)}")
+    case = min(cases, key=lambda name: margins[name])
+    return case, margins[case]
+
+
+def measure(folder):
+    """Every figure of the bench, as (name, value) pairs in the order of printing."""
+    folder = Path(folder)
+    figures, margins = [], {}
+    for case in CASES:
+        direction = case.split("_")[0]
+        frequency, values = read_ac(folder / f"loop_{case}.txt")
+        tv, ti = values["tv"], values["ti"]
+        loop = middlebrook(tv, ti)
+        try:
+            margin, crossover, count = case_margin(frequency, loop)
+        except LoopError as error:
+            raise LoopError(f"{case}: {error}") from None
+        margins[case] = margin
+        smallest, band = conditioning(frequency, tv, ti, crossover)
+        lags = lag_split(frequency, values, direction, crossover)
+        time, source, out = read_step(folder / f"step_{case}.txt")
+        overshoot, ringing = step_response(time, source, out)
+
+        figures += [
+            (f"pm_{case}", margin),
+            (f"fc_{case}_mhz", crossover / 1e6),
+            (f"crossings_{case}", count),
+            (f"phase_low_{case}", phase_deg(loop)[0]),
+            (f"conditioning_{case}", smallest),
+        ]
+        # the band is printed only where there is one
+        if band:
+            figures += [(f"ill_low_{case}_mhz", band[0] / 1e6), (f"ill_high_{case}_mhz", band[1] / 1e6)]
+        figures += [
+            (f"ill_{case}", int(band is not None)),
+            (f"step_overshoot_{case}_pct", overshoot),
+            (f"step_ringing_{case}_mv", ringing * 1e3),
+            (f"step_pass_{case}", int(step_passes(overshoot, ringing, source[-1] - source[0]))),
+            (f"lag_front_{case}", lags["front"]),
+            (f"lag_comparator_{case}", lags["comparator"]),
+            (f"lag_output_{case}", lags["output"]),
+            (f"lead_zero_{case}", lags["lead"]),
+        ]
+
+    # The row takes the AC margin of every case, ill-conditioned or not. A step's pass or fail
+    # is no angle, so it is printed beside the margin (step_pass_CASE) and never replaces it.
+    _, row = worst(margins, ROW_CASES)
+    _, every = worst(margins, CASES)
+    figures += [("phase_margin", row), ("phase_margin_all", every)]
+    return figures
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("loop_margin: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(folder)
+    except LoopError as error:
+        print(f"loop_margin: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
