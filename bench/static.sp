@@ -33,19 +33,24 @@ rsrc src in 20k
 
 .control
 tran 5n 167.909u
+
+* worst error over the last 200 ns of each line, so that a cycle cannot pass by
+* crossing the input at one instant
+let error = abs(v(out) - v(src))
 let worst = 0
+let worst_line = 0
 let k = 1
 repeat 17
-  let tk = k*9.877e-6 - 2e-9
-  meas tran vo find v(out) at=$&tk
-  meas tran vi find v(src) at=$&tk
-  let e = abs(vo - vi)
-  if e > worst
-    let worst = e
+  let t_end = k*9.877e-6
+  let t_start = t_end - 200e-9
+  meas tran line_error max error from=$&t_start to=$&t_end
+  if line_error > worst
+    let worst = line_error
+    let worst_line = k
   end
   let k = k + 1
 end
 let error_mv = worst*1e3
-print error_mv
+print error_mv worst_line
 .endc
 .end
