@@ -14,6 +14,13 @@ cl out 0 {cload}
 vsrc src 0 pwl(0 {lo} {tl} {lo} {tl+te} {hi} {2*tl} {hi} {2*tl+te} {lo})
 rsrc src in 20k
 
+* the same step into 30 pF
+ibias2 vdd ib2 1u
+xlight vdd 0 ib2 in2 out2 rakline
+cl2 out2 0 30p
+vsrc2 src2 0 pwl(0 {lo} {tl} {lo} {tl+te} {hi} {2*tl} {hi} {2*tl+te} {lo})
+rsrc2 src2 in2 20k
+
 .control
 tran 2n 29.631u
 
@@ -56,10 +63,21 @@ if (fall_final - fall_peak)*1e3 > overshoot_mv
   let overshoot_mv = (fall_final - fall_peak)*1e3
 end
 
+* full-step overshoot at 30 pF, past the mean of each line's last microsecond so that a
+* sustained oscillation reads as overshoot
+meas tran light_rise_final avg v(out2) from=18.752u to=19.752u
+meas tran light_rise_peak max v(out2) from=9.877u to=19.752u
+meas tran light_fall_final avg v(out2) from=28.629u to=29.629u
+meas tran light_fall_peak min v(out2) from=19.754u to=29.629u
+let overshoot_30p_mv = (light_rise_peak - light_rise_final)*1e3
+if (light_fall_final - light_fall_peak)*1e3 > overshoot_30p_mv
+  let overshoot_30p_mv = (light_fall_final - light_fall_peak)*1e3
+end
+
 let settle_us = settle_rise_us
 if settle_fall_us > settle_us
   let settle_us = settle_fall_us
 end
-print settle_rise_us settle_fall_us settle_us slew_rise slew_fall overshoot_mv
+print settle_rise_us settle_fall_us settle_us slew_rise slew_fall overshoot_mv overshoot_30p_mv
 .endc
 .end
