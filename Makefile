@@ -10,7 +10,7 @@ DRAWN := bias input_stage cmp_pull cmp_push stage_loop stage_drive rcomp clamp
 # crossing runs, one bench and load at a time
 CROSSINGS := crossings/rakline_crossings.toml
 CROSSING_CORNERS := sf_cold sf_hot fs_cold fs_hot ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high ff_hot_3v0
-CROSSING_CASES := small:30p small:1n step:600p powerup:600p idle:600p static:600p
+CROSSING_CASES := small:30p small:1n step:600p powerup:600p idle:600p static:600p transitions:30p
 
 # datasheet
 PYTHON ?= build/venv/bin/python3
