@@ -108,7 +108,7 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `model/` | the Verilog-A model and its triangle deck |
-| `scripts/` | the model bench with its measurements and fits, and the scripts of the datasheet: its table, its plots and the triangle record |
+| `scripts/` | the measurement of the `loop` bench (margins, Middlebrook conditioning, lag split and closed-loop steps), the model bench with its measurements and fits, and the scripts of the datasheet: its table, its plots and the triangle record |
 | `doc/` | the datasheet with its plots, the design note, the model note, the design review, the design failures, the crossing runs and the layout picture |
 | `tests/` | the pytest tests of the scripts, with their inputs in `tests/cases/` |
 | `tests/faults/` | the planted faults that signoff applies to a copy of the project |
