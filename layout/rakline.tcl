@@ -1405,14 +1405,13 @@ set input_matched {
 }
 
 # The comparators' devices take the finger widths of the devices that they mirror, the
-# class-AB references in bias and the output stages, with two exceptions. The NMOS on GN
+# class-AB references in bias and the output stages, with one exception. The NMOS on GN
 # have fingers of 2 um, twice those of mn4a, since a finger of a multi-finger device needs
-# 1.2 um for its two straps. The pull diode's 4.5 um make no whole number of the loop
-# stage's 3.5 um fingers, so it has two of 2.25 um. The devices that drive VGN and VGP are
-# mirrored, so that their drains face the output stages.
+# 1.2 um for its two straps. The devices that drive VGN and VGP are mirrored, so that
+# their drains face the output stages.
 set cmp_pull {
     mn  n  10   1    1  5   VGN  GN   VSS
-    md  n  4.5  0.5  1  2   VGN  VGN  nd
+    md  n  7    0.5  1  2   VGN  VGN  nd
     mp  p  12   1    1  6   VGN  GP   VDD
 }
 set cmp_push {
@@ -1421,20 +1420,20 @@ set cmp_push {
     md  p  16  0.5  1  4  VGP  VGP  pd
 }
 
-# Diode source resistors, about 1 kohm
-set diode_resistor 3.5
+# Diode source resistors, about 1.3 and 1 kohm
+set diode_resistor {pull 4.5 push 3.5}
 
 # Miller capacitors, top plate first
-set pull_capacitor {cc 2 2 VGN GP}
-set push_capacitor {cc 2 2 VGP GN}
+set pull_capacitor {cc 4.4 3.65 VGN GP}
+set push_capacitor {cc 4.4 3.65 VGP GN}
 
 set stage_loop {
     mn  n  3.5  0.5  1  1  OUT1 VGN sn
     mp  p  8    0.5  1  2  OUT1 VGP sp
 }
 
-# Source resistors, about 3 kohm
-set source_resistor 12
+# Source resistors, about 2.2 kohm
+set source_resistor 9
 
 # six loop stages, drawn as one device of each type with the loop stage's fingers
 set stage_drive {
@@ -1496,9 +1495,9 @@ mos_cell bias $bias {VDD VSS IBIAS VBN VBNC VBP VBPC VFN VFP VRN VRP}
 mos_cell clamp $clamp {VDD VSS VBN VFN VFP GP GN VGN VGP} \
     [dict create capacitors $clamp_capacitors exits left at_stub {GP GN VGN VGP}]
 band_leaf input_stage $input_stage [dict create matched $input_matched mirrored {mln3 mln2 mln1 mlp1}]
-band_leaf cmp_pull $cmp_pull [dict create resistors [list [list rd $diode_resistor nd VSS]] \
+band_leaf cmp_pull $cmp_pull [dict create resistors [list [list rd [dict get $diode_resistor pull] nd VSS]] \
     capacitors [list $pull_capacitor] mirrored {mn mp}]
-band_leaf cmp_push $cmp_push [dict create resistors [list [list rd $diode_resistor VDD pd]] \
+band_leaf cmp_push $cmp_push [dict create resistors [list [list rd [dict get $diode_resistor push] VDD pd]] \
     capacitors [list $push_capacitor] mirrored {mn mp}]
 band_leaf stage_loop $stage_loop [dict create resistors [list \
     [list rn $source_resistor sn VSS] [list rp $source_resistor VDD sp]]]

@@ -6,16 +6,19 @@
 xmp VGN GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * NMOS at about 1.7 times the unit, in triode at rest, so VGN sits near VSS
 xmn VGN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* diode, 1.3 loop-stage NMOS widths, takes the excess current once the PMOS wins
+* diode, two loop-stage NMOS widths like the push diode, so both paths have the same gain
 * Both stages mirror it, so VGN never swings past what their current needs.
-xmd VGN VGN nd VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
-* source resistor, about 1 kohm
+xmd VGN VGN nd VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* source resistor, about 1.3 kohm
 * It raises the mirror ratio once the diode carries hundreds of microamperes, which
 * sets the slew rate, and hardly moves it at the few microamperes of a small step.
-xrd nd VSS VSS sky130_fd_pr__res_high_po_1p41 l=3.5
+* It is longer than the push diode's to keep the falling edge's slew with the wider diode.
+xrd nd VSS VSS sky130_fd_pr__res_high_po_1p41 l=4.5
 
-* Miller capacitor
-xcc VGN GP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* Miller capacitor, about 32 fF
+* It sets the front end's integrating speed and pulls GP and GN back while the comparator
+* turns round, so the 30 pF loop hands over in time.
+xcc VGN GP sky130_fd_pr__cap_mim_m3_1 w=4.4 l=3.65
 
 * estimated wire load to the NMOS gates of both stages
 cw VGN VSS 25f
