@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
 
 The first cut was then simulated at every corner and its AC runs were read. A second review, of the first cut and of a revised loop, added R11 to R18. The loop was then redesigned (the second cut), and the buffer was drawn.
 
-The last column says what has been run. Unless it says otherwise, a figure there comes from ``signoff run signoff/rakline.toml`` on 2026-12-24, on the second cut with every leaf extracted from its layout.
+The second cut was then simulated on its extracted leaves by a reviewer with no part in it, with runs of the benches in which only the loop stage or Rc was changed, and the revised plan by one more reviewer, who ran the loop at more load currents. Their findings are R19 to R33. The third cut answers them.
+
+The last column says what has been run. For R1 to R18 a figure there comes from ``signoff run signoff/rakline.toml`` on 2026-12-24 on the second cut, and for R19 to R33 from the same command on the third cut (commit 681e148), in both cases with every leaf extracted from its layout, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +139,93 @@ The last column says what has been run. Unless it says otherwise, a figure there
      - The diodes bound the gate swing to what the output current needs. The ``comparator`` bench measures the turn-off in closed loop.
      - ``step`` (``overshoot_mv``), ``comparator``
      - Run. The full step no longer overshoots at 600 pF or 1 nF (0 mV). ``comparator_edge`` reads 232 to 6657 ns, because the gate holds the settling tail until the output is within millivolts, so the 200 ns row cannot be met by this structure. Listed in ``signoff/pending``.
+   * - R19
+     - The loop stage's source resistors let N grow to 24 to 28 at a few hundred microamperes, so the Rc lead shrinks and the high-current state cycles at 30 pF (3.8 MHz on two ``static`` lines at ss_cold, 941 to 1082 mV).
+     - serious
+     - The resistors are cut from 3 to 2.2 kohm, and 32 fF Miller capacitors pull GP and GN back during the turn-round.
+     - ``loop``, ``static`` and ``transitions`` at 30 pF, every corner
+     - Run. ``static_error`` met at every corner (at most 3.87 mV, at 600 pF, ff_hot), ``transitions`` met (at most 3.53 mV and 0.19 mV of ripple). ``phase_margin`` is still negative at 300 uA (listed, see R28).
+   * - R20
+     - A constant N leaves no window for Reff between the 30 pF overshoot and the 600 pF tail.
+     - serious
+     - Neither end was given up. The larger Miller capacitor shortens the 600 pF tail and the shorter loop-stage resistors keep the 30 pF lead, so both ends are met together. Eight designs are recorded with both ends' figures.
+     - ``small``, ``static``, ``step`` at every corner
+     - Run. The 20 mV step into 30 pF overshoots at most 10.7 % (ss_hot) and the 600 pF step settles in at most 4.65 us (ss_hot).
+   * - R21
+     - The pull path had about twice the push path's loop gain, so the falling 20 mV step overshot most (19.3 % at ff_cold).
+     - serious
+     - The pull diode is two loop-stage NMOS widths (7 um), as the push diode is two PMOS widths, so both mirror ratios are 0.5.
+     - ``loop`` sunk against sourced, ``small`` both edges
+     - Run. At 3 uA the sunk and sourced margins lie within 6 degrees of each other at every corner at 30 pF (for example 27.7 and 29.6 degrees at tt), and the falling mid-scale step no longer overshoots most.
+   * - R22
+     - The falling 20 mV step near VDD overshot 33.7 % at ff_cold, for a cause of its own, and the design note called it the rising step.
+     - serious
+     - Its cause was the pull path's excess gain of R21: only the NMOS pair is on there, and the falling step is the pull path's. The design note now names the edge.
+     - ``small`` rail steps
+     - Run. The falling step near VDD is at most 13.8 % in the exploratory runs (ss_hot). The rail row is still missed on other edges (R8).
+   * - R23
+     - At 300 uA the node that drives the active comparator lags by 75 to 93 degrees, at 3 uA the comparator adds 17 to 46 degrees.
+     - serious
+     - The ``loop`` bench prints the lag split for every case, and the design note tabulates it for the third cut.
+     - ``loop``
+     - Run. The comparator's lag at 3 uA fell to 10 to 37 degrees. The front end still lags 70 to 80 degrees at 300 uA, so that term is not cut.
+   * - R24
+     - The loop bench read its margin at the first 0 dB crossing, and its phase was not wrapped.
+     - serious
+     - Replaced by R30.
+     - ``loop`` with tests
+     - Run, see R30.
+   * - R25
+     - The static bench read one instant a line, so a cycle could cross the input there.
+     - moderate
+     - The worst error over the last 200 ns of each line.
+     - ``static``
+     - Run. At most 3.87 mV at every corner and both loads.
+   * - R26
+     - The comparator turn-off measure followed the settling tail (232 to 6657 ns).
+     - moderate
+     - Replaced by R31.
+     - ``comparator``
+     - Run, see R31.
+   * - R27
+     - One lumped front-end node made the model 23 % slow at ff_cold.
+     - serious
+     - GP and GN as two nodes in the model, fitted on the third cut.
+     - ``model``
+     - Not done in this cut. The second cut's model fitted to the third cut's blocks misses ``model_settling`` at every corner it was run at (listed).
+   * - R28
+     - 300 uA is not the worst load current: the margin keeps falling to 1 mA.
+     - serious
+     - The ``loop`` bench prints 3, 30, 100, 300 and 1000 uA, both ways.
+     - ``loop``
+     - Run. The margin falls with the current at every corner (at ff_hot and 30 pF, 25 and 30 degrees at 3 uA, -32 and -23 degrees at 300 uA, -107 and -45 degrees at 1 mA). ``phase_margin`` is missed and listed.
+   * - R29
+     - The AC margin cannot see the 30 pF cycle, which is a late hand-over between the comparators.
+     - serious
+     - The ``comparator`` bench prints the hand-over on a 0.33 V step into 30 pF next to 2·Reff·CL, and the cure is judged on ``static``, ``transitions`` and a full step into 30 pF.
+     - ``comparator``, ``static``, ``transitions``, ``step``
+     - Run. No cycle in any ``static`` or ``transitions`` line at any corner, and the hand-over is shorter than 2·Reff·CL at every corner (design note).
+   * - R30
+     - A wrapped phase passes the second cut, and the Middlebrook result is ill-conditioned at high current.
+     - serious
+     - The phase is unwrapped from 10 kHz on 200 points a decade, the worst of all 0 dB crossings is taken, the ill-conditioned band is printed, and a small closed-loop step at each load current is printed beside it.
+     - ``loop``, ``tests/test_loop_margin.py``
+     - Run. The tests read -30 degrees for a loop at -210 degrees and fail one that crosses at -200 degrees. The row takes the AC margin, and the step's verdict is printed beside it.
+   * - R31
+     - Drive current at a tenth of its peak is a tail measure too.
+     - serious
+     - ``comparator_edge`` runs from OUT1 crossing IN to the active gate line leaving its slewing level by a tenth of its swing. ``step`` prints the full step's overshoot at 30 pF and 600 pF.
+     - ``comparator``, ``step``
+     - Run. ``comparator_edge`` met at every corner (at most 153.5 ns, ss_hot).
+   * - R32
+     - 45 degrees still allows about 23 % overshoot.
+     - moderate
+     - The target is 55 to 60 degrees at 3 uA and 30 pF.
+     - ``loop``, ``small``
+     - Run, not reached. The third cut gives 22 to 37 degrees at 3 uA and 30 pF. The 20 mV steps overshoot at most 10.7 %, because the front end's rest loads and the dead zone leave the step less than linear.
+   * - R33
+     - The 600 pF bound on Reff was too tight, and the Settling budget was out of date.
+     - moderate
+     - Reff of about 1.6 kohm at ss_hot is allowed, and the budget was rewritten.
+     - ``step`` at ss_hot
+     - Run. 4.47 and 4.65 us at ss_hot with Reff of about 2.1 kohm at tt, because the Miller integrator drives OUT1 past IN during the approach.

@@ -114,8 +114,8 @@ Rc, loop-stage resistors       600 pF settling,   20 mV into 30 pF,    Run
 
 No setting met both rows. The settling rows were met by the first cut, so the kept setting holds them (at most 4.76 us) and misses the overshoot at ss_cold and ff_cold, which stays in ``signoff/pending``. The next step is a shorter fold-node route (the fold sources sit at the far end of the input stage's row from the cascodes that they feed) or more current in the input stage, for which the 20 uA budget leaves about 1 uA.
 
-Open: phase margin at 300 uA and at the rails
----------------------------------------------
+Second cut: phase margin at 300 uA and at the rails
+---------------------------------------------------
 
 The ``loop`` bench's row of our own asks for 45 degrees at 3 uA and 300 uA, sunk and sourced. The second cut gives 14 to 55 degrees at 3 uA and negative margins at 300 uA, where the comparator's transconductance and the loop stage's have grown about tenfold and the crossover sits near 40 MHz, above the fold nodes' and the comparator's poles. Three attempts were recorded on AC at tt and 30 pF (3 uA / 300 uA margins, sourced):
 
@@ -134,3 +134,51 @@ Model agreement at ff_cold
 --------------------------
 
 The ``model`` bench meets ``model_settling`` at tt, ss_cold, ss_hot and ff_hot (7.1 to 11.2 %) but reads 23.2 % at ff_cold, where the model's rising edge settles in 3.46 us against the transistors' 2.81 us. The model's single node X cannot follow GN running ahead of GP in a large step, so its wind-up is slower than the transistors'. Five ways of setting the input stage's large-signal speed are recorded in the Rakline behavioural model note (section Agreement), and the row stays in ``signoff/pending`` with this figure.
+
+Third cut: the loop at every output current
+-------------------------------------------
+
+The second cut missed the 20 mV overshoot at 30 pF (19.2 % at ff_cold), cycled on one ``static`` line at ss_cold and 30 pF, and overshot the 20 mV steps near the rails by up to 33.5 %. Every design below was tried on the extracted leaves. Each one changed only lines of the layout script's device tables, which ``make layout`` drew and ``signoff sim`` extracted, and the blocks were then run in exploratory ngspice decks built from that extraction with the kit's corner models and signoff's settings. The decks were a 20 mV step at mid-scale and 20 mV steps near both rails into 30 pF, five lines into 30 pF at ss_cold (1.65 V to 1.275 V, on to 0.15 V, 1.65 V, 1.83 V and 1.5 V, worst |Vout-Vin| over the last 200 ns), the hand-over on a 0.33 V step into 30 pF (as the ``comparator`` bench defines it), the loop broken at INN with 3 uA and 300 uA of load current (margin read as the ``loop`` bench reads it), and the full step into 600 pF at ss_hot. None of these runs is a ``signoff run``. The kept design was then run with ``signoff run``, and its figures are in the design note.
+
+A first try changed the schematics instead and added the extracted wiring capacitance to them. It read the pull path's fix as a cure of every overshoot, because the schematic's single wide devices fall in other model bins than the layout's fingers (the second cut had met the same trap, see Overshoot and settling on the extracted layout). Those runs were discarded.
+
+===== ============================================ ============ ============ ========= ============ ============= ============== ============ ==========
+#     Design                                       20 mV, 30 pF Rails, 30 pF Lines,    Hand-over    Margin at     Margin at      600 pF       Slew,
+                                                   ss_cold /    ss_cold /    30 pF,    ss_cold /    3 uA, ss_cold 300 uA,        settling,    ss_hot
+                                                   ff_cold (%)  ff_cold (%)  ss_cold   ff_cold (ns) / ff_cold     ss_cold /      ss_hot (us)  (V/us)
+                                                                                                    (deg)         ff_cold (deg)
+===== ============================================ ============ ============ ========= ============ ============= ============== ============ ==========
+0     second cut                                   18.7 / 19.2  30.0 / 33.5  1175 mV   61 / 33      -14 / -12     -226 / -68     4.76         3.84
+1     pull diode 7 um (mirror ratio 0.5, as push), 9.1 / 12.2   3.8 / 12.4   1157 mV   61 / 38      5 / -2        -225 / -68     4.84         3.84
+      its resistor 4.5 um
+2     1 with loop-stage resistors of 1.5 kohm      4.4 / 8.6    0.0 / 8.8    1.1 mV    61 / 63      3 / -3        -183 / -114    5.97         3.78
+3     1 with Miller capacitors of about 16 fF      0.2 / 5.3    7.5 / 0.0    1035 mV   70 / 44      21 / 11       -175 / -56     4.50         3.83
+4     1 with Miller capacitors of about 40 fF      7.6 / 0.0    24.0 / 11.3  1.0 mV    95 / 60      34 / 27       -72 / -35      1.14         3.81
+5     1 with Miller capacitors of about 32 fF      5.8 / 0.0    19.3 / 6.5   717 mV    87 / n.r.    33 / 24       -94 / -40      3.14         3.81
+6     5 with loop-stage resistors of 2 kohm        6.8 / 0.0    18.6 / 5.5   0.8 mV    87 / 55      33 / 24       -143 / -52     4.99         3.79
+7     5 with loop-stage resistors of 2.2 kohm      6.6 / 0.0    18.7 / 5.8   0.8 mV    87 / 861     33 / 24       -128 / -48     4.65         3.81
+      (kept)
+===== ============================================ ============ ============ ========= ============ ============= ============== ============ ==========
+
+Each figure is the worse edge or the worse direction. The hand-over is the worse of the rising and falling 0.33 V steps; n.r. means that the deck's measure found no return of the gate within the line. The 861 ns of design 7 at ff_cold is the falling step, where the gate line drifts back towards rest on the output's own settling instead of turning round, so the measure follows that drift.
+
+Other runs on the same base, not tabulated:
+
+- Rc of 12.7 to 14.1 kohm with loop-stage resistors of 1.5 to 2 kohm (design 1's comparators) settled the 600 pF step in 4.87 to 5.58 us and cycled on the first ``static`` line (490 to 820 mV). Rc of 12.7 kohm with 1.5 kohm gave 4.96 us and 15.4 % at ff_cold.
+- A drive stage of seven or eight loop-stage units (N = 7 or 8) settled 600 pF in 4.3 to 5.1 us but overshot 30 pF by 30 to 46 %, because the larger gate load slows the diode node at small currents.
+- Longer diode resistors on both comparators (1.6 kohm) cycled on four of the five lines.
+- A pull comparator with a 2 uA rest current (8/1 and 6/1) slowed the falling 600 pF edge to 5.78 us.
+
+Cause. The pull path had 1.6 times the push path's loop gain, because its diode was 1.3 loop-stage NMOS widths against the push diode's two PMOS widths. Giving it two widths (design 1) removed the falling-edge overshoot and the 33.5 % falling step near VDD, which was the edge that the design note had misnamed. The ``static`` line cycle is the large-signal hand-over. After a large step the driving node (GP for a falling step) is far past its rest level, and the front end slews it back at a few volts per microsecond while the output keeps moving. A larger Miller capacitor pulls GP and GN back with the comparator's own output swing during the turn-round, and shorter loop-stage resistors keep Reff(I), and with it the Rc lead, large at high current. The capacitor also speeds the 600 pF tail, because the Miller integrator drives OUT1 past IN while the output approaches its level, so the two levers together met both ends. The cost is at the rails, where only one input pair is on and the larger capacitor leaves the loop with half its front-end gain (see Open: steps near the rails).
+
+Fix. Design 7 is kept: the pull diode at 7 um with a 4.5 um resistor, Miller capacitors of 4.4 by 3.65 um (about 32 fF, a shape that the comparators' layout can wire without an m4 spacing error, where 4 by 4 um gave one), and loop-stage resistors of 9 um (about 2.2 kohm).
+
+Open: phase margin at 300 uA
+----------------------------
+
+The ``loop`` bench now reads the margin at every 0 dB crossing with the phase unwrapped from 10 kHz. On the third cut at 30 pF it gives 22 to 37 degrees at 3 uA and negative margins from 100 uA up at every corner, with the front end lagging its ideal integrator by 70 to 80 degrees at the 20 to 25 MHz crossovers. Designs 3 to 7 above moved the 300 uA margin from -226 to between -72 and -143 degrees at ss_cold, and design 4, with the largest capacitor, came closest, but none reached the floor. The lag sits in the front end, where the floating control's device on the driving node is cut off at high current, so the driving node is fed through one fold path. The row stays in ``signoff/pending``. The time-domain rows at 30 pF and 1 nF, the ``transitions`` bench and the held-line ripple all hold at every corner.
+
+Open: steps near the rails
+--------------------------
+
+With the 32 fF Miller capacitors the 20 mV steps near the rails overshoot by up to 24.6 % (``signoff run``, ff_hot), while the mid-scale steps stay under 10.7 %. Near a rail only one input pair conducts, so the front end's transconductance halves and the loop crosses lower, closer to the Rc zero. Designs 1 and 3 met the rails at ss_cold (3.8 and 7.5 %) but cycled on the ``static`` line, and designs 4 to 7 traded the line for the rails. With the second cut's three Miller-capacitor settings these are the attempts recorded on the row, which stays in ``signoff/pending``. A front end whose transconductance stays constant over the input range (the tail of a cut-off pair steered into the other pair) is the next thing to try, and it changes the structure, so it needs its own review.
