@@ -1,7 +1,7 @@
 Rakline design note
 ===================
 
-This note describes the second cut of the Rakline buffer, the one that is drawn. Unless a figure says otherwise it comes from ``signoff run signoff/rakline.toml``, run on 2026-12-24 with every leaf simulated from its extracted layout (Magic, capacitance only) under the top netlist, whose few nets between leaves carry wire loads taken from the extraction of the whole buffer. Hand estimates are said to be so.
+This note describes the third cut of the Rakline buffer, the one that is drawn. Unless a figure says otherwise it comes from ``signoff run signoff/rakline.toml``, run on 2026-12-24 at commit 681e148 with every leaf simulated from its extracted layout (Magic, capacitance only) under the top netlist, whose few nets between leaves carry wire loads taken from the extraction of the whole buffer. Hand estimates are said to be so.
 
 How the buffer works
 --------------------
@@ -15,9 +15,9 @@ When IN rises above OUT1, GP and GN rise, the push comparator's NMOS overpowers 
 Four details are not in the reference paper, and each answers a failure recorded in the Rakline design failures note:
 
 - Rest loads (long thin MOS, about 0.5 to 1 Mohm) return GP and GN to their rest levels, so the front end has a finite gain of 20 to 40. The output then rests inside the dead zone instead of the integrator hunting from one comparator to the other. GP's load returns to a diode of its own in ``bias`` (``xmp6``), GN's to the comparator replica's level VRN.
-- A Miller capacitor of 8 fF from each comparator's output to the gate that it senses (VGN to GP, VGP to GN) pulls GP and GN back while the comparator turns round after a large step. Without it a full step into 30 pF could leave a sustained cycle of about 1 V.
-- A source resistor of about 1.1 kohm under each diode raises the mirror ratio at hundreds of microamperes.
-- Source resistors of about 3 kohm under the loop stage's devices let the drive stage take more than six times the loop stage's current during a large step. Reff = Rc/(1+N) then shrinks while the error is large, which sets the slew rate, and returns to its small-signal value near the end of a step.
+- A Miller capacitor of about 32 fF from each comparator's output to the gate that it senses (VGN to GP, VGP to GN) makes the front end and the comparator a Miller integrator. It pulls GP and GN back while the comparator turns round after a large step, which is what keeps a large step into 30 pF from ending in a cycle, and it drives OUT1 a little past IN while a 600 pF step approaches its level, which shortens the tail.
+- A source resistor under each diode (about 1.3 kohm for the pull diode and 1 kohm for the push diode) raises the mirror ratio at hundreds of microamperes. Both diodes are two loop-stage widths, so the push and pull paths have the same loop gain.
+- Source resistors of about 2.2 kohm under the loop stage's devices let the drive stage take more than six times the loop stage's current during a large step. Reff = Rc/(1+N) then shrinks while the error is large and returns to its small-signal value near the end of a step. They are shorter than the second cut's 3 kohm, because a smaller Reff at high current shortens the Rc lead that the 30 pF loop needs for its hand-over.
 
 Blocks and currents
 -------------------
@@ -51,35 +51,90 @@ summing mirror                  1.2/3.3                 strong inversion with a 
 floating control                8/0.5 (P), 4/0.5 (N)    1 uA each at the density of the replicas in bias
 rest loads                      0.42/20                 two in parallel on GP, three in series on GN
 comparators                     12/1, 10/1, 16/1, 4/1   L = 1 um, because L = 0.5 um lost the skew to DIBL
-diodes                          4.5/0.5 (N), 16/0.5 (P) mirror ratio 1.3 and 2 to the loop stage
-Miller capacitors               MIM 2 x 2               about 8 fF
+diodes                          7/0.5 (N), 16/0.5 (P)   two loop-stage widths each, mirror ratio 0.5
+Miller capacitors               MIM 4.4 x 3.65          about 32 fF
 loop stage                      8/0.5 (P), 3.5/0.5 (N)  one seventh of the slew current
 drive stage                     6 x loop stage          N = 6
 Rc                              res_high_po 1.41 x 64   15.0 kohm at tt
 =============================== ======================= ==================================================
 
-Rc moved from 12 kohm on the schematic to 15 kohm once the extracted layout was simulated (see the Design failures note). An operating-point run of ``rcomp`` at the earlier 50.9 um length gave 12.0 kohm at tt, 14.0 kohm at ss_hot and 10.1 kohm at ff_cold, so the 64 um body is about 15.0, 17.5 and 12.6 kohm, and Reff = Rc/7 is 2.1, 2.5 and 1.8 kohm (hand scaling of that run). The loop-stage source resistors are 12 um long, about 3.0 kohm.
+Rc moved from 12 kohm on the schematic to 15 kohm once the extracted layout was simulated (see the Design failures note). An operating-point run of ``rcomp`` at the earlier 50.9 um length gave 12.0 kohm at tt, 14.0 kohm at ss_hot and 10.1 kohm at ff_cold, so the 64 um body is about 15.0, 17.5 and 12.6 kohm, and Reff = Rc/7 is 2.1, 2.5 and 1.8 kohm (hand scaling of that run). The loop-stage source resistors are 9 um long, about 2.2 kohm.
 
 Loop gain
 ---------
 
-The ``loop`` bench breaks the loop at INN, sets the output stages' current with a DC load current at OUT (3 uA and 300 uA, sunk and sourced), and injects a voltage and then a current at the break, because OUT1 drives the large input pair through Rc and a voltage injection alone reads high above 30 MHz. It prints the worst phase margin of the four loads and, for the light load (3 uA sourced), the crossover, the margin and the phase of each segment of the loop at that crossover: the front end (GN over INN), the push comparator with its diode (VGP over GN) and the output (OUT1 over VGP). The ideal phases are +90° (an inverting integrator), 180° (an inverting flat stage) and 90° plus the Rc zero's lead, so the lag of each segment is the distance from those.
+The ``loop`` bench breaks the loop at INN, sets the output stages' current with a DC load current at OUT (3, 30, 100, 300 and 1000 uA, sunk and sourced), and injects a voltage and then a current at the break, because OUT1 drives the large input pair through Rc and a voltage injection alone reads high above 30 MHz. The script ``scripts/loop_margin.py`` combines the two, unwraps the phase from 10 kHz on 200 points a decade and takes the worst margin over every 0 dB crossing. It also prints how well the combination is conditioned, a small closed-loop step at each load current beside the AC margin, and the lag split at the crossover. The split reads the front end (INN to the node that drives the active comparator, GN when sourcing and GP when sinking) against an ideal inverting integrator, the comparator (from that node to its gate line) against an inverting stage, and the output path (gate line to OUT1) against 90 degrees plus the lead that the Rc zero really gives (the phase of OUT1 over OUT). The lead and the three lags add up to the margin within about a degree.
 
-=========== ====== ========== ========== ========== ========== ========== ===============
-Corner      Load   Crossover  Margin,    Front end  Comparator Output     Worst margin
-                   (MHz)      3 uA       (deg)      (deg)      (deg)      of four (deg)
-=========== ====== ========== ========== ========== ========== ========== ===============
-tt          30 pF  10.2       8.7        75.6       143.4      149.7      -85
-tt          1 nF   9.1        33.9       78.1       146.7      168.1      -47
-ss_cold     30 pF  7.3        28.5       74.0       162.4      151.4      -92
-ss_hot      30 pF  5.4        28.2       77.1       161.6      148.8      -243
-ff_cold     30 pF  13.1       -1.2       75.9       134.1      148.8      -66
-ff_hot      30 pF  8.9        8.7        80.5       138.9      149.2      -45
-=========== ====== ========== ========== ========== ========== ========== ===============
+The table gives the row's four cases at every corner, from the same ``signoff run``. The last column is the hand estimate of the Rc zero's lead at that crossover, atan(fc/fz) with fz = 1/(2π·Reff·CL) and Reff = Rc/7, where Rc is the ``comparator`` bench's measurement of ``rcomp`` at that corner. All angles are in degrees.
 
-At 30 pF the Rc zero sits at 1/(2π·Reff·CL), 2.5 MHz at tt and 3.0 MHz at ff_cold (hand estimate from the Reff above), so the output segment should read about 90° + 76° = 166° at tt. It reads 150°, about 17° of lag from the OUT1 node. The comparator with its diode lags 18° to 46° and the front end 10° to 16°. Together that is a lag of 41° to 79° at the crossover, a Στ of 17 to 21 ns against the plan's 6 ns. The integrating speed of the front end is far below the plan's 1.5 Grad/s as well. An AC impedance run of the GN node at 5 MHz, with the loop opened by an inductor at INN (exploratory, on the schematic one tuning step before the final Rc), gave an effective 420 to 610 fF, most of it the Miller capacitors multiplied by the comparator's gain, so gm1/Cint (gm1 is 20 to 43 uS over the corners) is 0.04 to 0.07 Grad/s.
+=========== ====== ================ ========= ======= ====== ====== ====== ====== ======
+Corner      Load   Load current     fc (MHz)  Margin  Front  Comp.  Output Lead   Hand
+=========== ====== ================ ========= ======= ====== ====== ====== ====== ======
+tt          30 pF  3 uA sourced     6.5       27.7    4      28     2      61     69
+tt          30 pF  3 uA sunk        7.2       29.6    21     11     2      63     71
+tt          30 pF  300 uA sourced   25.2      -55.8   74     6      2      53     84
+tt          30 pF  300 uA sunk      23.5      -37.5   76     -0     1      51     84
+ss_cold     30 pF  3 uA sourced     4.8       36.6    9      13     1      58     65
+ss_cold     30 pF  3 uA sunk        5.8       35.4    13     13     1      61     69
+ss_cold     30 pF  300 uA sourced   23.8      -149.3  82     6      1      54     85
+ss_cold     30 pF  300 uA sunk      21.9      -45.6   75     1      1      50     84
+ss_hot      30 pF  3 uA sourced     3.6       33.4    7      13     1      54     60
+ss_hot      30 pF  3 uA sunk        4.0       34.3    11     10     1      56     62
+ss_hot      30 pF  300 uA sourced   18.1      -82.8   78     5      1      54     83
+ss_hot      30 pF  300 uA sunk      16.5      -32.2   74     0      1      51     83
+ff_cold     30 pF  3 uA sourced     8.5       21.9    2      37     2      62     71
+ff_cold     30 pF  3 uA sunk        9.2       27.0    20     15     2      63     72
+ff_cold     30 pF  300 uA sourced   30.0      -47.9   72     6      2      52     84
+ff_cold     30 pF  300 uA sunk      28.1      -31.7   73     0      1      51     84
+ff_hot      30 pF  3 uA sourced     5.9       24.6    -0     32     2      58     65
+ff_hot      30 pF  3 uA sunk        6.0       29.8    18     10     1      59     65
+ff_hot      30 pF  300 uA sourced   22.5      -31.7   71     5      1      54     83
+ff_hot      30 pF  300 uA sunk      20.9      -23.1   73     -1     1      53     82
+tt          1 nF   3 uA sourced     5.7       58.5    3      25     1      85     89
+tt          1 nF   3 uA sunk        6.4       57.9    18     10     1      85     89
+tt          1 nF   300 uA sourced   26.4      -33.7   76     7      2      59     90
+tt          1 nF   300 uA sunk      24.3      -21.6   77     -0     2      59     90
+ss_cold     1 nF   3 uA sourced     4.1       71.4    7      11     1      87     89
+ss_cold     1 nF   3 uA sunk        5.1       65.7    11     12     1      86     89
+ss_cold     1 nF   300 uA sourced   24.7      -67.1   85     6      2      62     90
+ss_cold     1 nF   300 uA sunk      22.9      -25.7   78     1      2      58     90
+ss_hot      1 nF   3 uA sourced     2.9       74.2    4      11     1      87     89
+ss_hot      1 nF   3 uA sunk        3.4       71.5    9      9      1      87     89
+ss_hot      1 nF   300 uA sourced   19.1      -37.8   82     5      2      63     90
+ss_hot      1 nF   300 uA sunk      16.9      -14.1   75     0      2      63     90
+ff_cold     1 nF   3 uA sourced     7.5       51.2    1      33     2      84     89
+ff_cold     1 nF   3 uA sunk        8.2       54.4    18     13     1      84     89
+ff_cold     1 nF   300 uA sourced   31.3      -30.2   75     7      2      59     90
+ff_cold     1 nF   300 uA sunk      28.7      -17.9   74     0      2      60     90
+ff_hot      1 nF   3 uA sourced     5.0       60.5    -1     28     1      86     89
+ff_hot      1 nF   3 uA sunk        5.2       64.0    15     9      1      86     89
+ff_hot      1 nF   300 uA sourced   23.1      -16.7   72     6      2      64     90
+ff_hot      1 nF   300 uA sunk      20.8      -7.1    72     -1     2      66     90
+=========== ====== ================ ========= ======= ====== ====== ====== ====== ======
 
-The light-load margins are 21° to 61° at 1 nF and 28° at ss with 30 pF, but -1° to 9° at tt and ff with 30 pF. At 300 uA every corner is unstable in the linear sense, with crossovers of 22 to 35 MHz, because the comparator's and the loop stage's transconductances have grown about tenfold. The buffer is stable in the time domain all the same, because a step passes through the high-current state in tens of nanoseconds, and the rows at 30 pF and 1 nF show it (below). The ``phase_margin`` row of our own stays in ``signoff/pending`` with these figures and the attempts of the Design failures note.
+At 3 uA the hand estimate is close to the measured lead, and the margin is 22 to 37 degrees at 30 pF and 51 to 74 degrees at 1 nF. The comparator lags most when sourcing near rest (28 to 37 degrees at tt and ff), and the front end most when sinking (11 to 21 degrees). At 300 uA the crossover moves to 17 to 31 MHz, the front end lags 71 to 85 degrees, and the measured lead falls below the estimate because the loop-stage resistors raise N at that current. Sourcing 300 uA, GN sits far above its rest level while GP hardly moves, so the floating control's NMOS is cut off and GN is fed through one fold path. The margin is negative at 300 uA at every corner and keeps falling to 1 mA (at ff_hot and 30 pF, -107 degrees sourced). The ``phase_margin`` row therefore stays in ``signoff/pending``. The current and voltage injections were ill-conditioned near the crossover (|Tv+Ti+2| under 5 % of the sum of the magnitudes) only at 1 mA sourced, at tt and ss_hot with 30 pF and at ss_cold with 1 nF, and the closed-loop step at that current failed there too. None of the row's four cases was ill-conditioned.
+
+The buffer is stable in the time domain at every corner all the same. No ``static`` or ``transitions`` line cycles, the held-line ripple is at most 0.27 mV, and the 20 mV steps overshoot at most 10.7 %. A transient passes through the high-current state in tens of nanoseconds, and the Miller integrator limits how far GP and GN wind up.
+
+The second cut's note put most of the GN node's effective capacitance on its 8 fF Miller capacitors. That was not so. In an exploratory AC run of the second cut's extracted leaves at tt with 3 uA of load current, deleting the two capacitors from the netlist raised the front end's gain at 3 MHz by a factor of 1.29 at GN and 1.45 at GP, so the capacitors and the comparator's gain behind them made 23 to 31 % of the integrating capacitance, not most of it. With the third cut's 32 fF the same run gives a factor of 2.1 and 2.4, a share of 52 to 58 %.
+
+Hand-over
+---------
+
+After a large step into 30 pF the node that drives the active comparator must swing back before the output has covered the Rc lead, which is about 2·Reff·CL. The ``comparator`` bench prints the hand-over on a 0.33 V step into 30 pF, from OUT1 crossing IN to the active gate line back within a tenth of its swing of its rest level. It prints the comparator's turn-round after the 600 pF full step as well, from OUT1 crossing IN to the active gate line leaving its slewing level by a tenth of its swing (``comparator_edge``, at most 200 ns).
+
+=========== ================ ================ ============== ===================
+Corner      Hand-over, rise  Hand-over, fall  2·Reff·CL      comparator_edge
+            (ns)             (ns)             (ns)           (ns)
+=========== ================ ================ ============== ===================
+tt          67.4             52.7             128.7          134.9
+ss_cold     87.5             57.9             142.4          151.3
+ss_hot      87.8             64.1             150.2          153.5
+ff_cold     55.4             45.9             108.3          83.4
+ff_hot      51.6             51.9             114.3          110.6
+=========== ================ ================ ============== ===================
+
+The hand-over is shorter than 2·Reff·CL at every corner. The ``step`` bench prints the full step's overshoot past its final value. At 600 pF it is at most 2.8 mV (ss_cold), and into 30 pF, from a second buffer on the same source, 151 to 154 mV at every corner, because the output outruns the turn-round at that load.
 
 Rest margins
 ------------
@@ -89,14 +144,14 @@ The ``idle`` bench prints VGN and VGP at the end of each held line. The largest 
 =========== ================= =================
 Corner      VGN, worst (V)    VDD - VGP, worst (V)
 =========== ================= =================
-tt          0.39              0.54
-ss_cold     0.53              0.72
+tt          0.38              0.54
+ss_cold     0.53              0.71
 ss_hot      0.31              0.45
 ff_cold     0.45              0.61
-ff_hot      0.23              0.37
+ff_hot      0.23              0.36
 =========== ================= =================
 
-At 30 pF the gates rest within 0.15 V of VSS and 0.33 V of VDD. The held-line current stays at 16.1 to 19.1 uA at every corner (``hold_iq``), so no output stage conducts at rest.
+At 30 pF the gates rest within 0.13 V of VSS and 0.25 V of VDD. The held-line current stays at 16.1 to 19.1 uA at every corner (``hold_iq``), so no output stage conducts at rest.
 
 Results at every corner
 -----------------------
@@ -104,31 +159,35 @@ Results at every corner
 ================== ========= ======== ======== ======== ======== ======== ==============
 Row                Load      tt       ss_cold  ss_hot   ff_cold  ff_hot   Limit
 ================== ========= ======== ======== ======== ======== ======== ==============
-function (mV)      600 pF    2.11     1.09     2.19     2.26     3.56     at most 6
-settle_rise (us)   600 pF    3.24     3.36     4.76     2.81     3.70     at most 5
-settle_fall (us)   600 pF    2.10     0.62     4.38     1.68     3.68     at most 5
-slew_rise (V/us)   600 pF    5.86     5.15     3.79     8.24     6.24     at least 3
-slew_fall (V/us)   600 pF    6.51     5.85     4.38     8.75     6.73     at least 3
-overshoot (%)      30 pF     11.5     17.2     3.46     19.2     7.84     at most 15
-overshoot (%)      1 nF      0.30     0.39     0.48     0.17     0.23     at most 15
-static_error (mV)  30 pF     1.12     941      1.72     1.56     3.27     at most 6
-static_error (mV)  600 pF    2.49     1.30     2.41     2.83     3.90     at most 6
-overshoot_rails    30 pF     18.6     29.0     4.38     33.5     11.4     at most 15 %
-hold_ripple (mV)   30 pF     0.04     0.01     0.29     0.02     0.10     at most 2
-hold_ripple (mV)   1 nF      0.10     0.08     0.21     0.07     0.18     at most 2
+function (mV)      600 pF    2.13     1.15     2.27     2.26     3.55     at most 6
+settle_rise (us)   600 pF    1.93     1.79     4.47     3.50     3.34     at most 5
+settle_fall (us)   600 pF    2.39     0.70     4.65     3.31     4.18     at most 5
+slew_rise (V/us)   600 pF    5.74     5.05     3.74     7.81     6.09     at least 3
+slew_fall (V/us)   600 pF    5.97     5.37     4.02     7.78     6.11     at least 3
+overshoot (%)      30 pF     0.08     8.23     10.7     0.01     10.2     at most 15
+overshoot (%)      1 nF      0.31     0.40     0.49     0.17     0.24     at most 15
+static_error (mV)  30 pF     1.61     0.62     1.72     1.92     3.41     at most 6
+static_error (mV)  600 pF    2.48     1.33     2.42     2.81     3.87     at most 6
+transitions (mV)   30 pF     1.33     1.07     1.72     2.54     3.41     at most 6
+transitions (mV)   100 pF    1.64     0.62     1.72     2.22     3.07     at most 6
+transitions (mV)   330 pF    2.15     0.96     1.81     2.62     3.53     at most 6
+ripple (mV)        30 pF     0.06     0.07     0.07     0.04     0.19     at most 2
+overshoot_rails    30 pF     14.2     19.3     24.5     5.64     24.6     at most 15 %
+hold_ripple (mV)   30 pF     0.04     0.01     0.27     0.02     0.13     at most 2
+hold_ripple (mV)   1 nF      0.12     0.11     0.26     0.08     0.20     at most 2
 hold_iq (uA)       1 nF      17.6     16.4     17.0     18.3     19.1     at most 20
-powerup_settle     600 pF    3.25     3.36     4.77     2.79     3.71     at most 5 us
-comparator_edge    600 pF    1656     6657     1615     2390     232      at most 200 ns
-settle, 1 nF (us)  stretch   7.13     7.21     7.83     6.48     7.14     at most 5
+powerup_settle     600 pF    1.93     1.78     4.48     3.62     3.34     at most 5 us
+comparator_edge    600 pF    135      151      154      83       111      at most 200 ns
+phase_margin       30 pF     -55.8    -149     -82.8    -47.9    -31.7    at least 45°
+phase_margin       1 nF      -33.7    -67.1    -37.8    -30.2    -16.7    at least 45°
+settle, 1 nF (us)  stretch   see below                                    at most 5
 ================== ========= ======== ======== ======== ======== ======== ==============
 
-The offset at 1.65 V has a sigma of 2.79 mV over the 30 samples (the limit is 4 mV), and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.033 uA at any corner.
+The ``transitions`` rows are the worst line-end error over the last 200 ns, and its ripple row the worst peak-to-peak over the last microsecond of any line, at most 0.19 mV at 30 pF and 0.08 mV at 100 and 330 pF.
 
-Two binding rows are missed. The 20 mV step into 30 pF overshoots by 17.2 % at ss_cold and 19.2 % at ff_cold. One of the seventeen lines of the ``static`` bench at ss_cold and 30 pF (the fall from 1.65 V to 1.275 V) ends in a large-signal cycle and reads 941 mV. Rc sets the trade between the overshoot and the 600 pF settling. At 12 kohm the schematic met both. On the extracted layout, 16 kohm (with 2.6 kohm loop-stage resistors) brought the overshoot down to 15.7 % but settled the 600 pF step in 5.56 us at ss_hot, a row that the first cut had met, so 15 kohm was kept. Both misses stay in ``signoff/pending``.
+The offset at 1.65 V has a sigma of 2.78 mV over the 30 samples (the limit is 4 mV), with 14.8 to 18.9 uA of supply current in the samples, and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.033 uA at any corner. The 1 nF stretch rows settle in 6.6 to 8.0 us and are not met.
 
-The ``step`` bench also prints the full step's overshoot in millivolts. At 600 pF it is zero at every corner (the output approaches its level from one side), and at 1 nF under 0.005 mV.
-
-The ``comparator`` bench measures the turn-off in closed loop after the 600 pF full step, from OUT1 first reaching IN to the gate back at the output devices' nominal threshold. The gate cannot be back within 200 ns in this structure, because the settling tail after OUT1 has reached IN is carried by the output stages at the current (IN - OUT)/Reff, which the gate holds until the output is within millivolts. The figure is therefore about the length of the tail (0.2 to 6.7 us).
+Every binding row of the specification that the transistors carry is met at every corner. Two rows stay open: ``phase_margin`` (see Loop gain) and the project's own ``overshoot_rails`` (see Steps near the rails). ``model_settling`` is open as well, because the behavioural model has not yet followed the third cut.
 
 Power-up
 --------
@@ -153,12 +212,16 @@ The ``powerup`` bench ramps VDD from 0 in 10 us, starts IBIAS 50 us after VDD is
 Steps near the rails
 --------------------
 
-The ``small`` bench also steps 20 mV up and down at 0.25 V and at VDD-0.25 V, and ``overshoot_rails`` (a row of our own, at most 15 % at 30 pF) holds the worst of the four edges. Near a rail only one input pair is on and the loop stage's device is in triode, so the loop has half its front-end gain and a slower output segment. The row is met at ss_hot (4.4 %) and ff_hot (11.4 %) and missed at tt (18.6 %), ss_cold (29.0 %) and ff_cold (33.5 %), on the rising step near VDD. It stays in ``signoff/pending``.
+The ``small`` bench also steps 20 mV up and down at 0.25 V and at VDD-0.25 V, and ``overshoot_rails`` (a row of our own, at most 15 % at 30 pF) holds the worst of the four edges. Near a rail only one input pair is on and the loop stage's device is in triode, so the loop has half its front-end transconductance and crosses closer to the Rc zero.
+
+On the second cut the worst edge was the falling step near VDD (33.5 % at ff_cold), not the rising one as this note and the pending list said. Only the NMOS pair is on there, and the falling step runs through the pull path, which had 1.6 times the push path's gain. With equal mirror ratios that edge is at most 13 % at every corner.
+
+The larger Miller capacitors of the third cut cost damping at the rails instead. The row is met at tt (14.2 %) and ff_cold (5.6 %) and missed at ss_cold (19.3 %, falling step near 0.25 V), ss_hot (24.5 %) and ff_hot (24.6 %, both on the rising step near VDD). It stays in ``signoff/pending`` with the attempts of the design failures note.
 
 Layout
 ------
 
-The layout is drawn by ``layout/rakline.tcl`` and described in its own notes beside the script. The whole buffer covers 34411 um² (signoff's figure from the whole buffer's extraction). The input stage, both comparators, both output stages and Rc stand side by side in one band of two rows, so GP, GN, VGN, VGP and OUT1 run straight from leaf to leaf. The extraction of the whole buffer gives them 32 to 61 fF of wiring each, and the input stage's fold nodes 22 to 45 fF. ``signoff run signoff/rakline_core.toml`` runs DRC, LVS and extraction of the whole buffer and its one row, ``core_settle``.
+The layout is drawn by ``layout/rakline.tcl`` and described in its own notes beside the script. The whole buffer covers 33439 um² (signoff's figure from the whole buffer's extraction). The input stage, both comparators, both output stages and Rc stand side by side in one band of two rows, so GP, GN, VGN, VGP and OUT1 run straight from leaf to leaf. The extraction of the whole buffer gives them 32 to 61 fF of wiring each, and the input stage's fold nodes 22 to 45 fF. ``signoff run signoff/rakline_core.toml`` runs DRC, LVS and extraction of the whole buffer and its one row, ``core_settle``, which is at most 4.59 us (ss_hot) on the whole buffer's extraction. The wire loads between the leaves in the top netlist were taken from the second cut's extraction of the whole buffer and were not measured again, because the third cut changed only device sizes inside the leaves.
 
 .. image:: layout.png
 

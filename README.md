@@ -65,7 +65,7 @@ The Verilog-A model `model/rakline.va` follows the blocks, with the comparators 
 
 ## Layout
 
-The buffer is drawn by `layout/rakline.tcl` from the kit's device generators. Its area is 34411 um², from signoff's extraction of the whole buffer. The picture below is a copy of `build/layout/rakline.png`, which `make layout` draws.
+The buffer is drawn by `layout/rakline.tcl` from the kit's device generators. Its area is 33439 um², from signoff's extraction of the whole buffer. The picture below is a copy of `build/layout/rakline.png`, which `make layout` draws.
 
 ![Rakline layout](doc/layout.png)
 
