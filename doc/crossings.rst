@@ -51,9 +51,9 @@ overshoot, 30 pF (%)              3.72    7.43    0.31    3.52    20.1    0.01  
 overshoot_rails, 30 pF (%)        12.6    23.6    7.81    18.7    30.7    0.07    14.9    29.1    at most 15
 settle_rise, 600 pF (us)          2.16    3.89    2.36    3.37    3.77    4.69    3.67    3.94    at most 5
 settle_fall, 600 pF (us)          2.88    3.90    2.69    4.50    4.01    3.71    4.96    4.32    at most 5
-static_error, 600 pF (mV)         2.79    4.02    2.20    2.20    2.04    3.11    4.36    3.07    at most 6
-transitions, 30 pF (mV)           1.76    3.70    1.82    2.00    1.72    2.01    3.45    2.71    at most 6
-transitions ripple, 30 pF (mV)    0.14    1.12    0.12    0.16    0.12    0.003   0.20    0.15    at most 2
+static_error, 600 pF (mV)         2.79    4.02    2.20    2.05    2.04    3.11    4.36    3.07    at most 6
+transitions, 30 pF (mV)           1.76    3.70    1.82    1.17    1.72    2.01    3.45    2.71    at most 6
+transitions ripple, 30 pF (mV)    0.14    1.12    0.12    0.03    0.12    0.003   0.20    0.15    at most 2
 ================================= ======= ======= ======= ======= ======= ======= ======= ======= ============
 
 Every 600 pF, 1 nF, power-up and ``transitions`` figure holds at every crossing, and no line cycles. The 20 mV mid-scale step into 30 pF misses at the two hot crossings with fast devices against slow passives or a low supply (ss hot with low passives, 20.1 %, and ff hot at 3.0 V, 16.5 %), and the steps near the rails miss at five crossings. Both are listed in ``signoff/pending``.

@@ -17,47 +17,40 @@ The buffer uses the dual output stage of C.-W. Lu, "High-Speed Driving Scheme an
                                                       [stage_drive] -----------------+
 ```
 
-Each comparator drives a diode that both output stages mirror, so the gates swing only as far as the output current needs. Rest loads on GP and GN give the front end a finite gain, and an 8 fF Miller capacitor from each comparator's output to the gate it senses bounds the swing after a full step. The design is explained in the Rakline design note, and its failures and their fixes in the Rakline design failures note.
+Each comparator drives a diode that both output stages mirror, so the gates swing only as far as the output current needs. Rest loads on GP and GN give the front end a finite gain, and a Miller capacitor of about 32 fF from each comparator's output to the gate it senses makes the front end and comparator a Miller integrator, which pulls GP and GN back while a comparator turns round after a large step. The design is explained in the Rakline design note, and its failures and their fixes in the Rakline design failures note.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rakline.toml --release`, run on 2026-12-24 at commit ea81b99, with every leaf simulated from its extracted layout (Magic, capacitance only). The commits after it changed documents, plots and the layout of the model bench's script, whose decks stayed the same. The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below comes from `signoff run signoff/rakline.toml`, run on 2026-12-24 at commit 681e148 (the third cut), with every leaf simulated from its extracted layout (Magic, capacitance only). The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function, gray-level lines into 600 pF | at most 6 mV | 2.11 mV | 3.56 mV (ff_hot) | met |
-| settle_rise, 600 pF | at most 5 us | 3.24 us | 4.76 us (ss_hot) | met |
-| settle_fall, 600 pF | at most 5 us | 2.10 us | 4.38 us (ss_hot) | met |
-| slew_rise, 600 pF | at least 3 V/us | 5.86 V/us | 3.79 V/us (ss_hot) | met |
-| slew_fall, 600 pF | at least 3 V/us | 6.51 V/us | 4.38 V/us (ss_hot) | met |
-| overshoot, 30 pF | at most 15 % | 11.5 % | 19.2 % (ff_cold) | missed at ss_cold and ff_cold |
-| overshoot, 1 nF | at most 15 % | 0.30 % | 0.48 % (ss_hot) | met |
-| static_error, 30 pF | at most 6 mV | 1.12 mV | 941 mV (ss_cold, one line cycles) | missed at ss_cold |
-| static_error, 600 pF | at most 6 mV | 2.49 mV | 3.90 mV (ff_hot) | met |
-| offset_sigma, 30 samples | at most 4 mV | 2.79 mV | | met |
-| offset_iq, 30 samples | at most 20 uA | 14.2 to 18.8 uA | | met |
+| function, gray-level lines into 600 pF | at most 6 mV | 2.13 mV | 3.55 mV (ff_hot) | met |
+| settle_rise, 600 pF | at most 5 us | 1.93 us | 4.47 us (ss_hot) | met |
+| settle_fall, 600 pF | at most 5 us | 2.39 us | 4.65 us (ss_hot) | met |
+| slew_rise, 600 pF | at least 3 V/us | 5.74 V/us | 3.74 V/us (ss_hot) | met |
+| slew_fall, 600 pF | at least 3 V/us | 5.97 V/us | 4.02 V/us (ss_hot) | met |
+| overshoot, 30 pF | at most 15 % | 0.08 % | 10.7 % (ss_hot) | met |
+| overshoot, 1 nF | at most 15 % | 0.31 % | 0.49 % (ss_hot) | met |
+| static_error, 30 pF | at most 6 mV | 1.61 mV | 3.41 mV (ff_hot) | met |
+| static_error, 600 pF | at most 6 mV | 2.48 mV | 3.87 mV (ff_hot) | met |
+| offset_sigma, 30 samples | at most 4 mV | 2.78 mV | | met |
+| offset_iq, 30 samples | at most 20 uA | 14.8 to 18.9 uA | | met |
 | iq | at most 20 uA | 17.5 uA | | met |
-| model_settling, Verilog-A model against the extracted leaves | within 15 % | 10.0 % | 23.2 % (ff_cold) | missed at ff_cold |
-| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 7.13 and 6.81 us | 7.83 us (ss_hot) | missed |
+| phase_margin, 3 uA and 300 uA, 30 pF and 1 nF | at least 45° | -55.8° | -149° (ss_cold, 30 pF) | missed |
+| powerup_settle | at most 5 us | 1.93 us | 4.48 us (ss_hot) | met |
+| model_settling, Verilog-A model against the extracted leaves | within 15 % | | 110.7 % (ss_cold) | missed, the model is still the second cut's |
+| transitions (our own), 30, 100 and 330 pF | at most 6 mV, ripple at most 2 mV | 2.15 mV | 3.53 mV, ripple 0.19 mV (ff_hot) | met |
+| overshoot_rails (our own), 30 pF | at most 15 % | 14.2 % | 24.6 % (ff_hot) | missed |
+| comparator_edge (our own), 600 pF | at most 200 ns | 135 ns | 154 ns (ss_hot) | met |
+| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | | 8.0 us (ss_hot) | missed |
 | iq_stretch (stretch) | at most 10 uA | 17.5 uA | | missed |
 
-`signoff run signoff/rakline_core.toml` on the whole buffer's extraction passes DRC, LVS and its planted layout fault, and gives `core_settle` of 3.10 us at tt and at most 4.71 us (ss_hot), so it ends in SIGNOFF PASS. The rows of our own and every corner are in the design note. `signoff/pending` lists each open item with its best figure and reason.
+At 3 uA of load current the loop has 22 to 37° of phase margin at 30 pF and 51 to 74° at 1 nF, but it is negative at 300 uA at every corner, so the locked `phase_margin` row is missed. The buffer is stable in the time domain at every corner: no `static` or `transitions` line cycles and the held lines ripple by at most 0.27 mV. `signoff run signoff/rakline_core.toml` on the whole buffer's extraction passes DRC, LVS and its planted layout fault, and gives `core_settle` of at most 4.59 us (ss_hot), so it ends in SIGNOFF PASS. Every row at every corner is in the design note, the attempts behind the open rows in the design failures note, and `signoff/pending` lists each open item with its best figure and reason.
 
 ## Release run
 
-`signoff run signoff/rakline.toml --release` was run once, on 2026-12-24 at commit ea81b99. It ended in SIGNOFF FAIL (exit 1), because a release allows no open item. The lock check passed (2 of 2). The spec check met 14 of 20 rows and missed the six that `signoff/pending` lists, and both planted circuit faults were caught (`push_skew_reversed` by `iq`, `drive_stage_short` by `settle_rise`). `signoff run signoff/rakline_core.toml` on the same tree ended in SIGNOFF PASS.
-
-Each of these rows missed after three or more recorded attempts, so each can be considered for `out_of_reach`:
-
-| Row | Best figure | Attempts |
-|---|---|---|
-| overshoot, 30 pF | 19.2 % at ff_cold, 17.2 % at ss_cold | Rakline design failures, section Overshoot and settling on the extracted layout |
-| static_error, 30 pF | 941 mV on one of 17 lines at ss_cold, at most 3.90 mV elsewhere | Rakline design failures, section Large-signal cycle at 30 pF |
-| overshoot_rails (our own) | 33.5 % at ff_cold | Rakline design failures, section Open: phase margin at 300 uA and at the rails |
-| phase_margin (our own) | 61° at best, negative at 300 uA at every corner | Rakline design failures, section Open: phase margin at 300 uA and at the rails |
-| model_settling | 23.2 % at ff_cold, 7.1 to 11.2 % elsewhere | Rakline behavioural model note, section Agreement |
-
-`comparator_edge` (our own, 232 to 6657 ns) is open for another reason. Its measure follows the Rc-limited settling tail rather than the comparator, as `signoff/pending` says, so its definition is the next thing to mend and not the circuit.
+The last release run, `signoff run signoff/rakline.toml --release`, was made on the second cut (2026-12-24, commit ea81b99) and ended in SIGNOFF FAIL, because a release allows no open item. The third cut has had no release run yet. Its plain `signoff run` ends in SIGNOFF OPEN, with `phase_margin`, `overshoot_rails` and `model_settling` open and listed, and both planted circuit faults caught.
 
 ## Model and datasheet
 
