@@ -56,4 +56,4 @@ transitions, 30 pF (mV)           1.76    3.70    1.82    1.17    1.72    2.01  
 transitions ripple, 30 pF (mV)    0.14    1.12    0.12    0.03    0.12    0.003   0.20    0.15    at most 2
 ================================= ======= ======= ======= ======= ======= ======= ======= ======= ============
 
-Every 600 pF, 1 nF, power-up and ``transitions`` figure holds at every crossing, and no line cycles. The 20 mV mid-scale step into 30 pF misses at the two hot crossings with fast devices against slow passives or a low supply (ss hot with low passives, 20.1 %, and ff hot at 3.0 V, 16.5 %), and the steps near the rails miss at five crossings. Both are listed in ``signoff/pending``.
+Every 600 pF, 1 nF, power-up and ``transitions`` figure holds at every crossing, and no line cycles. The 20 mV mid-scale step into 30 pF misses at two hot crossings, slow devices with low passives (ss hot, 20.1 %) and fast devices at the low supply (ff hot at 3.0 V, 16.5 %), and the steps near the rails miss at five crossings. Both are listed in ``signoff/pending``.

@@ -112,7 +112,7 @@ ff_hot      1 nF   300 uA sourced   23.1      -16.7   72     6      2      64   
 ff_hot      1 nF   300 uA sunk      20.8      -7.1    72     -1     2      66     90
 =========== ====== ================ ========= ======= ====== ====== ====== ====== ======
 
-At 3 uA the hand estimate is close to the measured lead, and the margin is 22 to 37 degrees at 30 pF and 51 to 74 degrees at 1 nF. The comparator lags most when sourcing near rest (28 to 37 degrees at tt and ff), and the front end most when sinking (11 to 21 degrees). At 300 uA the crossover moves to 17 to 31 MHz, the front end lags 71 to 85 degrees, and the measured lead falls below the estimate because the loop-stage resistors raise N at that current. Sourcing 300 uA, GN sits far above its rest level while GP hardly moves, so the floating control's NMOS is cut off and GN is fed through one fold path. The margin is negative at 300 uA at every corner and keeps falling to 1 mA (at ff_hot and 30 pF, -107 degrees sourced). The ``phase_margin`` row therefore stays in ``signoff/pending``. The current and voltage injections were ill-conditioned near the crossover (|Tv+Ti+2| under 5 % of the sum of the magnitudes) only at 1 mA sourced, at tt and ss_hot with 30 pF and at ss_cold with 1 nF, and the closed-loop step at that current failed there too. None of the row's four cases was ill-conditioned.
+At 3 uA the hand estimate reads 2 to 9 degrees above the measured lead (it takes N as exactly six, which was not measured at 3 uA), and the margin is 22 to 37 degrees at 30 pF and 51 to 74 degrees at 1 nF. The comparator lags most when sourcing near rest (28 to 37 degrees at tt and ff), and the front end most when sinking (11 to 21 degrees). At 300 uA the crossover moves to 17 to 31 MHz, the front end lags 71 to 85 degrees, and the measured lead falls below the estimate because the loop-stage resistors raise N at that current. Sourcing 300 uA, GN sits far above its rest level while GP hardly moves, so the floating control's NMOS is cut off and GN is fed through one fold path. The margin is negative at 300 uA at every corner and keeps falling to 1 mA (at ff_hot and 30 pF, -107 degrees sourced). The ``phase_margin`` row therefore stays in ``signoff/pending``. The current and voltage injections were ill-conditioned near the crossover (|Tv+Ti+2| under 5 % of the sum of the magnitudes) only at 1 mA sourced, at tt and ss_hot with 30 pF and at ss_cold with 1 nF, and the closed-loop step at that current failed there too. None of the row's four cases was ill-conditioned.
 
 The buffer is stable in the time domain at every corner all the same. No ``static`` or ``transitions`` line cycles, the held-line ripple is at most 0.27 mV, and the 20 mV steps overshoot at most 10.7 %. A transient passes through the high-current state in tens of nanoseconds, and the Miller integrator limits how far GP and GN wind up.
 
@@ -171,7 +171,7 @@ static_error (mV)  600 pF    2.48     1.33     2.42     2.81     3.87     at mos
 transitions (mV)   30 pF     1.33     1.07     1.72     2.54     3.41     at most 6
 transitions (mV)   100 pF    1.64     0.62     1.72     2.22     3.07     at most 6
 transitions (mV)   330 pF    2.15     0.96     1.81     2.62     3.53     at most 6
-ripple (mV)        30 pF     0.06     0.07     0.07     0.04     0.19     at most 2
+trans. ripple (mV) 30 pF     0.06     0.07     0.07     0.04     0.19     at most 2
 overshoot_rails    30 pF     14.2     19.3     24.5     5.64     24.6     at most 15 %
 hold_ripple (mV)   30 pF     0.04     0.01     0.27     0.02     0.13     at most 2
 hold_ripple (mV)   1 nF      0.12     0.11     0.26     0.08     0.20     at most 2
@@ -183,7 +183,7 @@ phase_margin       1 nF      -33.7    -67.1    -37.8    -30.2    -16.7    at lea
 settle, 1 nF (us)  stretch   see below                                    at most 5
 ================== ========= ======== ======== ======== ======== ======== ==============
 
-The ``transitions`` rows are the worst line-end error over the last 200 ns, and its ripple row the worst peak-to-peak over the last microsecond of any line, at most 0.19 mV at 30 pF and 0.08 mV at 100 and 330 pF.
+The ``transitions`` rows are the worst line-end error over the last 200 ns, and the trans. ripple row the worst peak-to-peak over the last microsecond of any line, at most 0.19 mV at 30 pF and 0.08 mV at 100 and 330 pF.
 
 The offset at 1.65 V has a sigma of 2.78 mV over the 30 samples (the limit is 4 mV), with 14.8 to 18.9 uA of supply current in the samples, and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.033 uA at any corner. The 1 nF stretch rows settle in 6.6 to 8.0 us and are not met.
 
