@@ -1,6 +1,7 @@
 """Reader for the ngspice wrdata files of the Rakline benches."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy
@@ -70,3 +71,30 @@ def triangle_halves(wave, period):
         if len(half["time"]) < 10:
             raise WaveformError(f"the {name} half of the last period has {len(half['time'])} points")
     return rising, falling
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def deck_parameters(path, names):
+    """Plain numeric .param values of a SPICE file, such as tl and te of bench/full_step.inc."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].lower() != ".param":
+            continue
+        for field in fields[1:]:
+            name, _, value = field.partition("=")
+            found[name.lower()] = value.lower()
+    values = {}
+    for name in names:
+        if name not in found:
+            raise WaveformError(f"{path}: no .param {name}")
+        match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", found[name])
+        if not match:
+            raise WaveformError(f"{path}: .param {name}={found[name]} is not a plain number")
+        values[name] = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    return values
