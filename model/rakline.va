@@ -6,126 +6,225 @@
 module rakline(VDD, VSS, IBIAS, IN, OUT);
     inout VDD, VSS, IBIAS, IN, OUT;
     electrical VDD, VSS, IBIAS, IN, OUT;
-    electrical OUT1, X, VOVP, VOVN;
+    electrical OUT1, GP, GN, VGP, VGN, SDP, SDN, SLP, SLN;
 
-    // input stage, X is the shift of GP and GN from rest
-    parameter real gm_low = 15e-6;           // S, transconductance at IN = 0.15 V
-    parameter real gm_mid = 30e-6;           // S, at IN = VDD/2
-    parameter real gm_high = 15e-6;          // S, at IN = VDD - 0.15 V
-    parameter real i_in_rise = 7e-6;         // A, large-signal current into X, IN above OUT1
-    parameter real i_in_fall = 10e-6;        // A, the same, IN below OUT1
-    parameter real r_int = 700e3;            // ohm, resistance of X
-    parameter real c_int = 400e-15;          // F, capacitance of X
-    parameter real x_high = 1.0;             // V, X with GP at VDD
-    parameter real x_low = -0.9;             // V, X with GN at VSS
-    parameter real c_in = 200e-15;           // F, IN to VSS
-    parameter real c_out1 = 300e-15;         // F, OUT1 to VSS
+    // input pairs, each a three-way split of its tail between its two gates and its tail switch
+    parameter real tail_n = 2e-6;            // A, NMOS pair tail
+    parameter real slope_n = 0.1;            // V, width of its split
+    parameter real switch_n = 1.0;           // V, level of its tail switch
+    parameter real tail_p = 2e-6;            // A, PMOS pair tail
+    parameter real slope_p = 0.1;            // V
+    parameter real switch_p = 1.0;           // V, below VDD
+    parameter real fold_top = 3e-6;          // A, fold source into GP
+    parameter real fold_bottom = 3e-6;       // A, summing mirror out of GN
+    parameter real clip = 0.2e-6;            // A, knee of the summing side's cut-off
 
-    // comparators, drive-stage current against X
-    parameter real k_push = 2.3e-3;          // A/V2, square law of the push side
-    parameter real origin_push = -0.07;      // V, X at which that square law starts
-    parameter real th_push = 0.045;          // V, tanh threshold of the push comparator
-    parameter real w_push = 0.02;            // V, its width
-    parameter real i_push_peak = 4e-3;       // A, peak drive-stage current of the push side
-    parameter real k_pull = 3.6e-3;          // A/V2, square law of the pull side
-    parameter real origin_pull = 0.13;       // V
-    parameter real th_pull = -0.035;         // V, tanh threshold of the pull comparator
-    parameter real w_pull = 0.02;            // V
-    parameter real i_pull_peak = 4e-3;       // A, peak drive-stage current of the pull side
-    parameter real tau_gate = 5e-9;          // s, lag of the gate lines
+    // GP and GN with the floating control between them
+    parameter real v_top = 0.1;              // V, headroom of the top cascode below VDD
+    parameter real v_bottom = 0.1;           // V, headroom of the bottom cascode above VSS
+    parameter real g_gp = 1e-6;              // S, rest load of GP
+    parameter real i_load_gp = 0.3e-6;       // A, the most that it carries
+    parameter real g_gn = 1e-6;              // S, rest load of GN
+    parameter real i_load_gn = 0.3e-6;       // A
+    parameter real gp_rest = 2.2;            // V
+    parameter real gn_rest = 0.9;            // V
+    parameter real k_float_p = 50e-6;        // A/V2, floating PMOS
+    parameter real on_float_p = 1.3;         // V, its gate plus threshold, below VDD
+    parameter real s_float_p = 0.1;          // V
+    parameter real k_float_n = 50e-6;        // A/V2, floating NMOS
+    parameter real on_float_n = 1.5;         // V, its gate less threshold
+    parameter real s_float_n = 0.1;          // V
+
+    // comparators, each a PMOS on GP and an NMOS on GN into a diode with a source resistor
+    parameter real k_push_p = 500e-6;        // A/V2
+    parameter real vt_push_p = 0.8;          // V
+    parameter real s_push_p = 0.1;           // V
+    parameter real theta_push_p = 0.1;        // 1/V, fall of mobility
+    parameter real clm_push_p = 0.05;         // 1/V, channel-length modulation
+    parameter real k_push_n = 200e-6;
+    parameter real vt_push_n = 0.8;
+    parameter real s_push_n = 0.1;
+    parameter real theta_push_n = 0.1;        // 1/V, fall of mobility
+    parameter real clm_push_n = 0.05;         // 1/V, channel-length modulation
+    parameter real k_push_d = 2e-3;
+    parameter real vt_push_d = 0.8;
+    parameter real s_push_d = 0.1;
+    parameter real theta_push_d = 0.1;        // 1/V, fall of mobility
+    parameter real clm_push_d = 0.05;         // 1/V, channel-length modulation
+    parameter real r_push_d = 1e3;           // ohm
+    parameter real k_pull_p = 300e-6;
+    parameter real vt_pull_p = 0.8;
+    parameter real s_pull_p = 0.1;
+    parameter real theta_pull_p = 0.1;        // 1/V, fall of mobility
+    parameter real clm_pull_p = 0.05;         // 1/V, channel-length modulation
+    parameter real k_pull_n = 500e-6;
+    parameter real vt_pull_n = 0.8;
+    parameter real s_pull_n = 0.1;
+    parameter real theta_pull_n = 0.1;        // 1/V, fall of mobility
+    parameter real clm_pull_n = 0.05;         // 1/V, channel-length modulation
+    parameter real k_pull_d = 2e-3;
+    parameter real vt_pull_d = 0.8;
+    parameter real s_pull_d = 0.1;
+    parameter real theta_pull_d = 0.1;        // 1/V, fall of mobility
+    parameter real clm_pull_d = 0.05;         // 1/V, channel-length modulation
+    parameter real r_pull_d = 1.3e3;
 
     // output stages
-    parameter real k_drive_p = 3.4e-3;       // A/V2, drive stage PMOS
-    parameter real k_drive_n = 3.3e-3;       // A/V2, drive stage NMOS
-    parameter real k_loop_p = 530e-6;        // A/V2, loop stage PMOS
-    parameter real k_loop_n = 420e-6;        // A/V2, loop stage NMOS
-    parameter real r_source_p = 3.7e3;       // ohm, loop stage PMOS source resistor
-    parameter real r_source_n = 2.9e3;       // ohm, loop stage NMOS source resistor
-    parameter real v_edge = 0.02;            // V, least overdrive of the triode edge
-    parameter real v_floor = 1e-6;           // V, keeps the overdrive's slope finite at zero current
+    parameter real k_drive_p = 3e-3;
+    parameter real vt_drive_p = 0.8;
+    parameter real s_drive_p = 0.1;
+    parameter real theta_drive_p = 0.1;       // 1/V, fall of mobility
+    parameter real clm_drive_p = 0.05;        // 1/V, channel-length modulation
+    parameter real k_drive_n = 3e-3;
+    parameter real vt_drive_n = 0.8;
+    parameter real s_drive_n = 0.1;
+    parameter real theta_drive_n = 0.1;       // 1/V, fall of mobility
+    parameter real clm_drive_n = 0.05;        // 1/V, channel-length modulation
+    parameter real k_loop_p = 500e-6;
+    parameter real vt_loop_p = 0.8;
+    parameter real s_loop_p = 0.1;
+    parameter real theta_loop_p = 0.1;        // 1/V, fall of mobility
+    parameter real clm_loop_p = 0.05;         // 1/V, channel-length modulation
+    parameter real r_loop_p = 2.2e3;
+    parameter real k_loop_n = 500e-6;
+    parameter real vt_loop_n = 0.8;
+    parameter real s_loop_n = 0.1;
+    parameter real theta_loop_n = 0.1;        // 1/V, fall of mobility
+    parameter real clm_loop_n = 0.05;         // 1/V, channel-length modulation
+    parameter real r_loop_n = 2.2e3;
+
+    // capacitances
+    parameter real c_gp = 100e-15;           // F, GP to VSS
+    parameter real c_gn = 150e-15;           // F, GN to VSS
+    parameter real c_float = 15e-15;         // F, GP to GN
+    parameter real c_miller_push = 35e-15;   // F, VGP to GN
+    parameter real c_miller_pull = 35e-15;   // F, VGN to GP
+    parameter real c_vgp = 110e-15;          // F, VGP to VSS
+    parameter real c_vgn = 70e-15;           // F, VGN to VSS
+    parameter real c_out1 = 250e-15;         // F, OUT1 to VSS
+    parameter real c_in = 250e-15;           // F, IN to VSS
 
     // passives and supply
     parameter real r_comp = 15e3;            // ohm, Rc from OUT1 to OUT
     parameter real r_ibias = 990e3;          // ohm, IBIAS to VSS
-    parameter real i_quiescent = 17e-6;      // A, VDD to VSS at rest
+    parameter real i_quiescent = 10e-6;      // A, VDD to VSS besides the branches below
 
-    parameter real w_rail = 0.01;            // V, knee of the rail limits on X
-    parameter real g_rail = 1e-3;            // S, slope beyond them
+    // Square-law channel charge with a smooth weak-inversion tail. A device carries
+    // k (channel(source side) - channel(drain side)), so it is saturated, in triode or
+    // reversed by the same expression.
+    analog function real channel;
+        input v, s;
+        real v, s, x;
+        begin
+            x = v / s;
+            if (x > 40)
+                channel = 0.5 * v * v;
+            else
+                channel = 0.5 * pow(s * ln(1 + exp(x)), 2);
+        end
+    endfunction
 
-    real vdd, half, mid, gm, vid, i_x, x, u, over_high, under_low;
-    real i_push, i_pull, vov_p, vov_n, edge_p, edge_n, a_p, a_n;
-    real i_drive_p, i_drive_n, i_loop_p, i_loop_n;
+    analog function real overdrive;
+        input v, s;
+        real v, s, x;
+        begin
+            x = v / s;
+            if (x > 40)
+                overdrive = v;
+            else
+                overdrive = s * ln(1 + exp(x));
+        end
+    endfunction
+
+    // drain current, with the mobility falling by theta per volt of overdrive and the
+    // channel shortening by clm per volt from drain to source
+    analog function real drain;
+        input k, theta, clm, s, forward, reverse;
+        real k, theta, clm, s, forward, reverse;
+        begin
+            drain = k * (channel(forward, s) - channel(reverse, s)) * (1 + clm * abs(forward - reverse))
+                / (1 + theta * overdrive(forward, s));
+        end
+    endfunction
+
+    analog function real share;
+        input mine, other, tail;
+        real mine, other, tail, top;
+        begin
+            top = max(max(mine, other), tail);
+            share = (exp(mine - top) + 0.5 * exp(tail - top))
+                / (exp(mine - top) + exp(other - top) + exp(tail - top));
+        end
+    endfunction
+
+    real vdd, gp, gn, vgp, vgn, i_n1, i_n2, i_p1, i_p2, sum, i_top, i_bottom;
 
     analog begin
         vdd = V(VDD, VSS);
-        x = V(X, VSS);
+        gp = V(GP, VSS);
+        gn = V(GN, VSS);
+        vgp = V(VGP, VSS);
+        vgn = V(VGN, VSS);
 
-        // transconductance through the three levels of IN
-        mid = vdd / 2;
-        half = mid - 0.15;
-        u = V(IN, VSS) - mid;
-        gm = gm_mid + (gm_high - gm_low) / (2 * half) * u
-            + (gm_high + gm_low - 2 * gm_mid) / (2 * half * half) * u * u;
-        gm = max(gm, 0.1 * gm_mid);
+        // input pairs
+        i_n1 = tail_n * share(V(IN, VSS) / slope_n, V(OUT1, VSS) / slope_n, switch_n / slope_n);
+        i_n2 = tail_n - i_n1;
+        i_p1 = tail_p * share(V(VDD, IN) / slope_p, V(VDD, OUT1) / slope_p, switch_p / slope_p);
+        i_p2 = tail_p - i_p1;
 
-        // input stage into X
-        vid = V(IN, OUT1);
-        if (vid > 0)
-            i_x = i_in_rise * tanh(gm * vid / i_in_rise);
-        else
-            i_x = i_in_fall * tanh(gm * vid / i_in_fall);
-        I(X, VSS) <+ -i_x + x / r_int + c_int * ddt(x);
+        // folds into GP and out of GN
+        // The cascodes' headroom limits the fold sources, not the pairs' share of them.
+        i_top = fold_top * tanh((vdd - gp) / v_top) - i_n2;
+        sum = fold_bottom * tanh(gn / v_bottom) - i_n1 + i_p1 - i_p2;
+        i_bottom = clip * ln(1 + exp(sum / clip));
+        I(VDD, GP) <+ i_top;
+        I(GN, VSS) <+ i_bottom;
+        I(GP, VSS) <+ i_load_gp * tanh(g_gp * (gp - gp_rest) / i_load_gp);
+        I(GN, VSS) <+ i_load_gn * tanh(g_gn * (gn - gn_rest) / i_load_gn);
 
-        // GP and GN stop at the rails
-        u = x - x_high;
-        if (u > 0)
-            over_high = u + w_rail * ln(1 + exp(-u / w_rail));
-        else
-            over_high = w_rail * ln(1 + exp(u / w_rail));
-        u = x_low - x;
-        if (u > 0)
-            under_low = u + w_rail * ln(1 + exp(-u / w_rail));
-        else
-            under_low = w_rail * ln(1 + exp(u / w_rail));
-        I(X, VSS) <+ g_rail * (over_high - under_low);
+        // floating control
+        I(GP, GN) <+ drain(k_float_p, 0, 0, s_float_p, gp - vdd + on_float_p, gn - vdd + on_float_p);
+        I(GP, GN) <+ drain(k_float_n, 0, 0, s_float_n, on_float_n - gn, on_float_n - gp);
 
-        // comparators
-        u = max(x - origin_push, 0);
-        i_push = 0.5 * k_push * u * u * 0.5 * (1 + tanh((x - th_push) / w_push));
-        i_push = i_push_peak * tanh(i_push / i_push_peak);
-        u = max(origin_pull - x, 0);
-        i_pull = 0.5 * k_pull * u * u * 0.5 * (1 - tanh((x - th_pull) / w_pull));
-        i_pull = i_pull_peak * tanh(i_pull / i_pull_peak);
+        // push comparator into VGP
+        I(VDD, VGP) <+ drain(k_push_p, theta_push_p, clm_push_p, s_push_p, vdd - gp - vt_push_p, vgp - gp - vt_push_p);
+        I(VGP, VSS) <+ drain(k_push_n, theta_push_n, clm_push_n, s_push_n, gn - vt_push_n, gn - vgp - vt_push_n);
+        I(SDP, VGP) <+ drain(k_push_d, theta_push_d, clm_push_d, s_push_d, V(SDP, VGP) - vt_push_d, -vt_push_d);
+        I(VDD, SDP) <+ V(VDD, SDP) / r_push_d;
 
-        // gate lines lag the comparators; VOVP and VOVN carry their currents in mA
-        I(VOVP, VSS) <+ V(VOVP, VSS) - 1e3 * i_push + tau_gate * ddt(V(VOVP, VSS));
-        I(VOVN, VSS) <+ V(VOVN, VSS) - 1e3 * i_pull + tau_gate * ddt(V(VOVN, VSS));
-        vov_p = sqrt(2e-3 * max(V(VOVP, VSS), 0) / k_drive_p + v_floor * v_floor);
-        vov_n = sqrt(2e-3 * max(V(VOVN, VSS), 0) / k_drive_n + v_floor * v_floor);
-        edge_p = sqrt(vov_p * vov_p + v_edge * v_edge);
-        edge_n = sqrt(vov_n * vov_n + v_edge * v_edge);
+        // pull comparator into VGN
+        I(VDD, VGN) <+ drain(k_pull_p, theta_pull_p, clm_pull_p, s_pull_p, vdd - gp - vt_pull_p, vgn - gp - vt_pull_p);
+        I(VGN, VSS) <+ drain(k_pull_n, theta_pull_n, clm_pull_n, s_pull_n, gn - vt_pull_n, gn - vgn - vt_pull_n);
+        I(VGN, SDN) <+ drain(k_pull_d, theta_pull_d, clm_pull_d, s_pull_d, V(VGN, SDN) - vt_pull_d, -vt_pull_d);
+        I(SDN, VSS) <+ V(SDN, VSS) / r_pull_d;
 
         // drive stage
-        i_drive_p = 0.5 * k_drive_p * vov_p * vov_p * tanh(2 * V(VDD, OUT) / edge_p);
-        i_drive_n = 0.5 * k_drive_n * vov_n * vov_n * tanh(2 * V(OUT, VSS) / edge_n);
+        I(VDD, OUT) <+ drain(k_drive_p, theta_drive_p, clm_drive_p, s_drive_p, vdd - vgp - vt_drive_p,
+            V(OUT, VSS) - vgp - vt_drive_p);
+        I(OUT, VSS) <+ drain(k_drive_n, theta_drive_n, clm_drive_n, s_drive_n, vgn - vt_drive_n,
+            vgn - V(OUT, VSS) - vt_drive_n);
 
-        // loop stage, square law under a source resistor
-        a_p = k_loop_p * r_source_p * vov_p;
-        a_n = k_loop_n * r_source_n * vov_n;
-        i_loop_p = (1 + a_p - sqrt(1 + 2 * a_p)) / (k_loop_p * r_source_p * r_source_p)
-            * tanh(2 * V(VDD, OUT1) / edge_p);
-        i_loop_n = (1 + a_n - sqrt(1 + 2 * a_n)) / (k_loop_n * r_source_n * r_source_n)
-            * tanh(2 * V(OUT1, VSS) / edge_n);
+        // loop stage under its source resistors
+        I(SLP, OUT1) <+ drain(k_loop_p, theta_loop_p, clm_loop_p, s_loop_p, V(SLP, VGP) - vt_loop_p,
+            V(OUT1, VGP) - vt_loop_p);
+        I(VDD, SLP) <+ V(VDD, SLP) / r_loop_p;
+        I(OUT1, SLN) <+ drain(k_loop_n, theta_loop_n, clm_loop_n, s_loop_n, V(VGN, SLN) - vt_loop_n,
+            V(VGN, OUT1) - vt_loop_n);
+        I(SLN, VSS) <+ V(SLN, VSS) / r_loop_n;
 
-        I(VDD, OUT) <+ i_drive_p;
-        I(OUT, VSS) <+ i_drive_n;
-        I(VDD, OUT1) <+ i_loop_p;
-        I(OUT1, VSS) <+ i_loop_n;
+        // capacitances
+        I(GP, VSS) <+ c_gp * ddt(gp);
+        I(GN, VSS) <+ c_gn * ddt(gn);
+        I(GP, GN) <+ c_float * ddt(V(GP, GN));
+        I(VGP, GN) <+ c_miller_push * ddt(V(VGP, GN));
+        I(VGN, GP) <+ c_miller_pull * ddt(V(VGN, GP));
+        I(VGP, VSS) <+ c_vgp * ddt(vgp);
+        I(VGN, VSS) <+ c_vgn * ddt(vgn);
+        I(OUT1, VSS) <+ c_out1 * ddt(V(OUT1, VSS));
+        I(IN, VSS) <+ c_in * ddt(V(IN, VSS));
 
         // passives and supply
         I(OUT1, OUT) <+ V(OUT1, OUT) / r_comp;
-        I(OUT1, VSS) <+ c_out1 * ddt(V(OUT1, VSS));
-        I(IN, VSS) <+ c_in * ddt(V(IN, VSS));
         I(IBIAS, VSS) <+ V(IBIAS, VSS) / r_ibias;
         I(VDD, VSS) <+ i_quiescent;
     end

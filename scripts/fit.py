@@ -1,147 +1,238 @@
-"""Parameter fits for the Rakline behavioural model."""
+"""Parameter fits for the Rakline behavioural model, with the model's own device equations."""
 
 import numpy as np
 
 
-def _check(x, y, least=3):
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.shape != y.shape or x.ndim != 1:
-        raise ValueError("x and y must be vectors of one length")
-    if len(x) < least:
-        raise ValueError(f"at least {least} points are needed, got {len(x)}")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+def _vectors(*arrays, least=3):
+    arrays = [np.asarray(array, dtype=float) for array in arrays]
+    if any(array.ndim != 1 or array.shape != arrays[0].shape for array in arrays):
+        raise ValueError("the inputs must be vectors of one length")
+    if len(arrays[0]) < least:
+        raise ValueError(f"at least {least} points are needed, got {len(arrays[0])}")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
         raise ValueError("a value is not finite")
-    return x, y
+    return arrays
 
 
-def slope_at(x, y, at):
-    """Local slope from the two samples either side of at."""
-    x, y = _check(x, y, 2)
-    if not x[0] < at < x[-1]:
-        raise ValueError(f"{at} is outside the sweep")
-    k = np.searchsorted(x, at)
-    return float((y[k] - y[k - 1]) / (x[k] - x[k - 1]))
+# device equations, as in model/rakline.va
+
+def channel(v, s):
+    """Square-law channel charge with a smooth weak-inversion tail."""
+    x = np.asarray(v, dtype=float) / s
+    soft = np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
+    return 0.5 * (s * soft) ** 2
 
 
-def transconductance(vid, current):
-    """gm at zero input and the current limit, from I = imax tanh(gm vid / imax)."""
-    vid, current = _check(vid, current)
-    gm = slope_at(vid, current, 0.0)
-    if gm <= 0:
-        raise ValueError("the transconductance is not positive")
-    limit = 0.5 * (current.max() - current.min())
-    return gm, limit
+def overdrive(v, s):
+    x = np.asarray(v, dtype=float) / s
+    return s * np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
 
 
-def comparator_current(x, k, origin, threshold, width, sign=1, peak=np.inf):
-    """Square law from origin, switched on by a tanh threshold and limited to peak by a tanh."""
-    x = np.asarray(x, dtype=float)
-    drive = np.maximum(sign * (x - origin), 0)
-    switch = 0.5 * (1 + np.tanh(sign * (x - threshold) / width))
-    current = 0.5 * k * drive ** 2 * switch
-    if np.isinf(peak):
-        return current
-    return peak * np.tanh(current / peak)
+def device_current(k, vt, s, drive, reverse, resistance=0.0, theta=0.0, clm=0.0):
+    """Drain current of a device whose source side sees drive and drain side reverse.
 
-
-def comparator_peak(x, current, k, origin, threshold, width, sign=1, floor=5e-6):
-    """The peak of comparator_current that fits the whole sweep, searched on a grid."""
-    x, current = _check(x, current, 5)
-    largest = np.abs(current).max()
-    best = None
-    for peak in np.geomspace(largest, 10 * largest, 400):
-        model = comparator_current(x, k, origin, threshold, width, sign, peak)
-        residual = np.sum(((model - current) / (np.abs(current) + floor)) ** 2)
-        if best is None or residual < best[0]:
-            best = (residual, peak)
-    return best[1]
-
-
-def comparator(x, current, sign=1, floor=5e-6):
-    """k, origin, threshold and width of comparator_current, by a grid search.
-
-    k enters linearly and is solved by least squares at each grid point. The error is taken
-    relative to the current plus floor, so that the threshold weighs as much as the peak.
+    drive and reverse are the gate-to-rail voltages seen from the source and the drain, and
+    theta is the mobility's fall with overdrive. With a source resistor the source side loses
+    the drop across it, and the current is found by bisection because it is monotonic in that
+    drop. clm is the channel-length modulation per volt of drain-source voltage.
     """
-    x, current = _check(x, current, 5)
-    weight = 1 / (np.abs(current) + floor)
-    best = None
-    for origin in np.linspace(-0.4, 0.1, 51) * sign:
-        for threshold in np.linspace(-0.05, 0.15, 41) * sign:
-            for width in np.geomspace(1e-3, 0.1, 21):
-                shape = comparator_current(x, 2.0, origin, threshold, width, sign) * weight
-                norm = shape @ shape
-                if norm == 0:
-                    continue
-                k = 2.0 * (shape @ (current * weight)) / norm
-                residual = np.sum((current * weight - k / 2.0 * shape) ** 2)
-                if best is None or residual < best[0]:
-                    best = (residual, k, origin, threshold, width)
-    if best is None or best[1] <= 0:
-        raise ValueError("no comparator curve fits")
-    return best[1], best[2], best[3], best[4]
+    drive = np.asarray(drive, dtype=float)
+    reverse = np.asarray(reverse, dtype=float)
 
+    def current(source_drop):
+        forward = drive - source_drop - vt
+        return (k * (channel(forward, s) - channel(reverse - vt, s))
+                * (1 + clm * np.abs(forward - reverse + vt)) / (1 + theta * overdrive(forward, s)))
 
-def square_law(vgs, current, least_current):
-    """k and vt of I = k (vgs - vt)^2 / 2, from the points above least_current."""
-    vgs, current = _check(vgs, current)
-    on = current > least_current
-    if on.sum() < 3:
-        raise ValueError("fewer than three points above the least current")
-    root = np.sqrt(2 * current[on])
-    slope, intercept = np.polyfit(vgs[on], root, 1)
-    if slope <= 0:
-        raise ValueError("the current does not grow with the gate voltage")
-    return float(slope ** 2), float(-intercept / slope)
-
-
-def degenerated_current(k, resistance, vov):
-    """Square-law drain current under a source resistor, for gate overdrive vov."""
-    vov = np.maximum(np.asarray(vov, dtype=float), 0)
     if resistance == 0:
-        return 0.5 * k * vov ** 2
-    a = k * resistance * vov
-    return (1 + a - np.sqrt(1 + 2 * a)) / (k * resistance ** 2)
+        return current(0.0)
+    low = np.zeros(np.broadcast(drive, reverse).shape)
+    high = np.maximum(drive, 0) / resistance + 1e-12
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        excess = middle - current(middle * resistance)
+        low = np.where(excess < 0, middle, low)
+        high = np.where(excess < 0, high, middle)
+    return 0.5 * (low + high)
 
 
-def degenerated_square_law(vov, current, least_current):
-    """k and the source resistance of the loop stage, from the points above least_current."""
-    vov, current = _check(vov, current)
-    on = (current > least_current) & (vov > 0)
-    if on.sum() < 3:
-        raise ValueError("fewer than three points above the least current")
+def pair_share(mine, other, tail, slope):
+    """Part of a pair's tail on one side, with the tail switch splitting its part evenly."""
+    values = np.stack(np.broadcast_arrays(mine, other, tail)) / slope
+    weights = np.exp(values - values.max(axis=0))
+    return (weights[0] + 0.5 * weights[2]) / weights.sum(axis=0)
+
+
+def pair_currents(parameters, vdd, inp, inn):
+    """Currents into GP and into GN from the pairs, less their rest values, with GP and GN held."""
+    p = parameters
+    n1 = p["tail_n"] * pair_share(inp, inn, p["switch_n"], p["slope_n"])
+    n2 = p["tail_n"] - n1
+    p1 = p["tail_p"] * pair_share(vdd - inp, vdd - inn, p["switch_p"], p["slope_p"])
+    p2 = p["tail_p"] - p1
+    into_gp = 0.5 * p["tail_n"] - n2
+    rest = softplus(p["fold"] - 0.5 * p["tail_n"], p["clip"])
+    into_gn = rest - softplus(p["fold"] - n1 + p1 - p2, p["clip"])
+    return into_gp, into_gn
+
+
+def softplus(x, width):
+    z = np.asarray(x, dtype=float) / width
+    return width * np.where(z > 40, z, np.log1p(np.exp(np.minimum(z, 40))))
+
+
+def floating_current(parameters, vdd, gp, gn):
+    """Current from GP to GN through the floating PMOS and NMOS."""
+    p = parameters
+    pmos = device_current(p["k_float_p"], 0, p["s_float_p"], gp - vdd + p["on_float_p"],
+                          gn - vdd + p["on_float_p"])
+    nmos = device_current(p["k_float_n"], 0, p["s_float_n"], p["on_float_n"] - gn, p["on_float_n"] - gp)
+    return pmos + nmos
+
+
+# least squares
+
+def least_squares(residual, start, iterations=300):
+    """Levenberg-Marquardt on parameters scaled by their starting values."""
+    scale = np.where(np.asarray(start, dtype=float) != 0, np.abs(start), 1.0)
+    u = np.asarray(start, dtype=float) / scale
+
+    def cost_of(u):
+        r = residual(u * scale)
+        return r, (r @ r if np.all(np.isfinite(r)) else np.inf)
+
+    r, cost = cost_of(u)
+    if not np.isfinite(cost):
+        raise ValueError("the starting point gives no finite residual")
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(r), len(u)))
+        for j in range(len(u)):
+            du = 1e-6 * max(1.0, abs(u[j]))
+            shifted = u.copy()
+            shifted[j] += du
+            jacobian[:, j] = (residual(shifted * scale) - r) / du
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        while True:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial, trial_cost = cost_of(u + step)
+            if trial_cost < cost:
+                break
+            damping *= 4
+            if damping > 1e12:
+                return u * scale
+        done = cost - trial_cost < 1e-12 * cost
+        u, r, cost = u + step, trial, trial_cost
+        damping = max(damping / 3, 1e-12)
+        if done:
+            break
+    return u * scale
+
+
+def _relative(current, floor):
+    return 1 / (np.abs(current) + floor)
+
+
+def mos(drive, reverse, current, least, resistor=False, start=(1e-4, 0.8, 0.1, 0.1, 0.05, 1e3)):
+    """k, vt, s, theta, clm (and the source resistance) of device_current from points above least.
+
+    drive is measured from the rail at the source. The fit weighs every point by its own
+    current, so weak and strong inversion count alike.
+    """
+    drive, reverse, current = _vectors(drive, reverse, current)
+    on = current > least
+    if on.sum() < 5:
+        raise ValueError("fewer than five points above the least current")
+    drive, reverse, current = drive[on], reverse[on], current[on]
+    weight = _relative(current, least)
+    count = 6 if resistor else 5
+
+    def unpack(x):
+        found = [abs(x[0]), x[1], abs(x[2]) + 1e-3, abs(x[3]), abs(x[4])]
+        return found + ([abs(x[5])] if resistor else [0.0])
+
+    def residual(x):
+        k, vt, s, theta, clm, resistance = unpack(x)
+        return (device_current(k, vt, s, drive, reverse, resistance, theta, clm) - current) * weight
+
+    # The threshold has local minima, so the fit starts from several and keeps the best.
     best = None
-    for resistance in np.linspace(0, 20e3, 201):
-        for k in np.geomspace(1e-6, 1e-2, 161):
-            model = degenerated_current(k, resistance, vov[on])
-            residual = np.sum(((model - current[on]) / current[on]) ** 2)
-            if best is None or residual < best[0]:
-                best = (residual, k, resistance)
-    return best[1], best[2]
+    for vt in (0.6, 0.8, 1.0, 1.2):
+        first = np.array(start[:count], dtype=float)
+        first[1] = vt
+        x = least_squares(residual, first)
+        cost = residual(x) @ residual(x)
+        if np.isfinite(cost) and (best is None or cost < best[0]):
+            best = (cost, x)
+    if best is None:
+        raise ValueError("no device fits")
+    return tuple(float(value) for value in unpack(best[1])[:count])
 
 
-def unity_frequency(freq, gain):
-    """Frequency at which a falling gain first crosses 1, interpolated on log scales."""
-    freq, gain = _check(freq, gain, 2)
-    if gain[0] <= 1:
-        raise ValueError("the gain starts at or below 1")
-    below = np.nonzero(gain <= 1)[0]
-    if len(below) == 0:
-        raise ValueError("the gain never falls to 1")
-    k = below[0]
-    fraction = np.log(gain[k - 1]) / (np.log(gain[k - 1]) - np.log(gain[k]))
-    return float(np.exp(np.log(freq[k - 1]) + fraction * (np.log(freq[k]) - np.log(freq[k - 1]))))
+def pairs(vdd, inp, inn, into_gp, into_gn, least=0.2e-6):
+    """Tails, split widths, tail-switch levels, fold and clip of the input pairs."""
+    inp, inn, into_gp, into_gn = _vectors(inp, inn, into_gp, into_gn, least=20)
+    names = ["tail_n", "slope_n", "switch_n", "tail_p", "slope_p", "switch_p", "fold", "clip"]
+    largest = max(np.abs(into_gp).max(), np.abs(into_gn).max())
+    if largest < least:
+        raise ValueError("the pairs deliver no current")
+
+    # The summing side's knee is kept above 20 nA, because a sharper one only slows the
+    # simulator and no sweep resolves it.
+    def parameters_of(x):
+        p = dict(zip(names, np.abs(x)))
+        p["clip"] += 20e-9
+        return p
+
+    def residual(x):
+        gp, gn = pair_currents(parameters_of(x), vdd, inp, inn)
+        return np.concatenate([gp - into_gp, gn - into_gn]) / largest
+
+    start = [2e-6, 0.1, 1.0, 2e-6, 0.1, 1.0, 3e-6, 0.2e-6]
+    found = parameters_of(least_squares(residual, start))
+    return {name: float(value) for name, value in found.items()}
 
 
-def crossing_span(x, current, sign=1):
-    """The x at which a monotonic comparator curve passes 10 % and 90 % of its largest value."""
-    x, current = _check(x, current)
-    order = np.argsort(sign * x)
-    x, current = x[order], current[order]
-    largest = current.max()
-    if largest <= 0:
-        raise ValueError("the curve never conducts")
-    low = float(np.interp(0.1 * largest, current, x))
-    high = float(np.interp(0.9 * largest, current, x))
-    return low, high
+def floating(vdd, gp_rest, gn_rest, gp, from_gp, gn, from_gn, limit=300e-6):
+    """The floating PMOS and NMOS and the rest current through them.
+
+    from_gp is the current out of GP into the floating control as GP is swept with GN held at
+    rest, less its rest value, and from_gn the same as GN is swept with GP at rest.
+    """
+    gp, from_gp = _vectors(gp, from_gp, least=20)
+    gn, from_gn = _vectors(gn, from_gn, least=20)
+    keep_p = np.abs(from_gp) < limit
+    keep_n = np.abs(from_gn) < limit
+    names = ["k_float_p", "on_float_p", "s_float_p", "k_float_n", "on_float_n", "s_float_n"]
+
+    def residual(x):
+        p = dict(zip(names, np.abs(x)))
+        rest = floating_current(p, vdd, gp_rest, gn_rest)
+        swept_p = floating_current(p, vdd, gp[keep_p], gn_rest) - rest
+        swept_n = floating_current(p, vdd, gp_rest, gn[keep_n]) - rest
+        return np.concatenate([(swept_p - from_gp[keep_p]) * _relative(from_gp[keep_p], 2e-6),
+                               (swept_n - from_gn[keep_n]) * _relative(from_gn[keep_n], 2e-6)])
+
+    start = [50e-6, vdd - gp_rest + 0.2, 0.1, 50e-6, gn_rest + 0.2, 0.1]
+    found = dict(zip(names, (float(value) for value in np.abs(least_squares(residual, start)))))
+    found["rest"] = float(floating_current(found, vdd, gp_rest, gn_rest))
+    return found
+
+
+def headroom(level, current, rest_level, source):
+    """Headroom v, slope g and limit of the rest load, from the current fed into a swept node.
+
+    The model is source tanh(level / v) + limit tanh(g (level - rest_level) / limit),
+    where level is the node's distance from the rail that its cascode feeds from. The rest
+    loads are long devices, so their current levels off a few tenths of a volt from rest.
+    """
+    level, current = _vectors(level, current, least=10)
+
+    def residual(x):
+        v, g, limit = abs(x[0]) + 1e-3, abs(x[1]), abs(x[2]) + 1e-9
+        model = source * np.tanh(level / v) + limit * np.tanh(g * (level - rest_level) / limit) + x[3]
+        return (model - current) / source
+
+    x = least_squares(residual, np.array([0.1, 1e-6, 0.3e-6, 0.0]))
+    return float(abs(x[0]) + 1e-3), float(abs(x[1])), float(abs(x[2]) + 1e-9)

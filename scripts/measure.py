@@ -38,26 +38,8 @@ def relative_difference_pct(value, reference):
     return abs(value - reference) / abs(reference) * 100
 
 
-def rise_time(time, wave, start):
-    """10 % to 90 % rise time, after start, of a wave that rises from near zero to its peak."""
-    after = time >= start
-    t, v = time[after], wave[after]
-    if len(t) < 2:
-        raise ValueError("fewer than two samples after start")
-    peak = v.max()
-    if peak <= 0:
-        raise ValueError("the wave never rises")
-    edges = []
-    for level in (0.1 * peak, 0.9 * peak):
-        k = np.nonzero(v >= level)[0][0]
-        if k == 0:
-            raise ValueError("the wave starts above 10 % of its peak")
-        edges.append(crossing(t, v, k - 1, level))
-    return float(edges[1] - edges[0])
-
-
-def worse_edge_difference_pct(model, reference):
-    """Relative difference of the worse (longer) of two edges' settling times."""
+def edge_difference_pct(model, reference):
+    """The larger of the two edges' relative differences in settling time."""
     if len(model) != 2 or len(reference) != 2:
         raise ValueError("give the rising and the falling edge of each")
-    return relative_difference_pct(max(model), max(reference))
+    return max(relative_difference_pct(m, r) for m, r in zip(model, reference))

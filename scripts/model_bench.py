@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -14,12 +15,21 @@ import waveforms  # noqa: E402
 
 TOP = "schematic/rakline.spice"
 OSDI = "build/model/rakline.osdi"
-
-# full-swing step, as in the step bench
-LINE = 9.877e-6
-EDGE = 50e-9
+FULL_STEP = "bench/full_step.inc"
 BAND = 5e-3
 LOAD = 600e-12
+
+# 20 mV steps at mid-scale, the first three lines of the small bench
+SMALL_LOADS = {"30p": 30e-12, "1n": 1e-9}
+
+# signoff runs ngspice in its HSPICE compatibility mode, in which every point of a DC sweep
+# starts again from gmin stepping here, so the sweeps are slow transient ramps instead.
+SWEEP = 200e-6
+
+# comparator outputs held where both of their devices and the stages are on, and again
+# where the gate line sits while the output slews
+HOLD = 1.2
+EDGE_HOLD = 0.8
 
 
 def environment():
@@ -31,8 +41,7 @@ def environment():
 
 
 def run_deck(folder, name, text):
-    deck = os.path.join(folder, name + ".sp")
-    with open(deck, "w") as handle:
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(text)
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as handle:
@@ -43,6 +52,13 @@ def run_deck(folder, name, text):
     if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise SystemExit(f"model: {name} failed (exit {result.returncode}), see {log}")
     return text
+
+
+def run_decks(folder, decks):
+    """Independent decks in parallel, one ngspice thread each."""
+    with ThreadPoolExecutor(len(decks)) as pool:
+        logs = list(pool.map(lambda item: run_deck(folder, *item), decks.items()))
+    return dict(zip(decks, logs))
 
 
 def printed(log, names):
@@ -69,20 +85,31 @@ def wire_loads(suffix, nodes):
     return "\n".join(lines)
 
 
-def buffer_blocks(suffix, vdd, inp, inn, out):
-    """Every block of the buffer around one input stage, with INN and OUT1 apart."""
-    s = suffix
+def front_end(s, vdd, inp, inn, gp, gn):
+    """Bias, input stage and clamps of one copy, with the clamps' gate-line ends held off."""
     return f"""vdd{s} vdd{s} 0 {vdd}
 ib{s} vdd{s} ib{s} 1u
 xb{s} vdd{s} 0 ib{s} ib{s} vbnc{s} vbp{s} vbpc{s} vfn{s} vfp{s} vrn{s} vrp{s} bias
-xi{s} vdd{s} 0 {inp} {inn} ib{s} vbnc{s} vbp{s} vbpc{s} vfn{s} vfp{s} vrn{s} vrp{s} gp{s} gn{s} input_stage
+xi{s} vdd{s} 0 {inp} {inn} ib{s} vbnc{s} vbp{s} vbpc{s} vfn{s} vfp{s} vrn{s} vrp{s} {gp} {gn} input_stage
+xcl{s} vdd{s} 0 ib{s} vfn{s} vfp{s} {gp} {gn} vgnx{s} vgpx{s} clamp
+vgnx{s} vgnx{s} 0 0
+vgpx{s} vgpx{s} 0 {vdd}
+"""
+
+
+def every_block(s, vdd):
+    """Every block of the buffer, with IN, OUT1, OUT, GP, GN, VGP and VGN left to the deck."""
+    return f"""vdd{s} vdd{s} 0 {vdd}
+ib{s} vdd{s} ib{s} 1u
+xb{s} vdd{s} 0 ib{s} ib{s} vbnc{s} vbp{s} vbpc{s} vfn{s} vfp{s} vrn{s} vrp{s} bias
+xi{s} vdd{s} 0 in{s} o1{s} ib{s} vbnc{s} vbp{s} vbpc{s} vfn{s} vfp{s} vrn{s} vrp{s} gp{s} gn{s} input_stage
 xpl{s} vdd{s} 0 gp{s} gn{s} vgn{s} cmp_pull
 xps{s} vdd{s} 0 gp{s} gn{s} vgp{s} cmp_push
 xcl{s} vdd{s} 0 ib{s} vfn{s} vfp{s} gp{s} gn{s} vgn{s} vgp{s} clamp
-xlp{s} vdd{s} 0 vgp{s} vgn{s} {inn} stage_loop
-xdr{s} vdd{s} 0 vgp{s} vgn{s} {out} stage_drive
-xrc{s} {inn} {out} 0 rcomp
-{wire_loads(s, {"VSS": "0", "IN": inp, "OUT1": inn, "OUT": out})}
+xlp{s} vdd{s} 0 vgp{s} vgn{s} o1{s} stage_loop
+xdr{s} vdd{s} 0 vgp{s} vgn{s} o{s} stage_drive
+xrc{s} o1{s} o{s} 0 rcomp
+{wire_loads(s, {"VSS": "0", "IN": "in" + s, "OUT1": "o1" + s, "OUT": "o" + s})}
 """
 
 
@@ -93,21 +120,34 @@ def preamble(title, env):
 """
 
 
+def sweep_control(name, vectors):
+    return f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran {SWEEP / 2000} {SWEEP}
+{vectors}
+wrdata {name}.txt {' '.join(line.split()[1] for line in vectors.splitlines())}
+.endc
+.end
+"""
+
+
 def rest_deck(env, vdd):
     mid = vdd / 2
     return f"""{preamble("model fit, rest levels and supply current", env)}
-* the buffer's blocks with OUT1 and OUT held at mid-scale
-{buffer_blocks('f', vdd, 'inf', 'o1f', 'of')}
-vinf inf 0 {mid}
-vo1f o1f 0 {mid}
-vof of 0 {mid}
+* the buffer's blocks with IN, OUT1 and OUT held at mid-scale
+{every_block('r', vdd)}
+vinr inr 0 {mid}
+vo1r o1r 0 {mid}
+vor or 0 {mid}
 
 .control
 tran 10n 4u
-meas tran supply avg i(vddf) from=3u to=4u
-meas tran gp_rest find v(gpf) at=4u
-meas tran gn_rest find v(gnf) at=4u
-meas tran ibias_v find v(ibf) at=4u
+meas tran supply avg i(vddr) from=3u to=4u
+meas tran gp_rest find v(gpr) at=4u
+meas tran gn_rest find v(gnr) at=4u
+meas tran ibias_v find v(ibr) at=4u
 let iq = -supply
 print iq gp_rest gn_rest ibias_v
 .endc
@@ -115,226 +155,263 @@ print iq gp_rest gn_rest ibias_v
 """
 
 
-# signoff runs ngspice in its HSPICE compatibility mode, in which every point of a DC sweep
-# starts again from gmin stepping here, so the sweeps are slow transient ramps instead.
-SWEEP = 200e-6
-
-
-def transconductance_deck(env, vdd, rest):
-    held = ""
+def pairs_deck(env, vdd, rest):
+    copies = ""
     for name, level in {"l": 0.15, "m": vdd / 2, "h": vdd - 0.15}.items():
-        s = "g" + name
-        held += f"""vdd{s} vdd{s} 0 {vdd}
-ib{s} vdd{s} ib{s} 1u
-xb{s} vdd{s} 0 ib{s} ib{s} vbnc{s} vbp{s} vbpc{s} vfn{s} vfp{s} vrn{s} vrp{s} bias
-xi{s} vdd{s} 0 in{s} inn{s} ib{s} vbnc{s} vbp{s} vbpc{s} vfn{s} vfp{s} vrn{s} vrp{s} gp{s} gn{s} input_stage
-bin{s} in{s} 0 v = {level} + v(vid)
-vinn{s} inn{s} 0 {level}
+        s = "p" + name
+        copies += front_end(s, vdd, f"in{s}", "inn", f"gp{s}", f"gn{s}") + f"""vin{s} in{s} 0 {level}
 vgp{s} gp{s} 0 {rest['gp_rest']}
 vgn{s} gn{s} 0 {rest['gn_rest']}
 
 """
-    return f"""{preamble("model fit, input stage transconductance", env)}
-* input ramp shared by every copy
-vid vid 0 pwl(0 -0.4 {SWEEP} 0.4)
-
-* GP and GN held at rest, at the bottom, middle and top of the range
-{held}
-.control
-set wr_singlescale
-set wr_vecnames
-tran {SWEEP / 2000} {SWEEP}
-let vid = v(vid)
-let i_low = i(vgpgl) + i(vgngl)
-let i_mid = i(vgpgm) + i(vgngm)
-let i_high = i(vgpgh) + i(vgngh)
-wrdata input_dc.txt vid i_low i_mid i_high
-.endc
-.end
-"""
+    return preamble("model fit, input pairs with GP and GN held at rest", env) + f"""
+* IN at the bottom, middle and top of the range, OUT1 swept over the whole range
+vinn inn 0 pwl(0 0.05 {SWEEP} {vdd - 0.05})
+{copies}""" + sweep_control("pairs", """let inn = v(inn)
+let gp_low = i(vgppl)
+let gn_low = i(vgnpl)
+let gp_mid = i(vgppm)
+let gn_mid = i(vgnpm)
+let gp_high = i(vgpph)
+let gn_high = i(vgnph)""")
 
 
-def front_deck(env, vdd):
+def floating_deck(env, vdd, rest):
     mid = vdd / 2
-    return f"""{preamble("model fit, front end open at INN", env)}
-* every block attached, OUT1 and OUT held at mid-scale
-{buffer_blocks('f', vdd, 'inf', 'o1f', 'of')}
-vinf inf 0 dc {mid} ac 1 pwl(0 {mid} 100n {mid} 150n {mid + 1} 1.1u {mid + 1} 1.15u {mid - 1})
-vo1f o1f 0 {mid}
-vof of 0 {mid}
+    return preamble("model fit, floating control and cascodes, pairs balanced", env) + f"""
+* GP swept with GN at rest
+{front_end('p', vdd, 'mid', 'mid', 'gpp', 'gnp')}vgpp gpp 0 pwl(0 0 {SWEEP} {vdd})
+vgnp gnp 0 {rest['gn_rest']}
 
-.control
-set wr_singlescale
-set wr_vecnames
+* GN swept with GP at rest
+{front_end('n', vdd, 'mid', 'mid', 'gpn', 'gnn')}vgpn gpn 0 {rest['gp_rest']}
+vgnn gnn 0 pwl(0 0 {SWEEP} {vdd})
 
-ac dec 40 1k 1g
-let x_gain = mag((v(gpf) + v(gnf))/2)
-let c_in = -imag(i(vinf))/(2*pi*real(frequency))
-wrdata input_ac.txt x_gain c_in
+vmid mid 0 {mid}
+""" + sweep_control("floating", """let swept = v(gpp)
+let gp_gp = i(vgpp)
+let gn_gp = i(vgnp)
+let gp_gn = i(vgpn)
+let gn_gn = i(vgnn)""")
 
-* 1 V steps up and down, for the large-signal speed
-tran 1n 2.1u
-let i_push = i(vof)
-let i_pull = -i(vof)
-wrdata input_tran.txt i_push i_pull
-.endc
-.end
+
+def comparators_deck(env, vdd):
+    """Each device with its output held at two levels and the other device off, then the diodes."""
+    copies = ""
+    for s, hold in (("", HOLD), ("e", vdd - EDGE_HOLD)):
+        copies += f"""xpushp{s} vdd 0 swept 0 vgpp{s} cmp_push
+vgpp{s} vgpp{s} 0 {vdd - hold}
+xpushn{s} vdd 0 vdd swept vgpn{s} cmp_push
+vgpn{s} vgpn{s} 0 {vdd - hold}
+xpullp{s} vdd 0 swept 0 vgnp{s} cmp_pull
+vgnp{s} vgnp{s} 0 {hold}
+xpulln{s} vdd 0 vdd swept vgnn{s} cmp_pull
+vgnn{s} vgnn{s} 0 {hold}
 """
-
-
-def stage_deck(env, vdd, rest):
-    mid = vdd / 2
-    return f"""{preamble("model fit, comparators and output stages", env)}
-* GP and GN moved together from rest
+    return preamble("model fit, comparator devices and diodes", env) + f"""
 vdd vdd 0 {vdd}
-vdelta delta 0 pwl(0 {-rest['gp_rest']:.4f} {2 * SWEEP} {vdd - rest['gn_rest']:.4f})
-bgp gp 0 v = max(min({rest['gp_rest']} + v(delta), {vdd}), 0)
-bgn gn 0 v = max(min({rest['gn_rest']} + v(delta), {vdd}), 0)
-xpull vdd 0 gp gn vgn cmp_pull
-xpush vdd 0 gp gn vgp cmp_push
-xloop vdd 0 vgp vgn out1 stage_loop
-xdrive vdd 0 vgp vgn out stage_drive
-vout1 out1 0 {mid}
-vout out 0 {mid}
+vsweep swept 0 pwl(0 0 {SWEEP} {vdd})
+{copies}
+* diodes, outputs swept with both devices off
+xpushd vdd 0 vdd 0 vgpd cmp_push
+vgpd vgpd 0 pwl(0 {vdd} {SWEEP} 0)
+xpulld vdd 0 vdd 0 vgnd cmp_pull
+vgnd vgnd 0 pwl(0 0 {SWEEP} {vdd})
+""" + sweep_control("comparators", """let swept = v(swept)
+let push_p = i(vgpp)
+let push_n = i(vgpn)
+let pull_p = i(vgnp)
+let pull_n = i(vgnn)
+let push_p_edge = i(vgppe)
+let push_n_edge = i(vgpne)
+let pull_p_edge = i(vgnpe)
+let pull_n_edge = i(vgnne)
+let push_d = i(vgpd)
+let pull_d = i(vgnd)""")
 
-.control
-set wr_singlescale
-set wr_vecnames
-tran {SWEEP / 1000} {2 * SWEEP}
-let delta = v(delta)
-let i_loop = -i(vout1)
-let i_drive = -i(vout)
-let vsg = {vdd} - v(vgp)
-let vgs = v(vgn)
-wrdata stage_dc.txt delta i_loop i_drive vsg vgs
-.endc
-.end
+
+def stages_deck(env, vdd):
+    """Both stages with their outputs at mid-scale, and again 0.3 V from the rail they pull to."""
+    copies = ""
+    for s, near in (("m", vdd / 2), ("e", None)):
+        high = vdd / 2 if near else vdd - 0.3
+        low = vdd / 2 if near else 0.3
+        copies += f"""xloopp{s} vdd 0 swept 0 o1p{s} stage_loop
+xdrivep{s} vdd 0 swept 0 op{s} stage_drive
+xloopn{s} vdd 0 vdd swept o1n{s} stage_loop
+xdriven{s} vdd 0 vdd swept on{s} stage_drive
+vo1p{s} o1p{s} 0 {high}
+vop{s} op{s} 0 {high}
+vo1n{s} o1n{s} 0 {low}
+von{s} on{s} 0 {low}
 """
+    return preamble("model fit, output stages", env) + f"""
+vdd vdd 0 {vdd}
+vsweep swept 0 pwl(0 0 {SWEEP} {vdd})
+{copies}""" + sweep_control("stages", """let swept = v(swept)
+let loop_p = i(vo1pm)
+let drive_p = i(vopm)
+let loop_n = i(vo1nm)
+let drive_n = i(vonm)
+let loop_p_edge = i(vo1pe)
+let drive_p_edge = i(vope)
+let loop_n_edge = i(vo1ne)
+let drive_n_edge = i(vone)""")
 
 
-def out1_deck(env, vdd):
+def nodes_deck(env, vdd, rest):
+    """Every block attached and every node held, one node driven by AC in each copy."""
     mid = vdd / 2
-    blocks = buffer_blocks('o', vdd, 'ino', 'o1o', 'oo')
-    blocks = "\n".join(line for line in blocks.split("\n") if not line.startswith(("xplo", "xpso")))
-    return f"""{preamble("model fit, OUT1 node and Rc", env)}
-* the input stage's INN, the loop stage held off and Rc to a held OUT
-{blocks}
-vino ino 0 {mid}
-vgpo vgpo 0 {vdd}
-vgno vgno 0 0
-vo1o o1o 0 {mid} ac 1
-voo oo 0 {mid}
-
+    levels = {"gp": rest["gp_rest"], "gn": rest["gn_rest"], "vgp": vdd - HOLD, "vgn": HOLD, "o1": mid}
+    copies = ""
+    for driven in ("gp", "gn", "vgp", "vgn", "o1", "in"):
+        s = driven
+        copies += every_block(s, vdd) + f"vin{s} in{s} 0 dc {mid}{' ac 1' if driven == 'in' else ''}\n"
+        copies += f"vo{s} o{s} 0 {mid}\n"
+        for node, level in levels.items():
+            if driven == "o1" and node in ("vgp", "vgn"):
+                level = vdd if node == "vgp" else 0
+            copies += f"v{node}{s} {node}{s} 0 dc {level}{' ac 1' if node == driven else ''}\n"
+        copies += "\n"
+    return preamble("model fit, node capacitances", env) + copies + """
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 10 1k 10meg
-let c_out1 = -imag(i(vo1o))/(2*pi*real(frequency))
-let g_out1 = -real(i(vo1o))
-wrdata out1_ac.txt c_out1 g_out1
+ac dec 10 10k 10meg
+let w = 2*pi*real(frequency)
+let c_gp = -imag(i(vgpgp))/w
+let c_gn = -imag(i(vgngn))/w
+let c_vgp = -imag(i(vvgpvgp))/w
+let c_vgn = -imag(i(vvgnvgn))/w
+let c_out1 = -imag(i(vo1o1))/w
+let c_in = -imag(i(vinin))/w
+let m_push = imag(i(vgnvgp))/w
+let m_pull = imag(i(vgpvgn))/w
+let c_float = imag(i(vgngp))/w
+let g_out1 = -real(i(vo1o1))
+wrdata nodes.txt c_gp c_gn c_vgp c_vgn c_out1 c_in m_push m_pull c_float g_out1
 .endc
 .end
 """
+
+
+def read(folder, name, columns):
+    return waveforms.read_wrdata(os.path.join(folder, name + ".txt"), ["time", *columns])
+
+
+def thin(wave, count=400):
+    step = max(1, len(wave["time"]) // count)
+    return {name: values[::step] for name, values in wave.items()}
 
 
 def fit_parameters(folder, vdd, rest):
-    gp, gn = rest["gp_rest"], rest["gn_rest"]
-    parameters = {}
+    gp0, gn0 = rest["gp_rest"], rest["gn_rest"]
+    p = {"gp_rest": gp0, "gn_rest": gn0}
 
-    # input stage
-    names = ["time", "vid", "i_low", "i_mid", "i_high"]
-    dc = waveforms.read_wrdata(os.path.join(folder, "input_dc.txt"), names)
-    vid = dc["vid"]
-    gm_mid, _ = fit.transconductance(vid, dc["i_mid"])
-    gm_low, _ = fit.transconductance(vid, dc["i_low"])
-    gm_high, _ = fit.transconductance(vid, dc["i_high"])
-    ac = waveforms.read_wrdata(os.path.join(folder, "input_ac.txt"), ["frequency", "x_gain", "c_in"])
-    gain = float(ac["x_gain"][0])
-    if gain <= 1:
-        raise SystemExit(f"model: the front end's DC gain is {gain:.3g}")
-    parameters.update(gm_low=gm_low, gm_mid=gm_mid, gm_high=gm_high, r_int=gain / gm_mid)
+    # input pairs, the measured currents are those into GP and GN
+    pairs = thin(read(folder, "pairs", ["inn", "gp_low", "gn_low", "gp_mid", "gn_mid", "gp_high", "gn_high"]))
+    inp = np.concatenate([np.full(len(pairs["inn"]), level) for level in (0.15, vdd / 2, vdd - 0.15)])
+    inn = np.tile(pairs["inn"], 3)
+    into_gp = np.concatenate([pairs[f"gp_{level}"] for level in ("low", "mid", "high")])
+    into_gn = np.concatenate([pairs[f"gn_{level}"] for level in ("low", "mid", "high")])
+    p.update(fit.pairs(vdd, inp, inn, into_gp, into_gn))
 
-    node = waveforms.read_wrdata(os.path.join(folder, "out1_ac.txt"), ["frequency", "c_out1", "g_out1"])
-    unity = fit.unity_frequency(ac["frequency"], ac["x_gain"])
-    parameters["c_int"] = np.sqrt(gain ** 2 - 1) / (2 * np.pi * unity * parameters["r_int"])
-    parameters["c_in"] = float(np.interp(1e5, ac["frequency"], ac["c_in"]))
-    parameters["c_out1"] = float(np.interp(1e5, node["frequency"], node["c_out1"]))
-    parameters["r_comp"] = 1 / float(node["g_out1"][0])
+    # floating control, then the cascodes' headroom and the rest loads
+    swept = read(folder, "floating", ["swept", "gp_gp", "gn_gp", "gp_gn", "gn_gn"])
+    level = swept["swept"]
+    at_gp = np.argmin(np.abs(level - gp0))
+    at_gn = np.argmin(np.abs(level - gn0))
+    from_gp = swept["gn_gp"] - swept["gn_gp"][at_gp]
+    from_gn = swept["gp_gn"][at_gn] - swept["gp_gn"]
+    floating = fit.floating(vdd, gp0, gn0, level, from_gp, level, from_gn)
+    rest_current = floating.pop("rest")
+    p.update(floating)
+    top = swept["gp_gp"] + swept["gn_gp"]
+    bottom = -(swept["gp_gn"] + swept["gn_gn"])
+    source = rest_current + 0.5 * p["tail_n"]
+    p["v_top"], p["g_gp"], p["i_load_gp"] = fit.headroom(vdd - level, top, vdd - gp0, source)
+    p["v_bottom"], p["g_gn"], p["i_load_gn"] = fit.headroom(level, bottom, gn0, source)
 
-    # comparators and output stages
-    stage = waveforms.read_wrdata(os.path.join(folder, "stage_dc.txt"),
-                                ["time", "delta", "i_loop", "i_drive", "vsg", "vgs"])
-    delta = stage["delta"]
-    push = delta > 0
-    pull = delta < 0
-    push_drive = np.where(push, -stage["i_drive"], 0)
-    pull_drive = np.where(pull, stage["i_drive"], 0)
+    # fold and summing currents that balance GP and GN at rest
+    p["fold_top"] = source / np.tanh((vdd - gp0) / p["v_top"])
+    share = rest_current / p["clip"]
+    p["fold_bottom"] = ((p["clip"] * (share + np.log(-np.expm1(-share))) + 0.5 * p["tail_n"])
+                        / np.tanh(gn0 / p["v_bottom"]))
+    del p["fold"]
 
-    # square law and threshold while GP and GN are off the rails, then the peak over the sweep
-    near = (delta >= -0.1) & (delta <= vdd - gp)
-    k, origin, threshold, width = fit.comparator(delta[near], push_drive[near], 1)
-    peak = fit.comparator_peak(delta[push], push_drive[push], k, origin, threshold, width, 1)
-    parameters.update(k_push=k, origin_push=origin, th_push=threshold, w_push=width, i_push_peak=peak)
-    near = (delta <= 0.1) & (delta >= -gn)
-    k, origin, threshold, width = fit.comparator(delta[near], pull_drive[near], -1)
-    peak = fit.comparator_peak(delta[pull], pull_drive[pull], k, origin, threshold, width, -1)
-    parameters.update(k_pull=k, origin_pull=origin, th_pull=threshold, w_pull=width, i_pull_peak=peak)
-    parameters["x_high"] = vdd - gn
-    parameters["x_low"] = -gp
+    # comparator devices with their outputs held, then the diodes
+    columns = ["swept", "push_p", "push_n", "pull_p", "pull_n",
+               "push_p_edge", "push_n_edge", "pull_p_edge", "pull_n_edge", "push_d", "pull_d"]
+    comparators = thin(read(folder, "comparators", columns))
+    x = comparators["swept"]
+    devices = {}
+    for hold, suffix in ((HOLD, ""), (vdd - EDGE_HOLD, "_edge")):
+        c = {name: comparators[name + suffix] for name in ("push_p", "push_n", "pull_p", "pull_n")}
+        parts = {
+            "push_p": (vdd - x, vdd - hold - x, c["push_p"] - c["push_p"][-1]),
+            "push_n": (x, x - (vdd - hold), c["push_n"][0] - c["push_n"]),
+            "pull_p": (vdd - x, hold - x, c["pull_p"] - c["pull_p"][-1]),
+            "pull_n": (x, x - hold, c["pull_n"][0] - c["pull_n"]),
+        }
+        for name, part in parts.items():
+            devices[name] = [np.concatenate([a, b]) for a, b in zip(devices[name], part)] if name in devices else part
+    for name, (drive, reverse, current) in devices.items():
+        found = fit.mos(drive, reverse, current, 0.1e-6, start=(300e-6, 0.8, 0.1, 0.1, 0.05))
+        p.update(zip([f"k_{name}", f"vt_{name}", f"s_{name}", f"theta_{name}", f"clm_{name}"], found))
+    for name, drive, current in (("push_d", x, comparators["push_d"]),
+                                 ("pull_d", x, -comparators["pull_d"])):
+        found = fit.mos(drive, np.zeros_like(drive), current, 0.1e-6, True, start=(1e-3, 0.8, 0.1, 0.1, 0.05, 1e3))
+        p.update(zip([f"k_{name}", f"vt_{name}", f"s_{name}", f"theta_{name}", f"clm_{name}", f"r_{name}"], found))
 
-    near = push & (delta <= vdd - gp)
-    k_p, _ = fit.square_law(stage["vsg"][near], push_drive[near], 20e-6)
-    near = pull & (delta >= -gn)
-    k_n, _ = fit.square_law(stage["vgs"][near], pull_drive[near], 20e-6)
-    parameters.update(k_drive_p=k_p, k_drive_n=k_n)
-    vov_p = np.sqrt(2 * np.maximum(push_drive, 0) / k_p)
-    vov_n = np.sqrt(2 * np.maximum(pull_drive, 0) / k_n)
-    k_lp, r_p = fit.degenerated_square_law(vov_p[push], -stage["i_loop"][push], 2e-6)
-    k_ln, r_n = fit.degenerated_square_law(vov_n[pull], stage["i_loop"][pull], 2e-6)
-    parameters.update(k_loop_p=k_lp, r_source_p=r_p, k_loop_n=k_ln, r_source_n=r_n)
+    # output stages, at both drain levels together
+    columns = ["swept", "loop_p", "drive_p", "loop_n", "drive_n",
+               "loop_p_edge", "drive_p_edge", "loop_n_edge", "drive_n_edge"]
+    stages = thin(read(folder, "stages", columns))
+    x = np.tile(stages["swept"], 2)
+    high = np.repeat([vdd / 2, vdd - 0.3], len(stages["swept"]))
+    low = np.repeat([vdd / 2, 0.3], len(stages["swept"]))
+    both = {name: np.concatenate([stages[name], stages[name + "_edge"]])
+            for name in ("loop_p", "drive_p", "loop_n", "drive_n")}
+    for name, drive, reverse, current, resistor, start in (
+            ("drive_p", vdd - x, high - x, both["drive_p"], False, (3e-3, 0.8, 0.1, 0.1, 0.05)),
+            ("drive_n", x, x - low, -both["drive_n"], False, (3e-3, 0.8, 0.1, 0.1, 0.05)),
+            ("loop_p", vdd - x, high - x, both["loop_p"], True, (500e-6, 0.8, 0.1, 0.1, 0.05, 2e3)),
+            ("loop_n", x, x - low, -both["loop_n"], True, (500e-6, 0.8, 0.1, 0.1, 0.05, 2e3))):
+        found = fit.mos(drive, reverse, current, 0.1e-6, resistor, start=start)
+        names = [f"{prefix}_{name}" for prefix in ("k", "vt", "s", "theta", "clm")]
+        names += [f"r_{name}"] if resistor else []
+        p.update(zip(names, found))
 
-    # large-signal speed of X, read through the comparator curves
-    tran = waveforms.read_wrdata(os.path.join(folder, "input_tran.txt"), ["time", "i_push", "i_pull"])
-    for side, sign, start, name in (("push", 1, 100e-9, "i_in_rise"), ("pull", -1, 1.1e-6, "i_in_fall")):
-        curve = fit.comparator_current(delta, parameters[f"k_{side}"], parameters[f"origin_{side}"],
-                                       parameters[f"th_{side}"], parameters[f"w_{side}"], sign,
-                                       parameters[f"i_{side}_peak"])
-        low, high = fit.crossing_span(delta, curve, sign)
-        rise = measure.rise_time(tran["time"], tran[f"i_{side}"], start)
-        parameters[name] = parameters["c_int"] * abs(high - low) / rise
+    # Capacitances are read at 10 MHz, each node's own less what couples it to a node of the
+    # model. The rest loads are long channels, whose far ends no longer load GP and GN at that
+    # speed, and a step swings GP and GN within a few hundred nanoseconds.
+    nodes = waveforms.read_wrdata(os.path.join(folder, "nodes.txt"),
+                                  ["frequency", "c_gp", "c_gn", "c_vgp", "c_vgn", "c_out1", "c_in",
+                                   "m_push", "m_pull", "c_float", "g_out1"])
+    at = {name: float(np.interp(1e7, nodes["frequency"], nodes[name])) for name in nodes}
+    p["c_float"] = at["c_float"]
+    p["c_miller_push"] = at["m_push"]
+    p["c_miller_pull"] = at["m_pull"]
+    p["c_gp"] = at["c_gp"] - at["m_pull"] - at["c_float"]
+    p["c_gn"] = at["c_gn"] - at["m_push"] - at["c_float"]
+    p["c_vgp"] = at["c_vgp"] - at["m_push"]
+    p["c_vgn"] = at["c_vgn"] - at["m_pull"]
+    p["c_out1"] = at["c_out1"]
+    p["c_in"] = at["c_in"]
+    p["r_comp"] = 1 / float(nodes["g_out1"][0])
+    for name in ("c_gp", "c_gn", "c_vgp", "c_vgn", "c_out1", "c_in", "r_comp"):
+        if p[name] <= 0:
+            raise SystemExit(f"model: {name} came out as {p[name]:.3g}")
 
-    # reference pin and supply
-    parameters["r_ibias"] = rest["ibias_v"] / 1e-6
-    parameters["i_quiescent"] = rest["iq"]
-    return parameters
-
-
-def stimulus(vdd):
-    low, high = 0.15, vdd - 0.15
-    t = LINE
-    return (f"vsrc src 0 pwl(0 {low} {t} {low} {t + EDGE} {high} {2 * t} {high} "
-            f"{2 * t + EDGE} {low})\nrsrc src in 20k\ncl out 0 {LOAD}\n")
-
-
-def step_control(name):
-    return f""".control
-set wr_singlescale
-set wr_vecnames
-tran 2n {3 * LINE:.6g}
-wrdata {name}.txt v(in) v(out)
-.endc
-.end
-"""
-
-
-def transistor_step(env, vdd):
-    return preamble("full-swing step, transistors", env) + f""".include {os.path.abspath(TOP)}
-
-vdd vdd 0 {vdd}
-ibias vdd ib 1u
-xdut vdd 0 ib in out rakline
-{stimulus(vdd)}
-{step_control('transistor_step')}"""
+    # reference pin and supply, less the rest currents of the branches in the model
+    p["r_ibias"] = rest["ibias_v"] / 1e-6
+    branches = (rest_current
+                + fit.device_current(p["k_push_n"], p["vt_push_n"], p["s_push_n"], gn0, gn0 - vdd,
+                                     theta=p["theta_push_n"], clm=p["clm_push_n"])
+                + fit.device_current(p["k_pull_p"], p["vt_pull_p"], p["s_pull_p"], vdd - gp0, -gp0,
+                                     theta=p["theta_pull_p"], clm=p["clm_pull_p"]))
+    p["i_quiescent"] = rest["iq"] - 1e-6 - branches
+    return p
 
 
 def model_card(parameters):
@@ -342,53 +419,112 @@ def model_card(parameters):
     return f".model rakline_model rakline ({fields})\n"
 
 
-def model_step(vdd):
-    return f"""* Rakline full-swing step, model
-.include model.inc
+def step_deck(title, dut, load, stop, wave, osdi=False):
+    return f"""* Rakline {title}
+{dut}
+vdd vdd 0 {{vdd}}
+ibias vdd ib 1u
+cl out 0 {load}
+.include {os.path.abspath(FULL_STEP)}
+.control
+{f"pre_osdi {os.path.abspath(OSDI)}" if osdi else ""}
+set wr_singlescale
+set wr_vecnames
+tran 2n {stop:.6g}
+wrdata {wave}.txt v(in) v(out)
+.endc
+.end
+"""
 
+
+def transistor_step(env, vdd, line):
+    dut = (f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+           f".include {os.path.abspath(TOP)}\n.param vdd={vdd}\nxdut vdd 0 ib in out rakline")
+    return step_deck("full-swing step, transistors", dut, LOAD, 3 * line, "transistor_step")
+
+
+def model_step(vdd, line):
+    dut = f".include model.inc\n.param vdd={vdd}\nndut vdd 0 ib in out rakline_model"
+    return step_deck("full-swing step, model", dut, LOAD, 3 * line, "model_step", osdi=True)
+
+
+def model_small(vdd, line, edge, name, load):
+    low, high = vdd / 2 - 0.01, vdd / 2 + 0.01
+    return f"""* Rakline 20 mV mid-scale steps into {name}, model
+.include model.inc
 vdd vdd 0 {vdd}
 ibias vdd ib 1u
 ndut vdd 0 ib in out rakline_model
-{stimulus(vdd)}
+cl out 0 {load}
+vsrc src 0 pwl(0 {low} {line} {low} {line + edge} {high} {2 * line} {high} {2 * line + edge} {low})
+rsrc src in 20k
 .control
 pre_osdi {os.path.abspath(OSDI)}
+set wr_singlescale
+set wr_vecnames
+tran 1n {3 * line:.6g}
+wrdata model_small_{name}.txt v(in) v(out)
 .endc
-{step_control('model_step')}"""
+.end
+"""
 
 
-def settling(folder, name):
+def settling(folder, name, line):
     wave = waveforms.read_wrdata(os.path.join(folder, name + ".txt"))
     t, v = wave["time"], wave["v(out)"]
-    rise = measure.settling_time(t, v, LINE, 2 * LINE - 0.125e-6, BAND)
-    fall = measure.settling_time(t, v, 2 * LINE, 3 * LINE - 0.002e-6, BAND)
+    rise = measure.settling_time(t, v, line, 2 * line - 2e-9, BAND)
+    fall = measure.settling_time(t, v, 2 * line, 3 * line - 2e-9, BAND)
     return rise * 1e6, fall * 1e6
+
+
+def overshoot(folder, name, line):
+    """Overshoot of both edges in percent of 20 mV, past the mean of each line's last microsecond."""
+    wave = waveforms.read_wrdata(os.path.join(folder, name + ".txt"))
+    t, v = wave["time"], wave["v(out)"]
+    figures = []
+    for start, sign in ((line, 1), (2 * line, -1)):
+        end = start + line - 2e-9
+        final = v[(t >= end - 1e-6) & (t <= end)].mean()
+        peak = (sign * v[(t >= start) & (t <= end)]).max()
+        figures.append((peak - sign * final) / 0.02 * 100)
+    return tuple(figures)
 
 
 def main():
     env = environment()
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
+    timing = waveforms.deck_parameters(FULL_STEP, ["tl", "te"])
+    line, edge = timing["tl"], timing["te"]
     if not os.path.exists(OSDI):
         raise SystemExit(f"model: {OSDI} is missing; make builds it")
 
     log = run_deck(folder, "rest", rest_deck(env, vdd))
     rest = printed(log, ["iq", "gp_rest", "gn_rest", "ibias_v"])
-    run_deck(folder, "transconductance", transconductance_deck(env, vdd, rest))
-    run_deck(folder, "front", front_deck(env, vdd))
-    run_deck(folder, "stage", stage_deck(env, vdd, rest))
-    run_deck(folder, "out1", out1_deck(env, vdd))
-    parameters = fit_parameters(folder, vdd, rest)
+    run_decks(folder, {"pairs": pairs_deck(env, vdd, rest), "floating": floating_deck(env, vdd, rest),
+                       "comparators": comparators_deck(env, vdd), "stages": stages_deck(env, vdd),
+                       "nodes": nodes_deck(env, vdd, rest)})
+    try:
+        parameters = fit_parameters(folder, vdd, rest)
+    except (ValueError, waveforms.WaveformError) as error:
+        raise SystemExit(f"model: {error}")
     with open(os.path.join(folder, "model.inc"), "w") as handle:
         handle.write(model_card(parameters))
 
-    run_deck(folder, "transistor_step", transistor_step(env, vdd))
-    run_deck(folder, "model_step", model_step(vdd))
-    transistor = settling(folder, "transistor_step")
-    model = settling(folder, "model_step")
-    error = measure.worse_edge_difference_pct(model, transistor)
+    decks = {"transistor_step": transistor_step(env, vdd, line), "model_step": model_step(vdd, line)}
+    for name, load in SMALL_LOADS.items():
+        decks[f"model_small_{name}"] = model_small(vdd, line, edge, name, load)
+    run_decks(folder, decks)
+    transistor = settling(folder, "transistor_step", line)
+    model = settling(folder, "model_step", line)
+    error = measure.edge_difference_pct(model, transistor)
 
     for name, value in parameters.items():
         print(f"model_{name} = {value:.6g}")
+    for name in SMALL_LOADS:
+        rise, fall = overshoot(folder, f"model_small_{name}", line)
+        print(f"model_small_{name}_overshoot_rise_pct = {rise:.4g}")
+        print(f"model_small_{name}_overshoot_fall_pct = {fall:.4g}")
     print(f"transistor_settle_rise_us = {transistor[0]:.6g}")
     print(f"transistor_settle_fall_us = {transistor[1]:.6g}")
     print(f"model_settle_rise_us = {model[0]:.6g}")

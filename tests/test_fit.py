@@ -9,86 +9,89 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import fit  # noqa: E402
 
 
-def test_transconductance_of_a_tanh():
-    vid = np.linspace(-0.4, 0.4, 401)
-    gm, limit = fit.transconductance(vid, 3e-6 * np.tanh(30e-6 * vid / 3e-6))
-    assert gm == pytest.approx(30e-6, rel=1e-2)
-    assert limit == pytest.approx(3e-6, rel=1e-2)
+def test_channel_is_the_square_law_in_strong_inversion():
+    assert fit.channel(1.0, 0.05) == pytest.approx(0.5)
+    assert fit.channel(-1.0, 0.05) < 1e-12
 
 
-def test_transconductance_refuses_an_inverted_stage():
-    vid = np.linspace(-0.4, 0.4, 401)
+def test_device_current_saturates_and_reverses():
+    saturated = fit.device_current(1e-3, 0.8, 0.05, 1.8, -1.0)
+    assert saturated == pytest.approx(0.5e-3, rel=1e-6)
+    assert fit.device_current(1e-3, 0.8, 0.05, 1.8, 1.8) == pytest.approx(0.0, abs=1e-15)
+    assert fit.device_current(1e-3, 0.8, 0.05, 1.0, 1.8) < 0
+
+
+def test_a_source_resistor_lowers_the_current_to_its_own_drop():
+    current = fit.device_current(1e-3, 0.8, 0.05, 1.8, -1.0, resistance=2e3)
+    assert current < 0.5e-3
+    assert current == pytest.approx(fit.device_current(1e-3, 0.8, 0.05, 1.8 - current * 2e3, -1.0), rel=1e-6)
+
+
+@pytest.mark.parametrize("resistor", [False, True])
+def test_mos_recovers_a_known_device(resistor):
+    drive = np.tile(np.linspace(0, 3.3, 200), 2)
+    reverse = drive - np.repeat([1.65, 0.3], 200)
+    truth = (2e-3, 0.85, 0.09, 0.5, 0.08, 1.5e3 if resistor else 0.0)
+    current = fit.device_current(truth[0], truth[1], truth[2], drive, reverse, truth[5], truth[3], truth[4])
+    found = fit.mos(drive, reverse, current, 0.1e-6, resistor)
+    on = current > 1e-6
+    again = fit.device_current(found[0], found[1], found[2], drive, reverse,
+                               found[5] if resistor else 0.0, found[3], found[4])
+    assert np.max(np.abs(again[on] - current[on]) / current[on]) < 0.02
+    assert found[1] == pytest.approx(0.85, abs=0.03)
+
+
+def test_mos_needs_current():
+    drive = np.linspace(0, 3.3, 50)
     with pytest.raises(ValueError):
-        fit.transconductance(vid, -3e-6 * np.tanh(10 * vid))
+        fit.mos(drive, drive - 1.65, np.zeros(50), 0.1e-6)
 
 
-@pytest.mark.parametrize("sign, origin, threshold", [(1, -0.07, 0.045), (-1, 0.13, -0.035)])
-def test_comparator_recovers_its_curve(sign, origin, threshold):
-    x = np.linspace(-0.4, 1.0, 281) * sign
-    current = fit.comparator_current(x, 2.3e-3, origin, threshold, 0.02, sign)
-    k, found_origin, found_threshold, width = fit.comparator(x, current, sign)
-    assert k == pytest.approx(2.3e-3, rel=0.05)
-    assert found_origin == pytest.approx(origin, abs=0.011)
-    assert found_threshold == pytest.approx(threshold, abs=0.006)
+@pytest.mark.parametrize("order", [1, -1])
+def test_pair_share_in_both_orders(order):
+    high, low = (1.0, 0.0)[::order]
+    share = fit.pair_share(high, low, -5.0, 0.05)
+    assert share == pytest.approx(1.0 if order == 1 else 0.0, abs=1e-6)
+    assert fit.pair_share(0.5, 0.5, -5.0, 0.05) == pytest.approx(0.5)
 
 
-def test_comparator_peak():
-    x = np.linspace(-0.1, 2.4, 501)
-    current = fit.comparator_current(x, 2.3e-3, -0.07, 0.045, 0.02, 1, 4e-3)
-    assert fit.comparator_peak(x, current, 2.3e-3, -0.07, 0.045, 0.02, 1) == pytest.approx(4e-3, rel=0.01)
+def test_a_tail_switch_splits_the_tail_evenly():
+    assert fit.pair_share(0.0, -0.2, 1.0, 0.05) == pytest.approx(0.5, abs=1e-6)
 
 
-def test_square_law():
-    vgs = np.linspace(0, 2, 201)
-    current = 0.5 * 3.4e-3 * np.maximum(vgs - 0.8, 0) ** 2
-    k, vt = fit.square_law(vgs, current, 20e-6)
-    assert k == pytest.approx(3.4e-3, rel=1e-3)
-    assert vt == pytest.approx(0.8, abs=1e-3)
+def test_pairs_recover_a_known_input_stage():
+    truth = {"tail_n": 2e-6, "slope_n": 0.05, "switch_n": 1.4, "tail_p": 1.8e-6, "slope_p": 0.05,
+             "switch_p": 1.5, "fold": 3.1e-6, "clip": 0.1e-6}
+    inn = np.tile(np.linspace(0.05, 3.25, 200), 3)
+    inp = np.repeat([0.15, 1.65, 3.15], 200)
+    into_gp, into_gn = fit.pair_currents(truth, 3.3, inp, inn)
+    found = fit.pairs(3.3, inp, inn, into_gp, into_gn)
+    again = fit.pair_currents(found, 3.3, inp, inn)
+    assert np.max(np.abs(again[0] - into_gp)) < 0.05e-6
+    assert np.max(np.abs(again[1] - into_gn)) < 0.1e-6
+    assert found["tail_n"] == pytest.approx(2e-6, rel=0.05)
 
 
-def test_square_law_needs_current():
+def test_pairs_refuse_a_dead_input_stage():
+    inn = np.linspace(0.05, 3.25, 100)
     with pytest.raises(ValueError):
-        fit.square_law(np.linspace(0, 1, 11), np.zeros(11), 20e-6)
+        fit.pairs(3.3, np.full(100, 1.65), inn, np.zeros(100), np.zeros(100))
 
 
-def test_degenerated_square_law():
-    vov = np.linspace(0, 1.5, 151)
-    current = fit.degenerated_current(5e-4, 3000, vov)
-    k, resistance = fit.degenerated_square_law(vov, current, 2e-6)
-    assert k == pytest.approx(5e-4, rel=0.05)
-    assert resistance == pytest.approx(3000, abs=100)
-
-
-def test_degenerated_current_without_a_resistor_is_the_square_law():
-    assert fit.degenerated_current(4e-4, 0, 0.5) == pytest.approx(0.5 * 4e-4 * 0.25)
-    assert fit.degenerated_current(4e-4, 3000, 0.5) < 0.5 * 4e-4 * 0.25
-
-
-def test_unity_frequency_of_a_single_pole():
-    freq = np.geomspace(1e3, 1e9, 241)
-    gain = 20 / np.sqrt(1 + (freq / 1e5) ** 2)
-    assert fit.unity_frequency(freq, gain) == pytest.approx(1e5 * np.sqrt(399), rel=1e-2)
-
-
-def test_unity_frequency_needs_gain():
-    freq = np.geomspace(1e3, 1e9, 241)
-    with pytest.raises(ValueError):
-        fit.unity_frequency(freq, np.full(241, 0.5))
-    with pytest.raises(ValueError):
-        fit.unity_frequency(freq, np.full(241, 5.0))
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_crossing_span(sign):
-    x = np.linspace(-1, 1, 2001) * sign
-    current = np.clip(sign * x, 0, 1)
-    low, high = fit.crossing_span(x, current, sign)
-    assert low == pytest.approx(0.1 * sign, abs=1e-3)
-    assert high == pytest.approx(0.9 * sign, abs=1e-3)
+def test_headroom_recovers_a_known_node():
+    level = np.linspace(0, 3.3, 300)
+    current = 3e-6 * np.tanh(level / 0.1) + 0.4e-6 * np.tanh(1e-6 * (level - 1.0) / 0.4e-6) - 1e-6
+    v, g, limit = fit.headroom(level, current, 1.0, 3e-6)
+    assert v == pytest.approx(0.1, rel=0.05)
+    assert g == pytest.approx(1e-6, rel=0.1)
+    assert limit == pytest.approx(0.4e-6, rel=0.1)
 
 
 def test_garbled_input_fails():
+    drive = np.linspace(0, 3.3, 50)
+    current = np.linspace(0, 1e-3, 50)
+    current[10] = np.nan
     with pytest.raises(ValueError):
-        fit.square_law(np.array([0.0, 1.0, np.nan, 2.0]), np.ones(4), 0)
+        fit.mos(drive, drive - 1.65, current, 0.1e-6)
     with pytest.raises(ValueError):
-        fit.transconductance(np.linspace(-1, 1, 5), np.ones(4))
+        fit.headroom(np.linspace(0, 1, 20), np.ones(19), 0.5, 1e-6)

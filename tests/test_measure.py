@@ -43,20 +43,6 @@ def test_settling_needs_samples_and_an_end_inside_the_record():
         measure.settling_time(time, wave, time[-1], time[-1], 5e-3)
 
 
-def test_rise_time_of_a_ramp():
-    time = np.linspace(0, 300e-9, 3001)
-    wave = np.clip((time - 100e-9) / 100e-9, 0, 1) * 4e-3
-    assert measure.rise_time(time, wave, 50e-9) == pytest.approx(80e-9, rel=1e-3)
-
-
-def test_rise_time_refuses_a_wave_that_does_not_rise():
-    time = np.linspace(0, 300e-9, 301)
-    with pytest.raises(ValueError):
-        measure.rise_time(time, -np.ones(301), 0)
-    with pytest.raises(ValueError):
-        measure.rise_time(time, np.ones(301), 0)
-
-
 def test_relative_difference():
     assert measure.relative_difference_pct(9, 10) == pytest.approx(10)
     assert measure.relative_difference_pct(11, 10) == pytest.approx(10)
@@ -65,15 +51,21 @@ def test_relative_difference():
 
 
 @pytest.mark.parametrize("model, reference, expected", [
-    ((3.3, 2.0), (2.0, 3.0), 10.0),
-    ((2.0, 3.3), (3.0, 2.0), 10.0),
-    ((2.0, 2.7), (3.0, 1.0), 10.0),
-    ((2.7, 2.0), (1.0, 3.0), 10.0),
+    ((3.3, 2.0), (3.0, 2.0), 10.0),
+    ((3.0, 2.2), (3.0, 2.0), 10.0),
+    ((2.0, 3.3), (2.0, 3.0), 10.0),
+    ((2.2, 3.0), (2.0, 3.0), 10.0),
+    ((2.7, 1.0), (3.0, 2.0), 50.0),
 ])
-def test_worse_edge_in_either_order(model, reference, expected):
-    assert measure.worse_edge_difference_pct(model, reference) == pytest.approx(expected)
+def test_the_worse_edge_in_either_order(model, reference, expected):
+    assert measure.edge_difference_pct(model, reference) == pytest.approx(expected)
 
 
-def test_worse_edge_needs_two_edges():
+def test_the_edges_are_not_swapped():
+    # a model that is fast on one edge and slow on the other is not let off by the other edge
+    assert measure.edge_difference_pct((2.0, 3.0), (3.0, 2.0)) == pytest.approx(50.0)
+
+
+def test_edge_difference_needs_two_edges():
     with pytest.raises(ValueError):
-        measure.worse_edge_difference_pct((3.0,), (3.0, 2.0))
+        measure.edge_difference_pct((3.0,), (3.0, 2.0))

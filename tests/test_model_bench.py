@@ -1,11 +1,15 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import model_bench  # noqa: E402
+import waveforms  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
 
 LOG = """Doing analysis at TEMP = 27.000000
 iq = 1.717450e-05
@@ -39,3 +43,38 @@ def test_the_bench_refuses_to_run_outside_signoff(monkeypatch):
 def test_model_card_holds_every_parameter():
     card = model_bench.model_card({"gm_mid": 3.58131e-05, "r_comp": 15017.5})
     assert card == ".model rakline_model rakline (gm_mid=3.58131e-05 r_comp=15017.5)\n"
+
+
+def write_steps(folder, name, rise, fall, line=10e-6):
+    """Two 20 mV edges that overshoot by rise and fall volts and then settle."""
+    time = np.linspace(0, 3 * line, 30001)
+    level = np.where(time < line, 0.0, np.where(time < 2 * line, 0.02, 0.0))
+    bump = np.where((time > line) & (time < line + 1e-6), rise, 0.0)
+    bump -= np.where((time > 2 * line) & (time < 2 * line + 1e-6), fall, 0.0)
+    rows = "\n".join(f" {t:.10e} {v:.10e} {v + b:.10e}" for t, v, b in zip(time, level, bump))
+    (folder / f"{name}.txt").write_text(" time v(in) v(out)\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("rise, fall", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_overshoot_of_both_edges(tmp_path, rise, fall):
+    write_steps(tmp_path, "steps", rise, fall)
+    found = model_bench.overshoot(tmp_path, "steps", 10e-6)
+    assert found == pytest.approx((rise / 0.02 * 100, fall / 0.02 * 100), rel=1e-6)
+
+
+def test_overshoot_needs_its_file(tmp_path):
+    with pytest.raises(waveforms.WaveformError):
+        model_bench.overshoot(tmp_path, "missing", 10e-6)
+
+
+def test_line_timing_from_the_shared_step():
+    timing = waveforms.deck_parameters(HERE.parent / "bench" / "full_step.inc", ["tl", "te"])
+    assert timing == {"tl": pytest.approx(9.877e-6), "te": pytest.approx(50e-9)}
+
+
+@pytest.mark.parametrize("text", [".param tl={2*te} te=50n\n", ".param te=50n\n", ".param tl=9.877x\n"])
+def test_garbled_line_timing_fails(tmp_path, text):
+    deck = tmp_path / "step.inc"
+    deck.write_text(text)
+    with pytest.raises(waveforms.WaveformError):
+        waveforms.deck_parameters(deck, ["tl"])
