@@ -15,9 +15,8 @@ CROSSING_CASES := small:30p small:1n step:600p powerup:600p idle:600p static:600
 # datasheet
 PYTHON ?= build/venv/bin/python3
 VENV := build/venv/installed
-MODEL_RUN := build/signoff/rakline.sim.model/spec/model/tt
-# A missed row exits 1 and still leaves its waveforms, while 2 or more is a run that was not made.
-sim_tt = $(SIGNOFF) sim $(CONFIG) $(1) --corner tt $(2) || [ $$? -eq 1 ]
+WHOLE_RUN := build/signoff/rakline/spec
+RUN_MODEL := $(WHOLE_RUN)/model/tt/model.inc
 
 .PHONY: all sim test pending crossings clean layout layout-check triangle plots script-test
 
@@ -83,31 +82,21 @@ crossings:
 	cat build/crossings/figures.txt; \
 	exit $$status
 
-# Every sim empties its bench's run folder, so each load's waveform is
-# copied out before the next load runs.
-plots: layout $(DRAWN:%=build/schematic/%.spice) build/model/rakline.osdi $(VENV)
-	mkdir -p build/plots
-	$(call sim_tt,step,--at cload=600p)
-	cp build/signoff/rakline.sim.step/spec/step/tt_cload_600p/step.txt build/plots/step_600p.txt
-	$(call sim_tt,small,--at cload=30p)
-	cp build/signoff/rakline.sim.small/spec/small/tt_cload_30p/small.txt build/plots/small_30p.txt
-	$(call sim_tt,small,--at cload=1n)
-	cp build/signoff/rakline.sim.small/spec/small/tt_cload_1n/small.txt build/plots/small_1n.txt
-	$(call sim_tt,offset,--samples 30)
-	$(call sim_tt,model)
-	$(PYTHON) scripts/plots.py
+# The plots are drawn from the folder of the last whole run, which make test writes, and
+# RUN names that run in every figure.
+plots: $(VENV)
+	@test -d $(WHOLE_RUN) || { echo "plots: $(WHOLE_RUN) is missing; run signoff run $(CONFIG) first"; exit 1; }
+	@test -n "$(RUN)" || { echo 'plots: name the run, e.g. make plots RUN="signoff run $(CONFIG), 2026-12-24, commit abc1234"'; exit 1; }
+	$(PYTHON) scripts/plots.py --spec $(WHOLE_RUN) --run "$(RUN)"
 
-# The triangle takes the fitted parameters of the last model run at tt.
-triangle: build/model/rakline.osdi $(MODEL_RUN)/model.inc $(VENV)
+# The triangle takes the model that the last whole run fitted at tt.
+triangle: build/model/rakline.osdi $(VENV)
+	@test -s $(RUN_MODEL) || { echo "triangle: $(RUN_MODEL) is missing; run signoff run $(CONFIG) first"; exit 1; }
 	mkdir -p build/triangle
 	rm -f build/triangle/triangle.txt
 	OMP_NUM_THREADS=1 ngspice -b model/triangle.sp > build/triangle/triangle.log 2>&1 || { tail -20 build/triangle/triangle.log; exit 1; }
 	@! grep -i -e '^error' -e 'fatal' build/triangle/triangle.log || { echo "triangle: ngspice reported an error, see build/triangle/triangle.log"; exit 1; }
-	$(PYTHON) scripts/triangle.py --run "make triangle, $$(date +%F)"
-
-$(MODEL_RUN)/model.inc: | layout $(DRAWN:%=build/schematic/%.spice) build/model/rakline.osdi $(VENV)
-	$(call sim_tt,model)
-	@test -s $@ || { echo "$@: the model bench did not write it"; exit 1; }
+	$(PYTHON) scripts/triangle.py --model $(RUN_MODEL) --run "make triangle, $$(date +%F)"
 
 build/model/rakline.osdi: model/rakline.va
 	mkdir -p build/model

@@ -40,6 +40,9 @@ rsrc src in 20k
 
 .control
 tran 5n 227.171u
+set wr_singlescale
+set wr_vecnames
+wrdata transitions.txt v(in) v(out)
 
 * line-end error over the last 200 ns and ripple over the last microsecond of each line
 let error = abs(v(out) - v(src))

@@ -1,6 +1,6 @@
 * Rakline Verilog-A model, 20 kHz full-range triangle into 600 pF
 
-.include build/signoff/rakline.sim.model/spec/model/tt/model.inc
+.include build/signoff/rakline/spec/model/tt/model.inc
 .param vdd=3.3
 .param period=50u
 .param lo=0.15 hi={vdd-0.15}

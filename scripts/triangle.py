@@ -78,7 +78,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help='the command and date, e.g. "make triangle, 2026-12-24"')
     parser.add_argument("--wave", default="build/triangle/triangle.txt")
-    parser.add_argument("--model", default="build/signoff/rakline.sim.model/spec/model/tt/model.inc")
+    parser.add_argument("--model", default="build/signoff/rakline/spec/model/tt/model.inc")
     parser.add_argument("--out", default="build/triangle/triangle.png")
     parser.add_argument("--copy", default="doc/plots/triangle.png")
     parser.add_argument("--record", default="doc/triangle_record.rst")

@@ -70,8 +70,8 @@ The buffer is drawn by `layout/rakline.tcl` from the kit's device generators. It
 | `make test` | prints `signoff/pending`, runs the pytest tests, draws the layout, compiles the model, then runs `signoff run` on `signoff/rakline.toml` (every row at every corner on the leaves' extracted layouts), `signoff/rakline_core.toml` (the whole buffer) and `signoff/rakline_leaves.toml` (each leaf) |
 | `make layout` | draws the layout with Magic into `build/layout/rakline.gds`, with a picture in `build/layout/rakline.png` |
 | `make layout-check` | runs signoff's DRC, LVS and extraction on every leaf (`signoff/rakline_leaves.toml`) and on the whole buffer (`signoff/rakline_core.toml`) |
-| `make plots` | runs the `step`, `small`, `offset` and `model` benches at tt with `signoff sim` and draws the datasheet plots into `doc/plots/` |
-| `make triangle` | runs the Verilog-A model on a 20 kHz triangle into 600 pF (`model/triangle.sp`) and writes the plot and `doc/triangle_record.rst` |
+| `make plots RUN="..."` | draws the datasheet plots into `doc/plots/` from the last whole run's folder `build/signoff/rakline/spec`, with the run named by `RUN` (for example `RUN="signoff run signoff/rakline.toml, 2026-12-24, commit abc1234"`) |
+| `make triangle` | runs the Verilog-A model with the last whole run's fit at tt on a 20 kHz triangle into 600 pF (`model/triangle.sp`) and writes the plot and `doc/triangle_record.rst` |
 | `make script-test` | runs the pytest tests of the scripts in a virtual environment under `build/venv` |
 | `make crossings` | runs the shortest case of each bench once at the crossing corners of `crossings/rakline_crossings.toml`, outside CI, and writes the figures to `build/crossings/figures.txt` |
 
