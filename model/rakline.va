@@ -41,32 +41,38 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
     parameter real s_push_p = 0.1;           // V
     parameter real theta_push_p = 0.1;        // 1/V, fall of mobility
     parameter real clm_push_p = 0.05;         // 1/V, channel-length modulation
+    parameter real vsat_push_p = 2.0;         // V, velocity saturation
     parameter real k_push_n = 200e-6;
     parameter real vt_push_n = 0.8;
     parameter real s_push_n = 0.1;
     parameter real theta_push_n = 0.1;        // 1/V, fall of mobility
     parameter real clm_push_n = 0.05;         // 1/V, channel-length modulation
+    parameter real vsat_push_n = 2.0;         // V, velocity saturation
     parameter real k_push_d = 2e-3;
     parameter real vt_push_d = 0.8;
     parameter real s_push_d = 0.1;
     parameter real theta_push_d = 0.1;        // 1/V, fall of mobility
     parameter real clm_push_d = 0.05;         // 1/V, channel-length modulation
+    parameter real vsat_push_d = 2.0;         // V, velocity saturation
     parameter real r_push_d = 1e3;           // ohm
     parameter real k_pull_p = 300e-6;
     parameter real vt_pull_p = 0.8;
     parameter real s_pull_p = 0.1;
     parameter real theta_pull_p = 0.1;        // 1/V, fall of mobility
     parameter real clm_pull_p = 0.05;         // 1/V, channel-length modulation
+    parameter real vsat_pull_p = 2.0;         // V, velocity saturation
     parameter real k_pull_n = 500e-6;
     parameter real vt_pull_n = 0.8;
     parameter real s_pull_n = 0.1;
     parameter real theta_pull_n = 0.1;        // 1/V, fall of mobility
     parameter real clm_pull_n = 0.05;         // 1/V, channel-length modulation
+    parameter real vsat_pull_n = 2.0;         // V, velocity saturation
     parameter real k_pull_d = 2e-3;
     parameter real vt_pull_d = 0.8;
     parameter real s_pull_d = 0.1;
     parameter real theta_pull_d = 0.1;        // 1/V, fall of mobility
     parameter real clm_pull_d = 0.05;         // 1/V, channel-length modulation
+    parameter real vsat_pull_d = 2.0;         // V, velocity saturation
     parameter real r_pull_d = 1.3e3;
 
     // output stages
@@ -75,27 +81,37 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
     parameter real s_drive_p = 0.1;
     parameter real theta_drive_p = 0.1;       // 1/V, fall of mobility
     parameter real clm_drive_p = 0.05;        // 1/V, channel-length modulation
+    parameter real vsat_drive_p = 2.0;        // V, velocity saturation
     parameter real k_drive_n = 3e-3;
     parameter real vt_drive_n = 0.8;
     parameter real s_drive_n = 0.1;
     parameter real theta_drive_n = 0.1;       // 1/V, fall of mobility
     parameter real clm_drive_n = 0.05;        // 1/V, channel-length modulation
+    parameter real vsat_drive_n = 2.0;        // V, velocity saturation
     parameter real k_loop_p = 500e-6;
     parameter real vt_loop_p = 0.8;
     parameter real s_loop_p = 0.1;
     parameter real theta_loop_p = 0.1;        // 1/V, fall of mobility
     parameter real clm_loop_p = 0.05;         // 1/V, channel-length modulation
+    parameter real vsat_loop_p = 2.0;         // V, velocity saturation
     parameter real r_loop_p = 2.2e3;
     parameter real k_loop_n = 500e-6;
     parameter real vt_loop_n = 0.8;
     parameter real s_loop_n = 0.1;
     parameter real theta_loop_n = 0.1;        // 1/V, fall of mobility
     parameter real clm_loop_n = 0.05;         // 1/V, channel-length modulation
+    parameter real vsat_loop_n = 2.0;         // V, velocity saturation
     parameter real r_loop_n = 2.2e3;
 
     // capacitances
     parameter real c_gp = 100e-15;           // F, GP to VSS
     parameter real c_gn = 150e-15;           // F, GN to VSS
+    parameter real c_fold_top = 0;           // F, top fold node's share of GP near VDD
+    parameter real edge_top = 3.0;           // V, where it is half handed over
+    parameter real w_top = 0.05;             // V, over how much
+    parameter real c_fold_bottom = 0;        // F, bottom fold node's share of GN near VSS
+    parameter real edge_bottom = 0.3;        // V
+    parameter real w_bottom = 0.05;          // V
     parameter real c_float = 15e-15;         // F, GP to GN
     parameter real c_miller_push = 35e-15;   // F, VGP to GN
     parameter real c_miller_pull = 35e-15;   // F, VGN to GP
@@ -136,14 +152,19 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
         end
     endfunction
 
-    // drain current, with the mobility falling by theta per volt of overdrive and the
-    // channel shortening by clm per volt from drain to source
+    // drain current, with the mobility falling by theta per volt of overdrive, the channel
+    // shortening by clm per volt from drain to source, and the saturation voltage shortened
+    // by vsat as velocity saturation does
     analog function real drain;
-        input k, theta, clm, s, forward, reverse;
-        real k, theta, clm, s, forward, reverse;
+        input k, theta, clm, vsat, s, forward, reverse;
+        real k, theta, clm, vsat, s, forward, reverse, vds, vov, vdsat, effective;
         begin
-            drain = k * (channel(forward, s) - channel(reverse, s)) * (1 + clm * abs(forward - reverse))
-                / (1 + theta * overdrive(forward, s));
+            vds = forward - reverse;
+            vov = overdrive(forward, s);
+            vdsat = vov * vsat / (vov + vsat) + s;
+            effective = vds / pow(1 + pow(abs(vds) / vdsat, 4), 0.25);
+            drain = k * (channel(forward, s) - channel(forward - effective, s)) * (1 + clm * abs(vds))
+                / (1 + theta * vov);
         end
     endfunction
 
@@ -183,38 +204,38 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
         I(GN, VSS) <+ i_load_gn * tanh(g_gn * (gn - gn_rest) / i_load_gn);
 
         // floating control
-        I(GP, GN) <+ drain(k_float_p, 0, 0, s_float_p, gp - vdd + on_float_p, gn - vdd + on_float_p);
-        I(GP, GN) <+ drain(k_float_n, 0, 0, s_float_n, on_float_n - gn, on_float_n - gp);
+        I(GP, GN) <+ drain(k_float_p, 0, 0, 1e3, s_float_p, gp - vdd + on_float_p, gn - vdd + on_float_p);
+        I(GP, GN) <+ drain(k_float_n, 0, 0, 1e3, s_float_n, on_float_n - gn, on_float_n - gp);
 
         // push comparator into VGP
-        I(VDD, VGP) <+ drain(k_push_p, theta_push_p, clm_push_p, s_push_p, vdd - gp - vt_push_p, vgp - gp - vt_push_p);
-        I(VGP, VSS) <+ drain(k_push_n, theta_push_n, clm_push_n, s_push_n, gn - vt_push_n, gn - vgp - vt_push_n);
-        I(SDP, VGP) <+ drain(k_push_d, theta_push_d, clm_push_d, s_push_d, V(SDP, VGP) - vt_push_d, -vt_push_d);
+        I(VDD, VGP) <+ drain(k_push_p, theta_push_p, clm_push_p, vsat_push_p, s_push_p, vdd - gp - vt_push_p, vgp - gp - vt_push_p);
+        I(VGP, VSS) <+ drain(k_push_n, theta_push_n, clm_push_n, vsat_push_n, s_push_n, gn - vt_push_n, gn - vgp - vt_push_n);
+        I(SDP, VGP) <+ drain(k_push_d, theta_push_d, clm_push_d, vsat_push_d, s_push_d, V(SDP, VGP) - vt_push_d, -vt_push_d);
         I(VDD, SDP) <+ V(VDD, SDP) / r_push_d;
 
         // pull comparator into VGN
-        I(VDD, VGN) <+ drain(k_pull_p, theta_pull_p, clm_pull_p, s_pull_p, vdd - gp - vt_pull_p, vgn - gp - vt_pull_p);
-        I(VGN, VSS) <+ drain(k_pull_n, theta_pull_n, clm_pull_n, s_pull_n, gn - vt_pull_n, gn - vgn - vt_pull_n);
-        I(VGN, SDN) <+ drain(k_pull_d, theta_pull_d, clm_pull_d, s_pull_d, V(VGN, SDN) - vt_pull_d, -vt_pull_d);
+        I(VDD, VGN) <+ drain(k_pull_p, theta_pull_p, clm_pull_p, vsat_pull_p, s_pull_p, vdd - gp - vt_pull_p, vgn - gp - vt_pull_p);
+        I(VGN, VSS) <+ drain(k_pull_n, theta_pull_n, clm_pull_n, vsat_pull_n, s_pull_n, gn - vt_pull_n, gn - vgn - vt_pull_n);
+        I(VGN, SDN) <+ drain(k_pull_d, theta_pull_d, clm_pull_d, vsat_pull_d, s_pull_d, V(VGN, SDN) - vt_pull_d, -vt_pull_d);
         I(SDN, VSS) <+ V(SDN, VSS) / r_pull_d;
 
         // drive stage
-        I(VDD, OUT) <+ drain(k_drive_p, theta_drive_p, clm_drive_p, s_drive_p, vdd - vgp - vt_drive_p,
+        I(VDD, OUT) <+ drain(k_drive_p, theta_drive_p, clm_drive_p, vsat_drive_p, s_drive_p, vdd - vgp - vt_drive_p,
             V(OUT, VSS) - vgp - vt_drive_p);
-        I(OUT, VSS) <+ drain(k_drive_n, theta_drive_n, clm_drive_n, s_drive_n, vgn - vt_drive_n,
+        I(OUT, VSS) <+ drain(k_drive_n, theta_drive_n, clm_drive_n, vsat_drive_n, s_drive_n, vgn - vt_drive_n,
             vgn - V(OUT, VSS) - vt_drive_n);
 
         // loop stage under its source resistors
-        I(SLP, OUT1) <+ drain(k_loop_p, theta_loop_p, clm_loop_p, s_loop_p, V(SLP, VGP) - vt_loop_p,
+        I(SLP, OUT1) <+ drain(k_loop_p, theta_loop_p, clm_loop_p, vsat_loop_p, s_loop_p, V(SLP, VGP) - vt_loop_p,
             V(OUT1, VGP) - vt_loop_p);
         I(VDD, SLP) <+ V(VDD, SLP) / r_loop_p;
-        I(OUT1, SLN) <+ drain(k_loop_n, theta_loop_n, clm_loop_n, s_loop_n, V(VGN, SLN) - vt_loop_n,
+        I(OUT1, SLN) <+ drain(k_loop_n, theta_loop_n, clm_loop_n, vsat_loop_n, s_loop_n, V(VGN, SLN) - vt_loop_n,
             V(VGN, OUT1) - vt_loop_n);
         I(SLN, VSS) <+ V(SLN, VSS) / r_loop_n;
 
         // capacitances
-        I(GP, VSS) <+ c_gp * ddt(gp);
-        I(GN, VSS) <+ c_gn * ddt(gn);
+        I(GP, VSS) <+ ddt(c_gp * gp + c_fold_top * overdrive(gp - edge_top, w_top));
+        I(GN, VSS) <+ ddt(c_gn * gn - c_fold_bottom * overdrive(edge_bottom - gn, w_bottom));
         I(GP, GN) <+ c_float * ddt(V(GP, GN));
         I(VGP, GN) <+ c_miller_push * ddt(V(VGP, GN));
         I(VGN, GP) <+ c_miller_pull * ddt(V(VGN, GP));

@@ -1,5 +1,7 @@
 """Parameter fits for the Rakline behavioural model, with the model's own device equations."""
 
+import itertools
+
 import numpy as np
 
 
@@ -28,27 +30,32 @@ def overdrive(v, s):
     return s * np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
 
 
-def device_current(k, vt, s, drive, reverse, resistance=0.0, theta=0.0, clm=0.0):
+def device_current(k, vt, s, drive, reverse, resistance=0.0, theta=0.0, clm=0.0, vsat=1e3):
     """Drain current of a device whose source side sees drive and drain side reverse.
 
-    drive and reverse are the gate-to-rail voltages seen from the source and the drain, and
-    theta is the mobility's fall with overdrive. With a source resistor the source side loses
-    the drop across it, and the current is found by bisection because it is monotonic in that
-    drop. clm is the channel-length modulation per volt of drain-source voltage.
+    drive and reverse are the gate-to-rail voltages seen from the source and the drain. theta
+    is the mobility's fall with overdrive, clm the channel-length modulation per volt, and vsat
+    shortens the saturation voltage as velocity saturation does. With a source resistor the
+    source side loses the drop across it, and the current is found by bisection because it is
+    monotonic in that drop.
     """
     drive = np.asarray(drive, dtype=float)
     reverse = np.asarray(reverse, dtype=float)
 
     def current(source_drop):
         forward = drive - source_drop - vt
-        return (k * (channel(forward, s) - channel(reverse - vt, s))
-                * (1 + clm * np.abs(forward - reverse + vt)) / (1 + theta * overdrive(forward, s)))
+        vds = drive - source_drop - reverse
+        vov = overdrive(forward, s)
+        vdsat = vov * vsat / (vov + vsat) + s
+        effective = vds / (1 + (np.abs(vds) / vdsat) ** 4) ** 0.25
+        return (k * (channel(forward, s) - channel(forward - effective, s))
+                * (1 + clm * np.abs(vds)) / (1 + theta * vov))
 
     if resistance == 0:
         return current(0.0)
     low = np.zeros(np.broadcast(drive, reverse).shape)
     high = np.maximum(drive, 0) / resistance + 1e-12
-    for _ in range(60):
+    for _ in range(40):
         middle = 0.5 * (low + high)
         excess = middle - current(middle * resistance)
         low = np.where(excess < 0, middle, low)
@@ -92,7 +99,7 @@ def floating_current(parameters, vdd, gp, gn):
 
 # least squares
 
-def least_squares(residual, start, iterations=300):
+def least_squares(residual, start, iterations=150):
     """Levenberg-Marquardt on parameters scaled by their starting values."""
     scale = np.where(np.asarray(start, dtype=float) != 0, np.abs(start), 1.0)
     u = np.asarray(start, dtype=float) / scale
@@ -134,11 +141,11 @@ def _relative(current, floor):
     return 1 / (np.abs(current) + floor)
 
 
-def mos(drive, reverse, current, least, resistor=False, start=(1e-4, 0.8, 0.1, 0.1, 0.05, 1e3)):
-    """k, vt, s, theta, clm (and the source resistance) of device_current from points above least.
+def mos(drive, reverse, current, least, resistor=False, resistance=1e3):
+    """k, vt, s, theta, clm, vsat (and the source resistance) of device_current.
 
-    drive is measured from the rail at the source. The fit weighs every point by its own
-    current, so weak and strong inversion count alike.
+    drive is measured from the rail at the source. Only points above least count, and the fit
+    weighs every point by its own current, so weak and strong inversion count alike.
     """
     drive, reverse, current = _vectors(drive, reverse, current)
     on = current > least
@@ -146,21 +153,26 @@ def mos(drive, reverse, current, least, resistor=False, start=(1e-4, 0.8, 0.1, 0
         raise ValueError("fewer than five points above the least current")
     drive, reverse, current = drive[on], reverse[on], current[on]
     weight = _relative(current, least)
-    count = 6 if resistor else 5
+    count = 7 if resistor else 6
+
+    # k is searched on a log scale from a square-law estimate, and vsat is held between 0.1
+    # and 20 V, beyond which it no longer changes the curve.
+    scale = 2 * current.max() / max(drive.max() - 0.8, 0.1) ** 2
 
     def unpack(x):
-        found = [abs(x[0]), x[1], abs(x[2]) + 1e-3, abs(x[3]), abs(x[4])]
-        return found + ([abs(x[5])] if resistor else [0.0])
+        found = [scale * np.exp(x[0]), x[1], abs(x[2]) + 1e-3, abs(x[3]), abs(x[4]),
+                 0.1 + 19.9 / (1 + np.exp(-x[5]))]
+        return found + ([abs(x[6])] if resistor else [0.0])
 
     def residual(x):
-        k, vt, s, theta, clm, resistance = unpack(x)
-        return (device_current(k, vt, s, drive, reverse, resistance, theta, clm) - current) * weight
+        k, vt, s, theta, clm, vsat, resistance = unpack(x)
+        return (device_current(k, vt, s, drive, reverse, resistance, theta, clm, vsat) - current) * weight
 
-    # The threshold has local minima, so the fit starts from several and keeps the best.
+    # The threshold and the velocity saturation have local minima, so the fit starts from
+    # several of each and keeps the best.
     best = None
-    for vt in (0.6, 0.8, 1.0, 1.2):
-        first = np.array(start[:count], dtype=float)
-        first[1] = vt
+    for vt, vsat in itertools.product((0.6, 0.9, 1.2), (0.7, 3.0)):
+        first = np.array([0.0, vt, 0.1, 0.1, 0.05, np.log((vsat - 0.1) / (20 - vsat)), resistance][:count])
         x = least_squares(residual, first)
         cost = residual(x) @ residual(x)
         if np.isfinite(cost) and (best is None or cost < best[0]):
@@ -220,19 +232,68 @@ def floating(vdd, gp_rest, gn_rest, gp, from_gp, gn, from_gn, limit=300e-6):
     return found
 
 
-def headroom(level, current, rest_level, source):
-    """Headroom v, slope g and limit of the rest load, from the current fed into a swept node.
+def headroom(vdd, level, top, bottom, together, gp_rest, gn_rest, source):
+    """Headroom of both cascodes and the rest loads of GP and GN, fitted to three sweeps at once.
 
-    The model is source tanh(level / v) + limit tanh(g (level - rest_level) / limit),
-    where level is the node's distance from the rail that its cascode feeds from. The rest
-    loads are long devices, so their current levels off a few tenths of a volt from rest.
+    top is the current into GP and GN as GP is swept with GN at rest, bottom the current out of
+    them as GN is swept with GP at rest, and together the current into them as both are swept
+    as one node. The fold sources give source tanh(headroom / v), and each rest load
+    limit tanh(g (V - rest) / limit), because the long rest-load devices level off a few tenths
+    of a volt from rest.
     """
-    level, current = _vectors(level, current, least=10)
+    level, top, bottom, together = _vectors(level, top, bottom, together, least=10)
+    names = ["v_top", "g_gp", "i_load_gp", "v_bottom", "g_gn", "i_load_gn"]
+
+    def parameters_of(x):
+        p = dict(zip(names, np.abs(x[:6])))
+        p["v_top"] += 1e-3
+        p["v_bottom"] += 1e-3
+        p["i_load_gp"] += 1e-9
+        p["i_load_gn"] += 1e-9
+        return p
+
+    def parts(p, gp, gn):
+        into_gp = source * np.tanh((vdd - gp) / p["v_top"]) - p["i_load_gp"] * np.tanh(
+            p["g_gp"] * (gp - gp_rest) / p["i_load_gp"])
+        out_of_gn = source * np.tanh(gn / p["v_bottom"]) + p["i_load_gn"] * np.tanh(
+            p["g_gn"] * (gn - gn_rest) / p["i_load_gn"])
+        return into_gp, out_of_gn
 
     def residual(x):
-        v, g, limit = abs(x[0]) + 1e-3, abs(x[1]), abs(x[2]) + 1e-9
-        model = source * np.tanh(level / v) + limit * np.tanh(g * (level - rest_level) / limit) + x[3]
-        return (model - current) / source
+        p = parameters_of(x)
+        into_gp, _ = parts(p, level, gn_rest)
+        _, out_of_gn = parts(p, gp_rest, level)
+        both_in, both_out = parts(p, level, level)
+        return np.concatenate([into_gp + x[6] - top, out_of_gn + x[7] - bottom,
+                               both_in - both_out + x[8] - together]) / source
 
-    x = least_squares(residual, np.array([0.1, 1e-6, 0.3e-6, 0.0]))
-    return float(abs(x[0]) + 1e-3), float(abs(x[1])), float(abs(x[2]) + 1e-9)
+    x = least_squares(residual, np.array([0.1, 1e-6, 0.3e-6, 0.1, 1e-6, 0.3e-6, 0.0, 0.0, 0.0]))
+    return {name: float(value) for name, value in parameters_of(x).items()}
+
+
+def rail_capacitance(voltage, capacitance, sign):
+    """Extra capacitance, edge and width of extra / (1 + exp(-sign (V - edge) / width)).
+
+    sign is 1 for the rise of capacitance towards VDD and -1 towards VSS. The points in the
+    first and last tenth of the ramp are left out, where the ramp starts and stops, and the
+    edge is kept inside the ramp and the width between 20 and 300 mV, so that the curve never
+    runs on past the sweep.
+    """
+    voltage, capacitance = _vectors(voltage, capacitance, least=20)
+    keep = slice(len(voltage) // 10, len(voltage) - len(voltage) // 10)
+    voltage, capacitance = voltage[keep], capacitance[keep]
+    largest = np.abs(capacitance).max()
+    if largest == 0:
+        raise ValueError("no capacitance")
+    low, high = voltage.min(), voltage.max()
+
+    def unpack(x):
+        return abs(x[0]), low + (high - low) / (1 + np.exp(-x[1])), 0.02 + 0.28 / (1 + np.exp(-x[2]))
+
+    def residual(x):
+        extra, edge, width = unpack(x)
+        model = extra / (1 + np.exp(-sign * (voltage - edge) / width)) + x[3]
+        return (model - capacitance) / largest
+
+    x = least_squares(residual, np.array([largest, sign * 1.0, 0.0, 0.0]))
+    return tuple(float(value) for value in unpack(x))

@@ -31,6 +31,16 @@ SWEEP = 200e-6
 HOLD = 1.2
 EDGE_HOLD = 0.8
 
+# The fast ramp of the rails deck, about as fast as GP and GN move in a step
+RAMP = 1e-6
+
+# output levels from the rail, besides mid-scale, at which the stages are fitted, because
+# the loop stage slews with OUT1 a few tenths of a volt from the rail
+DRAIN_LEVELS = (0.3, 0.1)
+
+# fitted figures of every device, in the order of fit.mos
+PREFIXES = ("k", "vt", "s", "theta", "clm", "vsat")
+
 
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
@@ -187,12 +197,16 @@ vgnp gnp 0 {rest['gn_rest']}
 {front_end('n', vdd, 'mid', 'mid', 'gpn', 'gnn')}vgpn gpn 0 {rest['gp_rest']}
 vgnn gnn 0 pwl(0 0 {SWEEP} {vdd})
 
+* GP and GN swept together, as they move once a step has driven them to one rail
+{front_end('t', vdd, 'mid', 'mid', 'gpt', 'gpt')}vgpt gpt 0 pwl(0 0 {SWEEP} {vdd})
+
 vmid mid 0 {mid}
 """ + sweep_control("floating", """let swept = v(gpp)
 let gp_gp = i(vgpp)
 let gn_gp = i(vgnp)
 let gp_gn = i(vgpn)
-let gn_gn = i(vgnn)""")
+let gn_gn = i(vgnn)
+let together = i(vgpt)""")
 
 
 def comparators_deck(env, vdd):
@@ -231,11 +245,12 @@ let pull_d = i(vgnd)""")
 
 
 def stages_deck(env, vdd):
-    """Both stages with their outputs at mid-scale, and again 0.3 V from the rail they pull to."""
+    """Both stages with their outputs at mid-scale and at each of DRAIN_LEVELS from the rail."""
     copies = ""
-    for s, near in (("m", vdd / 2), ("e", None)):
-        high = vdd / 2 if near else vdd - 0.3
-        low = vdd / 2 if near else 0.3
+    for number, level in enumerate([vdd / 2, *DRAIN_LEVELS]):
+        high = vdd / 2 if number == 0 else vdd - level
+        low = vdd / 2 if number == 0 else level
+        s = str(number)
         copies += f"""xloopp{s} vdd 0 swept 0 o1p{s} stage_loop
 xdrivep{s} vdd 0 swept 0 op{s} stage_drive
 xloopn{s} vdd 0 vdd swept o1n{s} stage_loop
@@ -245,18 +260,14 @@ vop{s} op{s} 0 {high}
 vo1n{s} o1n{s} 0 {low}
 von{s} on{s} 0 {low}
 """
+    vectors = "let swept = v(swept)"
+    for number in range(len(DRAIN_LEVELS) + 1):
+        for name, source in (("loop_p", "vo1p"), ("drive_p", "vop"), ("loop_n", "vo1n"), ("drive_n", "von")):
+            vectors += f"\nlet {name}_{number} = i({source}{number})"
     return preamble("model fit, output stages", env) + f"""
 vdd vdd 0 {vdd}
 vsweep swept 0 pwl(0 0 {SWEEP} {vdd})
-{copies}""" + sweep_control("stages", """let swept = v(swept)
-let loop_p = i(vo1pm)
-let drive_p = i(vopm)
-let loop_n = i(vo1nm)
-let drive_n = i(vonm)
-let loop_p_edge = i(vo1pe)
-let drive_p_edge = i(vope)
-let loop_n_edge = i(vo1ne)
-let drive_n_edge = i(vone)""")
+{copies}""" + sweep_control("stages", vectors)
 
 
 def nodes_deck(env, vdd, rest):
@@ -295,11 +306,47 @@ wrdata nodes.txt c_gp c_gn c_vgp c_vgn c_out1 c_in m_push m_pull c_float g_out1
 """
 
 
+def rails_deck(env, vdd):
+    """GP and GN tied and ramped towards each rail, once in 1 us and once in 100 us."""
+    mid = vdd / 2
+    copies = ""
+    for rail, start, stop, vgp, vgn in (("t", vdd - 1.2, vdd - 0.05, EDGE_HOLD, 0),
+                                       ("b", 1.2, 0.05, vdd, vdd - EDGE_HOLD)):
+        for speed, time in (("f", RAMP), ("s", 100 * RAMP)):
+            s = rail + speed
+            copies += every_block(s, vdd) + f"""vin{s} in{s} 0 {mid}
+vo1{s} o1{s} 0 {mid}
+vo{s} o{s} 0 {mid}
+vgp{s} gp{s} 0 pwl(0 {start} {time} {stop})
+vgn{s} gn{s} gp{s} 0
+vvgp{s} vgp{s} 0 {vgp}
+vvgn{s} vgn{s} 0 {vgn}
+
+"""
+    return preamble("model fit, GP and GN near the rails", env) + copies + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n {100 * RAMP} 0 20n
+let top_fast_v = v(gptf)
+let top_fast_i = i(vgptf)
+let top_slow_v = v(gpts)
+let top_slow_i = i(vgpts)
+let bottom_fast_v = v(gpbf)
+let bottom_fast_i = i(vgpbf)
+let bottom_slow_v = v(gpbs)
+let bottom_slow_i = i(vgpbs)
+wrdata rails.txt top_fast_v top_fast_i top_slow_v top_slow_i bottom_fast_v bottom_fast_i bottom_slow_v bottom_slow_i
+.endc
+.end
+"""
+
+
 def read(folder, name, columns):
     return waveforms.read_wrdata(os.path.join(folder, name + ".txt"), ["time", *columns])
 
 
-def thin(wave, count=400):
+def thin(wave, count=250):
     step = max(1, len(wave["time"]) // count)
     return {name: values[::step] for name, values in wave.items()}
 
@@ -317,7 +364,7 @@ def fit_parameters(folder, vdd, rest):
     p.update(fit.pairs(vdd, inp, inn, into_gp, into_gn))
 
     # floating control, then the cascodes' headroom and the rest loads
-    swept = read(folder, "floating", ["swept", "gp_gp", "gn_gp", "gp_gn", "gn_gn"])
+    swept = read(folder, "floating", ["swept", "gp_gp", "gn_gp", "gp_gn", "gn_gn", "together"])
     level = swept["swept"]
     at_gp = np.argmin(np.abs(level - gp0))
     at_gn = np.argmin(np.abs(level - gn0))
@@ -326,11 +373,9 @@ def fit_parameters(folder, vdd, rest):
     floating = fit.floating(vdd, gp0, gn0, level, from_gp, level, from_gn)
     rest_current = floating.pop("rest")
     p.update(floating)
-    top = swept["gp_gp"] + swept["gn_gp"]
-    bottom = -(swept["gp_gn"] + swept["gn_gn"])
     source = rest_current + 0.5 * p["tail_n"]
-    p["v_top"], p["g_gp"], p["i_load_gp"] = fit.headroom(vdd - level, top, vdd - gp0, source)
-    p["v_bottom"], p["g_gn"], p["i_load_gn"] = fit.headroom(level, bottom, gn0, source)
+    p.update(fit.headroom(vdd, level, swept["gp_gp"] + swept["gn_gp"], -(swept["gp_gn"] + swept["gn_gn"]),
+                          swept["together"], gp0, gn0, source))
 
     # fold and summing currents that balance GP and GN at rest
     p["fold_top"] = source / np.tanh((vdd - gp0) / p["v_top"])
@@ -356,29 +401,30 @@ def fit_parameters(folder, vdd, rest):
         for name, part in parts.items():
             devices[name] = [np.concatenate([a, b]) for a, b in zip(devices[name], part)] if name in devices else part
     for name, (drive, reverse, current) in devices.items():
-        found = fit.mos(drive, reverse, current, 0.1e-6, start=(300e-6, 0.8, 0.1, 0.1, 0.05))
-        p.update(zip([f"k_{name}", f"vt_{name}", f"s_{name}", f"theta_{name}", f"clm_{name}"], found))
+        found = fit.mos(drive, reverse, current, 0.1e-6)
+        p.update(zip([f"{prefix}_{name}" for prefix in PREFIXES], found))
     for name, drive, current in (("push_d", x, comparators["push_d"]),
                                  ("pull_d", x, -comparators["pull_d"])):
-        found = fit.mos(drive, np.zeros_like(drive), current, 0.1e-6, True, start=(1e-3, 0.8, 0.1, 0.1, 0.05, 1e3))
-        p.update(zip([f"k_{name}", f"vt_{name}", f"s_{name}", f"theta_{name}", f"clm_{name}", f"r_{name}"], found))
+        found = fit.mos(drive, np.zeros_like(drive), current, 0.1e-6, True)
+        p.update(zip([f"{prefix}_{name}" for prefix in PREFIXES + ("r",)], found))
 
-    # output stages, at both drain levels together
-    columns = ["swept", "loop_p", "drive_p", "loop_n", "drive_n",
-               "loop_p_edge", "drive_p_edge", "loop_n_edge", "drive_n_edge"]
+    # output stages, at every drain level together
+    levels = [vdd / 2, *DRAIN_LEVELS]
+    names = ("loop_p", "drive_p", "loop_n", "drive_n")
+    columns = ["swept"] + [f"{name}_{number}" for number in range(len(levels)) for name in names]
     stages = thin(read(folder, "stages", columns))
-    x = np.tile(stages["swept"], 2)
-    high = np.repeat([vdd / 2, vdd - 0.3], len(stages["swept"]))
-    low = np.repeat([vdd / 2, 0.3], len(stages["swept"]))
-    both = {name: np.concatenate([stages[name], stages[name + "_edge"]])
-            for name in ("loop_p", "drive_p", "loop_n", "drive_n")}
-    for name, drive, reverse, current, resistor, start in (
-            ("drive_p", vdd - x, high - x, both["drive_p"], False, (3e-3, 0.8, 0.1, 0.1, 0.05)),
-            ("drive_n", x, x - low, -both["drive_n"], False, (3e-3, 0.8, 0.1, 0.1, 0.05)),
-            ("loop_p", vdd - x, high - x, both["loop_p"], True, (500e-6, 0.8, 0.1, 0.1, 0.05, 2e3)),
-            ("loop_n", x, x - low, -both["loop_n"], True, (500e-6, 0.8, 0.1, 0.1, 0.05, 2e3))):
-        found = fit.mos(drive, reverse, current, 0.1e-6, resistor, start=start)
-        names = [f"{prefix}_{name}" for prefix in ("k", "vt", "s", "theta", "clm")]
+    count = len(stages["swept"])
+    x = np.tile(stages["swept"], len(levels))
+    high = np.repeat([vdd / 2] + [vdd - level for level in DRAIN_LEVELS], count)
+    low = np.repeat([vdd / 2] + list(DRAIN_LEVELS), count)
+    both = {name: np.concatenate([stages[f"{name}_{number}"] for number in range(len(levels))]) for name in names}
+    for name, drive, reverse, current, resistor in (
+            ("drive_p", vdd - x, high - x, both["drive_p"], False),
+            ("drive_n", x, x - low, -both["drive_n"], False),
+            ("loop_p", vdd - x, high - x, both["loop_p"], True),
+            ("loop_n", x, x - low, -both["loop_n"], True)):
+        found = fit.mos(drive, reverse, current, 0.1e-6, resistor, 2e3)
+        names = [f"{prefix}_{name}" for prefix in PREFIXES]
         names += [f"r_{name}"] if resistor else []
         p.update(zip(names, found))
 
@@ -399,6 +445,20 @@ def fit_parameters(folder, vdd, rest):
     p["c_out1"] = at["c_out1"]
     p["c_in"] = at["c_in"]
     p["r_comp"] = 1 / float(nodes["g_out1"][0])
+    # near a rail a cascode leaves saturation and hands its fold node's capacitance to GP or GN
+    rails = waveforms.read_wrdata(os.path.join(folder, "rails.txt"),
+                                  ["time", "top_fast_v", "top_fast_i", "top_slow_v", "top_slow_i",
+                                   "bottom_fast_v", "bottom_fast_i", "bottom_slow_v", "bottom_slow_i"])
+    held = at["c_gp"] + at["c_gn"] - 2 * at["c_float"]
+    for rail, sign in (("top", 1), ("bottom", -1)):
+        fast = rails["time"] <= RAMP
+        voltage = rails[f"{rail}_fast_v"][fast]
+        order = np.argsort(rails[f"{rail}_slow_v"])
+        slow = np.interp(voltage, rails[f"{rail}_slow_v"][order], rails[f"{rail}_slow_i"][order])
+        rate = (voltage[-1] - voltage[0]) / RAMP
+        total = -(rails[f"{rail}_fast_i"][fast] - slow) / rate
+        extra, edge, width = fit.rail_capacitance(voltage, total - held, sign)
+        p[f"c_fold_{rail}"], p[f"edge_{rail}"], p[f"w_{rail}"] = extra, edge, width
     for name in ("c_gp", "c_gn", "c_vgp", "c_vgn", "c_out1", "c_in", "r_comp"):
         if p[name] <= 0:
             raise SystemExit(f"model: {name} came out as {p[name]:.3g}")
@@ -407,9 +467,9 @@ def fit_parameters(folder, vdd, rest):
     p["r_ibias"] = rest["ibias_v"] / 1e-6
     branches = (rest_current
                 + fit.device_current(p["k_push_n"], p["vt_push_n"], p["s_push_n"], gn0, gn0 - vdd,
-                                     theta=p["theta_push_n"], clm=p["clm_push_n"])
+                                     theta=p["theta_push_n"], clm=p["clm_push_n"], vsat=p["vsat_push_n"])
                 + fit.device_current(p["k_pull_p"], p["vt_pull_p"], p["s_pull_p"], vdd - gp0, -gp0,
-                                     theta=p["theta_pull_p"], clm=p["clm_pull_p"]))
+                                     theta=p["theta_pull_p"], clm=p["clm_pull_p"], vsat=p["vsat_pull_p"]))
     p["i_quiescent"] = rest["iq"] - 1e-6 - branches
     return p
 
@@ -503,7 +563,8 @@ def main():
     rest = printed(log, ["iq", "gp_rest", "gn_rest", "ibias_v"])
     run_decks(folder, {"pairs": pairs_deck(env, vdd, rest), "floating": floating_deck(env, vdd, rest),
                        "comparators": comparators_deck(env, vdd), "stages": stages_deck(env, vdd),
-                       "nodes": nodes_deck(env, vdd, rest)})
+                       "nodes": nodes_deck(env, vdd, rest),
+                       "rails": rails_deck(env, vdd)})
     try:
         parameters = fit_parameters(folder, vdd, rest)
     except (ValueError, waveforms.WaveformError) as error:

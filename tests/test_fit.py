@@ -16,7 +16,7 @@ def test_channel_is_the_square_law_in_strong_inversion():
 
 def test_device_current_saturates_and_reverses():
     saturated = fit.device_current(1e-3, 0.8, 0.05, 1.8, -1.0)
-    assert saturated == pytest.approx(0.5e-3, rel=1e-6)
+    assert saturated == pytest.approx(0.5e-3, rel=1e-3)
     assert fit.device_current(1e-3, 0.8, 0.05, 1.8, 1.8) == pytest.approx(0.0, abs=1e-15)
     assert fit.device_current(1e-3, 0.8, 0.05, 1.0, 1.8) < 0
 
@@ -31,12 +31,12 @@ def test_a_source_resistor_lowers_the_current_to_its_own_drop():
 def test_mos_recovers_a_known_device(resistor):
     drive = np.tile(np.linspace(0, 3.3, 200), 2)
     reverse = drive - np.repeat([1.65, 0.3], 200)
-    truth = (2e-3, 0.85, 0.09, 0.5, 0.08, 1.5e3 if resistor else 0.0)
-    current = fit.device_current(truth[0], truth[1], truth[2], drive, reverse, truth[5], truth[3], truth[4])
+    k, vt, s, theta, clm, vsat, resistance = 2e-3, 0.85, 0.09, 0.5, 0.08, 1.5, 1.5e3 if resistor else 0.0
+    current = fit.device_current(k, vt, s, drive, reverse, resistance, theta, clm, vsat)
     found = fit.mos(drive, reverse, current, 0.1e-6, resistor)
     on = current > 1e-6
     again = fit.device_current(found[0], found[1], found[2], drive, reverse,
-                               found[5] if resistor else 0.0, found[3], found[4])
+                               found[6] if resistor else 0.0, found[3], found[4], found[5])
     assert np.max(np.abs(again[on] - current[on]) / current[on]) < 0.02
     assert found[1] == pytest.approx(0.85, abs=0.03)
 
@@ -78,13 +78,35 @@ def test_pairs_refuse_a_dead_input_stage():
         fit.pairs(3.3, np.full(100, 1.65), inn, np.zeros(100), np.zeros(100))
 
 
-def test_headroom_recovers_a_known_node():
+def test_headroom_recovers_known_cascodes_and_loads():
     level = np.linspace(0, 3.3, 300)
-    current = 3e-6 * np.tanh(level / 0.1) + 0.4e-6 * np.tanh(1e-6 * (level - 1.0) / 0.4e-6) - 1e-6
-    v, g, limit = fit.headroom(level, current, 1.0, 3e-6)
-    assert v == pytest.approx(0.1, rel=0.05)
-    assert g == pytest.approx(1e-6, rel=0.1)
-    assert limit == pytest.approx(0.4e-6, rel=0.1)
+    truth = {"v_top": 0.1, "g_gp": 1e-6, "i_load_gp": 0.4e-6, "v_bottom": 0.15, "g_gn": 0.8e-6, "i_load_gn": 0.5e-6}
+    source = 3e-6
+
+    def parts(gp, gn):
+        into_gp = source * np.tanh((3.3 - gp) / truth["v_top"]) - truth["i_load_gp"] * np.tanh(
+            truth["g_gp"] * (gp - 2.2) / truth["i_load_gp"])
+        out_of_gn = source * np.tanh(gn / truth["v_bottom"]) + truth["i_load_gn"] * np.tanh(
+            truth["g_gn"] * (gn - 0.9) / truth["i_load_gn"])
+        return into_gp, out_of_gn
+
+    top = parts(level, 0.9)[0] - 1e-6
+    bottom = parts(2.2, level)[1] + 0.5e-6
+    both = parts(level, level)
+    found = fit.headroom(3.3, level, top, bottom, both[0] - both[1], 2.2, 0.9, source)
+    for name, value in truth.items():
+        assert found[name] == pytest.approx(value, rel=0.1), name
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rail_capacitance_in_both_directions(sign):
+    voltage = np.linspace(2.0, 3.25, 200) if sign == 1 else np.linspace(1.2, 0.05, 200)
+    edge = 3.0 if sign == 1 else 0.3
+    capacitance = 150e-15 / (1 + np.exp(-sign * (voltage - edge) / 0.08)) + 20e-15
+    extra, found_edge, width = fit.rail_capacitance(voltage, capacitance, sign)
+    assert extra == pytest.approx(150e-15, rel=0.05)
+    assert found_edge == pytest.approx(edge, abs=0.02)
+    assert width == pytest.approx(0.08, rel=0.1)
 
 
 def test_garbled_input_fails():
@@ -94,4 +116,6 @@ def test_garbled_input_fails():
     with pytest.raises(ValueError):
         fit.mos(drive, drive - 1.65, current, 0.1e-6)
     with pytest.raises(ValueError):
-        fit.headroom(np.linspace(0, 1, 20), np.ones(19), 0.5, 1e-6)
+        fit.headroom(3.3, np.linspace(0, 1, 20), np.ones(19), np.ones(20), np.ones(20), 2.2, 0.9, 3e-6)
+    with pytest.raises(ValueError):
+        fit.rail_capacitance(np.linspace(0, 1, 30), np.zeros(30), 1)
