@@ -161,7 +161,7 @@ def mos(drive, reverse, current, least, resistor=False, resistance=1e3):
 
     def unpack(x):
         found = [scale * np.exp(x[0]), x[1], abs(x[2]) + 1e-3, abs(x[3]), abs(x[4]),
-                 0.1 + 19.9 / (1 + np.exp(-x[5]))]
+                 0.1 + 19.9 / (1 + np.exp(-np.clip(x[5], -500, 500)))]
         return found + ([abs(x[6])] if resistor else [0.0])
 
     def residual(x):
@@ -288,7 +288,8 @@ def rail_capacitance(voltage, capacitance, sign):
     low, high = voltage.min(), voltage.max()
 
     def unpack(x):
-        return abs(x[0]), low + (high - low) / (1 + np.exp(-x[1])), 0.02 + 0.28 / (1 + np.exp(-x[2]))
+        return (abs(x[0]), low + (high - low) / (1 + np.exp(-np.clip(x[1], -500, 500))),
+                0.02 + 0.28 / (1 + np.exp(-np.clip(x[2], -500, 500))))
 
     def residual(x):
         extra, edge, width = unpack(x)

@@ -7,6 +7,8 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from waveforms import WaveformError, read_wrdata, triangle_halves  # noqa: E402
@@ -34,6 +36,25 @@ def error_curves(wave, period=PERIOD):
     """(vin, error_mv) of the rising and of the falling half."""
     rising, falling = triangle_halves(wave, period)
     return [(half["v(in)"], (half["v(out)"] - half["v(in)"]) * 1e3) for half in (rising, falling)]
+
+
+def static_error(curves, margin=0.5, points=200):
+    """Vin and the mean of both halves' errors, which leaves out the lag of the ramp.
+
+    The lag through Reff CL has opposite signs on the two halves, so what remains is the
+    offset, the dead zone and the difference of the push and pull lags. The lag takes a few Reff CL to build up after each turn, so
+    margin volts are left out at both ends of the range.
+    """
+    (rise_in, rise_error), (fall_in, fall_error) = curves
+    low = max(rise_in.min(), fall_in.min()) + margin
+    high = min(rise_in.max(), fall_in.max()) - margin
+    if not low < high:
+        raise WaveformError(f"the triangle spans too little to compare its halves ({low:.3f} to {high:.3f} V)")
+    vin = numpy.linspace(low, high, points)
+    rising = numpy.interp(vin, rise_in, rise_error)
+    order = numpy.argsort(fall_in)
+    falling = numpy.interp(vin, fall_in[order], fall_error[order])
+    return vin, 0.5 * (rising + falling)
 
 
 def plot(curves, path, title):
@@ -70,7 +91,12 @@ def record(curves, fitted, run, inputs):
     for name, (vin, error) in zip(("rising", "falling"), curves):
         middle = error[abs(vin - 1.65).argmin()]
         out += [f"   * - {name}", f"     - {error.min():.2f}", f"     - {error.max():.2f}", f"     - {middle:.2f}"]
-    out.append("")
+    vin, error = static_error(curves)
+    middle = error[abs(vin - 1.65).argmin()]
+    out += ["", f"The mean of the two halves, which leaves out the lag that both halves share and keeps the offset, "
+            f"the dead zone and the difference of the push and pull lags, "
+            f"runs from {error.min():.2f} to {error.max():.2f} mV over {vin[0]:.2f} to {vin[-1]:.2f} V, "
+            f"and is {middle:.2f} mV at 1.65 V.", ""]
     return "\n".join(out)
 
 
@@ -101,6 +127,8 @@ def main(argv=None):
     Path(arguments.record).write_text(record(curves, fitted, arguments.run, inputs))
     for name, (vin, error) in zip(("rising", "falling"), curves):
         print(f"{name} half: Vout - Vin from {error.min():.3f} to {error.max():.3f} mV over {vin.min():.3f} to {vin.max():.3f} V")
+    vin, error = static_error(curves)
+    print(f"mean of both halves: {error.min():.3f} to {error.max():.3f} mV over {vin[0]:.2f} to {vin[-1]:.2f} V")
 
 
 if __name__ == "__main__":

@@ -469,5 +469,22 @@ def test_triangle_record(folder):
     rows = text.split("   * - ")
     rising = next(row for row in rows if row.startswith("rising"))
     falling = next(row for row in rows if row.startswith("falling"))
-    assert rising.split() == ["rising", "-", "-5.00", "-", "-5.00", "-", "-5.00"]
-    assert falling.split() == ["falling", "-", "3.00", "-", "3.00", "-", "3.00"]
+    assert rising.split()[:7] == ["rising", "-", "-5.00", "-", "-5.00", "-", "-5.00"]
+    assert falling.split()[:7] == ["falling", "-", "3.00", "-", "3.00", "-", "3.00"]
+    assert "runs from -1.00 to -1.00 mV" in text and "is -1.00 mV at 1.65 V" in text
+
+
+@pytest.mark.parametrize("rise_error, fall_error", [(-130e-3, 120e-3), (120e-3, -130e-3)])
+def test_static_error_leaves_out_the_lag(folder, rise_error, fall_error):
+    wave = read_wrdata(write_wave(folder / "triangle.txt", *triangle_wave(rise_error, fall_error)))
+    vin, error = triangle.static_error(triangle.error_curves(wave))
+    assert vin[0] == pytest.approx(0.65, abs=0.01) and vin[-1] == pytest.approx(2.65, abs=0.01)
+    assert numpy.allclose(error, -5.0, atol=1e-6)
+
+
+def test_static_error_needs_a_span(folder):
+    time, vin, vout = triangle_wave(0, 0)
+    narrow = 1.6 + (vin - 1.65) * 0.01
+    wave = read_wrdata(write_wave(folder / "triangle.txt", time, narrow, narrow))
+    with pytest.raises(WaveformError):
+        triangle.static_error(triangle.error_curves(wave))

@@ -19,9 +19,11 @@ The buffer uses the dual output stage of C.-W. Lu, "High-Speed Driving Scheme an
 
 Each comparator drives a diode that both output stages mirror, so the gates swing only as far as the output current needs. Rest loads on GP and GN give the front end a finite gain, and a Miller capacitor of about 32 fF from each comparator's output to the gate it senses makes the front end and comparator a Miller integrator, which pulls GP and GN back while a comparator turns round after a large step. The design is explained in the Rakline design note, and its failures and their fixes in the Rakline design failures note.
 
+The project is signed off with `signoff`, a sign-off command that the project needs and that this repository does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off.
+
 ## Results
 
-Every figure below comes from `signoff run signoff/rakline.toml`, run on 2026-12-24 at commit 681e148 (the third cut), with every leaf simulated from its extracted layout (Magic, capacitance only). The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below comes from the release run `signoff run signoff/rakline.toml --release`, made on 2026-12-24 at commit b3e2981, with every leaf simulated from its extracted layout (Magic, capacitance only). The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -39,22 +41,33 @@ Every figure below comes from `signoff run signoff/rakline.toml`, run on 2026-12
 | iq | at most 20 uA | 17.5 uA | | met |
 | phase_margin, 3 uA and 300 uA, 30 pF and 1 nF | at least 45° | -55.8° | -149° (ss_cold, 30 pF) | missed |
 | powerup_settle | at most 5 us | 1.93 us | 4.48 us (ss_hot) | met |
-| model_settling, Verilog-A model against the extracted leaves | within 15 % | | 110.7 % (ss_cold) | missed, the model is still the second cut's |
+| model_settling, Verilog-A model against the extracted leaves, both edges | within 15 % | 61.6 % | 221.9 % (ss_cold) | missed, met at ff_cold only |
 | transitions (our own), 30, 100 and 330 pF | at most 6 mV, ripple at most 2 mV | 2.15 mV | 3.53 mV, ripple 0.19 mV (ff_hot) | met |
 | overshoot_rails (our own), 30 pF | at most 15 % | 14.2 % | 24.6 % (ff_hot) | missed |
 | comparator_edge (our own), 600 pF | at most 200 ns | 135 ns | 154 ns (ss_hot) | met |
-| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | | 8.0 us (ss_hot) | missed |
+| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 7.25 us | 7.96 us (ss_hot) | missed |
 | iq_stretch (stretch) | at most 10 uA | 17.5 uA | | missed |
 
-At 3 uA of load current the loop has 22 to 37° of phase margin at 30 pF and 51 to 74° at 1 nF, but it is negative at 300 uA at every corner, so the locked `phase_margin` row is missed. The buffer is stable in the time domain at every corner: no `static` or `transitions` line cycles and the held lines ripple by at most 0.27 mV. `signoff run signoff/rakline_core.toml` on the whole buffer's extraction passes DRC, LVS and its planted layout fault, and gives `core_settle` of at most 4.59 us (ss_hot), so it ends in SIGNOFF PASS. Every row at every corner is in the design note, the attempts behind the open rows in the design failures note, and `signoff/pending` lists each open item with its best figure and reason.
+At 3 uA of load current the loop has 22 to 37° of phase margin at 30 pF and 51 to 74° at 1 nF, but it is negative at 300 uA at every corner, so the locked `phase_margin` row is missed. The buffer is stable in the time domain at every corner: no `static` or `transitions` line cycles and the held lines ripple by at most 0.27 mV. Every row at every corner is in the datasheet and the design note, the attempts behind the open rows in the design failures note and the model note, and `signoff/pending` lists each open item with its best figure and reason.
 
 ## Release run
 
-The last release run, `signoff run signoff/rakline.toml --release`, was made on the second cut (2026-12-24, commit ea81b99) and ended in SIGNOFF FAIL, because a release allows no open item. The third cut has had no release run yet. Its plain `signoff run` ends in SIGNOFF OPEN, with `phase_margin`, `overshoot_rails` and `model_settling` open and listed, and both planted circuit faults caught.
+| Run | Date | Commit | Verdict |
+|---|---|---|---|
+| `signoff run signoff/rakline.toml --release` | 2026-12-24, 16:17 to 16:27 UTC | b3e2981 | SIGNOFF FAIL |
+| `signoff run signoff/rakline_core.toml --release` | 2026-12-24, 16:34 UTC | b3e2981 | SIGNOFF PASS |
+
+The whole buffer's own configuration, `signoff/rakline_core.toml`, is signed off: DRC, LVS and extraction of the drawn buffer pass, `core_settle` is at most 4.59 us (ss_hot) on the whole buffer's extraction, and its planted layout fault is caught. `signoff/rakline.toml` is not signed off. A release allows no open item, and three rows of the specification are missed, each listed in `signoff/pending` with its best figure:
+
+- `phase_margin`, at least 45° with 3 uA and 300 uA of load current: negative at 300 uA at every corner (worst -149°, ss_cold, 30 pF). The attempts are in the Rakline design failures note, sections Third cut: the loop at every output current and Open: phase margin at 300 uA.
+- `overshoot_rails`, our own row of at most 15 % on 20 mV steps near the rails: 24.6 % at ff_hot. The attempts are in the same note, section Open: steps near the rails.
+- `model_settling`, the Verilog-A model within 15 % of the transistors on both edges of the 600 pF step: met at ff_cold (12.5 %) and missed at the other four corners (worst 221.9 % at ss_cold). Its fourteen attempts are in the Rakline behavioural model note, section Agreement.
+
+The other items of the run pass: the lock of the limits and both planted circuit faults (caught). The stretch rows (`settle_rise_1n`, `settle_fall_1n`, `iq_stretch`) are printed as they fall and do not decide the verdict. The commits after b3e2981 change the documents, the plots, the triangle record and its script, and a guard in `scripts/fit.py` that clips the argument of two exponentials at ±500, where the result in double precision is the same as before and only the overflow warning goes. `.ci/run` reruns every row on the final commit.
 
 ## Model and datasheet
 
-The Verilog-A model `model/rakline.va` follows the blocks, with the comparators as smooth thresholds, and takes its parameters from block simulations of the extracted leaves that the `model` bench makes at each corner. The Rakline behavioural model note explains its equations, the fit and its agreement with the transistors. Every row at every corner, the main waveforms and the triangle record on the model are in the [Rakline column buffer datasheet](doc/datasheet.rst).
+The Verilog-A model `model/rakline.va` follows the circuit node for node: the input pairs, GP and GN with the floating control between them, both comparators into their gate lines, and both output stages, each transistor as one drain-current equation. Its parameters come from block simulations of the extracted leaves that the `model` bench makes at each corner. Its internal nodes follow the transistors through a full step, but its 5 mV settling time agrees within 15 % at ff_cold only (see above). The Rakline behavioural model note explains its equations, the fit, the agreement with the transistors on the 600 pF step and on 20 mV steps, and where it can be trusted. Every row at every corner, the main waveforms and the triangle record on the model are in the [Rakline column buffer datasheet](doc/datasheet.rst).
 
 ## Layout
 
