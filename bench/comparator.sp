@@ -2,6 +2,8 @@
 
 .include $ROOT/schematic/rakline.spice
 .param cload=600p
+* The full step of bench/full_step.inc, written out here because the turn-round windows
+* below are in microseconds. A change of the line time must be made in both.
 .param tl=9.877u te=50n
 .param lo=0.15 hi={vdd-0.15}
 .param small_lo=1.5 small_hi=1.83 small_load=30p

@@ -2,6 +2,8 @@
 
 .include $ROOT/schematic/rakline.spice
 .param cload=30p
+* Line time as in bench/full_step.inc. The windows below are in microseconds, so a change of
+* it must be made in both.
 .param tl=9.877u te=50n
 
 vdd vdd 0 {vdd}

@@ -2,6 +2,8 @@
 
 .include $ROOT/schematic/rakline.spice
 .param cload=30p
+* Line time as in bench/full_step.inc. The windows below are in microseconds, so a change of
+* it must be made in both.
 .param tl=9.877u te=50n
 .param lo={vdd/2-10m} hi={vdd/2+10m}
 .param bottom_lo=0.24 bottom_hi=0.26 top_lo={vdd-0.26} top_hi={vdd-0.24}

@@ -2,6 +2,7 @@
 
 .include $ROOT/schematic/rakline.spice
 .param cload=600p
+* Line time as in bench/full_step.inc, kept here because this bench's source is its own.
 .param tl=9.877u te=50n
 .param lo=0.15 dv={(vdd-0.3)/8}
 

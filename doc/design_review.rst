@@ -192,7 +192,7 @@ The last column says what has been run. For R1 to R18 a figure there comes from 
      - serious
      - GP and GN as two nodes in the model, fitted on the third cut.
      - ``model``
-     - Not done in this cut. The second cut's model fitted to the third cut's blocks misses ``model_settling`` at every corner it was run at (listed).
+     - Done. The model has GP and GN as nodes with the floating control between them, and every device as one drain-current equation. Its nodes follow the transistors through a full step, but ``model_settling`` is met at ff_cold only (12.5 %) and stays listed, worst 221.9 % at ss_cold. See the model note, section Agreement.
    * - R28
      - 300 uA is not the worst load current: the margin keeps falling to 1 mA.
      - serious
