@@ -36,71 +36,71 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
     parameter real s_float_n = 0.1;          // V
 
     // comparators, each a PMOS on GP and an NMOS on GN into a diode with a source resistor
-    parameter real k_push_p = 500e-6;        // A/V2
+    parameter real k_push_p = 500e-6;        // A/V2, with vt, s and the three below for every device
     parameter real vt_push_p = 0.8;          // V
     parameter real s_push_p = 0.1;           // V
-    parameter real theta_push_p = 0.1;        // 1/V, fall of mobility
-    parameter real clm_push_p = 0.05;         // 1/V, channel-length modulation
-    parameter real vsat_push_p = 2.0;         // V, velocity saturation
+    parameter real theta_push_p = 0.1;       // 1/V, fall of mobility with overdrive
+    parameter real clm_push_p = 0.05;        // 1/V, channel-length modulation
+    parameter real vsat_push_p = 2.0;        // V, velocity saturation
     parameter real k_push_n = 200e-6;
     parameter real vt_push_n = 0.8;
     parameter real s_push_n = 0.1;
-    parameter real theta_push_n = 0.1;        // 1/V, fall of mobility
-    parameter real clm_push_n = 0.05;         // 1/V, channel-length modulation
-    parameter real vsat_push_n = 2.0;         // V, velocity saturation
+    parameter real theta_push_n = 0.1;
+    parameter real clm_push_n = 0.05;
+    parameter real vsat_push_n = 2.0;
     parameter real k_push_d = 2e-3;
     parameter real vt_push_d = 0.8;
     parameter real s_push_d = 0.1;
-    parameter real theta_push_d = 0.1;        // 1/V, fall of mobility
-    parameter real clm_push_d = 0.05;         // 1/V, channel-length modulation
-    parameter real vsat_push_d = 2.0;         // V, velocity saturation
+    parameter real theta_push_d = 0.1;
+    parameter real clm_push_d = 0.05;
+    parameter real vsat_push_d = 2.0;
     parameter real r_push_d = 1e3;           // ohm
     parameter real k_pull_p = 300e-6;
     parameter real vt_pull_p = 0.8;
     parameter real s_pull_p = 0.1;
-    parameter real theta_pull_p = 0.1;        // 1/V, fall of mobility
-    parameter real clm_pull_p = 0.05;         // 1/V, channel-length modulation
-    parameter real vsat_pull_p = 2.0;         // V, velocity saturation
+    parameter real theta_pull_p = 0.1;
+    parameter real clm_pull_p = 0.05;
+    parameter real vsat_pull_p = 2.0;
     parameter real k_pull_n = 500e-6;
     parameter real vt_pull_n = 0.8;
     parameter real s_pull_n = 0.1;
-    parameter real theta_pull_n = 0.1;        // 1/V, fall of mobility
-    parameter real clm_pull_n = 0.05;         // 1/V, channel-length modulation
-    parameter real vsat_pull_n = 2.0;         // V, velocity saturation
+    parameter real theta_pull_n = 0.1;
+    parameter real clm_pull_n = 0.05;
+    parameter real vsat_pull_n = 2.0;
     parameter real k_pull_d = 2e-3;
     parameter real vt_pull_d = 0.8;
     parameter real s_pull_d = 0.1;
-    parameter real theta_pull_d = 0.1;        // 1/V, fall of mobility
-    parameter real clm_pull_d = 0.05;         // 1/V, channel-length modulation
-    parameter real vsat_pull_d = 2.0;         // V, velocity saturation
+    parameter real theta_pull_d = 0.1;
+    parameter real clm_pull_d = 0.05;
+    parameter real vsat_pull_d = 2.0;
     parameter real r_pull_d = 1.3e3;
 
     // output stages
     parameter real k_drive_p = 3e-3;
     parameter real vt_drive_p = 0.8;
     parameter real s_drive_p = 0.1;
-    parameter real theta_drive_p = 0.1;       // 1/V, fall of mobility
-    parameter real clm_drive_p = 0.05;        // 1/V, channel-length modulation
-    parameter real vsat_drive_p = 2.0;        // V, velocity saturation
+    parameter real theta_drive_p = 0.1;
+    parameter real clm_drive_p = 0.05;
+    parameter real vsat_drive_p = 2.0;
     parameter real k_drive_n = 3e-3;
     parameter real vt_drive_n = 0.8;
     parameter real s_drive_n = 0.1;
-    parameter real theta_drive_n = 0.1;       // 1/V, fall of mobility
-    parameter real clm_drive_n = 0.05;        // 1/V, channel-length modulation
-    parameter real vsat_drive_n = 2.0;        // V, velocity saturation
+    parameter real theta_drive_n = 0.1;
+    parameter real clm_drive_n = 0.05;
+    parameter real vsat_drive_n = 2.0;
     parameter real k_loop_p = 500e-6;
     parameter real vt_loop_p = 0.8;
     parameter real s_loop_p = 0.1;
-    parameter real theta_loop_p = 0.1;        // 1/V, fall of mobility
-    parameter real clm_loop_p = 0.05;         // 1/V, channel-length modulation
-    parameter real vsat_loop_p = 2.0;         // V, velocity saturation
+    parameter real theta_loop_p = 0.1;
+    parameter real clm_loop_p = 0.05;
+    parameter real vsat_loop_p = 2.0;
     parameter real r_loop_p = 2.2e3;
     parameter real k_loop_n = 500e-6;
     parameter real vt_loop_n = 0.8;
     parameter real s_loop_n = 0.1;
-    parameter real theta_loop_n = 0.1;        // 1/V, fall of mobility
-    parameter real clm_loop_n = 0.05;         // 1/V, channel-length modulation
-    parameter real vsat_loop_n = 2.0;         // V, velocity saturation
+    parameter real theta_loop_n = 0.1;
+    parameter real clm_loop_n = 0.05;
+    parameter real vsat_loop_n = 2.0;
     parameter real r_loop_n = 2.2e3;
 
     // capacitances
