@@ -1,7 +1,7 @@
 Rakline behavioural model
 =========================
 
-``model/rakline.va`` is a Verilog-A model of the buffer for OpenVAF, with the buffer's own pins (VDD VSS IBIAS IN OUT). A source-driver team can put a thousand of them on a panel netlist where the transistors would be far too slow. It follows the blocks of the buffer node for node from the input pairs to the output, and every parameter is fitted from block simulations of the extracted leaves at the corner in question. The model is continuous in time, because OpenVAF here compiles ``cross``, ``timer``, ``transition``, ``idtmod`` and ``absdelay`` but runs them wrong, so the comparators are plain device equations and not events.
+``model/rakline.va`` is a Verilog-A model of the buffer for OpenVAF, with the buffer's own pins (VDD VSS IBIAS IN OUT). A source-driver team can put a thousand of them on a panel netlist where the transistors would be far too slow. It follows the blocks of the buffer node for node from the input pairs to the output, and its parameters are fitted from block simulations of the extracted leaves at the corner in question, apart from the few named below. The model is continuous in time, because OpenVAF here compiles ``cross``, ``timer``, ``transition``, ``idtmod`` and ``absdelay`` but runs them wrong, so the comparators are plain device equations and not events.
 
 How it works
 ------------
@@ -105,7 +105,7 @@ The attempts, each run with ``signoff sim signoff/rakline.toml model`` on the ex
 
 The transistors settled in 1.94 us (rise) and 2.39 us (fall) at tt in every attempt, in 1.78 and 0.70 us at ss_cold, 4.47 and 4.65 us at ss_hot, 3.50 and 3.31 us at ff_cold, and 3.34 and 4.18 us at ff_hot. In attempt 8 the drive PMOS fit at ss_cold had run to a threshold of 4.7 V, so the model hardly slewed, which the later starting values cured.
 
-Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' speed and its figure came from errors that cancelled. From attempt 4 on, the model's GP, GN, VGP, VGN and OUT1 follow the transistors' through the whole step. In attempt 12, measured from the instant OUT1 crosses IN on the rising edge at tt, the two outputs agree within 12 mV for the first 200 ns and part only in the last 50 mV of travel, and the push comparator's VGP, solved from the fitted devices at the transistors' own GP and GN, agrees with the transistors' VGP within 15 mV at every instant of that edge. The figures still swing widely from one attempt to the next, because a change of a few millivolts in where the output stops decides whether it still has to creep along Reff·CL for a microsecond. We kept attempt 14 because its device fits are the most faithful (it recovers a known device exactly, where the earlier fits could stop in a local minimum), not because its figure is the best, which was attempt 13's at ss_cold and attempt 12's at the other corners.
+Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' speed and its figure came from errors that cancelled. From attempt 4 on, the model's GP, GN, VGP, VGN and OUT1 follow the transistors' through the whole step. In attempt 11, measured from the instant OUT1 crosses IN on the rising edge at tt, the two outputs agree within 12 mV for the first 200 ns and part only in the last 50 mV of travel. In attempt 10, the push comparator's VGP, solved from the fitted devices at the transistors' own GP and GN, agreed with the transistors' VGP within 15 mV at ten instants of that edge. The figures still swing widely from one attempt to the next, because a change of a few millivolts in where the output stops decides whether it still has to creep along Reff·CL for a microsecond. We kept attempt 14 because its device fits are the most faithful (it recovers a known device exactly, where the earlier fits could stop in a local minimum), not because its figure is the best, which was attempt 13's at ss_cold and attempt 12's at the other corners.
 
 What is left inside the model is the last 20 to 30 ns of the turn-round. Once OUT1 has crossed IN, the model's GP and GN fall back from the rail about 25 ns sooner than the transistors', and the measured capacitance near the rail (attempt 13) closed only part of that gap.
 
