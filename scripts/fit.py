@@ -18,16 +18,15 @@ def _vectors(*arrays, least=3):
 
 # device equations, as in model/rakline.va
 
+def softplus(x, width):
+    """width ln(1 + exp(x / width)), taken as x itself well above zero."""
+    z = np.asarray(x, dtype=float) / width
+    return width * np.where(z > 40, z, np.log1p(np.exp(np.minimum(z, 40))))
+
+
 def channel(v, s):
     """Square-law channel charge with a smooth weak-inversion tail."""
-    x = np.asarray(v, dtype=float) / s
-    soft = np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
-    return 0.5 * (s * soft) ** 2
-
-
-def overdrive(v, s):
-    x = np.asarray(v, dtype=float) / s
-    return s * np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
+    return 0.5 * softplus(v, s) ** 2
 
 
 def device_current(k, vt, s, drive, reverse, resistance=0.0, theta=0.0, clm=0.0, vsat=1e3):
@@ -45,7 +44,7 @@ def device_current(k, vt, s, drive, reverse, resistance=0.0, theta=0.0, clm=0.0,
     def current(source_drop):
         forward = drive - source_drop - vt
         vds = drive - source_drop - reverse
-        vov = overdrive(forward, s)
+        vov = softplus(forward, s)
         vdsat = vov * vsat / (vov + vsat) + s
         effective = vds / (1 + (np.abs(vds) / vdsat) ** 4) ** 0.25
         return (k * (channel(forward, s) - channel(forward - effective, s))
@@ -81,11 +80,6 @@ def pair_currents(parameters, vdd, inp, inn):
     rest = softplus(p["fold"] - 0.5 * p["tail_n"], p["clip"])
     into_gn = rest - softplus(p["fold"] - n1 + p1 - p2, p["clip"])
     return into_gp, into_gn
-
-
-def softplus(x, width):
-    z = np.asarray(x, dtype=float) / width
-    return width * np.where(z > 40, z, np.log1p(np.exp(np.minimum(z, 40))))
 
 
 def floating_current(parameters, vdd, gp, gn):
@@ -174,7 +168,8 @@ def mos(drive, reverse, current, least, resistor=False, resistance=1e3):
     for vt, vsat in itertools.product((0.6, 0.9, 1.2), (0.7, 3.0)):
         first = np.array([0.0, vt, 0.1, 0.1, 0.05, np.log((vsat - 0.1) / (20 - vsat)), resistance][:count])
         x = least_squares(residual, first)
-        cost = residual(x) @ residual(x)
+        left = residual(x)
+        cost = left @ left
         if np.isfinite(cost) and (best is None or cost < best[0]):
             best = (cost, x)
     if best is None:

@@ -446,8 +446,7 @@ def fit_parameters(folder, vdd, rest):
     p["c_in"] = at["c_in"]
     p["r_comp"] = 1 / float(nodes["g_out1"][0])
     # near a rail a cascode leaves saturation and hands its fold node's capacitance to GP or GN
-    rails = waveforms.read_wrdata(os.path.join(folder, "rails.txt"),
-                                  ["time", "top_fast_v", "top_fast_i", "top_slow_v", "top_slow_i",
+    rails = read(folder, "rails", ["top_fast_v", "top_fast_i", "top_slow_v", "top_slow_i",
                                    "bottom_fast_v", "bottom_fast_i", "bottom_slow_v", "bottom_slow_i"])
     held = at["c_gp"] + at["c_gn"] - 2 * at["c_float"]
     for rail, sign in (("top", 1), ("bottom", -1)):
