@@ -46,15 +46,20 @@ save v(src) v(inn) v(out1) v(out) v(gn) v(gp) v(vgn) v(vgp) vsense#branch vinj#b
 set directions = ( source sink )
 set signs = ( 1 -1 )
 
-* 3 us after the step, longer at heavy loads so that a 1 nF tail has settled
+* The step runs for at least 10 us, because a bump near 50 MHz grows slowly, and longer
+* at heavy loads so that a 1 nF tail has settled. A 2 ns time step gives ten points a period
+* at 50 MHz, and the trapezoidal rule does not damp a ring. At tt, 1 ns moved overshoot and
+* ringing by at most 4 % in every case short of a limit cycle of a volt or more.
 let tstop = 0.5e-6 + 20e3*@cl[capacitance]
-if tstop < 3.5e-6
-  let tstop = 3.5e-6
+if tstop < 10.6e-6
+  let tstop = 10.6e-6
 end
 
 * Each case writes loop_CASE.txt (complex Tv, Ti and the node ratios of the lag split)
-* and step_CASE.txt (the closed-loop step), which scripts/loop_margin.py reads.
-foreach amount 3 30 100 300 1000
+* and step_CASE.txt (the closed-loop step), which scripts/loop_margin.py reads. The sweep
+* starts at 1 Hz, well under the lowest pole (about 200 Hz at 1 nF and 3 uA), so the rest
+* loads' finite DC gain holds the first phase near 0 and fixes its branch.
+foreach amount 3 30 100 300 500 1000
   let k = 1
   repeat 2
     set case = {$directions[$&k]}_{$amount}u
@@ -64,7 +69,7 @@ foreach amount 3 30 100 300 1000
     * voltage injection
     alter vinj ac = 1
     alter iinj ac = 0
-    ac dec 200 10k 2g
+    ac dec 200 1 2g
     let tv = -v(out1)/v(inn)
     let front_gn = v(gn)/v(inn)
     let front_gp = v(gp)/v(inn)
@@ -78,7 +83,7 @@ foreach amount 3 30 100 300 1000
     * current injection
     alter vinj ac = 0
     alter iinj ac = 1
-    ac dec 200 10k 2g
+    ac dec 200 1 2g
     let ti = -i(vsense)/i(vinj)
     let tv = {$voltage_plot}.tv
     let front_gn = {$voltage_plot}.front_gn
@@ -92,7 +97,7 @@ foreach amount 3 30 100 300 1000
 
     * closed-loop step at the same load current
     alter vinj ac = 0
-    tran 1n $&tstop
+    tran 2n $&tstop
     wrdata step_{$case}.txt v(src) v(out)
     echo case $case load $&current A written
 

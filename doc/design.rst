@@ -63,9 +63,44 @@ Rc moved from 12 kohm on the schematic to 15 kohm once the extracted layout was 
 Loop gain
 ---------
 
-The ``loop`` bench breaks the loop at INN, sets the output stages' current with a DC load current at OUT (3, 30, 100, 300 and 1000 uA, sunk and sourced), and injects a voltage and then a current at the break, because OUT1 drives the large input pair through Rc and a voltage injection alone reads high above 30 MHz. The script ``scripts/loop_margin.py`` combines the two, unwraps the phase from 10 kHz on 200 points a decade and takes the worst margin over every 0 dB crossing. It also prints how well the combination is conditioned, a small closed-loop step at each load current beside the AC margin, and the lag split at the crossover. The split reads the front end (INN to the node that drives the active comparator, GN when sourcing and GP when sinking) against an ideal inverting integrator, the comparator (from that node to its gate line) against an inverting stage, and the output path (gate line to OUT1) against 90 degrees plus the lead that the Rc zero really gives (the phase of OUT1 over OUT). The lead and the three lags add up to the margin within about a degree.
+The ``loop`` bench breaks the loop at INN and sets the output stages' current with a DC load current at OUT (3, 30, 100, 300, 500 and 1000 uA, sunk and sourced). It injects a voltage and then a current at the break, so both sides keep their loads and INN's gates stay on OUT1 in the loop that is measured. A voltage injection alone would read high above 30 MHz, because OUT1 drives the large input pair through Rc. The script ``scripts/loop_margin.py`` combines the two injections on 200 points a decade from 1 Hz to 2 GHz.
 
-The table gives the row's four cases at every corner, from the same ``signoff run``. The last column is the hand estimate of the Rc zero's lead at that crossover, atan(fc/fz) with fz = 1/(2π·Reff·CL) and Reff = Rc/7, where Rc is the ``comparator`` bench's measurement of ``rcomp`` at that corner. All angles are in degrees.
+The branch of the phase is fixed at the bottom of the sweep. The rest loads give the front end a finite gain, so the loop's phase starts near 0 degrees, and at 1 Hz it lies within 0.3 degrees of 0 in every case at tt (the lowest pole is near 200 Hz, at 1 nF and 3 uA). A case whose first point, taken on its principal branch, lies more than 45 degrees from 0 fails, and the phase is unwrapped from there. Stability is then decided by the Nyquist criterion. Every crossing of -180 degrees (mod 360) while \|T\| exceeds 1 is counted, +1 when the phase falls through it and -1 when it rises, and a net count other than zero means that the loop encircles -1. The margin is the smallest distance from -180 degrees (mod 360) at any 0 dB crossing, and it is negative when the loop encircles. For example, a loop that crosses 0 dB at -135, -181 and -213 degrees and encloses no -1 reads 1 degree, which is its real hazard, where 180 plus the worst phase would read -33 degrees. A case with no 0 dB crossing fails, and so does one that is still above 0 dB at 2 GHz.
+
+Each case also steps IN by 10 mV in closed loop at the same load current and records at least 10 us after the step, because a bump near 50 MHz grows slowly. The overshoot is taken past the final value (the mean of the last microsecond) in percent of the step. The ringing is the peak to peak over the last microsecond about a straight-line fit, so that a slow tail does not count. A case agrees when its step rings by more than 1 mV exactly when the count says that the loop encircles. The transient runs on a 2 ns step, ten points a period at 50 MHz. At tt a 1 ns run moved overshoot and ringing by at most 4 %, except in limit cycles of a volt or more.
+
+The script also prints how well the two injections are conditioned near the crossing that sets the margin, and the lag split at the crossover (the first 0 dB crossing). The split reads the front end (INN to the node that drives the active comparator, GN when sourcing and GP when sinking) against an ideal inverting integrator, the comparator (from that node to its gate line) against an inverting stage, and the output path (gate line to OUT1) against 90 degrees plus the lead that the Rc zero really gives (the phase of OUT1 over OUT). The lead and the three lags add up to 180 degrees plus the phase at the crossover within about a degree, which is the margin whenever the loop crosses 0 dB once. Each case prints these figures, where CASE is for example ``sink_300u``:
+
+=========================================== =================================================================================================
+Figure                                      Meaning
+=========================================== =================================================================================================
+``pm_CASE``                                 margin in degrees, negative when the loop encircles -1
+``fpm_CASE_mhz``                            frequency of the 0 dB crossing that sets the margin
+``nyquist_CASE``, ``encircles_CASE``        net count, and 1 when it is not zero
+``fc_CASE_mhz``, ``crossings_CASE``         crossover, and the number of 0 dB crossings
+``phase_low_CASE``                          phase at 1 Hz in degrees
+``conditioning_CASE``                       smallest \|Tv+Ti+2\| / (\|Tv\|+\|Ti\|+2) within a decade around the crossing that sets the margin
+``ill_CASE``                                1 where that ratio falls under 5 %
+``ill_low_CASE_mhz``, ``ill_high_CASE_mhz`` the band where it does, printed only then
+``step_overshoot_CASE_pct``                 overshoot of the closed-loop step
+``step_ringing_CASE_mv``                    ringing of the closed-loop step
+``agree_CASE``                              1 when the step agrees with the count
+``lag_front_CASE``, ``lag_comparator_CASE`` lags of the front end and the comparator at the crossover
+``lag_output_CASE``, ``lead_zero_CASE``     lag of the output path and lead of the Rc zero
+=========================================== =================================================================================================
+
+The rows take the worst case of a set at 30 pF and at 1 nF. The two loaded-step rows and ``loop_agreement`` are our own. The 1 mA cases are printed and count only towards ``loop_agreement``, and ``phase_margin_all`` (the worst margin of all twelve cases) is printed alone.
+
+======================== ======================== ======================================== ===================
+Row                      Figure                   Cases                                    Limit
+======================== ======================== ======================================== ===================
+``phase_margin``         ``phase_margin``         3 and 300 uA, sunk and sourced           at least 45 degrees
+``load_step_overshoot``  ``step_overshoot_pct``   3, 30, 100, 300 and 500 uA, both ways    at most 15 %
+``load_step_ringing``    ``step_ringing_mv``      3, 30, 100, 300 and 500 uA, both ways    at most 1 mV
+``loop_agreement``       ``disagreements``        all twelve                               at most 0
+======================== ======================== ======================================== ===================
+
+The table gives the row's four cases at every corner, from the same ``signoff run``. That run still read the margin as 180 degrees plus the worst phase at a 0 dB crossing, on a sweep from 10 kHz. Every case of the third cut crosses 0 dB once, where both readings agree, and the run at tt described below gives the same margins. The last column is the hand estimate of the Rc zero's lead at that crossover, atan(fc/fz) with fz = 1/(2π·Reff·CL) and Reff = Rc/7, where Rc is the ``comparator`` bench's measurement of ``rcomp`` at that corner. All angles are in degrees.
 
 =========== ====== ================ ========= ======= ====== ====== ====== ====== ======
 Corner      Load   Load current     fc (MHz)  Margin  Front  Comp.  Output Lead   Hand
@@ -113,6 +148,8 @@ ff_hot      1 nF   300 uA sunk      20.8      -7.1    72     -1     2      66   
 =========== ====== ================ ========= ======= ====== ====== ====== ====== ======
 
 At 3 uA the hand estimate reads 2 to 9 degrees above the measured lead (it takes N as exactly six, which was not measured at 3 uA), and the margin is 22 to 37 degrees at 30 pF and 51 to 74 degrees at 1 nF. The comparator lags most when sourcing near rest (28 to 37 degrees at tt and ff), and the front end most when sinking (11 to 21 degrees). At 300 uA the crossover moves to 17 to 31 MHz, the front end lags 71 to 85 degrees, and the measured lead falls below the estimate because the loop-stage resistors raise N at that current. Sourcing 300 uA, GN sits far above its rest level while GP hardly moves, so the floating control's NMOS is cut off and GN is fed through one fold path. The margin is negative at 300 uA at every corner and keeps falling to 1 mA (at ff_hot and 30 pF, -107 degrees sourced). The ``phase_margin`` row therefore stays in ``signoff/pending``. The current and voltage injections were ill-conditioned near the crossover (|Tv+Ti+2| under 5 % of the sum of the magnitudes) only at 1 mA sourced, at tt and ss_hot with 30 pF and at ss_cold with 1 nF, and the closed-loop step at that current failed there too. None of the row's four cases was ill-conditioned.
+
+The bench as described above was run at tt with ``signoff sim`` at both loads, and the other corners have not been run with it yet. The count agrees with the step in all twelve cases at both loads. The loop encircles -1 from 30 uA sunk into 30 pF and from 100 uA into 1 nF, and those steps ring by 1.2 mV (1 nF, 100 uA sunk) to 2.5 V (30 pF, 1 mA sourced) in their last microsecond. Every other case settles with less than a microvolt of ringing. The new 500 uA cases read -88.0 degrees sourced and -50.5 degrees sunk at 30 pF, and -45.0 and -27.9 degrees at 1 nF. Both loaded-step rows are missed at tt, with 5255 % of overshoot and 1086 mV of ringing at 30 pF and 42.2 % and 8.2 mV at 1 nF, each at 500 uA sourced. The 3 uA sunk step into 30 pF also overshoots by 18.7 % at a margin of 29.6 degrees, without ringing. Both rows stay in ``signoff/pending`` beside ``phase_margin``.
 
 The buffer is stable in the time domain at every corner all the same. No ``static`` or ``transitions`` line cycles, the held-line ripple is at most 0.27 mV, and the 20 mV steps overshoot at most 10.7 %. A transient passes through the high-current state in tens of nanoseconds, and the Miller integrator limits how far GP and GN wind up.
 

@@ -1,4 +1,4 @@
-"""Phase margin, Middlebrook conditioning, lag split and closed-loop steps of the loop bench."""
+"""Stability, Middlebrook conditioning, lag split and closed-loop steps of the loop bench."""
 
 import math
 import os
@@ -7,23 +7,23 @@ from pathlib import Path
 
 import numpy as np
 
-AMOUNTS_UA = (3, 30, 100, 300, 1000)
+AMOUNTS_UA = (3, 30, 100, 300, 500, 1000)
 DIRECTIONS = ("source", "sink")
 CASES = tuple(f"{direction}_{amount}u" for amount in AMOUNTS_UA for direction in DIRECTIONS)
-# the four cases of the phase_margin row
+# the four cases of the phase_margin row, and the ten of the loaded-step rows
 ROW_CASES = ("source_3u", "sink_3u", "source_300u", "sink_300u")
+STEP_CASES = tuple(case for case in CASES if int(case.split("_")[1][:-1]) <= 500)
 
 AC_COLUMNS = ("tv", "ti", "front_gn", "front_gp", "push", "pull", "path_vgp", "path_vgn", "zero")
 STEP_COLUMNS = ("time", "v(src)", "v(out)")
-SWEEP_HZ = (10e3, 2e9)
+SWEEP_HZ = (1, 2e9)
 POINTS_PER_DECADE = 200
+FIRST_PHASE_LIMIT = 45
 
 ILL_CONDITIONED = 0.05
-STEP_OVERSHOOT_PCT = 15
-# ringing over the last 0.5 us, as a share of the input step
-STEP_RINGING_SHARE = 0.1
-STEP_TAIL = 0.5e-6
-STEP_SETTLED = 2.5e-6
+STEP_TAIL = 1e-6
+STEP_RECORD = 10e-6
+RINGING_LIMIT = 1e-3
 
 
 class LoopError(Exception):
@@ -84,7 +84,7 @@ def middlebrook(tv, ti):
 
 
 def phase_deg(values):
-    """Phase in degrees, unwrapped from the lowest frequency."""
+    """Phase in degrees, unwrapped from the principal value at the lowest frequency."""
     return np.degrees(np.unwrap(np.angle(values)))
 
 
@@ -93,15 +93,31 @@ def wrap_deg(angle):
     return 180 - (180 - angle) % 360
 
 
+def from_minus_180(phase):
+    """Distance in degrees from -180 (mod 360)."""
+    return np.abs(wrap_deg(np.asarray(phase) + 180))
+
+
 def _at(frequency, values, at):
     """Linear interpolation in log frequency."""
     return float(np.interp(math.log10(at), np.log10(frequency), values))
 
 
-def zero_db_crossings(frequency, loop):
-    """(frequency, unwrapped phase) at every 0 dB crossing of |loop|, interpolated in log frequency."""
-    gain_db = 20 * np.log10(np.abs(loop))
-    phase = phase_deg(loop)
+def fixed_branch(phase):
+    """The phase in degrees on the branch where the finite DC gain puts the first point near 0.
+
+    The phase may come on any branch. Its first point is taken on the principal branch and
+    must lie within FIRST_PHASE_LIMIT of 0, or else the sweep starts too high to fix the branch."""
+    phase = np.asarray(phase, dtype=float)
+    first = wrap_deg(phase[0])
+    if abs(first) > FIRST_PHASE_LIMIT:
+        raise LoopError(f"the phase at the first point is {first:.1f} deg, more than {FIRST_PHASE_LIMIT} deg "
+                        "from 0, so the sweep starts too high to fix the branch")
+    return np.unwrap(phase + (first - phase[0]), period=360)
+
+
+def zero_db_crossings(frequency, gain_db, phase):
+    """(frequency, phase) at every 0 dB crossing, interpolated in log frequency."""
     log_frequency = np.log10(frequency)
     above = gain_db >= 0
     found = []
@@ -112,14 +128,59 @@ def zero_db_crossings(frequency, loop):
     return found
 
 
-def case_margin(frequency, loop):
-    """Worst of 180 + phase over every 0 dB crossing: (margin, its frequency, number of crossings)."""
-    found = zero_db_crossings(frequency, loop)
+def nyquist_count(gain_db, phase):
+    """Net crossings of -180 (mod 360) while |T| exceeds 1, falling phase counted +1.
+
+    Summed over positive frequencies this is half the number of clockwise encirclements of -1."""
+    turns = np.floor((phase + 180) / 360)
+    count = 0
+    for k in np.nonzero(turns[:-1] != turns[1:])[0]:
+        low, high = sorted((int(turns[k]), int(turns[k + 1])))
+        direction = 1 if turns[k + 1] < turns[k] else -1
+        for line in range(low + 1, high + 1):
+            level = 360 * line - 180
+            share = (level - phase[k]) / (phase[k + 1] - phase[k])
+            if gain_db[k] + share * (gain_db[k + 1] - gain_db[k]) > 0:
+                count += direction
+    return count
+
+
+def stability(frequency, gain, phase):
+    """Nyquist verdict and margin of a loop from |T| and its phase in degrees on any branch.
+
+    Returns a dict with the margin (the smallest distance from -180 at any 0 dB crossing,
+    negative when the loop encircles -1), its frequency, the crossover (the first 0 dB
+    crossing), the number of crossings, the net count and the verdict."""
+    gain = np.asarray(gain, dtype=float)
+    if np.any(gain <= 0):
+        raise LoopError("|T| is zero somewhere in the sweep")
+    gain_db = 20 * np.log10(gain)
+    phase = fixed_branch(phase)
+
+    found = zero_db_crossings(frequency, gain_db, phase)
     if not found:
-        low, high = 20 * np.log10(np.abs(loop[[0, -1]]))
-        raise LoopError(f"|T| never crosses 0 dB ({low:.1f} dB at {frequency[0]:g} Hz, {high:.1f} dB at {frequency[-1]:g} Hz)")
-    at, phase = min(found, key=lambda crossing: crossing[1])
-    return 180 + phase, at, len(found)
+        raise LoopError(f"|T| never crosses 0 dB ({gain_db[0]:.1f} dB at {frequency[0]:g} Hz, "
+                        f"{gain_db[-1]:.1f} dB at {frequency[-1]:g} Hz)")
+    # A loop still above 0 dB at the top of the sweep may cross -180 beyond it.
+    if gain_db[-1] >= 0:
+        raise LoopError(f"|T| is {gain_db[-1]:.1f} dB at {frequency[-1]:g} Hz, so the sweep ends before the loop does")
+
+    count = nyquist_count(gain_db, phase)
+    nearest_hz, nearest = min(found, key=lambda crossing: from_minus_180(crossing[1]))
+    distance = float(from_minus_180(nearest))
+    return {
+        "margin": -distance if count else distance,
+        "margin_hz": nearest_hz,
+        "crossover": found[0][0],
+        "crossings": len(found),
+        "count": count,
+        "encircles": count != 0,
+        "first_phase": float(phase[0]),
+    }
+
+
+def loop_stability(frequency, loop):
+    return stability(frequency, np.abs(loop), np.degrees(np.angle(loop)))
 
 
 def conditioning(frequency, tv, ti, crossover):
@@ -167,22 +228,22 @@ def lag_split(frequency, values, direction, crossover):
 
 
 def step_response(time, source, out):
-    """Overshoot in percent of the input step and peak-to-peak ringing in volts over the last 0.5 us.
+    """Overshoot in percent of the input step and peak-to-peak ringing in volts over the last microsecond.
 
-    The final value is the mean of that last 0.5 us, so that a sustained oscillation reads as
-    overshoot. The ringing is taken about a straight-line fit, so that a slow tail is no ringing."""
+    The final value is the mean of that last microsecond, so that a sustained oscillation reads
+    as overshoot. The ringing is taken about a straight-line fit, so that a slow tail is no ringing."""
     start, end = source[0], source[-1]
     step = end - start
     if abs(step) < 1e-3:
         raise LoopError(f"the input moves by {step * 1e3:.3f} mV, so the record holds no step")
     edge = time[np.nonzero(np.abs(source - start) > abs(step) / 2)[0][0]]
-    if time[-1] - edge < STEP_SETTLED:
+    if time[-1] - edge < STEP_RECORD:
         raise LoopError(f"the record ends {(time[-1] - edge) * 1e6:.2f} us after the step, "
-                        f"expected at least {STEP_SETTLED * 1e6:g} us")
+                        f"expected at least {STEP_RECORD * 1e6:g} us")
 
     tail = time >= time[-1] - STEP_TAIL
     if np.count_nonzero(tail) < 10:
-        raise LoopError("fewer than ten samples in the last 0.5 us")
+        raise LoopError("fewer than ten samples in the last microsecond")
     final = float(np.mean(out[tail]))
     after = out[time >= edge]
     peak = after.max() if step > 0 else after.min()
@@ -193,43 +254,56 @@ def step_response(time, source, out):
     return float(overshoot), float(np.ptp(residual))
 
 
-def step_passes(overshoot_pct, ringing, step):
-    return overshoot_pct < STEP_OVERSHOOT_PCT and ringing < STEP_RINGING_SHARE * abs(step)
+def agrees(encircles, ringing):
+    """True when the step rings past RINGING_LIMIT exactly when the loop encircles -1."""
+    return bool(encircles) == (ringing > RINGING_LIMIT)
 
 
-def worst(margins, cases):
-    """(case, margin) of the lowest margin among the cases."""
-    missing = [case for case in cases if case not in margins]
+def worst(values, cases, highest=False):
+    """(case, value) of the lowest value among the cases, or of the highest."""
+    missing = [case for case in cases if case not in values]
     if missing:
-        raise LoopError(f"no margin for {', '.join(missing)}")
-    case = min(cases, key=lambda name: margins[name])
-    return case, margins[case]
+        raise LoopError(f"no figure for {', '.join(missing)}")
+    pick = max if highest else min
+    case = pick(cases, key=lambda name: values[name])
+    return case, values[case]
 
 
 def measure(folder):
     """Every figure of the bench, as (name, value) pairs in the order of printing."""
     folder = Path(folder)
-    figures, margins = [], {}
+    figures = []
+    margins, overshoots, ringings = {}, {}, {}
+    disagreements = 0
     for case in CASES:
         direction = case.split("_")[0]
         frequency, values = read_ac(folder / f"loop_{case}.txt")
         tv, ti = values["tv"], values["ti"]
         loop = middlebrook(tv, ti)
         try:
-            margin, crossover, count = case_margin(frequency, loop)
+            verdict = loop_stability(frequency, loop)
         except LoopError as error:
             raise LoopError(f"{case}: {error}") from None
-        margins[case] = margin
-        smallest, band = conditioning(frequency, tv, ti, crossover)
-        lags = lag_split(frequency, values, direction, crossover)
+        smallest, band = conditioning(frequency, tv, ti, verdict["margin_hz"])
+        lags = lag_split(frequency, values, direction, verdict["crossover"])
         time, source, out = read_step(folder / f"step_{case}.txt")
-        overshoot, ringing = step_response(time, source, out)
+        try:
+            overshoot, ringing = step_response(time, source, out)
+        except LoopError as error:
+            raise LoopError(f"{case}: {error}") from None
+        agreed = agrees(verdict["encircles"], ringing)
+
+        margins[case], overshoots[case], ringings[case] = verdict["margin"], overshoot, ringing * 1e3
+        disagreements += not agreed
 
         figures += [
-            (f"pm_{case}", margin),
-            (f"fc_{case}_mhz", crossover / 1e6),
-            (f"crossings_{case}", count),
-            (f"phase_low_{case}", phase_deg(loop)[0]),
+            (f"pm_{case}", verdict["margin"]),
+            (f"fpm_{case}_mhz", verdict["margin_hz"] / 1e6),
+            (f"nyquist_{case}", verdict["count"]),
+            (f"encircles_{case}", int(verdict["encircles"])),
+            (f"fc_{case}_mhz", verdict["crossover"] / 1e6),
+            (f"crossings_{case}", verdict["crossings"]),
+            (f"phase_low_{case}", verdict["first_phase"]),
             (f"conditioning_{case}", smallest),
         ]
         # the band is printed only where there is one
@@ -239,18 +313,22 @@ def measure(folder):
             (f"ill_{case}", int(band is not None)),
             (f"step_overshoot_{case}_pct", overshoot),
             (f"step_ringing_{case}_mv", ringing * 1e3),
-            (f"step_pass_{case}", int(step_passes(overshoot, ringing, source[-1] - source[0]))),
+            (f"agree_{case}", int(agreed)),
             (f"lag_front_{case}", lags["front"]),
             (f"lag_comparator_{case}", lags["comparator"]),
             (f"lag_output_{case}", lags["output"]),
             (f"lead_zero_{case}", lags["lead"]),
         ]
 
-    # The row takes the AC margin of every case, ill-conditioned or not. A step's pass or fail
-    # is no angle, so it is printed beside the margin (step_pass_CASE) and never replaces it.
-    _, row = worst(margins, ROW_CASES)
-    _, every = worst(margins, CASES)
-    figures += [("phase_margin", row), ("phase_margin_all", every)]
+    # The row takes the AC margin of every case, ill-conditioned or not. The step never
+    # replaces the margin. It only judges whether the count holds (agree_CASE).
+    figures += [
+        ("phase_margin", worst(margins, ROW_CASES)[1]),
+        ("phase_margin_all", worst(margins, CASES)[1]),
+        ("step_overshoot_pct", worst(overshoots, STEP_CASES, highest=True)[1]),
+        ("step_ringing_mv", worst(ringings, STEP_CASES, highest=True)[1]),
+        ("disagreements", disagreements),
+    ]
     return figures
 
 

@@ -13,7 +13,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from loop_margin import ROW_CASES, LoopError, case_margin, middlebrook, phase_deg, read_ac  # noqa: E402
+from loop_margin import ROW_CASES, LoopError, loop_stability, middlebrook, phase_deg, read_ac  # noqa: E402
 from waveforms import WaveformError, deck_parameters, read_wrdata, window  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,7 +86,7 @@ def loop_curves(folder):
         try:
             frequency, values = read_ac(path)
             loop = middlebrook(values["tv"], values["ti"])
-            margin, _, _ = case_margin(frequency, loop)
+            margin = loop_stability(frequency, loop)["margin"]
         except LoopError as error:
             message = str(error)
             raise InputError(message if str(path) in message else f"{path}: {message}") from None

@@ -219,7 +219,7 @@ def test_row_limit_garbled(folder, text, message):
         plots.row_limit(folder / "limits.toml", "transitions_error")
 
 
-FREQUENCY = numpy.logspace(4, math.log10(2e9), 1062)
+FREQUENCY = numpy.logspace(0, math.log10(2e9), 1862)
 
 
 def write_loop(path, loop):
@@ -248,7 +248,7 @@ def test_loop_curves_known_answer(folder):
     assert list(curves) == ["source_3u", "sink_3u", "source_300u", "sink_300u"]
     frequency, loop, margin = curves["sink_300u"]
     assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(1000 ** 2 - 1))), abs=0.02)
-    assert abs(loop[0]) == pytest.approx(1000 / abs(1 + 0.1j), rel=1e-6)
+    assert abs(loop[0]) == pytest.approx(1000 / abs(1 + 1j * FREQUENCY[0] / 100e3), rel=1e-6)
     assert frequency[-1] == pytest.approx(2e9)
 
 
