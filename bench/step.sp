@@ -27,6 +27,18 @@ set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(in) v(out)
 
+* OUT1 and the bias lines of the top cell for scripts/step_edges.py. IBIAS is a port of
+* the cell, so it is probed on the deck's own node.
+set bias_lines = ( vbnc vbp vbpc vfn vfp vrn vrp )
+let ibias = v(ib)
+set columns = ( ibias )
+foreach line $bias_lines
+  let {$line} = v(xdut.{$line})
+  set columns = ( $columns {$line} )
+end
+let out1 = v(xdut.out1)
+wrdata step_edges.txt v(in) v(out) out1 $columns
+
 * edge and line ends
 let rise_edge = tl
 let fall_edge = 2*tl

@@ -136,6 +136,45 @@ ff_hot      51.6             51.9             114.3          110.6
 
 The hand-over is shorter than 2·Reff·CL at every corner. The ``step`` bench prints the full step's overshoot past its final value. At 600 pF it is at most 2.8 mV (ss_cold), and into 30 pF, from a second buffer on the same source, 151 to 154 mV at every corner, because the output outruns the turn-round at that load.
 
+Where the full step stops
+-------------------------
+
+The settling time of the 600 pF full step is close to t_stop + τ·ln(short/5 mV). Here t_stop is the instant at which the slewing edge stops, the short is how far the output then still has to go, and τ is the time constant of the tail that follows. A factor of 2 in the short moves the settling time by about τ·ln 2, so the ``step`` bench prints all three for each edge. The deck writes OUT, OUT1 and the bias lines to ``step_edges.txt``, and ``scripts/step_edges.py`` reads them:
+
+- t_stop is the first instant after the 90 % crossing at which the output's slope falls under 0.2 V/us, counted from the input edge. The output is resampled at 2 ns and the slope at each sample is taken between the means of the 20 ns on either side of it, which keeps single samples from deciding it.
+- The short is the final value (the output 2 ns before the next edge, as in the settling measure) minus the output at t_stop. It is positive on both edges when the edge stops before its level, and its margin to the band is 5 mV minus its magnitude.
+- τ is fitted to the log of the error on 20 ns means, from t_stop until the error falls to a tenth of the short. For a short under 0.5 mV, or one past the final value, no τ is printed and the script says why.
+- The drift is the peak-to-peak of OUT1-IN from 1 us after t_stop to the end of the line (``step_drift_mv`` is the worse edge), printed beside the instant at which OUT1 last crosses IN.
+- Each bias line's excursion is its largest departure from its level just before an edge, with its sign, over the worse edge. The lines are listed once in the deck, and the script takes every column that the file holds after OUT1.
+
+So far these have been run at tt alone (``signoff sim signoff/rakline.toml step --corner tt``, extracted leaves):
+
+=================================== ========== ==========
+Figure (600 pF, tt)                 Rise       Fall
+=================================== ========== ==========
+t_stop (us)                         0.776      0.718
+short (mV)                          13.8       18.6
+margin to the 5 mV band (mV)        -8.8       -13.6
+τ (us)                              1.46       1.46
+OUT1 last crosses IN (us)           0.827      0.768
+drift of OUT1-IN (mV)               0.76       1.15
+=================================== ========== ==========
+
+============ ==================
+Bias line    Excursion (mV)
+============ ==================
+IBIAS (VBN)  -10.0
+VBNC         91.4
+VBP          -14.4
+VBPC         -157.9
+VFN          -191.3
+VFP          27.8
+VRN          -164.6
+VRP          905.7
+============ ==================
+
+VRP rises by 0.91 V on the rising edge, and VFN and VRN fall by 0.19 and 0.16 V on the falling edge. The drift misses the project's own ``step_drift`` row (at most 0.5 mV at 600 pF), which is open in ``signoff/pending``. At 1 nF the edges stop 144 mV (rise) and 168 mV (fall) short, with τ of 1.90 and 1.81 us.
+
 Rest margins
 ------------
 

@@ -13,8 +13,10 @@ class WaveformError(Exception):
     pass
 
 
-def read_wrdata(path, columns=COLUMNS, least_rows=10):
-    """Return {column: array} from a file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, columns=COLUMNS, least_rows=10, more=False):
+    """Return {column: array} from a file written with wr_singlescale and wr_vecnames.
+
+    With more, the file may hold further columns after the given ones, and they are returned too."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such file")
@@ -23,8 +25,13 @@ def read_wrdata(path, columns=COLUMNS, least_rows=10):
         raise WaveformError(f"{path}: empty")
 
     header = [name.lower() for name in lines[0]]
-    if header != list(columns):
-        raise WaveformError(f"{path}: columns are {' '.join(lines[0])}, expected {' '.join(columns)}")
+    expected = list(columns)
+    if header[:len(expected)] != expected or (len(header) > len(expected) and not more):
+        wanted = " ".join(expected) + (" and more" if more else "")
+        raise WaveformError(f"{path}: columns are {' '.join(lines[0])}, expected {wanted}")
+    if len(set(header)) < len(header):
+        raise WaveformError(f"{path}: a column name repeats in {' '.join(lines[0])}")
+    columns = header
 
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
