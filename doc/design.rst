@@ -149,7 +149,61 @@ ff_hot      1 nF   300 uA sunk      20.8      -7.1    72     -1     2      66   
 
 At 3 uA the hand estimate reads 2 to 9 degrees above the measured lead (it takes N as exactly six, which was not measured at 3 uA), and the margin is 22 to 37 degrees at 30 pF and 51 to 74 degrees at 1 nF. The comparator lags most when sourcing near rest (28 to 37 degrees at tt and ff), and the front end most when sinking (11 to 21 degrees). At 300 uA the crossover moves to 17 to 31 MHz, the front end lags 71 to 85 degrees, and the measured lead falls below the estimate because the loop-stage resistors raise N at that current. Sourcing 300 uA, GN sits far above its rest level while GP hardly moves, so the floating control's NMOS is cut off and GN is fed through one fold path. The margin is negative at 300 uA at every corner and keeps falling to 1 mA (at ff_hot and 30 pF, -107 degrees sourced). The ``phase_margin`` row therefore stays in ``signoff/pending``. The current and voltage injections were ill-conditioned near the crossover (|Tv+Ti+2| under 5 % of the sum of the magnitudes) only at 1 mA sourced, at tt and ss_hot with 30 pF and at ss_cold with 1 nF, and the closed-loop step at that current failed there too. None of the row's four cases was ill-conditioned.
 
-The bench as described above was run at tt with ``signoff sim`` at both loads, and the other corners have not been run with it yet. The count agrees with the step in all twelve cases at both loads. The loop encircles -1 from 30 uA sunk into 30 pF and from 100 uA into 1 nF, and those steps ring by 1.2 mV (1 nF, 100 uA sunk) to 2.5 V (30 pF, 1 mA sourced) in their last microsecond. Every other case settles with less than a microvolt of ringing. The new 500 uA cases read -88.0 degrees sourced and -50.5 degrees sunk at 30 pF, and -45.0 and -27.9 degrees at 1 nF. Both loaded-step rows are missed at tt, with 5255 % of overshoot and 1086 mV of ringing at 30 pF and 42.2 % and 8.2 mV at 1 nF, each at 500 uA sourced. The 3 uA sunk step into 30 pF also overshoots by 18.7 % at a margin of 29.6 degrees, without ringing. Both rows stay in ``signoff/pending`` beside ``phase_margin``.
+The bench as described above was then run at every corner, one corner at a time, with ``signoff sim signoff/rakline.toml loop --corner C`` on 2026-12-24 at commit 9bf65e8, with every leaf extracted from its layout. The first table gives the margin in degrees and, in brackets, the frequency in MHz of the 0 dB crossing that sets it, for every load current. Every case of the third cut crosses 0 dB once.
+
+=========== ====== ========= ============== ============== ============== ============== ============== ==============
+Corner      Load   Current   3 uA           30 uA          100 uA         300 uA         500 uA         1000 uA
+=========== ====== ========= ============== ============== ============== ============== ============== ==============
+tt          30 pF  sourced   28 (6.5)       4 (14.9)       -24 (21.6)     -56 (25.2)     -88 (26.7)     -171 (28.5)
+tt          30 pF  sunk      30 (7.2)       -1 (16.3)      -20 (20.8)     -38 (23.5)     -50 (24.7)     -84 (26.5)
+ss_cold     30 pF  sourced   37 (4.8)       7 (12.7)       -35 (19.9)     -149 (23.8)    -95 (26.3)     18 (32.0)
+ss_cold     30 pF  sunk      35 (5.8)       4 (14.0)       -21 (19.0)     -46 (21.9)     -69 (23.1)     -120 (24.8)
+ss_hot      30 pF  sourced   33 (3.6)       17 (8.7)       -21 (14.9)     -83 (18.1)     -158 (19.8)    18 (24.2)
+ss_hot      30 pF  sunk      34 (4.0)       14 (9.6)       -13 (14.1)     -32 (16.5)     -48 (17.3)     -97 (18.6)
+ff_cold     30 pF  sourced   22 (8.5)       4 (17.8)       -22 (25.5)     -48 (30.0)     -73 (31.7)     -141 (33.8)
+ff_cold     30 pF  sunk      27 (9.2)       -0 (19.5)      -17 (24.5)     -32 (28.1)     -41 (29.6)     -61 (31.9)
+ff_hot      30 pF  sourced   25 (5.9)       14 (12.3)      -11 (18.5)     -32 (22.5)     -49 (23.8)     -107 (25.4)
+ff_hot      30 pF  sunk      30 (6.0)       11 (13.3)      -9 (17.9)      -23 (20.9)     -30 (22.0)     -45 (23.5)
+tt          1 nF   sourced   59 (5.7)       30 (13.1)      -13 (21.6)     -34 (26.4)     -45 (27.9)     -65 (29.6)
+tt          1 nF   sunk      58 (6.4)       21 (14.6)      -6 (20.3)      -22 (24.3)     -28 (25.9)     -39 (28.0)
+ss_cold     1 nF   sourced   71 (4.1)       37 (10.7)      -23 (20.6)     -67 (24.7)     -117 (26.4)    -142 (28.8)
+ss_cold     1 nF   sunk      66 (5.1)       33 (11.9)      -4 (18.3)      -26 (22.9)     -35 (24.4)     -49 (26.0)
+ss_hot      1 nF   sourced   74 (2.9)       50 (7.4)       -5 (14.5)      -38 (19.1)     -60 (20.4)     -116 (21.9)
+ss_hot      1 nF   sunk      71 (3.4)       45 (8.2)       13 (12.6)      -14 (16.9)     -22 (18.2)     -33 (19.6)
+ff_cold     1 nF   sourced   51 (7.5)       28 (15.8)      -10 (25.4)     -30 (31.3)     -40 (33.2)     -58 (35.2)
+ff_cold     1 nF   sunk      54 (8.2)       22 (17.5)      -1 (23.5)      -18 (28.7)     -24 (30.8)     -33 (33.7)
+ff_hot      1 nF   sourced   60 (5.0)       42 (10.7)      10 (17.0)      -17 (23.1)     -25 (25.0)     -36 (26.7)
+ff_hot      1 nF   sunk      64 (5.2)       37 (11.8)      13 (16.3)      -7 (20.8)      -13 (22.5)     -21 (24.7)
+=========== ====== ========= ============== ============== ============== ============== ============== ==============
+
+The second table gives the closed-loop 10 mV step of each case from the same runs, overshoot in percent and, after the slash, the ringing over the last microsecond in millivolts (0 where it is under 5 uV).
+
+=========== ====== ========= ============== ============== ============== ============== ============== ==============
+Corner      Load   Current   3 uA           30 uA          100 uA         300 uA         500 uA         1000 uA
+=========== ====== ========= ============== ============== ============== ============== ============== ==============
+tt          30 pF  sourced   0.3 / 0        4.0 / 0        706 / 140      2619 / 497     5255 / 1086    13069 / 2485
+tt          30 pF  sunk      18.7 / 0       74.9 / 15.57   607 / 116      1786 / 357     3206 / 643     6335 / 1354
+ss_cold     30 pF  sourced   0.1 / 0        5.2 / 0        580 / 119      3116 / 659     8889 / 1846    9565 / 2065
+ss_cold     30 pF  sunk      16.7 / 0       4.1 / 0        478 / 101      2489 / 535     4826 / 1054    9243 / 2080
+ss_hot      30 pF  sourced   7.4 / 0        4.8 / 0        606 / 123      2704 / 574     6186 / 1175    7702 / 1590
+ss_hot      30 pF  sunk      25.6 / 0       3.7 / 0        495 / 106      1727 / 378     3033 / 662     6048 / 1349
+ff_cold     30 pF  sourced   0.7 / 0        1.0 / 0        614 / 117      2302 / 429     4220 / 822     9368 / 1887
+ff_cold     30 pF  sunk      22.9 / 0       6.3 / 1.28     470 / 93.60    1390 / 277     2414 / 478     4784 / 868
+ff_hot      30 pF  sourced   1.9 / 0        2.2 / 0        540 / 107      2072 / 384     3951 / 735     8573 / 1608
+ff_hot      30 pF  sunk      30.1 / 0       2.5 / 0        437 / 87.03    1279 / 261     1978 / 392     3377 / 673
+tt          1 nF   sourced   0.0 / 0        0.0 / 0        8.8 / 1.71     27.6 / 5.28    42.2 / 8.18    75.8 / 13.35
+tt          1 nF   sunk      0.0 / 0        0.0 / 0        7.1 / 1.23     19.3 / 3.76    27.1 / 5.43    44.0 / 8.83
+ss_cold     1 nF   sourced   0.0 / 0        0.0 / 0        9.1 / 1.80     34.0 / 6.57    52.8 / 10.40   82.1 / 16.62
+ss_cold     1 nF   sunk      0.0 / 0        0.0 / 0        6.0 / 0.61     18.0 / 3.64    28.2 / 5.82    45.1 / 9.32
+ss_hot      1 nF   sourced   0.0 / 0        0.0 / 0        4.2 / 0.86     30.2 / 5.82    45.1 / 9.17    68.2 / 12.87
+ss_hot      1 nF   sunk      0.0 / 0        0.0 / 0        0.0 / 0        14.0 / 2.90    22.0 / 4.70    35.0 / 7.47
+ff_cold     1 nF   sourced   0.0 / 0        0.0 / 0        6.8 / 1.30     23.3 / 4.45    35.2 / 6.53    280 / 11.52
+ff_cold     1 nF   sunk      0.0 / 0        0.0 / 0        5.2 / 0.53     14.7 / 3.01    20.9 / 4.19    34.5 / 7.03
+ff_hot      1 nF   sourced   0.0 / 0        0.0 / 0        0.0 / 0        20.0 / 3.81    31.6 / 6.10    151 / 9.71
+ff_hot      1 nF   sunk      0.0 / 0        0.0 / 0        0.0 / 0        10.2 / 2.09    17.3 / 3.39    27.8 / 5.77
+=========== ====== ========= ============== ============== ============== ============== ============== ==============
+
+The loop encircles -1 from 30, 100 or 300 uA up at every corner and both loads, and the margin falls with the current. The crossover climbs from 2.9 to 9.2 MHz at 3 uA to 18.6 to 35.2 MHz at 1 mA. Both loaded-step rows are missed at every corner: the worst overshoot and ringing are 8889 % and 1846 mV at ss_cold and 30 pF (500 uA sourced), and 52.8 % and 10.4 mV at ss_cold and 1 nF. The 3 uA sunk step into 30 pF overshoots 16.7 to 30.1 % without ringing. The count agrees with the step in 115 of the 120 cases. Three cases that encircle at -1 to -5 degrees into 1 nF (100 uA, at ss_cold, ss_hot and ff_cold) ring by only 0.53 to 0.86 mV in their last microsecond, under the 1 mV that counts as ringing, and 1 mA sourced into 30 pF reads 18 degrees at ss_cold and ss_hot while its step cycles by 1.6 and 2.1 V, which is a large-signal cycle that the small-signal count does not see. ``loop_agreement`` is therefore missed at ss_cold, ss_hot and ff_cold. The injections are ill-conditioned near the crossing only at 500 uA or 1 mA sourced (tt, ss_cold and ss_hot). ``phase_margin``, ``load_step_overshoot``, ``load_step_ringing`` and ``loop_agreement`` stay in ``signoff/pending``. The designs that were tried on the loop are in the Rakline design failures note, section Fourth cut: Cf into the summing mirror.
 
 The buffer is stable in the time domain at every corner all the same. No ``static`` or ``transitions`` line cycles, the held-line ripple is at most 0.27 mV, and the 20 mV steps overshoot at most 10.7 %. A transient passes through the high-current state in tens of nanoseconds, and the Miller integrator limits how far GP and GN wind up.
 
@@ -184,33 +238,40 @@ The settling time of the 600 pF full step is close to t_stop + τ·ln(short/5 mV
 - The drift is the peak-to-peak of OUT1-IN from 1 us after t_stop to the end of the line (``step_drift_mv`` is the worse edge), printed beside the instant at which OUT1 last crosses IN.
 - Each bias line's excursion is its largest departure from its level just before an edge, with its sign, over the worse edge. The lines are listed once in the deck, and the script takes every column that the file holds after OUT1.
 
-So far these have been run at tt alone (``signoff sim signoff/rakline.toml step --corner tt``, extracted leaves):
+These were run at every corner with ``signoff sim signoff/rakline.toml step --corner C`` on 2026-12-24 at commit 9bf65e8, with every leaf extracted from its layout. Each bias line's excursion is given for the worse edge, with its sign. n.f. marks a τ that was not fitted, because the ss_cold fall ends 0.14 mV past its level.
 
-=================================== ========== ==========
-Figure (600 pF, tt)                 Rise       Fall
-=================================== ========== ==========
-t_stop (us)                         0.776      0.718
-short (mV)                          13.8       18.6
-margin to the 5 mV band (mV)        -8.8       -13.6
-τ (us)                              1.46       1.46
-OUT1 last crosses IN (us)           0.827      0.768
-drift of OUT1-IN (mV)               0.76       1.15
-=================================== ========== ==========
+=========================== =============== =============== =============== =============== ===============
+Figure (600 pF)             tt              ss_cold         ss_hot          ff_cold         ff_hot
+=========================== =============== =============== =============== =============== ===============
+t_stop, rise / fall (us)    0.78 / 0.72     0.79 / 0.72     0.97 / 0.89     0.63 / 0.61     0.80 / 0.75
+short, rise / fall (mV)     13.8 / 18.6     11.8 / -0.1     53.1 / 65.1     55.1 / 48.0     37.1 / 79.2
+τ, rise / fall (us)         1.46 / 1.46     1.51 / n.f.     1.52 / 1.49     1.20 / 1.22     1.33 / 1.24
+OUT1 last crosses IN (us)   0.83 / 0.77     0.83 / 0.45     1.02 / 0.94     0.65 / 0.63     0.84 / 0.78
+drift, rise / fall (mV)     0.76 / 1.15     0.41 / 2.84     1.94 / 2.40     3.48 / 3.28     2.68 / 4.96
+VRP (mV)                    906             1072            860             678             702
+VRN (mV)                    -165            -264            -101            -101            -79
+VFN (mV)                    -191            -308            -119            -115            -91
+VBPC (mV)                   -158            -127            -142            -170            -188
+VBNC (mV)                   91              77              79              103             105
+=========================== =============== =============== =============== =============== ===============
 
-============ ==================
-Bias line    Excursion (mV)
-============ ==================
-IBIAS (VBN)  -10.0
-VBNC         91.4
-VBP          -14.4
-VBPC         -157.9
-VFN          -191.3
-VFP          27.8
-VRN          -164.6
-VRP          905.7
-============ ==================
+The shorts are 11.8 to 79.2 mV on the edges that stop before their level, against the 2 mV that the plan aims for, and τ is 1.2 to 1.5 us. OUT1 last crosses IN 0.45 to 1.02 us after the edge, before every drift window starts. VRP rises by 0.68 to 1.07 V, and VFN and VRN fall by up to 0.31 and 0.26 V (ss_cold). The drift of OUT1-IN misses the project's own ``step_drift`` row (at most 0.5 mV at 600 pF) at every corner, 1.15 mV at tt and 4.96 mV at ff_hot, and the row is open in ``signoff/pending``. At 1 nF the edges stop 142 to 228 mV short, with τ of 1.59 to 2.02 us. The rest loads that cause the kick, and the cross-gated loads that were tried on them, are in the Rakline design failures note, section Bias lines kicked by the full step.
 
-VRP rises by 0.91 V on the rising edge, and VFN and VRN fall by 0.19 and 0.16 V on the falling edge. The drift misses the project's own ``step_drift`` row (at most 0.5 mV at 600 pF), which is open in ``signoff/pending``. At 1 nF the edges stop 144 mV (rise) and 168 mV (fall) short, with τ of 1.90 and 1.81 us.
+Slew with Cf
+------------
+
+The fourth-cut designs of the Rakline design failures note (section Fourth cut: Cf into the summing mirror) add Cf from INN into ``ba``. The figures below come from the exploratory runs described there (extracted leaves of this commit with the tried capacitors written into the netlists, outside signoff), and from one exploratory block run. None of them is a ``signoff`` run.
+
+Hand estimate of the crossover. Where the gain A from VGP or VGN to OUT1 is large enough that A·Cf is much larger than Cc, the loop is gm/(s·Cf), with gm the transconductance of one input pair (each pair's output reaches GN or GP through its own fold and the summing mirror). At 1 uA per device in weak inversion, gm = I/(n·Ut) with n about 1.4 is about 28 uS at 27 °C and 33 uS at -20 °C, so Cf of 300 fF gives 14.6 and 17.4 MHz. With Cc of 200 fF (design 4) the crossover at 300 uA sourced is 8.3 MHz at ss_cold and 13.3 MHz at ff_cold, and 9.4 and 15.3 MHz at 500 uA sourced, under the estimate, as gm·A/(s·(Cc + A·Cf)) gives where A·Cf is not yet much larger than Cc. At 3 uA A is small, and the same design crosses at 1.9 to 3.4 MHz.
+
+Slew budget at ss_hot and 3.0 V:
+
+- Block run of ``input_stage`` and ``bias`` alone (ss_hot, 3.0 V), with GN held at 1.0 V by a source, GP free and INP swept from 0.5 V below INN to 0.5 V above it: the current that the front end pushes into GN spans -3.48 to +2.58 uA. With GN held at 0.7 or 1.3 V the span is -3.07 to +3.02 uA and -3.59 to +2.48 uA.
+- Full steps into 600 pF with Cf: the rising edge slews at 2.74 to 3.00 V/us, so Cf carries 0.71 to 1.10 uA, a third to a half of what the front end gives in the block run. Splitting Cf between ``ba`` and ``fa`` leaves the rate where it was.
+- Cc: a gate line that swings 2 V through 128 fF holds 256 fC, about 0.1 us of the front end's 2.5 uA. That delays the edge but does not set the rate in the middle of it.
+- Without Cf the third cut slews at 3.74 and 4.01 V/us at ss_hot, set by the comparators' mirrored current.
+
+So the front end's own current does not explain the bound, and the rest of its current goes elsewhere during the edge. Candidates are the rest loads and the floating control at GN's and GP's slewing levels, which the runs did not separate. A slew of 3 V/us with margin (3.6 V/us, say) and Cf of 300 fF needs about 1.1 uA in Cf, so either that share must grow (an adaptive tail, or rest loads that carry no current while the gates slew) or Cf must shrink, which raises the crossover at 300 and 500 uA back towards the third cut's. No design with a Cc above the third cut's 32 fF was kept, as the plan's design review asks (R42).
 
 Rest margins
 ------------

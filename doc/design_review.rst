@@ -9,6 +9,8 @@ The second cut was then simulated on its extracted leaves by a reviewer with no 
 
 The last column says what has been run. For R1 to R18 a figure there comes from ``signoff run signoff/rakline.toml`` on 2026-12-24 on the second cut, and for R19 to R33 from the same command on the third cut (commit 681e148), in both cases with every leaf extracted from its layout, unless the entry says otherwise.
 
+The third cut was then probed on copies with single changes, and a revised plan was reviewed by one more reviewer with no part in it and run on the third cut's schematics. Their findings are R34 to R47, taken from the design review of the plan (section Review of the third cut). For them a figure comes from ``signoff sim signoff/rakline.toml BENCH --corner C``, run on 2026-12-24 and 2026-12-25 at commit 9bf65e8 for the ``loop`` and ``step`` benches at all five corners, with every leaf extracted from its layout, or, where the entry says so, from the exploratory runs of the fourth-cut designs that the Rakline design failures note describes (section Fourth cut: Cf into the summing mirror). Those runs are not ``signoff`` runs, and none of their designs is drawn. The third cut is still the circuit of this repository.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 25 16 16
@@ -229,3 +231,87 @@ The last column says what has been run. For R1 to R18 a figure there comes from 
      - Reff of about 1.6 kohm at ss_hot is allowed, and the budget was rewritten.
      - ``step`` at ss_hot
      - Run. 4.47 and 4.65 us at ss_hot with Reff of about 2.1 kohm at tt, because the Miller integrator drives OUT1 past IN during the approach.
+   * - R34
+     - The ``loop`` bench's phase branch followed the sign of its first point. Probe variants whose phase at 10 kHz sat near ±180 degrees printed margins such as 222 degrees while their closed-loop steps rang.
+     - serious
+     - The sweep starts at 1 Hz, where the rest loads' finite DC gain holds the phase near 0. A case whose first point lies more than 45 degrees from 0 fails, and the phase is unwrapped from there.
+     - ``loop``, ``tests/test_loop_margin.py``
+     - Run at every corner and both loads: the phase at 1 Hz lies within 0.30 degrees of 0 in all 120 cases. The tests read 45 degrees for one crossing at -135 degrees, and the same from first points shifted by -360 and +360 degrees, fail a first point far from 0, and fail a sweep that starts at 10 kHz.
+   * - R35
+     - The crossover climbs with the output current, and the loop rings under a steady load: ``phase_margin`` is -149 degrees at ss_cold (300 uA sourced, 30 pF).
+     - serious
+     - Cf from INN into ``ba``, so that the gain from the front end's current to OUT1 is set by Cf.
+     - ``loop`` at every corner, rows ``load_step_overshoot`` and ``load_step_ringing``
+     - Open. The third cut's figures stand (-149.3 degrees, ss_cold). Nine designs with Cf were run on the extracted leaves outside signoff. With Cc of 160 or 200 fF the crossover stays between 4.3 and 17.7 MHz from 30 to 500 uA and no loaded step from 3 to 500 uA rings at ss_cold or ff_cold, but those two designs slew at 2.74 and 2.79 V/us at ss_hot and settle in 5.25 to 5.52 us, and every design with Cf reads 3.00 V/us or less on at least one edge at ss_hot, so none was kept. Rows listed in ``signoff/pending``.
+   * - R36
+     - The full step kicks the bias lines, because the rest loads pass several microamperes into 0.25 uA diode lines.
+     - serious
+     - Return the rest loads to nodes that can take their current, or limit it, and keep VFN off a disturbed line.
+     - ``step`` (bias-line excursions), row ``step_drift``
+     - Open. Run at every corner: VRP rises 678 to 1072 mV and the drift of OUT1-IN is 1.15 (tt) to 4.96 mV (ff_hot) against 0.5 mV. Gating each rest load from the other class-AB node (exploratory) cut VRP's excursion to -77 mV and the drift to 0.14 mV at ss_hot, but lowered the 3 uA margins and raised the rail steps' overshoot, so it was not kept. Row listed.
+   * - R37
+     - The settling figure turns on where the slewing edge stops.
+     - serious
+     - ``step`` prints t_stop, the short and τ per edge, with the short's margin to the 5 mV band.
+     - ``step``
+     - Run at every corner (design note, section Where the full step stops). At 600 pF the short is 11.8 to 79.2 mV on the edges that stop short, against the aim of 2 mV, and the ss_cold fall ends 0.14 mV past its level.
+   * - R38
+     - The model misses where each edge stops.
+     - serious
+     - Fit each comparator's current from a block run with GP and GN forced, and print t_stop, the short and τ of model and transistors side by side.
+     - ``model``
+     - Not run in this change. ``model_settling`` stays listed.
+   * - R39
+     - The quiescent current has about 1.2 uA of room in the worst mismatch sample.
+     - moderate
+     - The state near rest is mended by sizing, not by idle current.
+     - ``offset``, ``idle``
+     - No change to the circuit, so the figures stand (17.5 uA at tt, at most 18.9 uA over the 30 samples).
+   * - R40
+     - A voltage injection alone at INN moves OUT1's largest load out of the measured loop.
+     - moderate
+     - The bench injects voltage and current in turn, and each margin is checked against the closed-loop step at the same bias.
+     - ``loop``, row ``loop_agreement``
+     - Run at every corner. The count and the step agree in 115 of 120 cases. Three cases that encircle at -1 to -5 degrees ring by only 0.53 to 0.86 mV in their last microsecond, and 1 mA sourced into 30 pF reads 18 degrees at ss_cold and ss_hot while its step cycles by 1.6 to 2.1 V. Row listed.
+   * - R41
+     - The model's agreement is most sensitive at the short that the plan aimed for.
+     - serious
+     - Aim for a short of 2 mV or less on both edges, and print each short's margin to the band.
+     - ``step``, ``model``
+     - The margins are printed at every corner. The aim is not reached (see R37), and the model was not run in this change.
+   * - R42
+     - The slew budget named a bound that does not bind.
+     - serious
+     - Budget the slew from runs at ss_hot and 3.0 V, and keep no larger Cc unless ss_hot reads at least 3 V/us on both edges with margin.
+     - ``step`` at ss_hot
+     - Run in exploratory decks (design note, section Slew with Cf). With Cf the 600 pF rise at ss_hot reads 2.74 to 3.00 V/us, and Cf times that rate is 0.71 to 1.10 uA whether Cf goes to ``ba`` alone or is split between ``ba`` and ``fa``. No design with a Cc above 32 fF was kept.
+   * - R43
+     - The drift window held the comparators' turn-round.
+     - moderate
+     - Read the drift from 1 us after t_stop to the line's end at 600 pF, and print the last crossing of OUT1 and IN beside it.
+     - ``step``, row ``step_drift``
+     - Run at every corner: OUT1 last crosses IN 0.45 to 1.02 us after the edge at 600 pF, before every drift window starts.
+   * - R44
+     - The linear tail starts above the load currents that were checked.
+     - moderate
+     - The ``loop`` bench adds 500 uA, and the loaded-step rows run from 3 to 500 uA.
+     - ``loop``
+     - Run at every corner. The third cut's 500 uA margins are -13 to -158 degrees.
+   * - R45
+     - 180 degrees plus the worst phase at a crossing misjudges a loop with several crossings.
+     - serious
+     - Stability by the Nyquist count on the fixed branch, the margin as the smallest distance from -180 degrees at any crossing, negative when the loop encircles.
+     - ``loop``, ``tests/test_loop_margin.py``
+     - Run. The tests read about 1 degree and stable for crossings at -135, -181 and -213 degrees, and a negative margin for a loop that crosses -180 degrees above 0 dB.
+   * - R46
+     - Cf opens a high-frequency path that lifts the loop back to 0 dB at 3 uA sourced.
+     - serious
+     - Find the path node by node and cut it.
+     - ``loop`` at 3 and 30 uA
+     - Not found on the extracted leaves. In the exploratory runs every design with Cf that was run at 3 uA and 30 uA crossed 0 dB once there at ss_cold and ff_cold (1.9 to 16.0 MHz), with no second crossing near 40 to 55 MHz, so the bump of the schematic probe was not seen on the extracted leaves. Not run at tt, ss_hot or ff_hot.
+   * - R47
+     - A larger comparator Miller capacitor overshoots the 3 uA sunk step.
+     - moderate
+     - Choose Cc from the slew budget and the loaded steps together.
+     - ``loop`` steps, ``small``
+     - Open. With Cf the 3 uA sunk step into 30 pF overshoots 5.4 and 16.6 % with Cc of 32 fF (ss_cold and ff_cold), 27 to 32 % with 128 fF and 35 to 39 % with 200 fF, and with Cc of 128 fF or more the 20 mV steps of ``small`` overshoot 16.6 to 24.1 % at mid-scale (8.0 % with 32 fF). The third cut reads 16.7 to 30.1 % on the 3 uA sunk step at its own five corners.

@@ -182,3 +182,75 @@ Open: steps near the rails
 --------------------------
 
 With the 32 fF Miller capacitors the 20 mV steps near the rails overshoot by up to 24.6 % (``signoff run``, ff_hot), while the mid-scale steps stay under 10.7 %. Near a rail only one input pair conducts, so the front end's transconductance halves and the loop crosses lower, closer to the Rc zero. Designs 1 and 3 met the rails at ss_cold (3.8 and 7.5 %) but cycled on the ``static`` line, and designs 4 to 7 traded the line for the rails. With the second cut's three Miller-capacitor settings these are the attempts recorded on the row, which stays in ``signoff/pending``. A front end whose transconductance stays constant over the input range (the tail of a cut-off pair steered into the other pair) is the next thing to try, and it changes the structure, so it needs its own review.
+
+Fourth cut: Cf into the summing mirror
+--------------------------------------
+
+The revised plan gives the loop a feedback capacitor Cf from INN into ``ba``, inside ``input_stage``, so that the gain from the front end's current to OUT1 is set by Cf, and asks for the comparator Miller capacitors Cc to be chosen from the slew budget and the loaded steps together. None of the designs below is drawn, and none was kept, so the third cut is still the circuit of this repository.
+
+How they were run. Each design was added to the third cut's extracted leaves (the cells that ``signoff sim`` extracted from this commit's layout), as kit MIM capacitors and poly resistors written into the extracted netlists, and run outside signoff through the project's own ``loop``, ``small`` and ``step`` decks with the kit's corner models and signoff's ngspice settings, one ngspice thread per run. The margins and loaded steps were read with the functions of ``scripts/loop_margin.py``, and the full step with ``scripts/step_edges.py``. Run unchanged, these decks gave the third cut the same figures as ``signoff sim`` (ss_cold, 30 pF: 36.6, 35.4, -149.3 and -45.6 degrees; ss_hot, 600 pF: 4.47 and 4.65 us, 3.74 and 4.01 V/us). Only the corners and loads named in the tables were run, and 1 nF was not run on any of these designs.
+
+The first table is the loop at 30 pF, margins sourced / sunk in degrees, and the worst closed-loop 10 mV step over 3, 30, 100, 300 and 500 uA both ways, overshoot in percent / ringing over the last microsecond in mV (0 where under 0.05 mV).
+
+==== ============================================ =============== =============== =============== =============== =============== ===============
+#    Design                                       3 uA, ss_cold   3 uA, ff_cold   300 uA,         300 uA,         Loaded steps,   Loaded steps,
+                                                  (deg)           (deg)           ss_cold (deg)   ff_cold (deg)   ss_cold         ff_cold
+==== ============================================ =============== =============== =============== =============== =============== ===============
+0    third cut (kept, for reference)              37 / 35         22 / 27         -149 / -46      -48 / -32       8889 / 1846     4220 / 822
+1    Cf 300 fF into ``ba``, Cc 128 fF (the plan's 45 / 49         40 / 44         90 / 60         55 / 29         1502 / 258      1227 / 214
+     probe)
+2    1 with Cc 32 fF (the third cut's)            69 / 76         47 / 56         -154 / -105     -66 / -54       6674 / 883      5281 / 909
+3    1 with 5 kohm in series with Cf              45 / 50         40 / 45         76 / 12         19 / 11         1957 / 356      1509 / 260
+4    1 with Cc 200 fF                             37 / 40         34 / 38         72 / 56         51 / 31         35.3 / 0        38.8 / 0
+5    Cf 400 fF, Cc 160 fF, loop-stage resistors   44 / 48         39 / 44         92 / 65         66 / 39         29.3 / 0        34.5 / 0
+     13.5 um
+6    Cf 236 fF, Cc 32 fF push and 160 fF pull,    54 / 46         40 / 45         -43 / 69        -16 / 37        5733 / 1071     3373 / 608
+     loop-stage resistors 13.5 and 6.75 um, 400
+     fF on GP and 100 fF on GN
+7    1 with Cf split, 150 fF into ``ba`` and 150  42 / 45         37 / 42         63 / 50         41 / 24         28.9 / 0        32.9 / 0
+     fF into ``fa``
+8    4 with Cf split, 150 fF into ``ba`` and 150  34 / 38         32 / 36         52 / 44         38 / 24         37.2 / 0        39.8 / 0
+     fF into ``fa``
+9    5 with Cf split, 200 fF into ``ba`` and 200  40 / 44         37 / 41         65 / 51         47 / 30         31.7 / 0        35.7 / 0
+     fF into ``fa``
+10   third cut with cross-gated rest loads        31 / 33         17 / 24         -159 / -48      -72 / -37       10512 / 2495    16116 / 3207
+11   1 with cross-gated rest loads                42 / 48         38 / 44         85 / 56         45 / 18         1222 / 224      1411 / 255
+==== ============================================ =============== =============== =============== =============== =============== ===============
+
+The second table is the 20 mV steps of ``small`` into 30 pF (mid-scale, and the worse of the four steps near the rails) and the full step into 600 pF at ss_hot, with the drift of OUT1-IN that the project's own ``step_drift`` row reads.
+
+==== =============== =============== =============== =============== ===============
+#    20 mV,          Rails,          600 pF settle,  600 pF slew,    Drift,
+     ss_cold /       ss_cold /       ss_hot, rise /  ss_hot, rise /  ss_hot (mV)
+     ff_cold (%)     ff_cold (%)     fall (us)       fall (V/us)
+==== =============== =============== =============== =============== ===============
+0    8.2 / 0.0       19.3 / 5.6      4.47 / 4.65     3.74 / 4.01     2.40
+1    17.9 / 16.6     32.5 / 32.2     4.34 / 4.14     2.94 / 3.05     13.20
+2    8.0 / 0.0       14.4 / 1.3      5.29 / 5.55     3.00 / 3.17     3.51
+3    17.8 / 16.6     32.8 / 32.1     4.31 / 4.12     2.93 / 3.05     12.41
+4    24.1 / 22.0     60.8 / 46.0     5.52 / 5.50     2.79 / 2.87     1.47
+5    20.9 / 19.2     46.6 / 36.4     5.25 / 5.28     2.74 / 2.85     0.95
+6    22.6 / 20.9     43.1 / 38.2     5.60 / 5.75     3.00 / 2.66     1.13
+7    18.2 / 16.7     33.1 / 34.0     4.53 / 4.11     2.94 / 3.05     11.71
+8    24.4 / 22.4     61.4 / 46.2     5.57 / 5.49     2.77 / 2.87     1.67
+9    21.4 / 19.6     47.7 / 34.2     5.35 / 5.26     2.74 / 2.85     1.03
+10   13.3 / 10.6     31.1 / 17.5     2.55 / 3.65     3.78 / 4.14     0.14
+11   40.6 / 25.5     52.2 / 39.1     5.41 / 5.64     3.08 / 3.28     1.31
+==== =============== =============== =============== =============== ===============
+
+What they show.
+
+- The loop. With Cc of 160 or 200 fF (designs 4, 5, 8 and 9), Cf holds the crossover between 4.3 and 17.7 MHz from 30 to 500 uA at ss_cold and ff_cold, where the third cut reaches 22 to 32 MHz at 300 and 500 uA, and those designs and design 7 (20.6 MHz at most) ring at no load current from 3 to 500 uA. With Cc of 128 fF and all of Cf into ``ba`` (designs 1, 3 and 11), 500 uA still rings. With Cc of 32 fF (design 2) 100 uA and up still ring. A hand reading: above the Rc zero the output path from VGP to OUT1 has a flat gain A = gm·Rc that grows with the output current, the comparator with Cc is an integrator 1/(s·Cc), and the Cf path returns sCf·OUT1 to the same node. The loop through Cf alone then has the flat gain A·Cf/Cc, and the outer loop is gm_in·A/(s·(Cc + A·Cf)), which tends to gm_in/(s·Cf) only where A·Cf is much larger than Cc. A flat inner loop gain of several crosses 0 dB wherever the next poles put it, which is what design 2 does at 30 to 40 MHz, so Cc must stay near Cf or above, and that costs the 3 uA margin (34 to 49 degrees) and the 3 uA steps (next point).
+- The 3 uA sunk step (R47 of the plan's design review). With Cc of 128 fF or more, the 3 uA sunk step into 30 pF overshoots 26.8 to 39.8 %, and in designs 1, 3 to 5 and 7 to 9 the 20 mV steps of ``small`` overshoot 16.6 to 24.4 % at mid-scale and 32.1 to 61.4 % near the rails (design 11, 40.6 and 52.2 %), against 8.2 and 19.3 % for the third cut at ss_cold. The overshoot rows at 30 pF, met by the third cut, would be lost.
+- Slew (R42). Designs 1 to 9 slew at 3.00 V/us or less on at least one edge at ss_hot (2.66 to 3.00 V/us), and design 11 at 3.08 V/us, against 3.74 V/us for the third cut. In designs 1 to 9 Cf times the rising rate is 0.71 to 1.10 uA, and splitting Cf between ``ba`` and ``fa`` (designs 7 to 9), which gives each pair's fold its own share, left the rate where it was, so the bound is not one pair's half tail. The Slew with Cf section of the design note has the budget.
+- Settling. Designs 2, 4 to 6, 8, 9 and 11 settle the 600 pF step in 5.25 to 5.75 us at ss_hot. Designs 1, 3 and 7 settle in time, but OUT1-IN drifts by 11.7 to 13.2 mV after the falling edge, and their edges end 1.2 to 16.4 mV past their level. The cause of that drift was not traced.
+- 5 kohm in series with Cf (design 3), the plan's cure for a bump near 50 MHz, lowered the 300 uA margins to 12 and 11 degrees sunk (ss_cold, ff_cold) and to 19 degrees sourced at ff_cold, and left the rest about where design 1 had it. None of designs 1 to 9 crossed 0 dB more than once at 3 or 30 uA at ss_cold or ff_cold, so the bump was not seen on the extracted leaves.
+
+The rows ``phase_margin``, ``load_step_overshoot``, ``load_step_ringing`` and ``loop_agreement`` stay in ``signoff/pending`` with the third cut's figures, after these attempts and those of the earlier sections. The next step is a front end whose large-signal current grows with the input difference (an adaptive tail), so that Cf and a Cc near Cf no longer bound the slew, and a Cc that falls at small output currents. Both change the structure, so they need their own review first.
+
+Bias lines kicked by the full step
+----------------------------------
+
+The rest loads pass several microamperes between GP or GN and their rest lines VRP and VRN, which are diode lines of 0.25 uA. During the full step GP and GN swing by volts, and at 600 pF VRP rises by 0.68 to 1.07 V and VRN and VFN fall by up to 0.26 and 0.31 V (``signoff sim`` at every corner, design note, section Where the full step stops). They recover with a τ of about 2 us, and OUT1-IN drifts by 1.15 mV (tt) to 4.96 mV (ff_hot) after the edge, against the project's own ``step_drift`` row of 0.5 mV.
+
+Each diode can take current in one direction only: VRP's PMOS diode pulls up and its 0.25 uA sink cannot pull down, and VRN's NMOS diode the other way. Designs 10 and 11 above gate each rest load from the other class-AB node instead of a rail (the PMOS loads on GP from GN, the NMOS loads on GN from GP). GP and GN move together, so a load is cut off exactly when it would push current against its diode. Run as above, design 10 cut VRP's excursion to -77 mV at ss_hot (-111 mV at tt) and the drift to 0.14 mV at ss_hot and 0.04 mV at tt. It was not kept, because in the same runs its 20 mV step at ff_hot overshot 15.3 % (the ``overshoot`` row allows 15 %), the steps near the rails rose to 31.1 % at ss_cold, the 3 uA margins at ff_cold fell to 17 and 24 degrees, and the drift at ff_cold and ff_hot stayed at 1.27 and 0.66 mV. With Cf (design 11) the drift was 1.31 mV at ss_hot. Designs 4 and 5, whose edges end past their level, read 0.95 to 1.47 mV. ``step_drift`` stays in ``signoff/pending``. Limiting each load's current instead of gating it, and a VFN stack that does not stand on VRN, are what is left to try.

@@ -48,7 +48,16 @@ Every figure below comes from the release run `signoff run signoff/rakline.toml 
 | settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 7.25 us | 7.96 us (ss_hot) | missed |
 | iq_stretch (stretch) | at most 10 uA | 17.5 uA | | missed |
 
-At 3 uA of load current the loop has 22 to 37° of phase margin at 30 pF and 51 to 74° at 1 nF, but it is negative at 300 uA at every corner, so the locked `phase_margin` row is missed. The buffer is stable in the time domain at every corner: no `static` or `transitions` line cycles and the held lines ripple by at most 0.27 mV. Every row at every corner is in the datasheet and the design note, the attempts behind the open rows in the design failures note and the model note, and `signoff/pending` lists each open item with its best figure and reason.
+At 3 uA of load current the loop has 22 to 37° of phase margin at 30 pF and 51 to 74° at 1 nF, but it is negative at 300 uA at every corner, so the locked `phase_margin` row is missed. Without a DC load the buffer is stable in the time domain at every corner: no `static` or `transitions` line cycles and the held lines ripple by at most 0.27 mV. With a steady load current it is not. The project's own rows added after the release run were run with `signoff sim signoff/rakline.toml BENCH --corner C` at every corner on 2026-12-24 at commit 9bf65e8, on the extracted leaves, and all four are missed:
+
+| Row (our own) | Limit | tt | Worst corner |
+|---|---|---|---|
+| load_step_overshoot, 10 mV steps with 3 to 500 uA of DC load, 30 pF and 1 nF | at most 15 % | 5255 % | 8889 % (ss_cold, 30 pF, 500 uA sourced) |
+| load_step_ringing, the same steps, last microsecond | at most 1 mV | 1086 mV | 1846 mV (ss_cold, 30 pF, 500 uA sourced) |
+| loop_agreement, Nyquist count against the step, 3 uA to 1 mA | no case | 0 | 1 case (ss_cold, ss_hot, ff_cold) |
+| step_drift, OUT1-IN after the 600 pF full step | at most 0.5 mV | 1.15 mV | 4.96 mV (ff_hot) |
+
+So the buffer should not drive a column that carries a steady current of 30 uA or more until the loop is mended. The designs tried on it so far, none of them kept, are in the design failures note (section Fourth cut: Cf into the summing mirror). Every row at every corner is in the datasheet and the design note, the attempts behind the open rows in the design failures note and the model note, and `signoff/pending` lists each open item with its best figure and reason.
 
 ## Release run
 
