@@ -260,7 +260,7 @@ The shorts are 11.8 to 79.2 mV on the edges that stop before their level, agains
 Slew with Cf
 ------------
 
-The fourth-cut designs of the Rakline design failures note (section Fourth cut: Cf into the summing mirror) add Cf from INN into ``ba``. The figures below come from the exploratory runs described there (extracted leaves of this commit with the tried capacitors written into the netlists, outside signoff), and from one exploratory block run. None of them is a ``signoff`` run.
+The fourth-cut designs of the Rakline design failures note (section Fourth cut: Cf into the summing mirror) add Cf from INN into ``ba``. The figures below come from the exploratory runs described there (extracted leaves of this commit with the tried capacitors written into the netlists, outside signoff), and from an exploratory block run and two diagnostic runs described below. None of them is a ``signoff`` run.
 
 Hand estimate of the crossover. Where the gain A from VGP or VGN to OUT1 is large enough that A·Cf is much larger than Cc, the loop is gm/(s·Cf), with gm the transconductance of one input pair (each pair's output reaches GN or GP through its own fold and the summing mirror). At 1 uA per device in weak inversion, gm = I/(n·Ut) with n about 1.4 is about 28 uS at 27 °C and 33 uS at -20 °C, so Cf of 300 fF gives 14.6 and 17.4 MHz. With Cc of 200 fF (design 4) the crossover at 300 uA sourced is 8.3 MHz at ss_cold and 13.3 MHz at ff_cold, and 9.4 and 15.3 MHz at 500 uA sourced, under the estimate, as gm·A/(s·(Cc + A·Cf)) gives where A·Cf is not yet much larger than Cc. At 3 uA A is small, and the same design crosses at 1.9 to 3.4 MHz.
 
@@ -271,7 +271,12 @@ Slew budget at ss_hot and 3.0 V:
 - Cc: a gate line that swings 2 V through 128 fF holds 256 fC, about 0.1 us of the front end's 2.5 uA. That delays the edge but does not set the rate in the middle of it.
 - Without Cf the third cut slews at 3.74 and 4.01 V/us at ss_hot, set by the comparators' mirrored current.
 
-So the front end's own current does not explain the bound, and the rest of its current goes elsewhere during the edge. Candidates are the rest loads and the floating control at GN's and GP's slewing levels, which the runs did not separate. A slew of 3 V/us with margin (3.6 V/us, say) and Cf of 300 fF needs about 1.1 uA in Cf, so either that share must grow (an adaptive tail, or rest loads that carry no current while the gates slew) or Cf must shrink, which raises the crossover at 300 and 500 uA back towards the third cut's. No design with a Cc above the third cut's 32 fF was kept, as the plan's design review asks (R42).
+So the front end's own current does not explain the bound. Two more exploratory runs at ss_hot locate it:
+
+- With the rest loads cut off (their gates tied to the far rail, a diagnostic and not a design), design 1 slews at 3.10 and 3.33 V/us and design 2 at 3.27 and 3.51 V/us, against 2.94 and 3.05, and 3.00 and 3.17 V/us with the loads. The loads take some of the front end's current while GN and GP are far from rest, but not most of it.
+- The gate nodes during the rising edge: in the third cut GN reaches 2.90 V (VDD is 3.0 V) 0.3 us after the input edge and VGP falls to its slewing level of 0.76 V, so the comparator's full current drives the output for the whole edge. In design 1 GN climbs at 1.6 to 3.9 V/us (1.05, 1.82, 2.14 and 2.53 V at 0.1, 0.3, 0.5 and 0.7 us) and VGP only reaches 0.83 V at 0.9 us, as the edge ends. OUT1 jumps ahead of OUT through Rc (1.56 V at 0.3 us, when OUT is at 0.39 V), so Cf draws its current early, and Cc, with GN rising while VGP falls, takes about Cc·4 V of charge.
+
+So with Cf the output current builds up over most of the edge instead of in its first 0.3 us, and the 10 to 90 % rate falls. The rate is then set by the front end's current against the charge of Cc and Cf, spread over the edge, and not by the comparators' full current. A slew of 3 V/us with margin (3.6 V/us, say) and Cf of 300 fF needs about 1.1 uA in Cf, so either that share must grow (an adaptive tail, or rest loads that carry no current while the gates slew) or Cf must shrink, which raises the crossover at 300 and 500 uA back towards the third cut's. No design with a Cc above the third cut's 32 fF was kept, as the plan's design review asks (R42).
 
 Rest margins
 ------------

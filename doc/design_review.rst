@@ -248,7 +248,7 @@ The third cut was then probed on copies with single changes, and a revised plan 
      - serious
      - Return the rest loads to nodes that can take their current, or limit it, and keep VFN off a disturbed line.
      - ``step`` (bias-line excursions), row ``step_drift``
-     - Open. Run at every corner: VRP rises 678 to 1072 mV and the drift of OUT1-IN is 1.15 (tt) to 4.96 mV (ff_hot) against 0.5 mV. Gating each rest load from the other class-AB node (exploratory) cut VRP's excursion to -77 mV and the drift to 0.14 mV at ss_hot, but lowered the 3 uA margins and raised the rail steps' overshoot, so it was not kept. Row listed.
+     - Open. Run at every corner: VRP rises 678 to 1072 mV and the drift of OUT1-IN is 1.15 (tt) to 4.96 mV (ff_hot) against 0.5 mV. Four rest-load designs were run in exploratory decks. The closest, each load gated from the other class-AB node, cut the largest kick to 210 mV and the drift to 0.04 to 0.40 mV at tt, ss_cold and ss_hot, but left 1.26 and 0.66 mV at ff_cold and ff_hot and overshot the 20 mV step by 15.3 % at ff_hot, so it was not kept (design failures note, section Bias lines kicked by the full step). Row listed.
    * - R37
      - The settling figure turns on where the slewing edge stops.
      - serious

@@ -188,38 +188,11 @@ Fourth cut: Cf into the summing mirror
 
 The revised plan gives the loop a feedback capacitor Cf from INN into ``ba``, inside ``input_stage``, so that the gain from the front end's current to OUT1 is set by Cf, and asks for the comparator Miller capacitors Cc to be chosen from the slew budget and the loaded steps together. None of the designs below is drawn, and none was kept, so the third cut is still the circuit of this repository.
 
-How they were run. Each design was added to the third cut's extracted leaves (the cells that ``signoff sim`` extracted from this commit's layout), as kit MIM capacitors and poly resistors written into the extracted netlists, and run outside signoff through the project's own ``loop``, ``small`` and ``step`` decks with the kit's corner models and signoff's ngspice settings, one ngspice thread per run. The margins and loaded steps were read with the functions of ``scripts/loop_margin.py``, and the full step with ``scripts/step_edges.py``. Run unchanged, these decks gave the third cut the same figures as ``signoff sim`` (ss_cold, 30 pF: 36.6, 35.4, -149.3 and -45.6 degrees; ss_hot, 600 pF: 4.47 and 4.65 us, 3.74 and 4.01 V/us). Only the corners and loads named in the tables were run, and 1 nF was not run on any of these designs.
+How they were run. Each design was added to the third cut's extracted leaves (the cells that ``signoff sim`` extracted from this commit's layout), as kit MIM capacitors and poly resistors written into the extracted netlists, or as gate and capacitor connections changed there, and run outside signoff through the project's own ``loop``, ``small`` and ``step`` decks with the kit's corner models and signoff's ngspice settings, one ngspice thread per run. The margins and loaded steps were read with the functions of ``scripts/loop_margin.py``, and the full step with ``scripts/step_edges.py``. Run unchanged, these decks gave the third cut the same figures as ``signoff sim`` (ss_cold, 30 pF: 36.6, 35.4, -149.3 and -45.6 degrees; ss_hot, 600 pF: 4.47 and 4.65 us, 3.74 and 4.01 V/us). Only the corners and loads named in the tables and the text were run, and 1 nF was not run on any of these designs.
 
 The first table is the loop at 30 pF, margins sourced / sunk in degrees, and the worst closed-loop 10 mV step over 3, 30, 100, 300 and 500 uA both ways, overshoot in percent / ringing over the last microsecond in mV (0 where under 0.05 mV).
 
-==== ============================================ =============== =============== =============== =============== =============== ===============
-#    Design                                       3 uA, ss_cold   3 uA, ff_cold   300 uA,         300 uA,         Loaded steps,   Loaded steps,
-                                                  (deg)           (deg)           ss_cold (deg)   ff_cold (deg)   ss_cold         ff_cold
-==== ============================================ =============== =============== =============== =============== =============== ===============
-0    third cut (kept, for reference)              37 / 35         22 / 27         -149 / -46      -48 / -32       8889 / 1846     4220 / 822
-1    Cf 300 fF into ``ba``, Cc 128 fF (the plan's 45 / 49         40 / 44         90 / 60         55 / 29         1502 / 258      1227 / 214
-     probe)
-2    1 with Cc 32 fF (the third cut's)            69 / 76         47 / 56         -154 / -105     -66 / -54       6674 / 883      5281 / 909
-3    1 with 5 kohm in series with Cf              45 / 50         40 / 45         76 / 12         19 / 11         1957 / 356      1509 / 260
-4    1 with Cc 200 fF                             37 / 40         34 / 38         72 / 56         51 / 31         35.3 / 0        38.8 / 0
-5    Cf 400 fF, Cc 160 fF, loop-stage resistors   44 / 48         39 / 44         92 / 65         66 / 39         29.3 / 0        34.5 / 0
-     13.5 um
-6    Cf 236 fF, Cc 32 fF push and 160 fF pull,    54 / 46         40 / 45         -43 / 69        -16 / 37        5733 / 1071     3373 / 608
-     loop-stage resistors 13.5 and 6.75 um, 400
-     fF on GP and 100 fF on GN
-7    1 with Cf split, 150 fF into ``ba`` and 150  42 / 45         37 / 42         63 / 50         41 / 24         28.9 / 0        32.9 / 0
-     fF into ``fa``
-8    4 with Cf split, 150 fF into ``ba`` and 150  34 / 38         32 / 36         52 / 44         38 / 24         37.2 / 0        39.8 / 0
-     fF into ``fa``
-9    5 with Cf split, 200 fF into ``ba`` and 200  40 / 44         37 / 41         65 / 51         47 / 30         31.7 / 0        35.7 / 0
-     fF into ``fa``
-10   third cut with cross-gated rest loads        31 / 33         17 / 24         -159 / -48      -72 / -37       10512 / 2495    16116 / 3207
-11   1 with cross-gated rest loads                42 / 48         38 / 44         85 / 56         45 / 18         1222 / 224      1411 / 255
-==== ============================================ =============== =============== =============== =============== =============== ===============
-
-The second table is the 20 mV steps of ``small`` into 30 pF (mid-scale, and the worse of the four steps near the rails) and the full step into 600 pF at ss_hot, with the drift of OUT1-IN that the project's own ``step_drift`` row reads.
-
-==== =============== =============== =============== =============== ===============
+==== ============================================ =============== =============== =============== =============== ===============
 #    20 mV,          Rails,          600 pF settle,  600 pF slew,    Drift,
      ss_cold /       ss_cold /       ss_hot, rise /  ss_hot, rise /  ss_hot (mV)
      ff_cold (%)     ff_cold (%)     fall (us)       fall (V/us)
@@ -236,6 +209,10 @@ The second table is the 20 mV steps of ``small`` into 30 pF (mid-scale, and the 
 9    21.4 / 19.6     47.7 / 34.2     5.35 / 5.26     2.74 / 2.85     1.03
 10   13.3 / 10.6     31.1 / 17.5     2.55 / 3.65     3.78 / 4.14     0.14
 11   40.6 / 25.5     52.2 / 39.1     5.41 / 5.64     3.08 / 3.28     1.31
+12   8.1 / 0.0       13.9 / 0.5      5.24 / 5.33     3.76 / 4.03     3.69
+13   7.5 / 0.0       11.9 / 0.1      5.68 / 5.82     3.02 / 3.28     4.29
+14   15.3 / 18.0     40.2 / 24.9     5.02 / 5.12     2.94 / 3.28     2.69
+15   20.6 / 19.3     57.1 / 40.0     3.93 / 4.02     3.00 / 3.20     1.37
 ==== =============== =============== =============== =============== ===============
 
 What they show.
@@ -244,6 +221,7 @@ What they show.
 - The 3 uA sunk step (R47 of the plan's design review). With Cc of 128 fF or more, the 3 uA sunk step into 30 pF overshoots 26.8 to 39.8 %, and in designs 1, 3 to 5 and 7 to 9 the 20 mV steps of ``small`` overshoot 16.6 to 24.4 % at mid-scale and 32.1 to 61.4 % near the rails (design 11, 40.6 and 52.2 %), against 8.2 and 19.3 % for the third cut at ss_cold. The overshoot rows at 30 pF, met by the third cut, would be lost.
 - Slew (R42). Designs 1 to 9 slew at 3.00 V/us or less on at least one edge at ss_hot (2.66 to 3.00 V/us), and design 11 at 3.08 V/us, against 3.74 V/us for the third cut. In designs 1 to 9 Cf times the rising rate is 0.71 to 1.10 uA, and splitting Cf between ``ba`` and ``fa`` (designs 7 to 9), which gives each pair's fold its own share, left the rate where it was, so the bound is not one pair's half tail. The Slew with Cf section of the design note has the budget.
 - Settling. Designs 2, 4 to 6, 8, 9 and 11 settle the 600 pF step in 5.25 to 5.75 us at ss_hot. Designs 1, 3 and 7 settle in time, but OUT1-IN drifts by 11.7 to 13.2 mV after the falling edge, and their edges end 1.2 to 16.4 mV past their level. The cause of that drift was not traced.
+- Each Cc moved from the gate node (GN for the push comparator, GP for the pull one) to that node's cascode source (``bb``, ``fb``), which feeds the same node through the cascode (designs 12 to 15). The comparator then no longer holds its own gate node, and every one of these designs encircles at 300 uA in at least one direction (worst -167 degrees). The 20 mV steps near the rails improved instead: design 12 read 13.9 % at ss_cold, 18.1 % at ss_hot and 18.3 % at ff_hot, and the same design with 24 fF (run at tt, ss_hot and ff_hot only) read 3.3, 13.0 and 15.2 %, against the third cut's 14.2, 24.5 and 24.6 %. Both settle the 600 pF step in 5.24 to 5.40 us at ss_hot, over the 5 us row, and 48 fF gave 5.11 and 5.18 us with 26.2 % near the rails. Halving the loop-stage resistors (7 um) with 32 fF made the settling 5.61 and 5.73 us.
 - 5 kohm in series with Cf (design 3), the plan's cure for a bump near 50 MHz, lowered the 300 uA margins to 12 and 11 degrees sunk (ss_cold, ff_cold) and to 19 degrees sourced at ff_cold, and left the rest about where design 1 had it. None of designs 1 to 9 crossed 0 dB more than once at 3 or 30 uA at ss_cold or ff_cold, so the bump was not seen on the extracted leaves.
 
 The rows ``phase_margin``, ``load_step_overshoot``, ``load_step_ringing`` and ``loop_agreement`` stay in ``signoff/pending`` with the third cut's figures, after these attempts and those of the earlier sections. The next step is a front end whose large-signal current grows with the input difference (an adaptive tail), so that Cf and a Cc near Cf no longer bound the slew, and a Cc that falls at small output currents. Both change the structure, so they need their own review first.
@@ -253,4 +231,23 @@ Bias lines kicked by the full step
 
 The rest loads pass several microamperes between GP or GN and their rest lines VRP and VRN, which are diode lines of 0.25 uA. During the full step GP and GN swing by volts, and at 600 pF VRP rises by 0.68 to 1.07 V and VRN and VFN fall by up to 0.26 and 0.31 V (``signoff sim`` at every corner, design note, section Where the full step stops). They recover with a τ of about 2 us, and OUT1-IN drifts by 1.15 mV (tt) to 4.96 mV (ff_hot) after the edge, against the project's own ``step_drift`` row of 0.5 mV.
 
-Each diode can take current in one direction only: VRP's PMOS diode pulls up and its 0.25 uA sink cannot pull down, and VRN's NMOS diode the other way. Designs 10 and 11 above gate each rest load from the other class-AB node instead of a rail (the PMOS loads on GP from GN, the NMOS loads on GN from GP). GP and GN move together, so a load is cut off exactly when it would push current against its diode. Run as above, design 10 cut VRP's excursion to -77 mV at ss_hot (-111 mV at tt) and the drift to 0.14 mV at ss_hot and 0.04 mV at tt. It was not kept, because in the same runs its 20 mV step at ff_hot overshot 15.3 % (the ``overshoot`` row allows 15 %), the steps near the rails rose to 31.1 % at ss_cold, the 3 uA margins at ff_cold fell to 17 and 24 degrees, and the drift at ff_cold and ff_hot stayed at 1.27 and 0.66 mV. With Cf (design 11) the drift was 1.31 mV at ss_hot. Designs 4 and 5, whose edges end past their level, read 0.95 to 1.47 mV. ``step_drift`` stays in ``signoff/pending``. Limiting each load's current instead of gating it, and a VFN stack that does not stand on VRN, are what is left to try.
+Each diode can take current in one direction only: VRP's PMOS diode pulls up and its 0.25 uA sink cannot pull down, and VRN's NMOS diode the other way. Four designs were run on it, as in the section above, with the full step into 600 pF at all five corners, ``small`` at the corners named below and the 3 uA loop at ss_cold and ff_cold. Designs 10 and 11 are in the tables above. Design 10 gates each rest load from the other class-AB node instead of a rail (the PMOS loads on GP from GN, the NMOS loads on GN from GP). GP and GN move together, so a load is cut off exactly when it would push current against its diode. Design 16 does that for the PMOS loads alone, and design 17 raises VRP's sink instead, at 0.75 uA of extra supply current.
+
+==== ============================ ================================== ================== ==============
+#    Rest loads                   Drift, tt / ss_cold / ss_hot /     Largest VRP and    Largest VFN
+                                  ff_cold / ff_hot (mV)              VRN kick (mV)      kick (mV)
+==== ============================ ================================== ================== ==============
+0    third cut (``signoff sim``)  1.15 / 2.84 / 2.40 / 3.48 / 4.96   1072, -264         -308
+10   cross-gated rest loads       0.04 / 0.40 / 0.14 / 1.26 / 0.66   210, -97           -105
+16   PMOS rest loads gated from   0.63 / 0.40 / 1.09 / 0.85 / 1.85   -195, -279         -326
+     GN, NMOS loads as before
+17   VRP sink raised from 0.25 to 4.93 / 2.60 / 3.90 / 7.10 / 8.26   814, -281          -328
+     1 uA
+==== ============================ ================================== ================== ==============
+
+- Design 10 cut the kick to 210 mV at most and the drift to 0.04 to 0.40 mV at tt, ss_cold and ss_hot, but left 1.26 and 0.66 mV at ff_cold and ff_hot. It was not kept, because in the same runs its 20 mV step at ff_hot overshot 15.3 % (the ``overshoot`` row allows 15 %), the steps near the rails rose to 23.6 to 31.1 % at four corners, and the 3 uA margins at ff_cold fell to 17 and 24 degrees. It also moved where the edges stop: nine of its ten full-step edges end 14 to 113 mV past their level, with settling of 2.55 to 4.41 us at every corner. With Cf (design 11) the drift was 1.31 mV at ss_hot.
+- Design 16 removed VRP's kick, but VRN and VFN still fall by up to 0.28 and 0.33 V, and the drift is 0.40 to 1.85 mV. Its 20 mV step reads 14.0 % at ss_hot and its rail steps 16.9 to 29.6 % (tt not run).
+- Design 17 only lowered VRP's kick to 0.20 to 0.81 V. The drift rose to 2.60 to 8.26 mV and the 600 pF rise at ss_hot settled in 5.73 us.
+- Designs 4 and 5, whose edges end past their level, read 0.95 to 1.47 mV at ss_hot.
+
+``step_drift`` stays in ``signoff/pending``. The kick of VRN and VFN remains in every design but 10, and design 10's residue at the ff corners was not traced. Limiting each load's current instead of gating it, and a VFN stack that does not stand on VRN, are what is left to try.
