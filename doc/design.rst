@@ -267,7 +267,7 @@ Hand estimate of the crossover. Where the gain A from VGP or VGN to OUT1 is larg
 Slew budget at ss_hot and 3.0 V:
 
 - Block run of ``input_stage`` and ``bias`` alone (ss_hot, 3.0 V), with GN held at 1.0 V by a source, GP free and INP swept from 0.5 V below INN to 0.5 V above it: the current that the front end pushes into GN spans -3.48 to +2.58 uA. With GN held at 0.7 or 1.3 V the span is -3.07 to +3.02 uA and -3.59 to +2.48 uA.
-- Full steps into 600 pF with Cf: the rising edge slews at 2.74 to 3.00 V/us, so Cf carries 0.71 to 1.10 uA, a third to a half of what the front end gives in the block run. Splitting Cf between ``ba`` and ``fa`` leaves the rate where it was.
+- Full steps into 600 pF with Cf (designs 1 to 9 of that note): the rising edge slews at 2.74 to 3.00 V/us, so Cf carries 0.71 to 1.10 uA, a third to a half of what the front end gives in the block run. Splitting Cf between ``ba`` and ``fa`` leaves the rate where it was. With the pull diode's resistor shortened and longer loop-stage resistors (designs 18 to 20) the rate is 3.24 to 3.34 V/us on the rise and 3.06 to 3.36 V/us on the fall, over the row but with less margin than the third cut.
 - Cc: a gate line that swings 2 V through 128 fF holds 256 fC, about 0.1 us of the front end's 2.5 uA. That delays the edge but does not set the rate in the middle of it.
 - Without Cf the third cut slews at 3.74 and 4.01 V/us at ss_hot, set by the comparators' mirrored current.
 

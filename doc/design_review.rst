@@ -242,7 +242,7 @@ The third cut was then probed on copies with single changes, and a revised plan 
      - serious
      - Cf from INN into ``ba``, so that the gain from the front end's current to OUT1 is set by Cf.
      - ``loop`` at every corner, rows ``load_step_overshoot`` and ``load_step_ringing``
-     - Open. The third cut's figures stand (-149.3 degrees, ss_cold). Nine designs with Cf were run on the extracted leaves outside signoff. With Cc of 160 or 200 fF the crossover stays between 4.3 and 17.7 MHz from 30 to 500 uA and no loaded step from 3 to 500 uA rings at ss_cold or ff_cold, but those two designs slew at 2.74 and 2.79 V/us at ss_hot and settle in 5.25 to 5.52 us, and every design with Cf reads 3.00 V/us or less on at least one edge at ss_hot, so none was kept. Rows listed in ``signoff/pending``.
+     - Open. The third cut's figures stand (-149.3 degrees, ss_cold). Sixteen designs with Cf, and a grid of 112 variants with shorter comparator diode resistors, were run on the extracted leaves outside signoff. With Cc of 160 or 200 fF the crossover stays between 4.3 and 17.7 MHz from 30 to 500 uA and no loaded step from 3 to 500 uA rings at ss_cold or ff_cold, but those two designs slew at 2.74 and 2.79 V/us at ss_hot and settle in 5.25 to 5.52 us, and designs 1 to 9 read 3.00 V/us or less on at least one edge at ss_hot. With shorter diode resistors designs 18 to 20 kept the slew (3.06 to 3.36 V/us), but no variant kept every margin at 45 degrees at ss_cold and ff_cold, 500 uA still rang, and the 20 mV step overshot 16 to 18 % at ss_hot, so none was kept. Rows listed in ``signoff/pending``.
    * - R36
      - The full step kicks the bias lines, because the rest loads pass several microamperes into 0.25 uA diode lines.
      - serious
@@ -284,7 +284,7 @@ The third cut was then probed on copies with single changes, and a revised plan 
      - serious
      - Budget the slew from runs at ss_hot and 3.0 V, and keep no larger Cc unless ss_hot reads at least 3 V/us on both edges with margin.
      - ``step`` at ss_hot
-     - Run in exploratory decks (design note, section Slew with Cf). With Cf the 600 pF rise at ss_hot reads 2.74 to 3.00 V/us, and Cf times that rate is 0.71 to 1.10 uA whether Cf goes to ``ba`` alone or is split between ``ba`` and ``fa``. No design with a Cc above 32 fF was kept.
+     - Run in exploratory decks (design note, section Slew with Cf). With Cf the 600 pF rise at ss_hot reads 2.74 to 3.00 V/us in designs 1 to 9, and Cf times that rate is 0.71 to 1.10 uA whether Cf goes to ``ba`` alone or is split between ``ba`` and ``fa``. Designs 18 to 20 (Cc of 48 and 64 fF, shorter pull diode resistor) read 3.24 to 3.36 V/us on both edges. No design with a Cc above 32 fF was kept.
    * - R43
      - The drift window held the comparators' turn-round.
      - moderate

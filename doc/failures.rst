@@ -192,7 +192,45 @@ How they were run. Each design was added to the third cut's extracted leaves (th
 
 The first table is the loop at 30 pF, margins sourced / sunk in degrees, and the worst closed-loop 10 mV step over 3, 30, 100, 300 and 500 uA both ways, overshoot in percent / ringing over the last microsecond in mV (0 where under 0.05 mV).
 
-==== ============================================ =============== =============== =============== =============== ===============
+==== ============================================ =============== =============== =============== =============== =============== ===============
+#    Design                                       3 uA, ss_cold   3 uA, ff_cold   300 uA,         300 uA,         Loaded steps,   Loaded steps,
+                                                  (deg)           (deg)           ss_cold (deg)   ff_cold (deg)   ss_cold         ff_cold
+==== ============================================ =============== =============== =============== =============== =============== ===============
+0    third cut (kept, for reference)              37 / 35         22 / 27         -149 / -46      -48 / -32       8889 / 1846     4220 / 822
+1    Cf 300 fF into ``ba``, Cc 128 fF (the plan's 45 / 49         40 / 44         90 / 60         55 / 29         1502 / 258      1227 / 214
+     probe)
+2    1 with Cc 32 fF (the third cut's)            69 / 76         47 / 56         -154 / -105     -66 / -54       6674 / 883      5281 / 909
+3    1 with 5 kohm in series with Cf              45 / 50         40 / 45         76 / 12         19 / 11         1957 / 356      1509 / 260
+4    1 with Cc 200 fF                             37 / 40         34 / 38         72 / 56         51 / 31         35.3 / 0        38.8 / 0
+5    Cf 400 fF, Cc 160 fF, loop-stage resistors   44 / 48         39 / 44         92 / 65         66 / 39         29.3 / 0        34.5 / 0
+     13.5 um
+6    Cf 236 fF, Cc 32 fF push and 160 fF pull,    54 / 46         40 / 45         -43 / 69        -16 / 37        5733 / 1071     3373 / 608
+     loop-stage resistors 13.5 and 6.75 um, 400
+     fF on GP and 100 fF on GN
+7    1 with Cf split, 150 fF into ``ba`` and 150  42 / 45         37 / 42         63 / 50         41 / 24         28.9 / 0        32.9 / 0
+     fF into ``fa``
+8    4 with Cf split, 150 fF into ``ba`` and 150  34 / 38         32 / 36         52 / 44         38 / 24         37.2 / 0        39.8 / 0
+     fF into ``fa``
+9    5 with Cf split, 200 fF into ``ba`` and 200  40 / 44         37 / 41         65 / 51         47 / 30         31.7 / 0        35.7 / 0
+     fF into ``fa``
+10   third cut with cross-gated rest loads        31 / 33         17 / 24         -159 / -48      -72 / -37       10512 / 2495    16116 / 3207
+11   1 with cross-gated rest loads                42 / 48         38 / 44         85 / 56         45 / 18         1222 / 224      1411 / 255
+12   third cut with each Cc moved from GN or GP   38 / 38         22 / 30         73 / -95        -74 / -42       5485 / 1076     3773 / 698
+     to its cascode source (``bb``, ``fb``), 32
+     fF
+13   2 with each Cc moved to its cascode source   75 / 84         51 / 62         -131 / -167     -92 / -72       7400 / 1374     5191 / 996
+14   1 with each Cc moved to its cascode source   53 / 58         46 / 52         -67 / -64       -40 / -33       5193 / 824      4082 / 646
+15   4 with each Cc moved to its cascode source   45 / 49         41 / 46         -17 / -20       -10 / 10        3143 / 618      1768 / 339
+18   Cf 300 fF, Cc 64 fF, pull diode resistor 1.5 54 / 60         44 / 50         70 / 42         37 / 24         9228 / 1797     5383 / 942
+     um, loop-stage resistors 24 um
+19   18 with Cc 48 fF and loop-stage resistors 30 58 / 64         45 / 52         58 / 33         26 / 19         11213 / 2286    13343 / 2495
+     um
+20   18 with the pull diode resistor at 3 um      54 / 60         44 / 50         70 / 39         37 / 22         9228 / 1797     5253 / 924
+==== ============================================ =============== =============== =============== =============== =============== ===============
+
+The second table is the 20 mV steps of ``small`` into 30 pF (mid-scale, and the worse of the four steps near the rails) and the full step into 600 pF at ss_hot, with the drift of OUT1-IN that the project's own ``step_drift`` row reads.
+
+==== =============== =============== =============== =============== ===============
 #    20 mV,          Rails,          600 pF settle,  600 pF slew,    Drift,
      ss_cold /       ss_cold /       ss_hot, rise /  ss_hot, rise /  ss_hot (mV)
      ff_cold (%)     ff_cold (%)     fall (us)       fall (V/us)
@@ -213,6 +251,9 @@ The first table is the loop at 30 pF, margins sourced / sunk in degrees, and the
 13   7.5 / 0.0       11.9 / 0.1      5.68 / 5.82     3.02 / 3.28     4.29
 14   15.3 / 18.0     40.2 / 24.9     5.02 / 5.12     2.94 / 3.28     2.69
 15   20.6 / 19.3     57.1 / 40.0     3.93 / 4.02     3.00 / 3.20     1.37
+18   11.8 / 6.7      27.8 / 15.6     4.55 / 4.13     3.24 / 3.06     0.63
+19   11.8 / 1.8      23.6 / 10.2     4.38 / 4.01     3.34 / 3.14     0.65
+20   11.8 / 6.7      27.8 / 15.6     4.55 / 4.50     3.24 / 3.36     0.86
 ==== =============== =============== =============== =============== ===============
 
 What they show.
@@ -222,6 +263,7 @@ What they show.
 - Slew (R42). Designs 1 to 9 slew at 3.00 V/us or less on at least one edge at ss_hot (2.66 to 3.00 V/us), and design 11 at 3.08 V/us, against 3.74 V/us for the third cut. In designs 1 to 9 Cf times the rising rate is 0.71 to 1.10 uA, and splitting Cf between ``ba`` and ``fa`` (designs 7 to 9), which gives each pair's fold its own share, left the rate where it was, so the bound is not one pair's half tail. The Slew with Cf section of the design note has the budget.
 - Settling. Designs 2, 4 to 6, 8, 9 and 11 settle the 600 pF step in 5.25 to 5.75 us at ss_hot. Designs 1, 3 and 7 settle in time, but OUT1-IN drifts by 11.7 to 13.2 mV after the falling edge, and their edges end 1.2 to 16.4 mV past their level. The cause of that drift was not traced.
 - Each Cc moved from the gate node (GN for the push comparator, GP for the pull one) to that node's cascode source (``bb``, ``fb``), which feeds the same node through the cascode (designs 12 to 15). The comparator then no longer holds its own gate node, and every one of these designs encircles at 300 uA in at least one direction (worst -167 degrees). The 20 mV steps near the rails improved instead: design 12 read 13.9 % at ss_cold, 18.1 % at ss_hot and 18.3 % at ff_hot, and the same design with 24 fF (run at tt, ss_hot and ff_hot only) read 3.3, 13.0 and 15.2 %, against the third cut's 14.2, 24.5 and 24.6 %. Both settle the 600 pF step in 5.24 to 5.40 us at ss_hot, over the 5 us row, and 48 fF gave 5.11 and 5.18 us with 26.2 % near the rails. Halving the loop-stage resistors (7 um) with 32 fF made the settling 5.61 and 5.73 us.
+- Shorter comparator diode resistors (designs 18 to 20, and a grid of 112 variants run at 3 and 300 uA at ss_cold, most of them at ff_cold too with the 600 pF step at ss_hot: Cf of 0 to 350 fF, Cc of 32 to 64 fF, or 48 and 64 fF push with 96 and 128 fF pull, diode resistors of 0.5 to 4.5 um, loop-stage resistors of 9 to 30 um). A diode without much resistance makes each comparator more of a plain mirror at high current, so less Cc holds the 300 uA case. Two of the 88 variants run at both corners kept every 3 and 300 uA margin at 30 degrees or more, and none at 45. At ff_cold the 3 uA margins were 37 to 51 degrees, the 3 uA sunk step overshot 17 to 33 %, and the 600 pF step slewed at 2.65 to 3.56 V/us on the rise and 2.90 to 3.39 V/us on the fall at ss_hot. The three candidates that were run further (18 to 20) still ring at 500 uA sourced at ss_cold and ff_cold, and design 19 at 300 uA sourced at tt too. Their 20 mV steps overshoot 16.2 to 18.1 % at ss_hot, and 18.3 % at ff_hot for designs 18 and 20, where the third cut meets the 15 % ``overshoot`` row.
 - 5 kohm in series with Cf (design 3), the plan's cure for a bump near 50 MHz, lowered the 300 uA margins to 12 and 11 degrees sunk (ss_cold, ff_cold) and to 19 degrees sourced at ff_cold, and left the rest about where design 1 had it. None of designs 1 to 9 crossed 0 dB more than once at 3 or 30 uA at ss_cold or ff_cold, so the bump was not seen on the extracted leaves.
 
 The rows ``phase_margin``, ``load_step_overshoot``, ``load_step_ringing`` and ``loop_agreement`` stay in ``signoff/pending`` with the third cut's figures, after these attempts and those of the earlier sections. The next step is a front end whose large-signal current grows with the input difference (an adaptive tail), so that Cf and a Cc near Cf no longer bound the slew, and a Cc that falls at small output currents. Both change the structure, so they need their own review first.
