@@ -42,18 +42,24 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
     parameter real theta_push_p = 0.1;       // 1/V, fall of mobility with overdrive
     parameter real clm_push_p = 0.05;        // 1/V, channel-length modulation
     parameter real vsat_push_p = 2.0;        // V, velocity saturation
+    parameter real eta_push_p = 0.02;        // V/V, threshold lowered per volt of drain
+    parameter real knee_push_p = 4;          // sharpness of the knee into saturation
     parameter real k_push_n = 200e-6;
     parameter real vt_push_n = 0.8;
     parameter real s_push_n = 0.1;
     parameter real theta_push_n = 0.1;
     parameter real clm_push_n = 0.05;
     parameter real vsat_push_n = 2.0;
+    parameter real eta_push_n = 0.02;
+    parameter real knee_push_n = 4;
     parameter real k_push_d = 2e-3;
     parameter real vt_push_d = 0.8;
     parameter real s_push_d = 0.1;
     parameter real theta_push_d = 0.1;
     parameter real clm_push_d = 0.05;
     parameter real vsat_push_d = 2.0;
+    parameter real eta_push_d = 0.02;
+    parameter real knee_push_d = 4;
     parameter real r_push_d = 1e3;           // ohm
     parameter real k_pull_p = 300e-6;
     parameter real vt_pull_p = 0.8;
@@ -61,18 +67,24 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
     parameter real theta_pull_p = 0.1;
     parameter real clm_pull_p = 0.05;
     parameter real vsat_pull_p = 2.0;
+    parameter real eta_pull_p = 0.02;
+    parameter real knee_pull_p = 4;
     parameter real k_pull_n = 500e-6;
     parameter real vt_pull_n = 0.8;
     parameter real s_pull_n = 0.1;
     parameter real theta_pull_n = 0.1;
     parameter real clm_pull_n = 0.05;
     parameter real vsat_pull_n = 2.0;
+    parameter real eta_pull_n = 0.02;
+    parameter real knee_pull_n = 4;
     parameter real k_pull_d = 2e-3;
     parameter real vt_pull_d = 0.8;
     parameter real s_pull_d = 0.1;
     parameter real theta_pull_d = 0.1;
     parameter real clm_pull_d = 0.05;
     parameter real vsat_pull_d = 2.0;
+    parameter real eta_pull_d = 0.02;
+    parameter real knee_pull_d = 4;
     parameter real r_pull_d = 1.3e3;
 
     // output stages
@@ -82,18 +94,24 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
     parameter real theta_drive_p = 0.1;
     parameter real clm_drive_p = 0.05;
     parameter real vsat_drive_p = 2.0;
+    parameter real eta_drive_p = 0.02;
+    parameter real knee_drive_p = 4;
     parameter real k_drive_n = 3e-3;
     parameter real vt_drive_n = 0.8;
     parameter real s_drive_n = 0.1;
     parameter real theta_drive_n = 0.1;
     parameter real clm_drive_n = 0.05;
     parameter real vsat_drive_n = 2.0;
+    parameter real eta_drive_n = 0.02;
+    parameter real knee_drive_n = 4;
     parameter real k_loop_p = 500e-6;
     parameter real vt_loop_p = 0.8;
     parameter real s_loop_p = 0.1;
     parameter real theta_loop_p = 0.1;
     parameter real clm_loop_p = 0.05;
     parameter real vsat_loop_p = 2.0;
+    parameter real eta_loop_p = 0.02;
+    parameter real knee_loop_p = 4;
     parameter real r_loop_p = 2.2e3;
     parameter real k_loop_n = 500e-6;
     parameter real vt_loop_n = 0.8;
@@ -101,6 +119,8 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
     parameter real theta_loop_n = 0.1;
     parameter real clm_loop_n = 0.05;
     parameter real vsat_loop_n = 2.0;
+    parameter real eta_loop_n = 0.02;
+    parameter real knee_loop_n = 4;
     parameter real r_loop_n = 2.2e3;
 
     // capacitances
@@ -153,17 +173,19 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
     endfunction
 
     // drain current, with the mobility falling by theta per volt of overdrive, the channel
-    // shortening by clm per volt from drain to source, and the saturation voltage shortened
-    // by vsat as velocity saturation does
+    // shortening by clm per volt from drain to source, the saturation voltage shortened by
+    // vsat as velocity saturation does, the threshold lowered by eta per volt from drain to
+    // source, and the knee into saturation as sharp as knee
     analog function real drain;
-        input k, theta, clm, vsat, s, forward, reverse;
-        real k, theta, clm, vsat, s, forward, reverse, vds, vov, vdsat, effective;
+        input k, theta, clm, vsat, eta, knee, s, forward, reverse;
+        real k, theta, clm, vsat, eta, knee, s, forward, reverse, vds, lowered, vov, vdsat, effective;
         begin
             vds = forward - reverse;
-            vov = overdrive(forward, s);
+            lowered = forward + eta * abs(vds);
+            vov = overdrive(lowered, s);
             vdsat = vov * vsat / (vov + vsat) + s;
-            effective = vds / pow(1 + pow(abs(vds) / vdsat, 4), 0.25);
-            drain = k * (channel(forward, s) - channel(forward - effective, s)) * (1 + clm * abs(vds))
+            effective = vds / pow(1 + pow(abs(vds) / vdsat, knee), 1 / knee);
+            drain = k * (channel(lowered, s) - channel(lowered - effective, s)) * (1 + clm * abs(vds))
                 / (1 + theta * vov);
         end
     endfunction
@@ -204,32 +226,32 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
         I(GN, VSS) <+ i_load_gn * tanh(g_gn * (gn - gn_rest) / i_load_gn);
 
         // floating control
-        I(GP, GN) <+ drain(k_float_p, 0, 0, 1e3, s_float_p, gp - vdd + on_float_p, gn - vdd + on_float_p);
-        I(GP, GN) <+ drain(k_float_n, 0, 0, 1e3, s_float_n, on_float_n - gn, on_float_n - gp);
+        I(GP, GN) <+ drain(k_float_p, 0, 0, 1e3, 0, 4, s_float_p, gp - vdd + on_float_p, gn - vdd + on_float_p);
+        I(GP, GN) <+ drain(k_float_n, 0, 0, 1e3, 0, 4, s_float_n, on_float_n - gn, on_float_n - gp);
 
         // push comparator into VGP
-        I(VDD, VGP) <+ drain(k_push_p, theta_push_p, clm_push_p, vsat_push_p, s_push_p, vdd - gp - vt_push_p, vgp - gp - vt_push_p);
-        I(VGP, VSS) <+ drain(k_push_n, theta_push_n, clm_push_n, vsat_push_n, s_push_n, gn - vt_push_n, gn - vgp - vt_push_n);
-        I(SDP, VGP) <+ drain(k_push_d, theta_push_d, clm_push_d, vsat_push_d, s_push_d, V(SDP, VGP) - vt_push_d, -vt_push_d);
+        I(VDD, VGP) <+ drain(k_push_p, theta_push_p, clm_push_p, vsat_push_p, eta_push_p, knee_push_p, s_push_p, vdd - gp - vt_push_p, vgp - gp - vt_push_p);
+        I(VGP, VSS) <+ drain(k_push_n, theta_push_n, clm_push_n, vsat_push_n, eta_push_n, knee_push_n, s_push_n, gn - vt_push_n, gn - vgp - vt_push_n);
+        I(SDP, VGP) <+ drain(k_push_d, theta_push_d, clm_push_d, vsat_push_d, eta_push_d, knee_push_d, s_push_d, V(SDP, VGP) - vt_push_d, -vt_push_d);
         I(VDD, SDP) <+ V(VDD, SDP) / r_push_d;
 
         // pull comparator into VGN
-        I(VDD, VGN) <+ drain(k_pull_p, theta_pull_p, clm_pull_p, vsat_pull_p, s_pull_p, vdd - gp - vt_pull_p, vgn - gp - vt_pull_p);
-        I(VGN, VSS) <+ drain(k_pull_n, theta_pull_n, clm_pull_n, vsat_pull_n, s_pull_n, gn - vt_pull_n, gn - vgn - vt_pull_n);
-        I(VGN, SDN) <+ drain(k_pull_d, theta_pull_d, clm_pull_d, vsat_pull_d, s_pull_d, V(VGN, SDN) - vt_pull_d, -vt_pull_d);
+        I(VDD, VGN) <+ drain(k_pull_p, theta_pull_p, clm_pull_p, vsat_pull_p, eta_pull_p, knee_pull_p, s_pull_p, vdd - gp - vt_pull_p, vgn - gp - vt_pull_p);
+        I(VGN, VSS) <+ drain(k_pull_n, theta_pull_n, clm_pull_n, vsat_pull_n, eta_pull_n, knee_pull_n, s_pull_n, gn - vt_pull_n, gn - vgn - vt_pull_n);
+        I(VGN, SDN) <+ drain(k_pull_d, theta_pull_d, clm_pull_d, vsat_pull_d, eta_pull_d, knee_pull_d, s_pull_d, V(VGN, SDN) - vt_pull_d, -vt_pull_d);
         I(SDN, VSS) <+ V(SDN, VSS) / r_pull_d;
 
         // drive stage
-        I(VDD, OUT) <+ drain(k_drive_p, theta_drive_p, clm_drive_p, vsat_drive_p, s_drive_p, vdd - vgp - vt_drive_p,
+        I(VDD, OUT) <+ drain(k_drive_p, theta_drive_p, clm_drive_p, vsat_drive_p, eta_drive_p, knee_drive_p, s_drive_p, vdd - vgp - vt_drive_p,
             V(OUT, VSS) - vgp - vt_drive_p);
-        I(OUT, VSS) <+ drain(k_drive_n, theta_drive_n, clm_drive_n, vsat_drive_n, s_drive_n, vgn - vt_drive_n,
+        I(OUT, VSS) <+ drain(k_drive_n, theta_drive_n, clm_drive_n, vsat_drive_n, eta_drive_n, knee_drive_n, s_drive_n, vgn - vt_drive_n,
             vgn - V(OUT, VSS) - vt_drive_n);
 
         // loop stage under its source resistors
-        I(SLP, OUT1) <+ drain(k_loop_p, theta_loop_p, clm_loop_p, vsat_loop_p, s_loop_p, V(SLP, VGP) - vt_loop_p,
+        I(SLP, OUT1) <+ drain(k_loop_p, theta_loop_p, clm_loop_p, vsat_loop_p, eta_loop_p, knee_loop_p, s_loop_p, V(SLP, VGP) - vt_loop_p,
             V(OUT1, VGP) - vt_loop_p);
         I(VDD, SLP) <+ V(VDD, SLP) / r_loop_p;
-        I(OUT1, SLN) <+ drain(k_loop_n, theta_loop_n, clm_loop_n, vsat_loop_n, s_loop_n, V(VGN, SLN) - vt_loop_n,
+        I(OUT1, SLN) <+ drain(k_loop_n, theta_loop_n, clm_loop_n, vsat_loop_n, eta_loop_n, knee_loop_n, s_loop_n, V(VGN, SLN) - vt_loop_n,
             V(VGN, OUT1) - vt_loop_n);
         I(SLN, VSS) <+ V(SLN, VSS) / r_loop_n;
 

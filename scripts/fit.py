@@ -29,12 +29,15 @@ def channel(v, s):
     return 0.5 * softplus(v, s) ** 2
 
 
-def device_current(k, vt, s, drive, reverse, resistance=0.0, theta=0.0, clm=0.0, vsat=1e3):
+def device_current(k, vt, s, drive, reverse, resistance=0.0, theta=0.0, clm=0.0, vsat=1e3, eta=0.0,
+                   knee=4.0):
     """Drain current of a device whose source side sees drive and drain side reverse.
 
     drive and reverse are the gate-to-rail voltages seen from the source and the drain. theta
-    is the mobility's fall with overdrive, clm the channel-length modulation per volt, and vsat
-    shortens the saturation voltage as velocity saturation does. With a source resistor the
+    is the mobility's fall with overdrive, clm the channel-length modulation per volt, vsat
+    shortens the saturation voltage as velocity saturation does, eta lowers the threshold by
+    eta per volt from drain to source, and knee sets how sharply the channel saturates. With a
+    source resistor the
     source side loses the drop across it, and the current is found by bisection because it is
     monotonic in that drop.
     """
@@ -42,11 +45,11 @@ def device_current(k, vt, s, drive, reverse, resistance=0.0, theta=0.0, clm=0.0,
     reverse = np.asarray(reverse, dtype=float)
 
     def current(source_drop):
-        forward = drive - source_drop - vt
         vds = drive - source_drop - reverse
+        forward = drive - source_drop - vt + eta * np.abs(vds)
         vov = softplus(forward, s)
         vdsat = vov * vsat / (vov + vsat) + s
-        effective = vds / (1 + (np.abs(vds) / vdsat) ** 4) ** 0.25
+        effective = vds / (1 + (np.abs(vds) / vdsat) ** knee) ** (1 / knee)
         return (k * (channel(forward, s) - channel(forward - effective, s))
                 * (1 + clm * np.abs(vds)) / (1 + theta * vov))
 
@@ -89,6 +92,49 @@ def floating_current(parameters, vdd, gp, gn):
                           gn - vdd + p["on_float_p"])
     nmos = device_current(p["k_float_n"], 0, p["s_float_n"], p["on_float_n"] - gn, p["on_float_n"] - gp)
     return pmos + nmos
+
+
+def into_gp_and_gn(parameters, vdd, gp, gn, inp, inn):
+    """Currents into GP and into GN from the pairs, folds, rest loads and floating control,
+    as the model takes them."""
+    p = parameters
+    n1 = p["tail_n"] * pair_share(inp, inn, p["switch_n"], p["slope_n"])
+    n2 = p["tail_n"] - n1
+    p1 = p["tail_p"] * pair_share(vdd - inp, vdd - inn, p["switch_p"], p["slope_p"])
+    p2 = p["tail_p"] - p1
+    top = p["fold_top"] * np.tanh((vdd - gp) / p["v_top"]) - n2
+    bottom = softplus(p["fold_bottom"] * np.tanh(gn / p["v_bottom"]) - n1 + p1 - p2, p["clip"])
+    load_gp = p["i_load_gp"] * np.tanh(p["g_gp"] * (gp - p["gp_rest"]) / p["i_load_gp"])
+    load_gn = p["i_load_gn"] * np.tanh(p["g_gn"] * (gn - p["gn_rest"]) / p["i_load_gn"])
+    floating = floating_current(p, vdd, gp, gn)
+    return top - load_gp - floating, floating - bottom - load_gn
+
+
+def floor(parameters, vdd, inp, inn):
+    """GP and GN where the front end leaves them with IN and OUT1 held.
+
+    GN is found for each GP of a grid, where the current into GN falls through zero, and the
+    grid is refined where the current into GP then falls through zero.
+    """
+    def gn_of(gp):
+        low, high = np.full(gp.shape, -0.5), np.full(gp.shape, vdd + 0.5)
+        for _ in range(50):
+            middle = 0.5 * (low + high)
+            rising = into_gp_and_gn(parameters, vdd, gp, middle, inp, inn)[1] > 0
+            low, high = np.where(rising, middle, low), np.where(rising, high, middle)
+        return 0.5 * (low + high)
+
+    left, right = -0.3, vdd + 0.3
+    for _ in range(4):
+        gp = np.linspace(left, right, 201)
+        gn = gn_of(gp)
+        into_gp = into_gp_and_gn(parameters, vdd, gp, gn, inp, inn)[0]
+        falls = np.nonzero((into_gp[:-1] > 0) & (into_gp[1:] <= 0))[0]
+        if len(falls) == 0:
+            raise ValueError(f"no floor found with IN at {inp:.3f} V and OUT1 at {inn:.3f} V")
+        left, right = gp[falls[0]], gp[falls[0] + 1]
+    middle = np.array([0.5 * (left + right)])
+    return float(middle[0]), float(gn_of(middle)[0])
 
 
 # least squares
@@ -136,7 +182,7 @@ def _relative(current, floor):
 
 
 def mos(drive, reverse, current, least, resistor=False, resistance=1e3):
-    """k, vt, s, theta, clm, vsat (and the source resistance) of device_current.
+    """k, vt, s, theta, clm, vsat, eta, knee (and the source resistance) of device_current.
 
     drive is measured from the rail at the source. Only points above least count, and the fit
     weighs every point by its own current, so weak and strong inversion count alike.
@@ -147,28 +193,32 @@ def mos(drive, reverse, current, least, resistor=False, resistance=1e3):
         raise ValueError("fewer than five points above the least current")
     drive, reverse, current = drive[on], reverse[on], current[on]
     weight = _relative(current, least)
-    count = 7 if resistor else 6
+    count = 9 if resistor else 8
 
-    # k is searched on a log scale from a square-law estimate, and vsat is held between 0.1
-    # and 20 V, beyond which it no longer changes the curve.
+    # k is searched on a log scale from a square-law estimate, vsat is held between 0.1 and
+    # 20 V, beyond which it no longer changes the curve, and knee between 1 and 10.
     scale = 2 * current.max() / max(drive.max() - 0.8, 0.1) ** 2
 
     def unpack(x):
         found = [scale * np.exp(x[0]), x[1], abs(x[2]) + 1e-3, abs(x[3]), abs(x[4]),
-                 0.1 + 19.9 / (1 + np.exp(-np.clip(x[5], -500, 500)))]
-        return found + ([abs(x[6])] if resistor else [0.0])
+                 0.1 + 19.9 / (1 + np.exp(-np.clip(x[5], -500, 500))), abs(x[6]),
+                 1 + 9 / (1 + np.exp(-np.clip(x[7], -500, 500)))]
+        return found + ([abs(x[8])] if resistor else [0.0])
 
     def residual(x):
-        k, vt, s, theta, clm, vsat, resistance = unpack(x)
-        return (device_current(k, vt, s, drive, reverse, resistance, theta, clm, vsat) - current) * weight
+        k, vt, s, theta, clm, vsat, eta, knee, resistance = unpack(x)
+        return (device_current(k, vt, s, drive, reverse, resistance, theta, clm, vsat, eta, knee)
+                - current) * weight
 
-    # The threshold and the velocity saturation have local minima, so the fit starts from
-    # several of each and keeps the best.
+    # The threshold, the velocity saturation and the knee have local minima, so the fit starts
+    # from several of each and keeps the best.
     best = None
-    for vt, vsat in itertools.product((0.6, 0.9, 1.2), (0.7, 3.0)):
-        first = np.array([0.0, vt, 0.1, 0.1, 0.05, np.log((vsat - 0.1) / (20 - vsat)), resistance][:count])
-        x = least_squares(residual, first)
-        left = residual(x)
+    for vt, vsat, knee in itertools.product((0.6, 0.9, 1.2), (0.7, 3.0), (1.5, 4.0)):
+        first = np.array([0.0, vt, 0.1, 0.1, 0.05, np.log((vsat - 0.1) / (20 - vsat)), 0.02,
+                          np.log((knee - 1) / (10 - knee)), resistance][:count])
+        with np.errstate(over="ignore", invalid="ignore"):
+            x = least_squares(residual, first)
+            left = residual(x)
         cost = left @ left
         if np.isfinite(cost) and (best is None or cost < best[0]):
             best = (cost, x)
@@ -293,3 +343,71 @@ def rail_capacitance(voltage, capacitance, sign):
 
     x = least_squares(residual, np.array([largest, sign * 1.0, 0.0, 0.0]))
     return tuple(float(value) for value in unpack(x))
+
+
+# comparators
+
+def _device(parameters, name, drive, reverse, resistance=0.0):
+    p = parameters
+    return device_current(p[f"k_{name}"], p[f"vt_{name}"], p[f"s_{name}"], drive, reverse, resistance,
+                          p[f"theta_{name}"], p[f"clm_{name}"], p[f"vsat_{name}"], p[f"eta_{name}"],
+                          p[f"knee_{name}"])
+
+
+def comparator_level(parameters, name, vdd, gp, gn):
+    """Level of the push (VGP) or pull (VGN) gate line with GP and GN held and no other load."""
+    p = parameters
+    gp, gn = np.broadcast_arrays(np.asarray(gp, dtype=float), np.asarray(gn, dtype=float))
+    low, high = np.zeros(gp.shape), np.full(gp.shape, float(vdd))
+    for _ in range(50):
+        level = 0.5 * (low + high)
+        if name == "pull":
+            excess = (_device(p, "pull_p", vdd - gp, level - gp) - _device(p, "pull_n", gn, gn - level)
+                      - _device(p, "pull_d", level, np.zeros_like(level), p["r_pull_d"]))
+        else:
+            excess = (_device(p, "push_p", vdd - gp, level - gp) - _device(p, "push_n", gn, gn - level)
+                      + _device(p, "push_d", vdd - level, np.zeros_like(level), p["r_push_d"]))
+        low = np.where(excess > 0, level, low)
+        high = np.where(excess > 0, high, level)
+    return 0.5 * (low + high)
+
+
+def turn_off_shift(parameters, name, vdd, gp, gn, level, limit=0.3):
+    """Shift of the threshold of the device on the returning node (the pull comparator's PMOS
+    on GP, the push comparator's NMOS on GN) that puts the gate line at level with GP and GN
+    held where the transistors' line crosses it."""
+    device = "vt_pull_p" if name == "pull" else "vt_push_n"
+    trial = dict(parameters)
+
+    def error(shift):
+        trial[device] = parameters[device] + shift
+        return float(comparator_level(trial, name, vdd, gp, gn)) - level
+
+    low, high = -limit, limit
+    # a higher threshold on either device lowers the pull line and raises the push line
+    sign = -1 if name == "pull" else 1
+    if sign * error(low) > 0 or sign * error(high) < 0:
+        raise ValueError(f"no threshold shift within {limit} V puts the {name} comparator's edge in place")
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if sign * error(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def turn_off_edge(parameters, name, vdd, held, level, low, high):
+    """The returning node's value (GP for pull, GN for push) at which the gate line crosses
+    level, with the other node held, between low and high."""
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        gp, gn = (middle, held) if name == "pull" else (held, middle)
+        line = float(comparator_level(parameters, name, vdd, gp, gn))
+        # both lines fall as the returning node rises
+        if line > level:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+

@@ -24,6 +24,8 @@ ILL_CONDITIONED = 0.05
 STEP_TAIL = 1e-6
 STEP_RECORD = 10e-6
 RINGING_LIMIT = 1e-3
+# the specification's static error, which a held DC load must keep
+HELD_LIMIT = 6e-3
 
 
 class LoopError(Exception):
@@ -254,6 +256,26 @@ def step_response(time, source, out):
     return float(overshoot), float(np.ptp(residual))
 
 
+def held_error(time, source, out):
+    """OUT less the input over the last microsecond, in volts, with the load current flowing."""
+    tail = time >= time[-1] - STEP_TAIL
+    if np.count_nonzero(tail) < 10:
+        raise LoopError("fewer than ten samples in the last microsecond")
+    return float(np.mean(out[tail]) - source[-1])
+
+
+def held_load(errors, ringings):
+    """The largest load current in uA up to which every case, sunk and sourced, holds OUT
+    within HELD_LIMIT of the input and rings by no more than RINGING_LIMIT, or 0."""
+    held = 0
+    for amount in AMOUNTS_UA:
+        cases = [f"{direction}_{amount}u" for direction in DIRECTIONS]
+        if any(abs(errors[case]) > HELD_LIMIT or ringings[case] > RINGING_LIMIT for case in cases):
+            break
+        held = amount
+    return held
+
+
 def agrees(encircles, ringing):
     """True when the step rings past RINGING_LIMIT exactly when the loop encircles -1."""
     return bool(encircles) == (ringing > RINGING_LIMIT)
@@ -274,6 +296,7 @@ def measure(folder):
     folder = Path(folder)
     figures = []
     margins, overshoots, ringings = {}, {}, {}
+    errors, ringing_volts = {}, {}
     disagreements = 0
     for case in CASES:
         direction = case.split("_")[0]
@@ -289,11 +312,13 @@ def measure(folder):
         time, source, out = read_step(folder / f"step_{case}.txt")
         try:
             overshoot, ringing = step_response(time, source, out)
+            errors[case] = held_error(time, source, out)
         except LoopError as error:
             raise LoopError(f"{case}: {error}") from None
         agreed = agrees(verdict["encircles"], ringing)
 
         margins[case], overshoots[case], ringings[case] = verdict["margin"], overshoot, ringing * 1e3
+        ringing_volts[case] = ringing
         disagreements += not agreed
 
         figures += [
@@ -313,6 +338,7 @@ def measure(folder):
             (f"ill_{case}", int(band is not None)),
             (f"step_overshoot_{case}_pct", overshoot),
             (f"step_ringing_{case}_mv", ringing * 1e3),
+            (f"held_error_{case}_mv", errors[case] * 1e3),
             (f"agree_{case}", int(agreed)),
             (f"lag_front_{case}", lags["front"]),
             (f"lag_comparator_{case}", lags["comparator"]),
@@ -328,6 +354,7 @@ def measure(folder):
         ("step_overshoot_pct", worst(overshoots, STEP_CASES, highest=True)[1]),
         ("step_ringing_mv", worst(ringings, STEP_CASES, highest=True)[1]),
         ("disagreements", disagreements),
+        ("held_load_ua", held_load(errors, ringing_volts)),
     ]
     return figures
 

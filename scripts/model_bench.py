@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fit  # noqa: E402
 import measure  # noqa: E402
+import step_edges  # noqa: E402
 import waveforms  # noqa: E402
 
 TOP = "schematic/rakline.spice"
@@ -38,8 +39,22 @@ RAMP = 1e-6
 # the loop stage slews with OUT1 a few tenths of a volt from the rail
 DRAIN_LEVELS = (0.3, 0.1)
 
+# gate drives from the rail at which the stages' outputs are swept, the range that the gate
+# lines cover while the output turns round
+GATE_LEVELS = (1.0, 1.25, 1.5, 2.0, 2.5)
+
+# IN from the rail, and OUT1 beyond IN, while the output slews into the last part of an edge
+FLOOR_IN = 0.15
+FLOOR_SPLIT = 0.2
+
+# how far each comparator's returning node is swept either side of rest
+TURN_SPAN = 0.4
+
+# internal nodes kept from both full steps, to compare where each edge stops
+INTERNAL = ("out1", "gp", "gn", "vgp", "vgn")
+
 # fitted figures of every device, in the order of fit.mos
-PREFIXES = ("k", "vt", "s", "theta", "clm", "vsat")
+PREFIXES = ("k", "vt", "s", "theta", "clm", "vsat", "eta", "knee")
 
 
 def environment():
@@ -186,6 +201,28 @@ let gp_high = i(vgpph)
 let gn_high = i(vgnph)""")
 
 
+def floors_deck(env, vdd):
+    """The front end alone with IN and OUT1 held as in the last part of each edge of the full
+    step, and GP and GN left to settle near a rail."""
+    copies = ""
+    for s, inp, inn in (("f", FLOOR_IN, FLOOR_IN + FLOOR_SPLIT), ("r", vdd - FLOOR_IN, vdd - FLOOR_IN - FLOOR_SPLIT)):
+        copies += front_end(s, vdd, f"in{s}", f"o1{s}", f"gp{s}", f"gn{s}") + f"""vin{s} in{s} 0 {inp}
+vo1{s} o1{s} 0 {inn}
+
+"""
+    return preamble("model fit, GP and GN near the rails while the output slews", env) + copies + """
+.control
+tran 10n 5u
+meas tran gp_fall find v(gpf) at=5u
+meas tran gn_fall find v(gnf) at=5u
+meas tran gp_rise find v(gpr) at=5u
+meas tran gn_rise find v(gnr) at=5u
+print gp_fall gn_fall gp_rise gn_rise
+.endc
+.end
+"""
+
+
 def floating_deck(env, vdd, rest):
     mid = vdd / 2
     return preamble("model fit, floating control and cascodes, pairs balanced", env) + f"""
@@ -244,8 +281,27 @@ let push_d = i(vgpd)
 let pull_d = i(vgnd)""")
 
 
+def turn_off_deck(env, vdd, rest):
+    """Each comparator with its output free, the returning node swept past rest and the
+    other held at rest."""
+    gp0, gn0 = rest["gp_rest"], rest["gn_rest"]
+    return preamble("model fit, comparator turn-off edges", env) + f"""
+vdd vdd 0 {vdd}
+vgpr gpr 0 {gp0}
+vgnr gnr 0 {gn0}
+vgps gps 0 pwl(0 {gp0 - TURN_SPAN} {SWEEP} {gp0 + TURN_SPAN})
+vgns gns 0 pwl(0 {gn0 + TURN_SPAN} {SWEEP} {gn0 - TURN_SPAN})
+xpull vdd 0 gps gnr vgnt cmp_pull
+xpush vdd 0 gpr gns vgpt cmp_push
+""" + sweep_control("turn_off", """let gp_swept = v(gps)
+let pull_line = v(vgnt)
+let gn_swept = v(gns)
+let push_line = v(vgpt)""")
+
+
 def stages_deck(env, vdd):
-    """Both stages with their outputs at mid-scale and at each of DRAIN_LEVELS from the rail."""
+    """Both stages with their outputs at mid-scale and at each of DRAIN_LEVELS from the rail,
+    then with each gate held at GATE_LEVELS and the output swept."""
     copies = ""
     for number, level in enumerate([vdd / 2, *DRAIN_LEVELS]):
         high = vdd / 2 if number == 0 else vdd - level
@@ -264,10 +320,29 @@ von{s} on{s} 0 {low}
     for number in range(len(DRAIN_LEVELS) + 1):
         for name, source in (("loop_p", "vo1p"), ("drive_p", "vop"), ("loop_n", "vo1n"), ("drive_n", "von")):
             vectors += f"\nlet {name}_{number} = i({source}{number})"
+    for number, level in enumerate(gate_levels(vdd)):
+        s = f"g{number}"
+        copies += f"""vgp{s} gp{s} 0 {vdd - level}
+vgn{s} gn{s} 0 {level}
+xloopp{s} vdd 0 gp{s} 0 o1p{s} stage_loop
+xdrivep{s} vdd 0 gp{s} 0 op{s} stage_drive
+xloopn{s} vdd 0 vdd gn{s} o1n{s} stage_loop
+xdriven{s} vdd 0 vdd gn{s} on{s} stage_drive
+vo1p{s} o1p{s} swept 0
+vop{s} op{s} swept 0
+vo1n{s} o1n{s} swept 0
+von{s} on{s} swept 0
+"""
+        for name, source in (("loop_p", "vo1p"), ("drive_p", "vop"), ("loop_n", "vo1n"), ("drive_n", "von")):
+            vectors += f"\nlet {name}_{s} = i({source}{s})"
     return preamble("model fit, output stages", env) + f"""
 vdd vdd 0 {vdd}
 vsweep swept 0 pwl(0 0 {SWEEP} {vdd})
 {copies}""" + sweep_control("stages", vectors)
+
+
+def gate_levels(vdd):
+    return [*GATE_LEVELS, vdd]
 
 
 def nodes_deck(env, vdd, rest):
@@ -351,9 +426,10 @@ def thin(wave, count=250):
     return {name: values[::step] for name, values in wave.items()}
 
 
-def fit_parameters(folder, vdd, rest):
+def fit_parameters(folder, vdd, rest, floors):
     gp0, gn0 = rest["gp_rest"], rest["gn_rest"]
     p = {"gp_rest": gp0, "gn_rest": gn0}
+    edges = {}
 
     # input pairs, the measured currents are those into GP and GN
     pairs = thin(read(folder, "pairs", ["inn", "gp_low", "gn_low", "gp_mid", "gn_mid", "gp_high", "gn_high"]))
@@ -378,11 +454,45 @@ def fit_parameters(folder, vdd, rest):
                           swept["together"], gp0, gn0, source))
 
     # fold and summing currents that balance GP and GN at rest
-    p["fold_top"] = source / np.tanh((vdd - gp0) / p["v_top"])
-    share = rest_current / p["clip"]
-    p["fold_bottom"] = ((p["clip"] * (share + np.log(-np.expm1(-share))) + 0.5 * p["tail_n"])
-                        / np.tanh(gn0 / p["v_bottom"]))
+    def balance():
+        p["fold_top"] = source / np.tanh((vdd - gp0) / p["v_top"])
+        share = rest_current / p["clip"]
+        p["fold_bottom"] = ((p["clip"] * (share + np.log(-np.expm1(-share))) + 0.5 * p["tail_n"])
+                            / np.tanh(gn0 / p["v_bottom"]))
+
     del p["fold"]
+    balance()
+
+    # The headroom sweeps hold the pairs balanced, but while the output slews one pair is
+    # driven hard and GP and GN sit lower near VSS and higher near VDD than those sweeps
+    # give. Each cascode's headroom is set so that the front end leaves them where the
+    # transistors do, because the comparators turn round only once GP and GN have climbed
+    # back from there.
+    for side, inp, inn, node, target in (
+            ("v_bottom", FLOOR_IN, FLOOR_IN + FLOOR_SPLIT, 1, floors["gn_fall"]),
+            ("v_top", vdd - FLOOR_IN, vdd - FLOOR_IN - FLOOR_SPLIT, 0, floors["gp_rise"])):
+        fitted = p[side]
+
+        def error(value):
+            p[side] = value
+            balance()
+            return fit.floor(p, vdd, inp, inn)[node] - target
+
+        low, high = np.log(0.01), np.log(1.0)
+        # a wider headroom raises the floor near VSS and lowers it near VDD
+        sign = 1 if side == "v_bottom" else -1
+        if sign * error(np.exp(low)) > 0 or sign * error(np.exp(high)) < 0:
+            raise ValueError(f"no {side} from 0.01 to 1 V puts the floor at {target:.3f} V")
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if sign * error(np.exp(middle)) < 0:
+                low = middle
+            else:
+                high = middle
+        p[side] = float(np.exp(0.5 * (low + high)))
+        balance()
+        edges[f"floor_{side}_fitted_mv"] = fitted * 1e3
+        edges[f"floor_{'gn_fall' if node else 'gp_rise'}_v"] = target
 
     # comparator devices with their outputs held, then the diodes
     columns = ["swept", "push_p", "push_n", "pull_p", "pull_n",
@@ -408,21 +518,32 @@ def fit_parameters(folder, vdd, rest):
         found = fit.mos(drive, np.zeros_like(drive), current, 0.1e-6, True)
         p.update(zip([f"{prefix}_{name}" for prefix in PREFIXES + ("r",)], found))
 
-    # output stages, at every drain level together
+    # output stages, at every drain level and every held gate together
     levels = [vdd / 2, *DRAIN_LEVELS]
+    gates = gate_levels(vdd)
     names = ("loop_p", "drive_p", "loop_n", "drive_n")
-    columns = ["swept"] + [f"{name}_{number}" for number in range(len(levels)) for name in names]
+    columns = (["swept"] + [f"{name}_{number}" for number in range(len(levels)) for name in names]
+               + [f"{name}_g{number}" for number in range(len(gates)) for name in names])
     stages = thin(read(folder, "stages", columns))
     count = len(stages["swept"])
-    x = np.tile(stages["swept"], len(levels))
-    high = np.repeat([vdd / 2] + [vdd - level for level in DRAIN_LEVELS], count)
-    low = np.repeat([vdd / 2] + list(DRAIN_LEVELS), count)
-    both = {name: np.concatenate([stages[f"{name}_{number}"] for number in range(len(levels))]) for name in names}
+    x = stages["swept"]
+    transfer = len(levels) * count
+    x_all = np.concatenate([np.tile(x, len(levels)), np.tile(x, len(gates))])
+    gate = np.concatenate([np.tile(x, len(levels)), np.repeat(gates, count)])
+    high = np.concatenate([np.repeat([vdd / 2] + [vdd - level for level in DRAIN_LEVELS], count), x_all[transfer:]])
+    low = high.copy()
+    low[:transfer] = np.repeat([vdd / 2] + list(DRAIN_LEVELS), count)
+    both = {name: np.concatenate([stages[f"{name}_{number}"] for number in range(len(levels))]
+                                 + [stages[f"{name}_g{number}"] for number in range(len(gates))]) for name in names}
+    # in the transfer sweeps x is the gate and the output is held, in the output sweeps the
+    # gate drive is held and x is the output
+    drive_p = np.where(np.arange(len(x_all)) < transfer, vdd - x_all, gate)
+    drive_n = gate
     for name, drive, reverse, current, resistor in (
-            ("drive_p", vdd - x, high - x, both["drive_p"], False),
-            ("drive_n", x, x - low, -both["drive_n"], False),
-            ("loop_p", vdd - x, high - x, both["loop_p"], True),
-            ("loop_n", x, x - low, -both["loop_n"], True)):
+            ("drive_p", drive_p, high - (vdd - drive_p), both["drive_p"], False),
+            ("drive_n", drive_n, drive_n - low, -both["drive_n"], False),
+            ("loop_p", drive_p, high - (vdd - drive_p), both["loop_p"], True),
+            ("loop_n", drive_n, drive_n - low, -both["loop_n"], True)):
         found = fit.mos(drive, reverse, current, 0.1e-6, resistor, 2e3)
         names = [f"{prefix}_{name}" for prefix in PREFIXES]
         names += [f"r_{name}"] if resistor else []
@@ -458,6 +579,26 @@ def fit_parameters(folder, vdd, rest):
         total = -(rails[f"{rail}_fast_i"][fast] - slow) / rate
         extra, edge, width = fit.rail_capacitance(voltage, total - held, sign)
         p[f"c_fold_{rail}"], p[f"edge_{rail}"], p[f"w_{rail}"] = extra, edge, width
+    # Each comparator turns its stages off as GP or GN returns to rest. The device fits leave
+    # that edge a few millivolts off, so the device on the returning node is moved to put the
+    # gate line at the stages' threshold exactly where the transistors' line crosses it.
+    turn = read(folder, "turn_off", ["gp_swept", "pull_line", "gn_swept", "push_line"])
+    for name, swept, line, level in (("pull", "gp_swept", "pull_line", p["vt_drive_n"]),
+                                     ("push", "gn_swept", "push_line", vdd - p["vt_drive_p"])):
+        edge = crossing_of(turn[swept], turn[line], level)
+        if name == "pull":
+            gp, gn, held, low, high = edge, gn0, gn0, gp0 - TURN_SPAN, gp0 + TURN_SPAN
+        else:
+            gp, gn, held, low, high = gp0, edge, gp0, gn0 - TURN_SPAN, gn0 + TURN_SPAN
+        before = fit.turn_off_edge(p, name, vdd, held, level, low, high)
+        shift = fit.turn_off_shift(p, name, vdd, gp, gn, level)
+        p["vt_pull_p" if name == "pull" else "vt_push_n"] += shift
+        after = fit.turn_off_edge(p, name, vdd, held, level, low, high)
+        edges[f"turn_off_{name}_v"] = edge
+        edges[f"turn_off_{name}_shift_mv"] = shift * 1e3
+        edges[f"turn_off_{name}_edge_before_mv"] = (before - edge) * 1e3
+        edges[f"turn_off_{name}_edge_after_mv"] = (after - edge) * 1e3
+
     for name in ("c_gp", "c_gn", "c_vgp", "c_vgn", "c_out1", "c_in", "r_comp"):
         if p[name] <= 0:
             raise SystemExit(f"model: {name} came out as {p[name]:.3g}")
@@ -466,11 +607,23 @@ def fit_parameters(folder, vdd, rest):
     p["r_ibias"] = rest["ibias_v"] / 1e-6
     branches = (rest_current
                 + fit.device_current(p["k_push_n"], p["vt_push_n"], p["s_push_n"], gn0, gn0 - vdd,
-                                     theta=p["theta_push_n"], clm=p["clm_push_n"], vsat=p["vsat_push_n"])
+                                     theta=p["theta_push_n"], clm=p["clm_push_n"], vsat=p["vsat_push_n"],
+                                     eta=p["eta_push_n"], knee=p["knee_push_n"])
                 + fit.device_current(p["k_pull_p"], p["vt_pull_p"], p["s_pull_p"], vdd - gp0, -gp0,
-                                     theta=p["theta_pull_p"], clm=p["clm_pull_p"], vsat=p["vsat_pull_p"]))
+                                     theta=p["theta_pull_p"], clm=p["clm_pull_p"], vsat=p["vsat_pull_p"],
+                                     eta=p["eta_pull_p"], knee=p["knee_pull_p"]))
     p["i_quiescent"] = rest["iq"] - 1e-6 - branches
-    return p
+    return p, edges
+
+
+def crossing_of(swept, line, level):
+    """The swept node's value where the gate line first crosses level."""
+    above = line > level
+    turns = np.nonzero(above[:-1] != above[1:])[0]
+    if len(turns) == 0:
+        raise ValueError(f"the gate line never crosses {level:.3f} V over the sweep")
+    k = turns[0]
+    return float(swept[k] + (level - line[k]) * (swept[k + 1] - swept[k]) / (line[k + 1] - line[k]))
 
 
 def model_card(parameters):
@@ -478,7 +631,7 @@ def model_card(parameters):
     return f".model rakline_model rakline ({fields})\n"
 
 
-def step_deck(title, dut, load, stop, wave, osdi=False):
+def step_deck(title, dut, load, stop, wave, nodes, osdi=False):
     return f"""* Rakline {title}
 {dut}
 vdd vdd 0 {{vdd}}
@@ -490,7 +643,7 @@ cl out 0 {load}
 set wr_singlescale
 set wr_vecnames
 tran 2n {stop:.6g}
-wrdata {wave}.txt v(in) v(out)
+wrdata {wave}.txt v(in) v(out) {nodes}
 .endc
 .end
 """
@@ -499,12 +652,14 @@ wrdata {wave}.txt v(in) v(out)
 def transistor_step(env, vdd, line):
     dut = (f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
            f".include {os.path.abspath(TOP)}\n.param vdd={vdd}\nxdut vdd 0 ib in out rakline")
-    return step_deck("full-swing step, transistors", dut, LOAD, 3 * line, "transistor_step")
+    nodes = " ".join(f"v(xdut.{node})" for node in INTERNAL)
+    return step_deck("full-swing step, transistors", dut, LOAD, 3 * line, "transistor_step", nodes)
 
 
 def model_step(vdd, line):
     dut = f".include model.inc\n.param vdd={vdd}\nndut vdd 0 ib in out rakline_model"
-    return step_deck("full-swing step, model", dut, LOAD, 3 * line, "model_step", osdi=True)
+    nodes = " ".join(f"v(ndut#{node.upper()})" for node in INTERNAL)
+    return step_deck("full-swing step, model", dut, LOAD, 3 * line, "model_step", nodes, osdi=True)
 
 
 def model_small(vdd, line, edge, name, load):
@@ -529,11 +684,32 @@ wrdata model_small_{name}.txt v(in) v(out)
 
 
 def settling(folder, name, line):
-    wave = waveforms.read_wrdata(os.path.join(folder, name + ".txt"))
+    wave = waveforms.read_wrdata(os.path.join(folder, name + ".txt"), more=True)
     t, v = wave["time"], wave["v(out)"]
     rise = measure.settling_time(t, v, line, 2 * line - 2e-9, BAND)
     fall = measure.settling_time(t, v, 2 * line, 3 * line - 2e-9, BAND)
     return rise * 1e6, fall * 1e6
+
+
+def edge_figures(folder, name, line):
+    """t_stop, the short, its margin to the band and the tail's tau of both edges, as
+    (name, value) pairs, and notes on tails that were not fitted."""
+    wave = waveforms.read_wrdata(os.path.join(folder, name + ".txt"), more=True)
+    t, v = wave["time"], wave["v(out)"]
+    figures, notes = [], []
+    for edge_name, rising, edge, end in step_edges.edges(line):
+        try:
+            stop, final, short = step_edges.edge_stop(t, v, edge, end, rising)
+            tau, why = step_edges.tail_tau(t, v, stop, end, final, short, rising)
+        except step_edges.StepError as error:
+            raise SystemExit(f"model: {name}, {edge_name}: {error}")
+        figures += [(f"stop_{edge_name}_us", (stop - edge) * 1e6), (f"short_{edge_name}_mv", short * 1e3),
+                    (f"short_margin_{edge_name}_mv", (BAND - abs(short)) * 1e3)]
+        if tau is None:
+            notes.append(f"tau_{edge_name}_us not fitted: {why}")
+        else:
+            figures.append((f"tau_{edge_name}_us", tau * 1e6))
+    return figures, notes
 
 
 def overshoot(folder, name, line):
@@ -560,12 +736,15 @@ def main():
 
     log = run_deck(folder, "rest", rest_deck(env, vdd))
     rest = printed(log, ["iq", "gp_rest", "gn_rest", "ibias_v"])
-    run_decks(folder, {"pairs": pairs_deck(env, vdd, rest), "floating": floating_deck(env, vdd, rest),
+    logs = run_decks(folder, {"pairs": pairs_deck(env, vdd, rest), "floating": floating_deck(env, vdd, rest),
+                       "floors": floors_deck(env, vdd),
                        "comparators": comparators_deck(env, vdd), "stages": stages_deck(env, vdd),
+                       "turn_off": turn_off_deck(env, vdd, rest),
                        "nodes": nodes_deck(env, vdd, rest),
                        "rails": rails_deck(env, vdd)})
+    floors = printed(logs["floors"], ["gp_fall", "gn_fall", "gp_rise", "gn_rise"])
     try:
-        parameters = fit_parameters(folder, vdd, rest)
+        parameters, edges = fit_parameters(folder, vdd, rest, floors)
     except (ValueError, waveforms.WaveformError) as error:
         raise SystemExit(f"model: {error}")
     with open(os.path.join(folder, "model.inc"), "w") as handle:
@@ -581,10 +760,18 @@ def main():
 
     for name, value in parameters.items():
         print(f"model_{name} = {value:.6g}")
+    for name, value in edges.items():
+        print(f"model_{name} = {value:.6g}")
     for name in SMALL_LOADS:
         rise, fall = overshoot(folder, f"model_small_{name}", line)
         print(f"model_small_{name}_overshoot_rise_pct = {rise:.4g}")
         print(f"model_small_{name}_overshoot_fall_pct = {fall:.4g}")
+    for name in ("transistor", "model"):
+        figures, notes = edge_figures(folder, f"{name}_step", line)
+        for figure, value in figures:
+            print(f"{name}_{figure} = {value:.6g}")
+        for note in notes:
+            print(f"{name}_{note}")
     print(f"transistor_settle_rise_us = {transistor[0]:.6g}")
     print(f"transistor_settle_fall_us = {transistor[1]:.6g}")
     print(f"model_settle_rise_us = {model[0]:.6g}")

@@ -29,16 +29,26 @@ def test_a_source_resistor_lowers_the_current_to_its_own_drop():
 
 @pytest.mark.parametrize("resistor", [False, True])
 def test_mos_recovers_a_known_device(resistor):
-    drive = np.tile(np.linspace(0, 3.3, 200), 2)
-    reverse = drive - np.repeat([1.65, 0.3], 200)
-    k, vt, s, theta, clm, vsat, resistance = 2e-3, 0.85, 0.09, 0.5, 0.08, 1.5, 1.5e3 if resistor else 0.0
-    current = fit.device_current(k, vt, s, drive, reverse, resistance, theta, clm, vsat)
+    # gate sweeps at three drain levels, then drain sweeps at three gate levels, as the bench takes them
+    sweep = np.linspace(0, 3.3, 200)
+    drive = np.concatenate([np.tile(sweep, 3), np.repeat([1.25, 2.0, 3.3], 200)])
+    reverse = drive - np.concatenate([np.repeat([1.65, 0.3, 0.1], 200), np.tile(sweep, 3)])
+    k, vt, s, theta, clm, vsat, eta, knee = 2e-3, 0.85, 0.09, 0.5, 0.05, 1.5, 0.03, 2.5
+    resistance = 1.5e3 if resistor else 0.0
+    current = fit.device_current(k, vt, s, drive, reverse, resistance, theta, clm, vsat, eta, knee)
     found = fit.mos(drive, reverse, current, 0.1e-6, resistor)
+    assert len(found) == (9 if resistor else 8)
     on = current > 1e-6
     again = fit.device_current(found[0], found[1], found[2], drive, reverse,
-                               found[6] if resistor else 0.0, found[3], found[4], found[5])
+                               found[8] if resistor else 0.0, *found[3:8])
     assert np.max(np.abs(again[on] - current[on]) / current[on]) < 0.02
     assert found[1] == pytest.approx(0.85, abs=0.03)
+
+
+def test_drain_induced_lowering_raises_a_weak_current_more_than_a_strong_one():
+    weak = [fit.device_current(1e-3, 0.8, 0.05, 0.7, 0.7 - vds, eta=0.05) for vds in (1.0, 2.0)]
+    strong = [fit.device_current(1e-3, 0.8, 0.05, 1.5, 1.5 - vds, eta=0.05) for vds in (1.0, 2.0)]
+    assert weak[1] / weak[0] > 2 * strong[1] / strong[0]
 
 
 def test_mos_needs_current():

@@ -404,3 +404,22 @@ def test_main_prints_name_number_lines(tmp_path, capsys):
     assert len(figures) == len(lines)
     assert figures["phase_margin"] == pytest.approx(60, abs=0.05)
     assert "disagreements = 0" in lines
+
+
+def test_held_error_is_the_output_less_the_input_at_the_end():
+    time = np.linspace(0, 12e-6, 6001)
+    source = np.where(time < 1e-6, 1.65, 1.66)
+    out = source - 2.5e-3
+    assert loop_margin.held_error(time, source, out) == pytest.approx(-2.5e-3)
+
+
+def test_held_load_stops_at_the_first_current_that_misses():
+    errors = {case: 1e-3 for case in loop_margin.CASES}
+    ringings = {case: 0.0 for case in loop_margin.CASES}
+    assert loop_margin.held_load(errors, ringings) == 1000
+    errors["sink_300u"] = -7e-3
+    assert loop_margin.held_load(errors, ringings) == 100
+    ringings["source_30u"] = 2e-3
+    assert loop_margin.held_load(errors, ringings) == 3
+    errors["source_3u"] = 6.5e-3
+    assert loop_margin.held_load(errors, ringings) == 0
