@@ -129,3 +129,64 @@ def test_garbled_input_fails():
         fit.headroom(3.3, np.linspace(0, 1, 20), np.ones(19), np.ones(20), np.ones(20), 2.2, 0.9, 3e-6)
     with pytest.raises(ValueError):
         fit.rail_capacitance(np.linspace(0, 1, 30), np.zeros(30), 1)
+
+
+# a front end and a comparator of the size the tt fit gives
+FRONT_END = {
+    "tail_n": 2.102e-06, "slope_n": 0.05068, "switch_n": 1.388, "tail_p": 1.778e-06,
+    "slope_p": 0.05413, "switch_p": 1.509, "fold_top": 3.687e-06, "fold_bottom": 3.69e-06,
+    "clip": 2e-08, "v_top": 0.08535, "v_bottom": 0.2217, "g_gp": 7.9e-07, "i_load_gp": 4.002e-07,
+    "g_gn": 9.244e-07, "i_load_gn": 4.309e-07, "gp_rest": 2.239, "gn_rest": 0.8724,
+    "k_float_p": 0.001264, "on_float_p": 1.003, "s_float_p": 0.09746, "k_float_n": 0.0004233,
+    "on_float_n": 0.9424, "s_float_n": 0.06196,
+}
+
+
+def comparator(name):
+    devices = {"p": (100e-6, 0.9), "n": (200e-6, 0.8), "d": (400e-6, 0.8)}
+    p = {f"r_{name}_d": 2e3}
+    for device, (k, vt) in devices.items():
+        p.update({f"k_{name}_{device}": k, f"vt_{name}_{device}": vt, f"s_{name}_{device}": 0.05,
+                  f"theta_{name}_{device}": 0.1, f"clm_{name}_{device}": 0.02, f"vsat_{name}_{device}": 2.0,
+                  f"eta_{name}_{device}": 0.01, f"knee_{name}_{device}": 3.0})
+    return p
+
+
+@pytest.mark.parametrize("inp, inn", [(0.15, 0.35), (3.15, 2.95)])
+def test_the_floor_leaves_no_current_into_gp_or_gn(inp, inn):
+    gp, gn = fit.floor(FRONT_END, 3.3, inp, inn)
+    into_gp, into_gn = fit.into_gp_and_gn(FRONT_END, 3.3, gp, gn, inp, inn)
+    assert abs(into_gp) < 1e-9 and abs(into_gn) < 1e-9
+    assert (gp < 0.6) if inp < 1 else (gp > 2.7)
+
+
+def test_a_wider_bottom_headroom_raises_the_floor_near_vss():
+    wide = dict(FRONT_END, v_bottom=0.4)
+    assert fit.floor(wide, 3.3, 0.15, 0.35)[1] > fit.floor(FRONT_END, 3.3, 0.15, 0.35)[1]
+
+
+@pytest.mark.parametrize("name", ["pull", "push"])
+def test_the_comparator_level_balances_its_devices(name):
+    p = comparator(name)
+    level = float(fit.comparator_level(p, name, 3.3, 2.2, 1.0))
+    device = fit._device
+    if name == "pull":
+        net = (device(p, "pull_p", 3.3 - 2.2, level - 2.2) - device(p, "pull_n", 1.0, 1.0 - level)
+               - device(p, "pull_d", level, 0.0, 2e3))
+    else:
+        net = (device(p, "push_p", 3.3 - 2.2, level - 2.2) - device(p, "push_n", 1.0, 1.0 - level)
+               + device(p, "push_d", 3.3 - level, 0.0, 2e3))
+    assert abs(net) < 1e-9
+
+
+@pytest.mark.parametrize("name", ["pull", "push"])
+def test_the_turn_off_shift_puts_the_edge_where_it_is_asked(name):
+    p = comparator(name)
+    held = 1.0 if name == "pull" else 2.2
+    edge = fit.turn_off_edge(p, name, 3.3, held, 0.9, 0.5, 3.0)
+    wanted = edge + 0.02
+    gp, gn = (wanted, held) if name == "pull" else (held, wanted)
+    shift = fit.turn_off_shift(p, name, 3.3, gp, gn, 0.9)
+    device = "vt_pull_p" if name == "pull" else "vt_push_n"
+    moved = dict(p, **{device: p[device] + shift})
+    assert fit.turn_off_edge(moved, name, 3.3, held, 0.9, 0.5, 3.0) == pytest.approx(wanted, abs=1e-4)

@@ -78,3 +78,44 @@ def test_garbled_line_timing_fails(tmp_path, text):
     deck.write_text(text)
     with pytest.raises(waveforms.WaveformError):
         waveforms.deck_parameters(deck, ["tl"])
+
+
+def test_crossing_of_a_falling_line():
+    swept = np.linspace(1.8, 2.6, 81)
+    line = 3.0 - 1.5 * (swept - 1.8)
+    assert model_bench.crossing_of(swept, line, 2.1) == pytest.approx(2.4)
+
+
+def test_crossing_of_a_line_that_never_crosses_fails():
+    with pytest.raises(ValueError):
+        model_bench.crossing_of(np.linspace(0, 1, 11), np.full(11, 2.0), 1.0)
+
+
+def write_full_step(folder, name, line, short, tau=1.5e-6):
+    """A full step that slews at 5 V/us, stops short by short volts and then closes in with tau."""
+    time = np.arange(0, 3 * line, 2e-9)
+    low, high, rate = 0.15, 3.15, 5e6
+    out = np.full(len(time), low)
+    for edge, start, end in ((line, low, high), (2 * line, high, low)):
+        after = time >= edge
+        direction = 1 if end > start else -1
+        stop = (abs(end - start) - short) / rate
+        slewing = start + direction * rate * (time[after] - edge)
+        tail = end - direction * short * np.exp(-(time[after] - edge - stop) / tau)
+        out[after] = np.where(time[after] - edge < stop, slewing, tail)
+    source = np.where((time >= line) & (time < 2 * line), high, low)
+    rows = "\n".join(f" {t:.10e} {s:.10e} {v:.10e}" for t, s, v in zip(time, source, out))
+    (folder / f"{name}.txt").write_text(" time v(in) v(out)\n" + rows + "\n")
+
+
+def test_edge_figures_give_where_each_edge_stops(tmp_path):
+    line = 10e-6
+    write_full_step(tmp_path, "model_step", line, 0.012)
+    figures, notes = model_bench.edge_figures(str(tmp_path), "model_step", line)
+    values = dict(figures)
+    assert notes == []
+    for edge in ("rise", "fall"):
+        assert values[f"short_{edge}_mv"] == pytest.approx(12, abs=1.5)
+        assert values[f"short_margin_{edge}_mv"] == pytest.approx(5 - values[f"short_{edge}_mv"])
+        assert values[f"tau_{edge}_us"] == pytest.approx(1.5, rel=0.1)
+        assert values[f"stop_{edge}_us"] == pytest.approx(0.6, abs=0.05)
