@@ -363,7 +363,7 @@ The larger Miller capacitors of the third cut cost damping at the rails instead.
 Layout
 ------
 
-The layout is drawn by ``layout/rakline.tcl`` and described in its own notes beside the script. The whole buffer covers 33439 um² (signoff's figure from the whole buffer's extraction). The input stage, both comparators, both output stages and Rc stand side by side in one band of two rows, so GP, GN, VGN, VGP and OUT1 run straight from leaf to leaf. The extraction of the whole buffer gives them 32 to 61 fF of wiring each, and the input stage's fold nodes 22 to 45 fF. ``signoff run signoff/rakline_core.toml`` runs DRC, LVS and extraction of the whole buffer and its one row, ``core_settle``, which is at most 4.59 us (ss_hot) on the whole buffer's extraction. The wire loads between the leaves in the top netlist were taken from the second cut's extraction of the whole buffer and were not measured again, because the third cut changed only device sizes inside the leaves.
+The layout is drawn by ``layout/rakline.tcl`` and described in its own notes beside the script. The whole buffer covers 33439 um² (signoff's figure from the whole buffer's extraction). The input stage, both comparators, both output stages and Rc stand side by side in one band of two rows, so GP, GN, VGN, VGP and OUT1 run straight from leaf to leaf. The extraction of the whole buffer gives them 32 to 61 fF of wiring each, and the input stage's fold nodes 22 to 45 fF. ``signoff run signoff/rakline_core.toml`` runs DRC, LVS and extraction of the whole buffer and its one row, ``core_settle``, which is at most 4.59 us (ss_hot) on the whole buffer's extraction. The wire loads between the leaves in the top netlist are each net's capacitance in the whole buffer's extraction less its capacitance in the leaves' own extractions, every capacitor on the net counted. They were measured again when the layout script was rewritten as tables and straps, which left every drawn shape as it was, and came out at 0.9 to 8.2 fF per net, against the 0.9 to 7.9 fF that the top netlist had carried since the second cut.
 
 .. image:: layout.png
 

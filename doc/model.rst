@@ -8,9 +8,9 @@ How it works
 
 The model keeps the circuit's own internal nodes: GP and GN with the floating control between them, the gate lines VGP and VGN, and OUT1. Four more nodes (SDP, SDN, SLP, SLN) are the sources of the comparator diodes and of the loop stage, under their resistors. Every transistor of the signal path is one drain-current equation,
 
-``I = k (F(forward) - F(forward - Vds,eff)) (1 + clm |Vds|) / (1 + theta Vov)``, with ``F(v) = (s ln(1 + exp(v/s)))² / 2``,
+``I = k (F(f) - F(f - Vds,eff)) (1 + clm |Vds|) / (1 + theta Vov)``, with ``F(v) = (s ln(1 + exp(v/s)))² / 2`` and ``f = forward + eta |Vds|``,
 
-where ``forward`` is the gate overdrive seen from the source and ``Vov`` its smoothed value. ``Vds,eff`` is Vds limited smoothly to the saturation voltage ``Vov vsat / (Vov + vsat) + s``, which velocity saturation shortens. The same expression covers weak inversion, saturation, triode and a reversed device, so a comparator's current follows the swing of both GP and GN, and a stage leaves saturation near the rail without a switch in the model.
+where ``forward`` is the gate overdrive seen from the source, ``eta`` lowers the threshold with the drain voltage as drain-induced barrier lowering does, and ``Vov`` is the smoothed value of ``f``. ``Vds,eff`` is Vds limited smoothly to the saturation voltage ``Vov vsat / (Vov + vsat) + s`` as ``Vds / (1 + (|Vds| / Vdsat)^knee)^(1/knee)``, where velocity saturation shortens ``Vdsat`` and ``knee`` sets how sharply the channel saturates. The same expression covers weak inversion, saturation, triode and a reversed device, so a comparator's current follows the swing of both GP and GN, and a stage leaves saturation near the rail without a switch in the model.
 
 ============== ==========================================================================================
 Block          Model
@@ -42,7 +42,7 @@ A few values are not fitted. The floating devices use neither ``theta``, ``clm``
 The fit
 -------
 
-The ``model`` bench (``scripts/model_bench.py``, a command bench that signoff runs once a corner) writes seven ngspice decks around the extracted leaves, fits the parameters with numpy (``scripts/fit.py``) and writes them to ``model.inc`` in its run folder. ngspice runs in signoff's HSPICE compatibility mode, in which every point of a DC sweep started again from gmin stepping and a sweep took minutes, so every sweep is a 200 us transient ramp.
+The ``model`` bench (``scripts/model_bench.py``, a command bench that signoff runs once a corner) writes nine ngspice decks around the extracted leaves, fits the parameters with numpy (``scripts/fit.py``) and writes them to ``model.inc`` in its run folder. ngspice runs in signoff's HSPICE compatibility mode, in which every point of a DC sweep started again from gmin stepping and a sweep took minutes, so every sweep is a 200 us transient ramp.
 
 =============== ============================================================================================ ===========================================================
 Deck            Block simulation                                                                             Parameters
@@ -52,37 +52,48 @@ Deck            Block simulation                                                
                 VDD-0.15 V, OUT1 swept over the whole range
 ``floating``    the same with the pairs balanced, GP swept with GN at rest, GN swept with GP at rest,        floating devices, ``v_top``, ``v_bottom``, rest loads
                 and both swept as one node
-``comparators`` each comparator device with its output held at 1.2 V and at 2.5 V from the rail it          ``k``, ``vt``, ``s``, ``theta``, ``clm`` and ``vsat`` of each
-                pulls to and the other device off, then each diode with its output swept                     device and diode, and the diodes' resistors
-``stages``      both stages with their outputs at VDD/2 and at 0.3 V and 0.1 V from the rail they pull to    the same for the drive and loop stages
+``floors``      the same with IN 0.15 V from a rail and OUT1 0.2 V beyond it, GP and GN left free            ``v_top`` and ``v_bottom`` again (see below)
+``comparators`` each comparator device with its output held at 1.2 V and at 2.5 V from the rail it          every parameter of each device and diode, and the diodes'
+                pulls to and the other device off, then each diode with its output swept                     resistors
+``turn_off``    each comparator with its output free, the node that returns after a step (GP for the        the threshold of the device on that node (see below)
+                pull comparator, GN for the push comparator) swept 0.4 V either side of rest
+``stages``      both stages with their outputs at VDD/2 and at 0.3 V and 0.1 V from the rail they pull to,   every parameter of the drive and loop stages' devices
+                then with each gate held 1.0, 1.25, 1.5, 2.0 and 2.5 V and VDD from its rail and the
+                output swept over the whole range
 ``nodes``       every block, every node held and one driven by AC                                            node and coupling capacitances at 10 MHz, Rc
 ``rails``       every block, GP and GN tied and ramped towards each rail in 1 us and in 100 us               ``c_fold_top``, ``c_fold_bottom``, their edges and widths
 =============== ============================================================================================ ===========================================================
 
-Each device is fitted by least squares with the error taken relative to its own current, so that the microamperes at rest weigh as much as the milliamperes of a step. The fit starts from three thresholds and two velocity-saturation voltages and keeps the best, because both have local minima, and it searches ``k`` on a log scale from a square-law estimate.
+Each device is fitted by least squares with the error taken relative to its own current, so that the microamperes at rest weigh as much as the milliamperes of a step. The fit starts from three thresholds, two velocity-saturation voltages and two knees and keeps the best, because all three have local minima, and it searches ``k`` on a log scale from a square-law estimate. The output sweeps of the stages are needed for the knee. With the three drain levels alone, the fit at ss_cold put the drive NMOS's saturation voltage at 0.25 V and made up for it with a channel-length modulation of 0.73 per volt, so with 2.0 to 2.25 V on its gate its current was 9 to 18 % low from 0.5 to 1.0 V of drain and 36 to 51 % high at 2.8 V. With ``eta`` and a fitted knee the same device is within 6 % over the whole sweep, and ``clm`` falls to almost nothing.
 
 The capacitances are read at 10 MHz and not lower, because the rest loads are 20 um channels whose far ends stop loading GP and GN within a few hundred nanoseconds. At tt GN reads 253 fF at 100 kHz and 147 fF at 10 MHz, and with the lower figure the model's GP and GN followed the transistors' to within about 20 ns through a full step, where with the 100 kHz figure they were about half as fast (attempt 4 below). The ``rails`` deck gives the capacitance of GP and GN together as the difference of the currents of the fast and the slow ramp over the fast ramp's rate. At tt it rises from about 290 fF at 2.2 V to 476 fF at 3.16 V, and from 310 fF at 1.2 V to 530 fF at 0.05 V.
 
-Then the bench runs the transistors (the extracted leaves under the top netlist, exactly as the ``step`` bench, with the full step of ``bench/full_step.inc``) and the model on the same 600 pF full step, and prints ``settle_error_pct``, the larger of the two edges' relative differences in settling time between the model and the transistors. It also prints every fitted parameter as ``model_NAME``, the four settling times, and the model's overshoot on 20 mV mid-scale steps into 30 pF and 1 nF. A simulation that fails, a figure that is not printed or a file that cannot be read stops the bench with a non-zero exit.
+Two more steps set the front end's large-signal state. While the output slews, one input pair is driven hard and GP and GN sit at a floor near one rail, set by the cascodes' headroom against the pair's whole tail. The headroom sweeps of the ``floating`` deck hold the pairs balanced, and with them alone the model's floors at tt lay 63 to 67 mV deeper near VSS and 10 to 19 mV closer to VDD than the transistors'. The ``floors`` deck measures the transistors' floors, and the bench then solves the model's own front-end equations for its floor and moves ``v_bottom`` and ``v_top`` until GN's floor near VSS and GP's near VDD land on the transistors'. Then each comparator's turn-off edge is set from the ``turn_off`` deck. The edge is the level of the returning node at which the gate line crosses the stages' fitted threshold (VGN at ``vt_drive_n``, VGP at VDD less ``vt_drive_p``). The device fits leave it 3 to 8 mV off, and the bench moves the threshold of the device on the returning node until the model's edge is within 0.01 mV of the transistors'. The bench prints the floors and both edges, before and after.
+
+Then the bench runs the transistors (the extracted leaves under the top netlist, exactly as the ``step`` bench, with the full step of ``bench/full_step.inc``) and the model on the same 600 pF full step, and prints ``settle_error_pct``, the larger of the two edges' relative differences in settling time between the model and the transistors. It also prints every fitted parameter as ``model_NAME``, then for both edges of the model and of the transistors where the edge stops (``stop``, from the edge), how far short of its final value (``short``, negative past it), that short's margin to the 5 mV band and the time constant ``tau`` of the tail after it, then the four settling times, and the model's overshoot on 20 mV mid-scale steps into 30 pF and 1 nF. The stop and the tail are measured as in the ``step`` bench (Rakline design note, section Where the full step stops). A simulation that fails, a figure that is not printed or a file that cannot be read stops the bench with a non-zero exit.
 
 Agreement
 ---------
 
-The row ``model_settling`` asks for at most 15 % on both edges at every corner, and it is not met. The table gives the figures of the release run (``signoff run signoff/rakline.toml --release`` on 2026-12-24 at commit b3e2981), with times in us, on the extracted leaves.
+The row ``model_settling`` asks for at most 15 % on both edges at every corner, and it is not met. The tables give the figures of RELEASE_RUN, with times in us and shorts in mV, on the extracted leaves.
 
-======= ================= =========== ========== ================= =========== ========== ================
-Corner  Transistors, rise Model, rise Rise error Transistors, fall Model, fall Fall error settle_error_pct
-======= ================= =========== ========== ================= =========== ========== ================
-tt      1.94              0.74        61.6 %     2.39              2.89        21.0 %     61.6 % (missed)
-ss_cold 1.78              0.74        58.6 %     0.70              2.25        221.9 %    221.9 % (missed)
-ss_hot  4.47              3.50        21.7 %     4.65              5.02        8.1 %      21.7 % (missed)
-ff_cold 3.50              3.94        12.5 %     3.31              3.58        8.1 %      12.5 %
-ff_hot  3.34              1.68        49.6 %     4.18              3.72        10.9 %     49.6 % (missed)
-======= ================= =========== ========== ================= =========== ========== ================
+RELEASE_TABLES
 
-Settling to 5 mV is a sensitive figure for this buffer. The transistors stop slewing abruptly some 4 to 15 mV short of the target and then creep in along Reff·CL with a time constant near 1.4 us at tt, so a stop point 15 mV further out adds about a microsecond. The model's internal nodes follow the transistors closely (the datasheet's 600 pF plot shows OUT), and the misses come from that stop point. The falling edge at ss_cold settles in 0.70 us on the transistors, because it stops inside the band, which makes the relative figure there the largest.
+Settling to 5 mV is a sensitive figure for this buffer. The transistors stop slewing abruptly 12 to 80 mV short of the target (0.2 mV past it on the ss_cold fall) and then creep in along Reff·CL with a time constant of 1.2 to 1.5 us, so the settling time is close to t_stop + tau ln(short / 5 mV). Near the band each millivolt of short costs 17 % of the settling time at tt and 36 % at ss_cold. The falling edge at ss_cold settles in 0.70 us on the transistors, because it stops inside the band, so the model's fall must stop within about 5 mV of the transistors' there, and at tt within about 1.5 mV, before the row can be met.
 
-The attempts, each run with ``signoff sim signoff/rakline.toml model`` on the extracted leaves on 2026-12-24. Each keeps the change of the one before, and each figure is the larger edge error. Where only tt is given, the other corners were not run.
+Where the ss_cold fall stops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The third cut's model (attempt 14 below) stopped 17.4 mV short on the ss_cold fall and the transistors 0.9 mV past their final value, in ``signoff sim signoff/rakline.toml model --corner ss_cold`` at commit aa44398 with the internal nodes saved. Fitting the pull comparator's edge alone had moved the model's short by only about 0.27 mV per millivolt of edge, so most of the error had another cause, and we looked for it in the two runs' node voltages.
+
+At the instant each edge stops, the comparators were turning round at the same point: VGN was at 1.106 V in the transistors and 1.109 V in the model, GP at 1.53 and 1.55 V, and OUT1 about 0.1 V below OUT in both. Aligned on the instant at which OUT1 crosses IN, the model's GP passed 0.5, 1.0 and 1.5 V and its VGN passed 1.5 and 1.0 V 6 to 20 ns after the transistors'. What differed was the output current over the 300 ns before the stop. Driven with the transistors' own VGN and OUT, the model's drive NMOS carried 13 to 18 % less than the transistors' drive stage (the current into the load and Rc, from the transistors' waveforms) while OUT fell from 1.0 V to 0.45 V with 2.1 to 2.2 V on VGN. That region lies between the stage fit's drain levels of 0.3 V and VDD/2, where the equation had no knee to follow (see The fit). The model's output therefore arrived later and stopped 20 mV higher, where its GP settled about 30 mV lower than the transistors' and left VGN parked at 0.89 V instead of falling through the drive's threshold, so the output crept down over the next microseconds.
+
+With drain-induced lowering, a fitted knee and the output sweeps (attempt 15), the model's drive NMOS follows the transistors' within 2.5 % along the same 400 ns, and the charge of those 400 ns differs by the equivalent of 8.2 mV at 600 pF on the fall and 6.5 mV on the rise. The ss_cold fall then ran 11 mV past its final value. The second cause was the front end's floor. While the output slews, the model's GP and GN sat 44 to 50 mV lower than the transistors' at tt as OUT1 crossed IN, so they had further to climb and the pull comparator turned round 14 to 18 ns later. Fitting the floors (attempt 16) put GP and GN within 5 mV of the transistors' at the crossing at ss_cold, and the tt edges came within 3.3 mV (rise) and 3.1 mV (fall) of the transistors' shorts. At ss_cold, however, the model's GP then climbed from 0.5 to 1.5 V in 176 ns against the transistors' 188 ns, and at tt in 166 ns against 153 ns, so its turn-round was 9 ns early at ss_cold and 2 to 5 ns late at tt. The climb is set by a net current of one to three microamperes, the difference of the fold source, the summing mirror and the driven pair, into the capacitance of GP and GN near a rail. An exploratory block run outside the bench shows its error directly. With GP and GN tied and held, IN at 0.15 V and OUT1 10 to 100 mV below it (the state just after OUT1 crosses IN on a fall), the model's front-end equations drive 16 to 23 % more current into the tied node than the transistors at 0.2 V, at both tt and ss_cold, and at 0.7 to 0.9 V from 12 % less (tt) to 17 % more (ss_cold). The tanh headroom and the pairs' fixed split cannot follow that shape, and no deck of the bench fits it yet, so that is where the remaining error lies and where the next attempt must start.
+
+The attempts
+~~~~~~~~~~~~
+
+Each attempt was run with ``signoff sim signoff/rakline.toml model`` on the extracted leaves on 2026-12-24 (attempts 15 to 17 at every corner on the tree that became commit 1a5f8d8, the earlier ones as noted). Each keeps the change of the one before, and each figure is the larger edge error. Where only tt is given, the other corners were not run.
 
 == ================================================================== =============== ==============================================================
 #  Change                                                             tt, rise / fall settle_error_pct
@@ -100,14 +111,27 @@ The attempts, each run with ``signoff sim signoff/rakline.toml model`` on the ex
 11 stages fitted at a third drain level, 0.1 V from the rail          2.88 / 0.88 us  62.9 tt, 410.5 ss_cold, 10.4 ss_hot, 7.4 ff_cold, 26.3 ff_hot
 12 headroom and rest loads fitted to three sweeps at once             2.94 / 1.44 us  51.8 tt, 412.5 ss_cold, 11.5 ss_hot, 7.5 ff_cold, 4.6 ff_hot
 13 the fold nodes' capacitance near the rails                         0.74 / 0.72 us  69.7 tt, 168.1 ss_cold, 21.7 ss_hot, 6.7 ff_cold, 11.7 ff_hot
-14 device fits from six starts, ``k`` on a log scale (the model kept) 0.74 / 2.89 us  61.6 tt, 221.9 ss_cold, 21.7 ss_hot, 12.5 ff_cold, 49.6 ff_hot
+14 device fits from six starts, ``k`` on a log scale                  0.74 / 2.89 us  61.6 tt, 221.9 ss_cold, 21.7 ss_hot, 12.5 ff_cold, 49.6 ff_hot
+15 drain-induced lowering ``eta`` and a fitted ``knee`` for every     0.76 / 1.80 us  60.7 tt, 264.5 ss_cold, 17.0 ss_hot, 58.1 ff_cold, 51.0 ff_hot
+   device, the stages also fitted on output sweeps at six gate drives
+16 ``v_top`` and ``v_bottom`` set to the front end's floors during a  1.26 / 2.46 us  35.0 tt, 288.1 ss_cold, 10.7 ss_hot, 51.5 ff_cold, 36.9 ff_hot
+   step, device fits also started from two knees
+17 each comparator's turn-off edge set within 0.01 mV of the          1.23 / 2.38 us  36.7 tt, 281.2 ss_cold, 11.3 ss_hot, 52.4 ff_cold, 37.8 ff_hot
+   transistors' (the model kept)
 == ================================================================== =============== ==============================================================
 
-The transistors settled in 1.94 us (rise) and 2.39 us (fall) at tt in every attempt, in 1.78 and 0.70 us at ss_cold, 4.47 and 4.65 us at ss_hot, 3.50 and 3.31 us at ff_cold, and 3.34 and 4.18 us at ff_hot. In attempt 8 the drive PMOS fit at ss_cold had run to a threshold of 4.7 V, so the model hardly slewed, which the later starting values cured.
+The transistors settled in 1.94 us (rise) and 2.39 us (fall) at tt in every attempt, in 1.78 and 0.70 us at ss_cold, 4.47 and 4.65 us at ss_hot, 3.50 and 3.31 us at ff_cold, and 3.34 and 4.18 us at ff_hot. In attempt 8 the drive PMOS fit at ss_cold had run to a threshold of 4.7 V, so the model hardly slewed, which the later starting values cured. For attempts 15 to 17 the bench printed where each edge stops, and the table below gives the short of each edge in mV (rise / fall), with the transistors' in the first line.
 
-Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' speed and its figure came from errors that cancelled. From attempt 4 on, the model's GP, GN, VGP, VGN and OUT1 follow the transistors' through the whole step. In attempt 11, measured from the instant OUT1 crosses IN on the rising edge at tt, the two outputs agree within 12 mV for the first 200 ns and part only in the last 50 mV of travel. In attempt 10, the push comparator's VGP, solved from the fitted devices at the transistors' own GP and GN, agreed with the transistors' VGP within 15 mV at ten instants of that edge. The figures still swing widely from one attempt to the next, because a change of a few millivolts in where the output stops decides whether it still has to creep along Reff·CL for a microsecond. We kept attempt 14 because its device fits are the most faithful (it recovers a known device exactly, where the earlier fits could stop in a local minimum), not because its figure is the best, which was attempt 13's at ss_cold and attempt 12's at the other corners.
+==================== ============ ============ ============ ============ ============
+Run                  tt           ss_cold      ss_hot       ff_cold      ff_hot
+==================== ============ ============ ============ ============ ============
+transistors          13.8 / 18.6  11.8 / -0.2  53.1 / 65.1  55.2 / 48.0  37.2 / 79.2
+attempt 15           4.9 / -3.9   3.7 / -11.0  34.5 / 66.3  91.4 / 12.4  15.4 / 34.5
+attempt 16           10.5 / 21.7  3.8 / 23.1   40.5 / 94.8  87.2 / 14.4  20.0 / 51.3
+attempt 17           10.3 / 20.7  3.5 / 22.5   40.0 / 93.2  87.1 / 14.1  19.7 / 50.1
+==================== ============ ============ ============ ============ ============
 
-What is left inside the model is the last 20 to 30 ns of the turn-round. Once OUT1 has crossed IN, the model's GP and GN fall back from the rail about 25 ns sooner than the transistors', and the measured capacitance near the rail (attempt 13) closed only part of that gap.
+Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' speed and its figure came from errors that cancelled. From attempt 4 on, the model's GP, GN, VGP, VGN and OUT1 follow the transistors' through the whole step. Of attempts 14 to 17, attempt 16 is the best at tt, ss_hot and ff_hot and met the row at ss_hot, and attempt 14 is the best at ss_cold and ff_cold. The turn-off edges of attempt 17 hardly move the figures, as expected from the 0.27 mV per millivolt measured before, but each comparator now turns off within 0.01 mV of the transistors' edge at every corner, so the errors that remain lie in the drive of the output and the front end's climb, not in the comparators' static edges. We kept attempt 17 because its parts each match a block run of the transistors, not because its figure is the best. The short errors that remain change sign from corner to corner (the model stops further from its final value on the ff_cold rise and the ss_cold fall, and nearer to it on the ff_cold fall and both ff_hot edges), so no single scale on the front end's currents removes them.
 
 Small steps
 -----------

@@ -12,13 +12,13 @@ xdrive VDD VSS VGP VGN OUT stage_drive
 xrc OUT1 OUT VSS rcomp
 xclamp VDD VSS IBIAS VFN VFP GP GN VGN VGP clamp
 
-* wiring between the leaves, from the whole buffer's extraction
-cgp GP VSS 4.5f
-cgn GN VSS 5.1f
-cvgn VGN VSS 7.2f
-cvgp VGP VSS 3.9f
-cout1 OUT1 VSS 7.9f
-cout OUT VSS 6.2f
+* wiring between the leaves, the whole buffer's extraction less the leaves' own
+cgp GP VSS 6.1f
+cgn GN VSS 6.2f
+cvgn VGN VSS 8.2f
+cvgp VGP VSS 4.6f
+cout1 OUT1 VSS 8.2f
+cout OUT VSS 7.5f
 cin IN VSS 0.9f
 
 .ends rakline
