@@ -88,6 +88,7 @@ plots: $(VENV)
 	@test -d $(WHOLE_RUN) || { echo "plots: $(WHOLE_RUN) is missing; run signoff run $(CONFIG) first"; exit 1; }
 	@test -n "$(RUN)" || { echo 'plots: name the run, e.g. make plots RUN="signoff run $(CONFIG), 2026-12-24, commit abc1234"'; exit 1; }
 	$(PYTHON) scripts/plots.py --spec $(WHOLE_RUN) --run "$(RUN)"
+	$(PYTHON) scripts/datasheet_figures.py --run "$(RUN)"
 
 # The triangle takes the model that the last whole run fitted at tt.
 triangle: build/model/rakline.osdi $(VENV)
