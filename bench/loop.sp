@@ -20,12 +20,12 @@ xrc out1 out 0 rcomp
 xclamp vdd 0 ib vfn vfp gp gn vgn vgp clamp
 
 * wiring between the leaves, as in the top cell
-cgp gp 0 4.5f
-cgn gn 0 5.1f
-cvgn vgn 0 7.2f
-cvgp vgp 0 3.9f
-cout1 out1 0 7.9f
-cout out 0 6.2f
+cgp gp 0 6.1f
+cgn gn 0 6.2f
+cvgn vgn 0 8.2f
+cvgp vgp 0 4.6f
+cout1 out1 0 8.2f
+cout out 0 7.5f
 cin in 0 0.9f
 cl out 0 {cload}
 
