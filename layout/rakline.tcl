@@ -25,13 +25,10 @@ proc frame_y {y} {
     return [expr {$sense * $y + $offset}]
 }
 
-proc ongrid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc um {value} {
-    return [format %.3fum [ongrid $value]]
-}
+proc ongrid {value} { expr {round($value / 0.005) * 0.005} }
+proc um {value} { format %.3fum [ongrid $value] }
+proc lowest {values} { tcl::mathfunc::min {*}$values }
+proc highest {values} { tcl::mathfunc::max {*}$values }
 
 proc rect {layer x1 y1 x2 y2} {
     set y1 [frame_y $y1]
@@ -68,12 +65,12 @@ proc via {x y bottom top {size 0}} {
 }
 
 # Metal around the via that a wire of this width ends on, and the via's size
-proc pad {width {least 0.5}} {
-    return [expr {$width > 0.5 ? $width + 0.24 : $least}]
-}
+proc pad {width {least 0.5}} { expr {$width > 0.5 ? $width + 0.24 : $least} }
+proc via_size {width} { expr {$width > 0.5 ? $width : 0} }
 
-proc via_size {width} {
-    return [expr {$width > 0.5 ? $width : 0}]
+proc net_width {net} {
+    global wide_nets
+    expr {[dict exists $wide_nets $net] ? [dict get $wide_nets $net] : 0.3}
 }
 
 proc pin {name layer x y {index 0}} {
@@ -81,14 +78,6 @@ proc pin {name layer x y {index 0}} {
     box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
     label $name c $layer
     if {$index > 0} { port make $index }
-}
-
-proc cell_box {} {
-    select top cell
-    set scale [cif scale out]
-    set found [lmap value [box values] { format %.3f [expr {$value * $scale}] }]
-    select clear
-    return $found
 }
 
 proc place {cell x y {orient 0}} {
@@ -152,42 +141,26 @@ proc finger_width {name width count fingers} {
 }
 
 proc device {name type width length count fingers drain gate source {mirror 0}} {
-    set record [dict create name $name drain $drain gate $gate source $source mirror $mirror body VSS type n l $length]
+    set record [dict create name $name type n body VSS l $length mirror $mirror drain $drain gate $gate source $source \
+        kind [dict get {n mos p mos r res rx across c cap} $type]]
     switch $type {
         n - p {
+            # A source on the body is tied to the ring's side, and the ring's bottom carries the rail.
             set body [expr {$type eq "n" ? "VSS" : "VDD"}]
             set finger [finger_width $name $width $count $fingers]
-            # A source on the body is tied to the ring's side, and the ring's bottom carries the rail.
             set tie [expr {$source eq $body ? 80 : 0}]
-            set parameters [list w $finger l $length nf $fingers viagb 100 \
-                viagr [expr {$mirror ? 0 : $tie}] viagl [expr {$mirror ? $tie : 0}]]
-            set generator sky130_fd_pr__[string index $type 0]fet_g5v0d10v5
-            dict set record kind mos
-            dict set record type $type
-            dict set record body $body
-            dict set record w $finger
-            dict set record nf $fingers
+            set record [dict merge $record [dict create type $type body $body w $finger nf $fingers]]
+            set cell [generated sky130_fd_pr__${type}fet_g5v0d10v5 [list w $finger l $length nf $fingers viagb 100 \
+                viagr [expr {$mirror ? 0 : $tie}] viagl [expr {$mirror ? $tie : 0}]]]
         }
-        r {
-            set parameters [list l $length viagb 100]
-            set generator sky130_fd_pr__res_high_po_1p41
-            dict set record kind res
-        }
-        rx {
-            set parameters [list l $length viagr 100]
-            set generator sky130_fd_pr__res_high_po_1p41
-            dict set record kind across
-        }
+        r { set cell [generated sky130_fd_pr__res_high_po_1p41 [list l $length viagb 100]] }
+        rx { set cell [generated sky130_fd_pr__res_high_po_1p41 [list l $length viagr 100]] }
         c {
-            set parameters [list w $width l $length]
-            set generator sky130_fd_pr__cap_mim_m3_1
-            dict set record kind cap
-            dict set record type c
-            dict set record body ""
+            set record [dict merge $record {type c body ""}]
+            set cell [generated sky130_fd_pr__cap_mim_m3_1 [list w $width l $length]]
         }
     }
-    dict set record cell [generated $generator $parameters]
-    return $record
+    return [dict merge $record [dict create cell $cell]]
 }
 
 # The devices of a table in its order. A matched pair {A B pattern} is drawn where its
@@ -251,15 +224,8 @@ proc stub {net x y width {bottom 2}} {
     lappend stubs [list $net [ongrid $x] [ongrid [frame_y $y]] $width $bottom]
 }
 
-proc net_width {net} {
-    global wide_nets
-    return [expr {[dict exists $wide_nets $net] ? [dict get $wide_nets $net] : 0.3}]
-}
-
 # m2 strap between the vias at its ends, so that wide fingers keep neighbours apart
-proc strap {from to y width} {
-    rect m2 $from [expr {$y - $width / 2.0}] $to [expr {$y + $width / 2.0}]
-}
+proc strap {from to y width} { rect m2 $from [expr {$y - $width / 2.0}] $to [expr {$y + $width / 2.0}] }
 
 # Gate bar, finger straps and stubs of a MOS. The drain leaves at the ring's near side,
 # the gate at the centre and the source at the far side. With an even number of fingers
@@ -277,10 +243,9 @@ proc wire_mos {device} {
         set column [expr {($k - $nf / 2.0) * $pitch}]
         if {($k + $nf) % 2 == 1} { lappend drains $column } else { lappend sources $column }
     }
-    if {$nf == 1} {
-        set drain_y $y
-        set source_y $y
-    } else {
+    set drain_y $y
+    set source_y $y
+    if {$nf > 1} {
         if {$w < 1.2} { error "$name: fingers of $w um leave no room for two straps" }
         set drain_y [ongrid [expr {$y + $w / 4.0}]]
         set source_y [ongrid [expr {$y - $w / 4.0}]]
@@ -398,11 +363,7 @@ proc arrange {devices start band} {
     return $placed
 }
 
-proc row_top {row} {
-    set top 0
-    foreach device $row { set top [expr {max($top, [dict get $device top])}] }
-    return $top
-}
+proc row_top {row} { highest [concat 0 [lmap device $row { dict get $device top }]] }
 
 # Place and wire a row, with an m1 rail under the rings of each type and one n-well over
 # the PMOS group. A one-row cell's rail leaves through a via stack to m4 at its outer end.
@@ -434,30 +395,36 @@ proc draw_row {row band} {
             dict set rails $type [list $net $y $exit]
         }
         if {$type eq "p"} {
-            set bottom 0
-            set top 0
-            foreach device $group {
-                set bottom [expr {min($bottom, [dict get $device bottom])}]
-                set top [expr {max($top, [dict get $device top])}]
-            }
-            rect nwell $left $bottom $right $top
+            set bottom [lowest [concat 0 [lmap device $group { dict get $device bottom }]]]
+            rect nwell $left $bottom $right [row_top $group]
         }
     }
 }
 
 # Straps
 #
-# Every strap of a cell is an m2 track at its own height, fed by an m3 stub from each
-# terminal of its net. The track spans its stubs and the points in reach, and stubs of
-# one net closer than two pads are joined on m3. Returns net -> {y width low high}.
+# A strap table has a line per level of the channel, the level first and then its
+# straps, each a net with its ends. Every strap is an m2 track, fed by an m3 stub from
+# each terminal of its net. The track spans its stubs and the points in reach, and stubs
+# of one net closer than two pads are joined on m3.
+
+proc strap_lines {table} {
+    set found {}
+    foreach line [split $table \n] {
+        foreach strap [lrange $line 1 end] { lappend found [lindex $strap 0] [lindex $line 0] [lrange $strap 1 end] }
+    }
+    return $found
+}
+
+# Returns net -> {y width low high}.
 proc draw_straps {heights reach} {
     global stubs
     set tracks [dict create]
     dict for {net y} $heights {
         set xs [lmap stub $stubs { expr {[lindex $stub 0] eq $net ? [lindex $stub 1] : [continue]} }]
         if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
-        dict set tracks $net [list $y [net_width $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        wire m2 [net_width $net] [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
+        dict set tracks $net [list $y [net_width $net] [lowest $xs] [highest $xs]]
+        wire m2 [net_width $net] [list [lowest $xs] $y [highest $xs] $y]
     }
     foreach stub $stubs {
         lassign $stub net x start width bottom
@@ -489,64 +456,59 @@ proc cell_end {name} {
     select top cell
     expand
     select clear
-    set extent($name) [cell_box]
+    select top cell
+    set scale [cif scale out]
+    set extent($name) [lmap value [box values] { format %.3f [expr {$value * $scale}] }]
+    select clear
     puts "CELL $name $extent($name)"
 }
 
 # One-row cells
 #
-# The NMOS group comes first, then the PMOS group, then any MIM. Straps lie in a channel
-# above the row, level k at 0.99 + 0.58 k over the tallest device. A port leaves on a via
-# stack to m4, either a given distance past the row's end ({left d} or {right d}) or at the
-# top of its stub (up). A supply's strap takes a stub from its rail's exit.
+# The NMOS group comes first, then the PMOS group, then any MIM. Level k of the channel
+# lies 0.99 + 0.58 k over the tallest device. A port leaves on a via stack to m4, either a
+# given distance past the row's end ({left d} or {right d}) or at the top of its stub
+# (up). A supply's strap takes a stub from its rail's exit.
 proc row_cell {name ports devices straps} {
     global stubs rails pins
     cell_begin $name
     set row [arrange $devices 0 0]
     draw_row $row 0
-    set floor [row_top $row]
-    set left [tcl::mathfunc::min 0 {*}[lmap device $row { dict get $device left }]]
-    set right [tcl::mathfunc::max {*}[lmap device $row { dict get $device right }]]
+    set left [lowest [concat 0 [lmap device $row { dict get $device left }]]]
+    set right [highest [lmap device $row { dict get $device right }]]
     set heights [dict create]
-    set reach [dict create]
     set exits [dict create]
-    foreach {net level exit} $straps {
-        dict set heights $net [ongrid [expr {$floor + 0.99 + 0.58 * $level}]]
+    foreach {net level exit} [strap_lines $straps] {
+        dict set heights $net [ongrid [expr {[row_top $row] + 0.99 + 0.58 * $level}]]
         lassign $exit side distance
         if {$side eq "left"} { dict set exits $net [expr {$left - $distance}] }
         if {$side eq "right"} { dict set exits $net [expr {$right + $distance}] }
-        if {[dict exists $exits $net]} { dict set reach $net [dict get $exits $net] }
     }
     dict for {type rail} $rails {
         lassign $rail net y exit
         if {[dict exists $heights $net]} { stub $net $exit $y 0.3 1 }
     }
-    set tracks [draw_straps $heights $reach]
-    foreach {net level exit} $straps {
-        set y [dict get $heights $net]
+    draw_straps $heights $exits
+    foreach {net level exit} [strap_lines $straps] {
         if {$exit eq "up"} {
-            set x [lindex [lsearch -inline -index 0 $stubs $net] 1]
-            via $x $y 3 4
-            dict set exits $net $x
+            dict set exits $net [lindex [lsearch -inline -index 0 $stubs $net] 1]
+            via [dict get $exits $net] [dict get $heights $net] 3 4
         } elseif {[dict exists $exits $net]} {
-            via [dict get $exits $net] $y 2 4
+            via [dict get $exits $net] [dict get $heights $net] 2 4
         }
     }
 
-    # Ports at their exits, supplies on their rails
-    set pins($name) [dict create]
+    # ports at their exits, supplies on their rails
     set index 0
     foreach port $ports {
-        incr index
         if {[dict exists $exits $port]} {
-            set at [list [dict get $exits $port] [dict get $heights $port]]
-            pin $port m2 {*}$at $index
+            dict set pins($name) $port [list [dict get $exits $port] [dict get $heights $port]]
+            pin $port m2 {*}[dict get $pins($name) $port] [incr index]
         } else {
             lassign [dict get $rails [expr {$port eq "VSS" ? "n" : "p"}]] net y exit
-            set at [list $exit $y]
-            pin $port m1 [expr {$exit + ($port eq "VSS" ? 0.8 : -0.8)}] $y $index
+            dict set pins($name) $port [list $exit $y]
+            pin $port m1 [expr {$exit + ($port eq "VSS" ? 0.8 : -0.8)}] $y [incr index]
         }
-        dict set pins($name) $port $at
     }
     cell_end $name
 }
@@ -557,15 +519,16 @@ proc row_cell {name ports devices straps} {
 # rail below, and the MIM and PMOS devices, drawn upside down, face down from a VDD rail
 # above, so that the straps lie between the rows. In a leaf, y = 0 is the top of the lower
 # row. The nets that pass from leaf to leaf keep one height along the whole band, and the
-# leaf's own nets lie above them, level k at 8.59 + 0.58 k.
+# leaf's own levels lie above them, level k at 8.59 + 0.58 k.
+#
+# A strap runs on to the leaf's left or right edge where the net goes on in the top cell.
+# A supply's strap takes a stub from that end of its rail instead. Both rows end together
+# on the right, and shift moves the upper row along x, so that no stub from below passes
+# one of another net from above.
 
 set band_levels {GN 1.05 OUT1 2.55 VGN 4.05 VGP 5.55 GP 7.42 OUT 7.42}
 
-# Band straps: net, level (a shared net or a number) and the ends that the strap runs on
-# to. A supply's ends give the end of its rail where its stub rises. Both rows end together
-# on the right, and shift moves the upper row along x, so that no stub from below passes
-# one of another net from above.
-proc band_cell {name ports devices levels shift} {
+proc band_cell {name ports devices straps shift} {
     global band_levels frame rails tracks_of rails_of
     cell_begin $name
     set lower [lmap device $devices { expr {[dict get $device type] eq "n" ? $device : [continue]} }]
@@ -577,15 +540,16 @@ proc band_cell {name ports devices levels shift} {
     set upper_right [expr {[llength $upper] ? [dict get [lindex $upper_row end] right] : $lower_right}]
 
     set heights [dict create]
+    set ends [dict create]
     set channel 8.04
-    set straps [dict create {*}[concat {*}[lmap {net level ends} $levels { list $net $ends }]]]
-    foreach {net level ends} $levels {
+    foreach {net level at} [strap_lines $straps] {
         if {[string is integer $level]} {
             dict set heights $net [ongrid [expr {8.59 + 0.58 * $level}]]
             set channel [expr {max($channel, [dict get $heights $net] + 0.19)}]
         } else {
             dict set heights $net [dict get $band_levels $level]
         }
+        dict set ends $net $at
     }
 
     set frame [list 1 [expr {-[row_top $lower_row]}]]
@@ -596,12 +560,12 @@ proc band_cell {name ports devices levels shift} {
     }
     set frame {1 0}
 
-    set left [tcl::mathfunc::min {*}[lmap {type rail} $rails { lindex $rail 2 }]]
-    set right [tcl::mathfunc::max {*}[lmap {type rail} $rails { lindex $rail 3 }]]
+    set left [lowest [lmap {type rail} $rails { lindex $rail 2 }]]
+    set right [highest [lmap {type rail} $rails { lindex $rail 3 }]]
     set reach [dict create]
-    dict for {net ends} $straps {
+    dict for {net at} $ends {
         set rail [lsearch -inline -index 0 [dict values $rails] $net]
-        foreach end [lsearch -all -inline -not $ends -] {
+        foreach end $at {
             if {$rail ne ""} {
                 lassign $rail - y low high
                 stub $net [expr {$end eq "left" ? $low + 0.5 : $high - 0.5}] $y 0.3 1
@@ -610,23 +574,20 @@ proc band_cell {name ports devices levels shift} {
             }
         }
     }
-    set tracks [draw_straps $heights $reach]
+    set tracks_of($name) [draw_straps $heights $reach]
+    set rails_of($name) $rails
 
-    # Supplies on their rails, other ports on their straps at the end that runs on
+    # supplies on their rails, other ports on their straps at the end that runs on
     set index 0
     foreach port $ports {
-        incr index
         set rail [lsearch -inline -index 0 [dict values $rails] $port]
         if {$rail ne ""} {
-            lassign $rail - y low
-            pin $port m1 [expr {$low + 0.5}] $y $index
+            pin $port m1 [expr {[lindex $rail 2] + 0.5}] [lindex $rail 1] [incr index]
         } else {
-            lassign [dict get $tracks $port] y width low high
-            pin $port m2 [expr {"right" in [dict get $straps $port] ? $high - 0.2 : $low + 0.2}] $y $index
+            lassign [dict get $tracks_of($name) $port] y width low high
+            pin $port m2 [expr {"right" in [dict get $ends $port] ? $high - 0.2 : $low + 0.2}] $y [incr index]
         }
     }
-    set tracks_of($name) $tracks
-    set rails_of($name) $rails
     cell_end $name
 }
 
@@ -638,24 +599,13 @@ proc band_cell {name ports devices levels shift} {
 
 proc width_of {cell} {
     global extent
-    return [expr {[lindex $extent($cell) 2] - [lindex $extent($cell) 0]}]
-}
-
-# Place a leaf with its lower left corner at (x, y) and return its origin.
-proc put {cell x y} {
-    global extent
-    lassign $extent($cell) x1 y1
-    place $cell [expr {$x - $x1}] [expr {$y - $y1}]
-    return [list [expr {$x - $x1}] [expr {$y - $y1}]]
+    expr {[lindex $extent($cell) 2] - [lindex $extent($cell) 0]}
 }
 
 # m1 from the end of one leaf's rail to the start of the next, stepped in the gap
-proc join_rails {from to y0} {
-    lassign $from - y1 - high
-    lassign $to - y2 low
+proc join_rails {y1 high y2 low} {
     set middle [expr {($high + $low) / 2.0}]
-    wire m1 1.0 [list [expr {$high - 0.5}] [expr {$y0 + $y1}] $middle [expr {$y0 + $y1}] \
-        $middle [expr {$y0 + $y2}] [expr {$low + 0.5}] [expr {$y0 + $y2}]]
+    wire m1 1.0 [list [expr {$high - 0.5}] $y1 $middle $y1 $middle $y2 [expr {$low + 0.5}] $y2]
 }
 
 proc top_cell {} {
@@ -671,30 +621,27 @@ proc top_cell {} {
     }
 
     # clamp switches centred under the comparators, bias 4 um to the clamp's left
-    set switches 0
-    foreach net {GP GN VGN VGP} { set switches [expr {$switches + [lindex [dict get $pins(clamp) $net] 0] / 4.0}] }
+    set switches [expr {[tcl::mathop::+ {*}[lmap net {GP GN VGN VGP} { lindex [dict get $pins(clamp) $net] 0 }]] / 4.0}]
     set middle [expr {([dict get $origin cmp_pull] + [lindex $extent(cmp_pull) 0] + \
         [dict get $origin cmp_push] + [lindex $extent(cmp_push) 2]) / 2.0}]
     set clamp_x [expr {$middle - $switches + [lindex $extent(clamp) 0]}]
-    set bias_x [expr {$clamp_x - 4.0 - [width_of bias]}]
+    set corners [list bias [expr {$clamp_x - 4.0 - [width_of bias]}] clamp $clamp_x]
 
-    # m4 stubs: net, x, y, and whether the stub comes from above
+    # m4 stubs as {net x y from_above}, first those of bias and the clamp
     set stubs {}
     set base 0
     set right [expr {[dict get $origin rcomp] + [lindex $extent(rcomp) 2]}]
-    foreach {cell x} [list bias $bias_x clamp $clamp_x] {
-        lassign [put $cell $x 0] dx dy
-        set base [expr {max($base, $dy + [lindex $extent($cell) 3] + 1.0)}]
-        set right [expr {max($right, $dx + [lindex $extent($cell) 2])}]
+    dict for {cell x} $corners {
+        lassign $extent($cell) x1 y1 x2 y2
+        place $cell [expr {$x - $x1}] [expr {-$y1}]
+        set base [expr {max($base, $y2 - $y1 + 1.0)}]
+        set right [expr {max($right, $x + $x2 - $x1)}]
         dict for {port net} [dict get $below $cell] {
             lassign [dict get $pins($cell) $port] px py
-            lappend stubs [list $net [ongrid [expr {$dx + $px}]] [ongrid [expr {$dy + $py}]] 0]
+            lappend stubs [list $net [ongrid [expr {$x - $x1 + $px}]] [ongrid [expr {$py - $y1}]] 0]
         }
     }
-    set right [expr {$right + 4.0}]
-    set lowest 0
-    foreach cell $band_order { set lowest [expr {min($lowest, [lindex $extent($cell) 1])}] }
-    set y0 [expr {$base + $channel_height - $lowest}]
+    set y0 [expr {$base + $channel_height - [lowest [concat 0 [lmap cell $band_order { lindex $extent($cell) 1 }]]]}]
     foreach cell $band_order { place $cell [dict get $origin $cell] $y0 }
 
     # landings on the band's straps, and supply feeds onto its rails
@@ -714,13 +661,13 @@ proc top_cell {} {
         lappend stubs [list $net $x $y 1]
     }
 
-    # channel straps, the supplies and IBIAS run on to the left edge
-    foreach {net height width} $channel {
+    # channel straps, with the supplies and IBIAS run on to the left edge
+    foreach {net height width} [strap_lines $channel] {
         set xs [lmap stub $stubs { expr {[lindex $stub 0] eq $net ? [lindex $stub 1] : [continue]} }]
         if {$net in {VDD VSS IBIAS}} { lappend xs -4.0 }
         set y [ongrid [expr {$base + $height}]]
-        dict set tracks $net [list $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        wire m3 $width [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
+        dict set tracks $net [list $y [lowest $xs] [highest $xs]]
+        wire m3 [expr {$width eq "" ? 0.5 : $width}] [list [lowest $xs] $y [highest $xs] $y]
     }
     foreach stub $stubs {
         lassign $stub net x y above
@@ -736,10 +683,10 @@ proc top_cell {} {
         set previous ""
         foreach cell $band_order {
             if {![dict exists $rails_of($cell) $row]} continue
-            set rail [lreplace [dict get $rails_of($cell) $row] 2 3 \
-                {*}[lmap at [lrange [dict get $rails_of($cell) $row] 2 3] { expr {$at + [dict get $origin $cell]} }]]
-            if {$previous ne ""} { join_rails $previous $rail $y0 }
-            set previous $rail
+            lassign [dict get $rails_of($cell) $row] - y low high
+            set dx [dict get $origin $cell]
+            if {$previous ne ""} { join_rails {*}$previous [expr {$y0 + $y}] [expr {$low + $dx}] }
+            set previous [list [expr {$y0 + $y}] [expr {$high + $dx}]]
         }
     }
 
@@ -747,29 +694,28 @@ proc top_cell {} {
     foreach net {GN OUT1 VGN VGP GP OUT} {
         set segments {}
         foreach cell $band_order {
-            foreach {port level ends} [dict get $band_straps $cell] {
+            foreach {port level at} [strap_lines [dict get $band_straps $cell]] {
                 if {$level ne $net} continue
                 lassign [dict get $tracks_of($cell) $port] y width low high
                 lappend segments [expr {$low + [dict get $origin $cell]}] [expr {$high + [dict get $origin $cell]}]
             }
         }
-        set low [tcl::mathfunc::min {*}$segments]
-        set high [expr {$net eq "OUT" ? $right : [tcl::mathfunc::max {*}$segments]}]
-        set y [expr {$y0 + $y}]
-        wire m2 $width [list $low $y $high $y]
-        dict set shared $net [list $y $low $high]
+        set high [expr {$net eq "OUT" ? $right + 4.0 : [highest $segments]}]
+        dict set shared $net [list [expr {$y0 + $y}] [lowest $segments] $high]
+        wire m2 $width [list [lowest $segments] [expr {$y0 + $y}] $high [expr {$y0 + $y}]]
     }
     lassign [dict get $tracks_of(input_stage) INP] y width low
-    set in_y [expr {$y0 + $y}]
-    wire m2 0.3 [list -4.0 $in_y [expr {[dict get $origin input_stage] + $low}] $in_y]
+    dict set shared IN [list [expr {$y0 + $y}] -4.0 [expr {[dict get $origin input_stage] + $low}]]
+    wire m2 0.3 [list -4.0 [expr {$y0 + $y}] [expr {[dict get $origin input_stage] + $low}] [expr {$y0 + $y}]]
 
-    # ports, and the probed nets and bias lines at the middle of their straps
+    # ports at the outer ends of their straps, the probed nets and bias lines at the middle
     set index 0
     foreach net {VDD VSS IBIAS} {
         lassign [dict get $tracks $net] y low
         pin $net m3 [expr {$low + 0.5}] $y [incr index]
     }
-    pin IN m2 -3.5 $in_y [incr index]
+    lassign [dict get $shared IN] y low
+    pin IN m2 [expr {$low + 0.5}] $y [incr index]
     lassign [dict get $shared OUT] y low high
     pin OUT m2 [expr {$high - 0.5}] $y [incr index]
     foreach net {OUT1 VGN VGP GP GN} {
@@ -809,24 +755,17 @@ set bias {
     mp3d   p  4    1    1  1  VBPC  VBPC  pcas2
     mp3s   p  1    18   1  1  pcas2 VBPC  VDD
 }
-
-# Straps of a one-row cell: net, level, and where a port leaves
 set bias_straps {
-    IBIAS  0  {right 3.0}
-    VBN    1  {right 4.5}
-    VBNC   2  {right 6.0}
-    VBP    3  {right 7.5}
-    VBPC   4  {right 9.0}
-    VFN    5  {right 10.5}
-    VFP    6  {right 12.0}
-    VRN    7  {right 13.5}
-    VRP    8  {right 15.0}
-    fp1    9  -
-    ncas   0  -
-    ncas2  1  -
-    nref   3  -
-    pcas2  9  -
-    pref2  9  -
+    0  {IBIAS right 3.0}  ncas
+    1  {VBN right 4.5}    ncas2
+    2  {VBNC right 6.0}
+    3  {VBP right 7.5}    nref
+    4  {VBPC right 9.0}
+    5  {VFN right 10.5}
+    6  {VFP right 12.0}
+    7  {VRN right 13.5}
+    8  {VRP right 15.0}
+    9  fp1  pcas2  pref2
 }
 
 # The switches on GP, GN, VGN and VGP stand together, and those ports leave upwards from
@@ -848,19 +787,17 @@ set clamp {
     cdn   c  4     4    1  1  hold   -      VSS
 }
 set clamp_straps {
-    VDD    0   -
-    VSS    1   -
-    VBN    2   {left 3.0}
-    VFN    3   {left 4.5}
-    VFP    4   {left 6.0}
-    GP     5   up
-    GN     6   up
-    VGN    7   up
-    VGP    8   up
-    hold   9   -
-    nhold  10  -
-    pu1    0   -
-    pu2    0   -
+    0   VDD  pu1  pu2
+    1   VSS
+    2   {VBN left 3.0}
+    3   {VFN left 4.5}
+    4   {VFP left 6.0}
+    5   {GP up}
+    6   {GN up}
+    7   {VGN up}
+    8   {VGP up}
+    9   hold
+    10  nhold
 }
 
 # Tails, pairs, summing mirror, cascodes, floating control and rest loads. The devices on
@@ -904,32 +841,24 @@ set input_matched {
     {mpa mpb ABBA}
     {mp1 mp2 ABBA}
 }
-
 set input_straps {
-    GN    GN    right
-    INN   OUT1  right
-    GP    GP    right
-    VSS   0     left
-    tn    1     -
-    gni   1     -
-    VFP   1     -
-    VBN   2     -
-    VBNC  2     -
-    gpi   3     -
-    nl2   3     -
-    nl1   3     -
-    VBP   3     -
-    VFN   4     -
-    VRN   5     -
-    ba    5     -
-    fa    6     -
-    INP   7     left
-    fb    8     -
-    VBPC  9     -
-    tp    10    -
-    VDD   11    right
-    bb    13    -
-    VRP   15    -
+    GN    {GN right}
+    OUT1  {INN right}
+    GP    {GP right}
+    0     {VSS left}
+    1     tn  gni  VFP
+    2     VBN  VBNC
+    3     gpi  nl2  nl1  VBP
+    4     VFN
+    5     VRN  ba
+    6     fa
+    7     {INP left}
+    8     fb
+    9     VBPC
+    10    tp
+    11    {VDD right}
+    13    bb
+    15    VRP
 }
 
 # The comparators' devices take the finger widths of the devices that they mirror, the
@@ -945,10 +874,10 @@ set cmp_pull {
     mp  p  12    1     1  6  VGN  GP   VDD
 }
 set pull_straps {
-    GP   GP   {left right}
-    GN   GN   {left right}
-    VGN  VGN  right
-    nd   0    -
+    GN   {GN left right}
+    VGN  {VGN right}
+    GP   {GP left right}
+    0    nd
 }
 
 set cmp_push {
@@ -959,11 +888,11 @@ set cmp_push {
     md  p  16    0.5   1  4  VGP  VGP  pd
 }
 set push_straps {
-    GP   GP   left
-    GN   GN   left
-    VGP  VGP  right
-    VDD  0    right
-    pd   1    -
+    GN   {GN left}
+    VGP  {VGP right}
+    GP   {GP left}
+    0    {VDD right}
+    1    pd
 }
 
 set stage_loop {
@@ -973,12 +902,11 @@ set stage_loop {
     mp  p  8     0.5  1  2  OUT1  VGP  sp
 }
 set loop_straps {
-    VGP   VGP   {left right}
-    VGN   VGN   {left right}
-    OUT1  OUT1  {left right}
-    sn    0     -
-    VDD   0     right
-    sp    2     -
+    OUT1  {OUT1 left right}
+    VGN   {VGN left right}
+    VGP   {VGP left right}
+    0     sn  {VDD right}
+    2     sp
 }
 
 # six loop stages, drawn as one device of each type with the loop stage's fingers
@@ -987,17 +915,17 @@ set stage_drive {
     mp  p  8    0.5  6  12  OUT  VGP  VDD
 }
 set drive_straps {
-    VGP  VGP  left
-    VGN  VGN  left
-    OUT  OUT  right
+    VGN  {VGN left}
+    VGP  {VGP left}
+    OUT  {OUT right}
 }
 
 set rcomp {
     rc  rx  1.41  64  1  1  OUT1  -  OUT
 }
 set rcomp_straps {
-    OUT1  OUT1  left
-    OUT   OUT   right
+    OUT1  {OUT1 left}
+    OUT   {OUT right}
 }
 
 # The band from left to right, and the nets of bias and the clamp in the top cell. The
@@ -1010,22 +938,17 @@ set below {
     clamp  {VDD VDD VSS VSS VBN IBIAS VFN VFN VFP VFP GP GP GN GN VGN VGN VGP VGP}
 }
 
-# Channel straps over bias and the clamp: net, height over the taller cell plus 1 um, width
+# Channel straps over bias and the clamp, at their height above the taller cell plus
+# 1 um, 0.5 um wide unless given
 set channel {
-    GN     0.65  0.5
-    GP     0.65  0.5
-    IBIAS  0.65  0.5
-    VBNC   1.55  0.5
-    VFN    1.55  0.5
-    VGN    1.55  0.5
-    VGP    1.55  0.5
-    VBP    2.45  0.5
-    VRP    2.45  0.5
-    VBPC   3.35  0.5
-    VDD    5.0   2.0
-    VFP    6.65  0.5
-    VRN    7.55  0.5
-    VSS    9.2   2.0
+    0.65  GN  GP  IBIAS
+    1.55  VBNC  VFN  VGN  VGP
+    2.45  VBP  VRP
+    3.35  VBPC
+    5.0   {VDD 2.0}
+    6.65  VFP
+    7.55  VRN
+    9.2   {VSS 2.0}
 }
 set channel_height 11.2
 
