@@ -9,21 +9,15 @@ set wide_nets {OUT 1.0}
 # Via stacks, m1 to m4
 array set via_cut {1 0.26 2 0.28 3 0.32}
 array set via_pad {1 0.38 2 0.38 3 0.5 4 0.5}
-array set metal {1 m1 2 m2 3 m3 4 m4}
-array set cut {1 via1 2 via2 3 via3}
 
 # Geometry helpers
 #
-# A row is drawn in a frame of its own, y' = sense * y + offset, so that the band's upper
-# row is the same drawing turned upside down.
+# Everything is drawn in the frame y' = sense * y + offset, so that the band's upper row
+# is the lower row's drawing turned over.
 
 set frame {1 0}
 
-proc frame_y {y} {
-    global frame
-    lassign $frame sense offset
-    return [expr {$sense * $y + $offset}]
-}
+proc frame_y {y} { global frame; expr {[lindex $frame 0] * $y + [lindex $frame 1]} }
 
 proc ongrid {value} { expr {round($value / 0.005) * 0.005} }
 proc um {value} { format %.3fum [ongrid $value] }
@@ -55,12 +49,12 @@ proc wire {layer width points} {
 
 # Via stack from metal level bottom to top. A size above the least gives a cut array.
 proc via {x y bottom top {size 0}} {
-    global via_cut via_pad metal cut
+    global via_cut via_pad
     for {set level $bottom} {$level <= $top} {incr level} {
-        square $metal($level) $x $y [expr {max($size + 0.24, $via_pad($level))}]
+        square m$level $x $y [expr {max($size + 0.24, $via_pad($level))}]
     }
     for {set level $bottom} {$level < $top} {incr level} {
-        square $cut($level) $x $y [expr {max($size, $via_cut($level))}]
+        square via$level $x $y [expr {max($size, $via_cut($level))}]
     }
 }
 
@@ -128,9 +122,6 @@ proc outline_of {cell} {
 }
 
 # Devices
-#
-# Table types: n and p (g5v0d10v5 MOS), r (res_high_po along y, upper end as drain, lower
-# end as source), rx (the same along x, left end first) and c (MIM, top plate first).
 
 proc finger_width {name width count fingers} {
     set finger [expr {round(100.0 * $width * $count / $fingers) / 100.0}]
@@ -163,9 +154,8 @@ proc device {name type width length count fingers drain gate source {mirror 0}} 
     return [dict merge $record [dict create cell $cell]]
 }
 
-# The devices of a table in its order. A matched pair {A B pattern} is drawn where its
-# first device stands, as units in the order of the pattern, each with an equal share of
-# its device's fingers, between two one-finger dummies tied to the body.
+# A matched pair {A B pattern} is drawn where A stands in the table, as units in the
+# pattern's order between two one-finger dummies tied to the body.
 proc table_devices {table {matched {}} {mirrored {}}} {
     set lines [dict create]
     foreach {name type width length count fingers drain gate source} $table {
@@ -199,8 +189,7 @@ proc table_devices {table {matched {}} {mirrored {}}} {
     return $devices
 }
 
-# Outline and ring of a device as it lies in a row, its orientation, and the heights of
-# its ring's bottom (a MIM's rail level) and of its top about its own origin
+# Outline, ring, orientation, and the heights of the ring's bottom and the top
 proc device_frame {device} {
     set cell [dict get $device cell]
     set box [outline_of $cell]
@@ -227,9 +216,7 @@ proc stub {net x y width {bottom 2}} {
 # m2 strap between the vias at its ends, so that wide fingers keep neighbours apart
 proc strap {from to y width} { rect m2 $from [expr {$y - $width / 2.0}] $to [expr {$y + $width / 2.0}] }
 
-# Gate bar, finger straps and stubs of a MOS. The drain leaves at the ring's near side,
-# the gate at the centre and the source at the far side. With an even number of fingers
-# the sources take the outer columns, so the drain has the smaller junction.
+# Gate bar, finger straps and stubs of a MOS
 proc wire_mos {device} {
     dict with device {}
     set side [expr {$mirror ? -1 : 1}]
@@ -287,8 +274,7 @@ proc wire_mos {device} {
     }
 }
 
-# Resistor along y: the upper end leaves over the body and the lower end beside it, or
-# straight down to the ring when it is on VSS.
+# Resistor along y, its lower end beside the body or down to the ring
 proc wire_res {device} {
     dict with device {}
     set end [expr {$l / 2.0 + 1.0}]
@@ -329,8 +315,7 @@ proc wire_cap {device} {
 # Rows
 #
 # A row lies left to right from x = start with its rings' bottoms on y = 0. In the band
-# every device's top is on one line, so that a short device's stubs do not run past a
-# tall one, and the rail rises to the bottom of each shorter ring.
+# the devices' tops are lined up instead, so that no stub runs the height of a tall ring.
 
 proc arrange {devices start band} {
     set line 0
@@ -365,9 +350,7 @@ proc arrange {devices start band} {
 
 proc row_top {row} { highest [concat 0 [lmap device $row { dict get $device top }]] }
 
-# Place and wire a row, with an m1 rail under the rings of each type and one n-well over
-# the PMOS group. A one-row cell's rail leaves through a via stack to m4 at its outer end.
-# A band row's rail runs 2 um past both ends for the top cell to join.
+# Devices, rails and the PMOS group's n-well
 proc draw_row {row band} {
     global rails
     foreach device $row {
@@ -403,10 +386,8 @@ proc draw_row {row band} {
 
 # Straps
 #
-# A strap table has a line per level of the channel, the level first and then its
-# straps, each a net with its ends. Every strap is an m2 track, fed by an m3 stub from
-# each terminal of its net. The track spans its stubs and the points in reach, and stubs
-# of one net closer than two pads are joined on m3.
+# A strap is an m2 track fed by an m3 stub from every terminal of its net. Stubs of one
+# net closer than two pads are joined on m3, since their pads cannot stand apart.
 
 proc strap_lines {table} {
     set found {}
@@ -465,10 +446,8 @@ proc cell_end {name} {
 
 # One-row cells
 #
-# The NMOS group comes first, then the PMOS group, then any MIM. Level k of the channel
-# lies 0.99 + 0.58 k over the tallest device. A port leaves on a via stack to m4, either a
-# given distance past the row's end ({left d} or {right d}) or at the top of its stub
-# (up). A supply's strap takes a stub from its rail's exit.
+# Level k lies 0.99 + 0.58 k over the tallest device. A port leaves on a via stack to m4
+# past the row's end ({left d}, {right d}) or at the top of its stub (up).
 proc row_cell {name ports devices straps} {
     global stubs rails pins
     cell_begin $name
@@ -515,16 +494,9 @@ proc row_cell {name ports devices straps} {
 
 # The band
 #
-# Each leaf of the band has two rows. The NMOS devices and resistors face up from a VSS
-# rail below, and the MIM and PMOS devices, drawn upside down, face down from a VDD rail
-# above, so that the straps lie between the rows. In a leaf, y = 0 is the top of the lower
-# row. The nets that pass from leaf to leaf keep one height along the whole band, and the
-# leaf's own levels lie above them, level k at 8.59 + 0.58 k.
-#
-# A strap runs on to the leaf's left or right edge where the net goes on in the top cell.
-# A supply's strap takes a stub from that end of its rail instead. Both rows end together
-# on the right, and shift moves the upper row along x, so that no stub from below passes
-# one of another net from above.
+# y = 0 is the top of the lower row. The shared nets keep one height along the band, and
+# a leaf's own level k lies at 8.59 + 0.58 k. A supply's ends say where its rail feeds
+# its strap, and shift moves the upper row so that no stub from below meets one from above.
 
 set band_levels {GN 1.05 OUT1 2.55 VGN 4.05 VGP 5.55 GP 7.42 OUT 7.42}
 
@@ -592,10 +564,6 @@ proc band_cell {name ports devices straps shift} {
 }
 
 # Top cell
-#
-# The band stands above bias and the clamp, with a channel of m3 straps between them. The
-# bias lines, the clamp's outputs and the supplies rise on m4 from the cells below to the
-# channel, and from the channel on to the band's straps and rails.
 
 proc width_of {cell} {
     global extent
@@ -729,9 +697,10 @@ proc top_cell {} {
     cell_end rakline
 }
 
-# Device tables: name, type, W and L of one schematic instance, how many instances the
-# drawn device stands for, its fingers, and its drain, gate and source. A resistor's W is
-# the generator's 1.41 um, and a resistor or MIM has no gate (-).
+# Device tables: name, type, W and L of one schematic instance, the instances that the
+# drawn device stands for, fingers, drain, gate and source. Types are n and p, r (a
+# res_high_po along y, upper end first), rx (along x, left end first) and c (MIM, top plate
+# first).
 
 set bias {
     mn2t   n  1    20   1  1  ncas2 VBNC  VSS

@@ -1,67 +1,84 @@
 # Rakline layout
 
-The layout is drawn by one Magic Tcl script, `rakline.tcl`, from the SKY130 kit's device generators. `make layout` runs it and writes every cell into one file, `build/layout/rakline.gds`, with a picture of the top cell in `build/layout/rakline.png`. `make layout-check` then runs signoff's DRC, LVS and extraction on the eight leaves (`signoff/rakline_leaves.toml`) and on the whole buffer (`signoff/rakline_core.toml`).
+The layout is drawn by one Magic Tcl script, `rakline.tcl`, from the SKY130 kit's device generators. Each leaf is described by a device table and a strap table, and the top cell by the positions of its leaves and a few tables of explicit straps. The script holds no track assignment or other routing procedure, so a change of the circuit is a change of table lines and straps. `make layout` runs the script and writes every cell into one file, `build/layout/rakline.gds`, with a picture of the top cell in `build/layout/rakline.png` (copied to `doc/layout.png`). `make layout-check` then runs signoff's DRC, LVS and extraction on the eight leaves (`signoff/rakline_leaves.toml`) and on the whole buffer (`signoff/rakline_core.toml`).
 
 ## Floor plan
 
-The buffer is drawn for short signal nets. The input stage, both comparators, both output stages and Rc stand side by side in one band, in that order from left to right, so that GP and GN run only from the input stage's right end into the comparators, VGN and VGP only from the comparators into the output stages, and OUT1 from the input pairs past the comparators to the loop stage and Rc. OUT leaves at the right end of Rc and IN at the left end of the input stage.
+The buffer is drawn for short signal nets. The input stage, both comparators, both output stages and Rc stand side by side in one band, in that order from left to right, so that GP and GN run only from the input stage's right end into the comparators, VGN and VGP only from the comparators into the output stages, and OUT1 from the input pairs past the comparators to the loop stage and Rc. OUT leaves at the right end of Rc and IN at the left end of the input stage. The output stages stand in their own guard rings next to Rc, where OUT leaves.
 
-Below the band lie `bias` and `clamp`, with a channel of m3 tracks between them and the band. The bias lines, the clamp's four outputs and the supplies rise on m4 from that channel and land on the band's own tracks. The clamp sits with its switches under the comparators, so each of GP, GN, VGN and VGP gets only a short stub from it. `bias` lies to its left, under the input stage.
+Below the band lie `bias` and `clamp`, with a channel of m3 straps between them and the band. The bias lines, the clamp's four outputs and the supplies rise on m4 from the cells below to the channel, and from the channel on to the band's straps and rails. The clamp is placed with its switches centred under the comparators, so each of GP, GN, VGN and VGP gets only a short stub from it. `bias` lies 4 um to its left, under the input stage.
 
 The comparators' PMOS take the finger width of the class-AB reference `mp5a` in `bias`. Their NMOS have fingers of 2 um, twice those of `mn4a`, since a finger of a multi-finger device needs 1.2 um for its two straps. The comparators do not stand beside the references. There they would be 90 to 110 um from the end of the input stage where GP and GN are formed, so they stand beside that end instead, 100 to 150 um from the references. The references set the comparators' rest current only to first order anyway. The comparators' PMOS devices are drawn upside down, while `mp5a` is upright, and the current flows along x in both.
 
-The supplies reach the band at its left end and in the gap between the drive stage and Rc, where the drive stage's current enters its own rails. VDD, VSS and IBIAS are labelled at the left end of their tracks in the channel, IN at the left edge and OUT at the right edge. OUT1, VGN, VGP, GP and GN are labelled on their levels in the band, and VBNC, VBP, VBPC, VFN and VFP on their tracks in the channel.
-
-## The band
-
-Each leaf of the band has two rows. The NMOS devices (and the resistors) face up from a VSS rail below, and the PMOS devices, drawn upside down, face down from a VDD rail above, so that the leaf's channel of m2 tracks lies between its rows. Every terminal leaves its device on an m3 stub into that channel, from below or from above. A stub from below must end under a stub from above at the same x, and the script orders the tracks to suit.
-
-The nets that pass from leaf to leaf keep one level of the channel all along the band:
-
-| Level, from the bottom | Nets | Width (um) |
-|---|---|---|
-| 1 | GN | 0.3 |
-| 2 | OUT1 | 0.3 |
-| 3 | VGN | 0.3 |
-| 4 | VGP | 0.3 |
-| 5 | GP, OUT | 0.3, 1.0 |
-
-The levels are 1 um apart, so that the fast nets couple little to each other. A leaf runs such a track on to its left or right edge where the net goes on, and the top cell joins the leaves with straight m2 at that level. The leaf's other nets are packed above the shared levels. Where a stub of a shared net from above would have to pass one of the leaf's own nets from below, the script shifts the upper row a little along x until no stub crosses. Where stubs of one net from both rows meet on their track closer than two pads may stand, their pads are joined on m3.
-
-The comparators' Miller capacitors open the upper row at its left end, because the m4 stubs that the top cell raises from the channel below pass the lower row. In the pull comparator the capacitor fits over the longer lower row, and it makes the push comparator about 5 um wider.
-
-Within a row the devices are lined up on their channel side rather than on their rail, so that a short device's stubs do not run the height of the tallest one. The rail rises in m1 to the bottom of each shorter ring. Both rows end together at the right, next to the following leaf, and the rows of neighbouring leaves are joined by m1 steps in the 2 um gaps.
-
-The input stage closes both rows at the right with the devices on GP and GN: `mln3`, `mln2`, `mln1`, `mncb` and `mnfb` below, and `mlp1`, `mpcb`, `mpfb` and `mlp2` above. `mln3`, `mln2`, `mln1` and `mlp1` are mirrored, so that the rest loads' drains face that group. The pairs sit as close to it as the summing mirror, the cascodes and the floating control allow, since OUT1 runs from them.
-
-## One-row cells
-
-`bias` and `clamp` are each one row of devices, the NMOS group first and the PMOS group after it. Every device sits in its own guard ring, and the rings are placed with their bottoms on one line, so that an m1 rail under the NMOS group ties their bodies to VSS and one under the PMOS group ties theirs to VDD. The PMOS group shares one n-well. A source on the body net is strapped to its ring and through m1 to the rail.
-
-Every other terminal leaves its device on an m3 stub going straight up, to an m2 track in a channel above the row. A gate or drain on a supply lands on that supply's track, which a stub from the rail's exit joins to the rail. Ports leave at one end of their tracks through a via stack up to m4, the right end in `bias` and the left end in `clamp`. The clamp's outputs GP, GN, VGN and VGP leave instead straight up from the top of their stubs, since their switches stand next to each other in the middle of the row.
+The supplies reach the band at its left end and in the gap between the drive stage and Rc, where the drive stage's current enters its own rails. VDD, VSS and IBIAS are labelled at the left end of their straps in the channel, IN at the left edge and OUT at the right edge. OUT1, VGN, VGP, GP and GN are labelled on their levels in the band, and VBNC, VBP, VBPC, VFN and VFP on their straps in the channel.
 
 ## Devices
 
-The drain of a MOS leaves at the ring's left side, the gate at the centre and the source at the right side. A mirrored device has its drain on the right and its source on the left. With an even number of fingers the sources take the outer columns, so that the drain, which is the signal node, has the smaller junction. The straps end on their vias, so that wider fingers do not bring the straps of neighbours together.
-
-A resistor (`res_high_po`, 1.41 um wide) is a straight body along y in its own substrate ring, at the end of the NMOS row. Its upper end leaves on a stub over the body, its lower end on a stub beside it, or, if it is on VSS, straight down to the ring. Rc is the same resistor laid along x, with a stub up from each end. A MIM capacitor from the kit's generator ends the clamp's row and opens the upper row of each comparator. Its bottom plate leaves on an m3 stub from the plate, and its top plate rises on m4 past the plate before it drops to an m3 stub, since a bottom plate must keep 1.34 um from any other m3.
-
-## Device tables
-
-Each cell has one table in the script, with a line per device of the schematic. In the band, the NMOS lines form the lower row and the PMOS lines the upper row, each in table order.
+Each cell has one device table, with a line per device of the schematic.
 
 | Column | Meaning |
 |---|---|
 | name | the device's name in the layout |
-| type | `n` or `p` (g5v0d10v5) |
-| W, L | the schematic's width and length of one instance, in um |
+| type | `n` or `p` (g5v0d10v5), `r` (res_high_po along y), `rx` (res_high_po along x), `c` (MIM) |
+| W, L | the schematic's width and length of one instance, in um (1.41 um for a resistor) |
 | count | how many schematic instances the drawn device stands for |
-| fingers | the fingers it is drawn with; each finger is W·count/fingers wide, rounded to 10 nm |
-| drain, gate, source | nets |
+| fingers | the fingers it is drawn with, each W·count/fingers wide, rounded to 10 nm |
+| drain, gate, source | nets; a resistor's upper (or left) end is its drain, a MIM's top plate its drain, and neither has a gate (`-`) |
 
-A new W or L in a schematic is therefore a change in one line. For example, the drive stage is six loop stages: its PMOS line is `mp p 8 0.5 6 12`, which draws one device of 12 fingers of 4 um. LVS merges parallel devices, so the schematic's six instances of 8 um match it. The script has been built with the comparators' devices and the input stage's pairs, tails, fold devices, cascodes and floating control at 0.7 and at 1.5 times their widths, and both passed DRC.
+A new W or L in a schematic is therefore a change in one line. For example, the drive stage is six loop stages, and its PMOS line `mp p 8 0.5 6 12 OUT VGP VDD` draws one device of 12 fingers of 4 um. LVS merges parallel devices, so the schematic's six instances of 8 um match it.
 
-The resistors, the capacitors, the matched pairs and the mirrored devices are options of the cell, next to its table: `diode_resistor` is the length of the comparators' source resistors, `pull_capacitor` and `push_capacitor` are their Miller capacitors, `source_resistor` is the length of the loop stage's source resistors, `clamp_capacitors` lists the clamp's MIMs, and `rcomp_length` is Rc's length. The table `band_nets` gives each leaf of the band its ports' nets in the top cell, and `band_edges` the ports that run on to the leaf's edges.
+The drain of a MOS leaves at the ring's left side, the gate at the centre and the source at the right side. A mirrored device (the cell's `mirrored` list) has its drain on the right. With an even number of fingers the sources take the outer columns, so that the drain, which is the signal node, has the smaller junction. A source on the body net is strapped to its ring and through m1 to the rail. A resistor along y leaves on a stub over its upper end and beside its lower end, or straight down to its ring if the lower end is on VSS. Rc is the same straight body laid along x, with a stub up from each end. A MIM's top plate rises on m4 past the bottom plate before it drops to its stub, since a bottom plate must keep 1.34 um from any other m3.
+
+## Straps
+
+A strap is an m2 track at a fixed level, fed by an m3 stub from every terminal of its net. The track spans its stubs and runs on to the ends given for it. A strap table has one line per level, the level first and then the straps on it, each a net with its ends. The input stage's table, for example, contains these lines:
+
+```
+    OUT1  {INN right}
+    3     gpi  nl2  nl1  VBP
+    7     {INP left}
+```
+
+INN lies on the band's OUT1 level and runs on to the leaf's right edge, four nets share level 3 side by side, and INP runs on to the left edge, where the top cell joins IN to it. A terminal whose net has no strap stops the script with "no strap for NET".
+
+Stubs are drawn straight, so a table must keep them apart. Two stubs of different nets at one x short where they overlap. The devices of a row stand far enough apart that the row's own stubs do not meet. In the band, a stub from the lower row must end below any stub from the upper row at the same x, so a level is chosen with that in mind, and the leaf's `shift` moves the upper row along x where two rows' stubs would meet. DRC and LVS report any overlap.
+
+## The band
+
+Each leaf of the band has two rows. The NMOS devices and the resistors face up from a VSS rail below, and the MIM and the PMOS devices, drawn upside down, face down from a VDD rail above, so that the leaf's straps lie between its rows. The devices of a row are lined up on their channel side rather than on their rail, so that a short device's stubs do not run the height of the tallest one, and the rail rises in m1 under the middle of each shorter ring. Both rows end together at the right, next to the following leaf, and the top cell joins the rails of neighbouring leaves with m1 steps in the 2 um gaps.
+
+The nets that pass from leaf to leaf keep one level all along the band, and the top cell joins them with straight m2 at that level.
+
+| Level | Nets | Height (um) | Width (um) |
+|---|---|---|---|
+| GN | GN | 1.05 | 0.3 |
+| OUT1 | OUT1 | 2.55 | 0.3 |
+| VGN | VGN | 4.05 | 0.3 |
+| VGP | VGP | 5.55 | 0.3 |
+| GP | GP, OUT | 7.42 | 0.3, 1.0 |
+
+Neighbouring levels keep 1 um between their via pads, so that the fast nets couple little to each other. A leaf's own levels lie above them, level k at 8.59 + 0.58·k um, and the upper row starts 0.6 um above the highest level used. A supply's ends say at which end of its rail a stub rises to its strap. A port is labelled at the end of its strap that runs on, and a supply on its rail.
+
+The input stage closes both rows at the right with the devices on GP and GN: `mln3`, `mln2`, `mln1`, `mncb` and `mnfb` below, and `mlp1`, `mpcb`, `mpfb` and `mlp2` above. `mln3`, `mln2`, `mln1` and `mlp1` are mirrored, so that the rest loads' drains face that group. The pairs sit as close to it as the summing mirror, the cascodes and the floating control allow, since OUT1 runs from them. The comparators' Miller capacitors open the upper row at its left end, because the m4 stubs that the top cell raises from the channel below pass the lower row.
+
+## One-row cells
+
+`bias` and `clamp` are each one row of devices, the NMOS group first, then the PMOS group, then any MIM. The rings are placed with their bottoms on one line, so that an m1 rail under the NMOS group ties their bodies to VSS and one under the PMOS group ties theirs to VDD. The PMOS group shares one n-well. Each rail leaves through a via stack to m4 beyond its group's outer end, and a supply that a gate or drain needs gets a strap fed from that stack.
+
+The straps lie in a channel above the row, level k at 0.99 + 0.58·k um over the tallest device. A port leaves through a via stack up to m4, either a given distance past the row's end (`{right 3.0}` in `bias`, `{left 3.0}` in `clamp`) or, for the clamp's GP, GN, VGN and VGP, straight up from the top of its stub (`up`), since their switches stand next to each other in the middle of the row.
+
+## Top cell
+
+The top cell places the band from x = 6 um, with 2 um between leaves and 3.5 um more before Rc for the supply feeds, and the lower cells at y = 0. Its straps are given in four tables.
+
+| Table | Line |
+|---|---|
+| `below` | each port of `bias` and `clamp` with its net in the top cell; every one rises on m4 to that net's channel strap |
+| `channel` | a height above the taller lower cell plus 1 um, and the straps at that height (0.5 um wide, or as given) |
+| `landings` | net, leaf, the leaf's strap and an x in the leaf, where an m4 stub from the channel lands on the band |
+| `feeds` | net, leaf, rail (`n` or `p`), its end and a distance past it, where a supply rises from the channel and joins the rail on m1 |
+
+VDD, VSS and IBIAS run on to the cell's left edge at x = -4 um, IN runs from there on m2 to the input stage's INP strap, and OUT runs on to the right edge.
 
 ## Matching
 
@@ -78,19 +95,24 @@ The schematic draws the pairs and the fold sources as two-finger devices, with t
 
 ## Wiring of the fast nets
 
-Wiring capacitance of each net, the sum of every extracted capacitor on it, in signoff's extraction of the whole buffer (`build/signoff/rakline_core/netlists/rakline.spice`) and of the leaves (`build/signoff/rakline_leaves/netlists/`). The leaves' column adds up the leaves' ports on the net. The difference is what the top cell's wiring adds, which the leaves' extracted netlists leave out.
+The table gives each net's wiring capacitance, the sum of every extracted capacitor on it, in signoff's extraction of the whole buffer (`build/signoff/rakline_core/netlists/rakline.spice`) and of the leaves (`build/signoff/rakline_leaves/netlists/`). The leaves' column adds up the leaves' ports on the net, and the difference is what the top cell's wiring adds.
 
 | Net | Whole buffer (fF) | In the leaves (fF) | Added by the top cell (fF) |
 |---|---|---|---|
-| GP | 39.6 | 35.1 | 4.5 |
-| GN | 31.3 | 26.2 | 5.1 |
-| VGN | 30.9 | 23.7 | 7.2 |
-| VGP | 35.6 | 31.6 | 3.9 |
-| OUT1 | 60.9 | 52.9 | 7.9 |
-| OUT | 26.1 | 19.8 | 6.2 |
-| IN | 57.6 | 56.6 | 0.9 |
+| GP | 43.0 | 36.9 | 6.1 |
+| GN | 34.2 | 28.0 | 6.2 |
+| VGN | 33.9 | 25.7 | 8.2 |
+| VGP | 37.7 | 33.1 | 4.6 |
+| OUT1 | 61.1 | 52.9 | 8.2 |
+| OUT | 27.3 | 19.8 | 7.5 |
+| IN | 57.5 | 56.6 | 0.9 |
+| fa | 44.7 | 44.7 | 0.0 |
+| fb | 48.4 | 48.2 | 0.2 |
+| ba | 23.1 | 23.1 | 0.0 |
+| bb | 28.9 | 28.2 | 0.8 |
+| gni | 24.2 | 24.1 | 0.1 |
 
-In the first floor plan, with every leaf drawn as one row, the same nets carried 53 to 121 fF. Part of what is left is in the devices themselves, which the extraction counts as wiring: the gate contacts, and the contacted source and drain columns beside the gate fingers. In an extraction of the bare generated devices, the gates alone carry about 10 fF on GP (the comparators' PMOS) and 21 fF on each of OUT1 and IN (the input pairs).
+Part of this is in the devices themselves, which the extraction counts as wiring: the gate contacts, and the contacted source and drain columns beside the gate fingers. In an extraction of the bare generated devices, the gates alone carry about 10 fF on GP (the comparators' PMOS) and 21 fF on each of OUT1 and IN (the input pairs).
 
 ## Traps
 
