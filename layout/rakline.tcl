@@ -2,33 +2,31 @@
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
-
-# OUT carries the panel's current.
-set wide_nets {OUT 1.0}
-
-# Via stacks, m1 to m4
 array set via_cut {1 0.26 2 0.28 3 0.32}
 array set via_pad {1 0.38 2 0.38 3 0.5 4 0.5}
 
-# Geometry helpers
-#
 # Everything is drawn in the frame y' = sense * y + offset, so that the band's upper row
-# is the lower row's drawing turned over.
-
+# is the lower row's drawing turned over. Pins are only drawn in the upright frame.
 set frame {1 0}
-
-proc frame_y {y} { global frame; expr {[lindex $frame 0] * $y + [lindex $frame 1]} }
-
+proc frame_y {y} { expr {[lindex $::frame 0] * $y + [lindex $::frame 1]} }
 proc ongrid {value} { expr {round($value / 0.005) * 0.005} }
 proc um {value} { format %.3fum [ongrid $value] }
 proc lowest {values} { tcl::mathfunc::min {*}$values }
 proc highest {values} { tcl::mathfunc::max {*}$values }
+proc scaled {values} { lmap value $values { expr {$value * [cif scale out]} } }
+proc swap_xy {box} { lmap index {1 0 3 2} { lindex $box $index } }
+proc moved {box dx dy} { lmap value $box delta [list $dx $dy $dx $dy] { expr {$value + $delta} } }
+
+# OUT carries the panel's current.
+proc net_width {net} { expr {$net eq "OUT" ? 1.0 : 0.3} }
+
+# Metal around the via that a wire of this width ends on, and the via's size
+proc pad {width {least 0.5}} { expr {$width > 0.5 ? $width + 0.24 : $least} }
+proc via_size {width} { expr {$width > 0.5 ? $width : 0} }
 
 proc rect {layer x1 y1 x2 y2} {
-    set y1 [frame_y $y1]
-    set y2 [frame_y $y2]
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    set ys [list [frame_y $y1] [frame_y $y2]]
+    box values [um [expr {min($x1, $x2)}]] [um [lowest $ys]] [um [expr {max($x1, $x2)}]] [um [highest $ys]]
     paint $layer
 }
 
@@ -41,47 +39,31 @@ proc square {layer x y size} {
 proc wire {layer width points} {
     set half [expr {$width / 2.0}]
     foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        if {$x1 != $x2 && $y1 != $y2} { error "wire on $layer from ($x1, $y1) to ($x2, $y2) is not Manhattan" }
         rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
             [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
     }
 }
 
-# Via stack from metal level bottom to top. A size above the least gives a cut array.
+# Via stack, with a cut array above the least size
 proc via {x y bottom top {size 0}} {
-    global via_cut via_pad
     for {set level $bottom} {$level <= $top} {incr level} {
-        square m$level $x $y [expr {max($size + 0.24, $via_pad($level))}]
+        square m$level $x $y [expr {max($size + 0.24, $::via_pad($level))}]
+        if {$level < $top} { square via$level $x $y [expr {max($size, $::via_cut($level))}] }
     }
-    for {set level $bottom} {$level < $top} {incr level} {
-        square via$level $x $y [expr {max($size, $via_cut($level))}]
-    }
-}
-
-# Metal around the via that a wire of this width ends on, and the via's size
-proc pad {width {least 0.5}} { expr {$width > 0.5 ? $width + 0.24 : $least} }
-proc via_size {width} { expr {$width > 0.5 ? $width : 0} }
-
-proc net_width {net} {
-    global wide_nets
-    expr {[dict exists $wide_nets $net] ? [dict get $wide_nets $net] : 0.3}
 }
 
 proc pin {name layer x y {index 0}} {
-    set y [frame_y $y]
     box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
     label $name c $layer
     if {$index > 0} { port make $index }
 }
 
 proc place {cell x y {orient 0}} {
-    global frame
     set y [frame_y $y]
-    if {[lindex $frame 0] < 0} { set orient [expr {$orient eq "0" ? "v" : "${orient}v"}] }
+    if {[lindex $::frame 0] < 0} { set orient [expr {$orient eq "0" ? "v" : "${orient}v"}] }
     box values [um $x] [um $y] [um $x] [um $y]
-    set instance [getcell $cell $orient child 0 0 parent [um $x] [um $y]]
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
     select clear
-    return $instance
 }
 
 # Magic names a generated cell by a hash of its parameters, and two different devices can
@@ -93,35 +75,24 @@ proc generated {device parameters} {
         set full [magic::gencell_defaults $device sky130 [dict create {*}$parameters]]
         set name ${device}_[magic::get_gencell_hash $full]
         if {![info exists generated_cells($name)] || $generated_cells($name) eq $full} break
-        set length [dict get $parameters l]
-        dict set parameters l [string cat $length [expr {[string first . $length] < 0 ? ".0" : "0"}]]
+        dict append parameters l [expr {[string first . [dict get $parameters l]] < 0 ? ".0" : "0"}]
     }
     set generated_cells($name) $full
     return [magic::gencell_makecell sky130::$device {*}$parameters]
 }
 
-# Ring centre line and outline of a generated cell, about its own origin
-proc ring_of {cell} {
-    set scale [cif scale out]
-    return [lmap value [cellname property $cell FIXED_BBOX] { expr {$value * $scale} }]
-}
-
+# Outline of a generated cell about its own origin
 proc outline_of {cell} {
-    global outline frame
+    global outline
     if {![info exists outline($cell)]} {
-        set kept $frame
-        set frame {1 0}
-        select cell [place $cell 0 0]
-        set scale [cif scale out]
-        set outline($cell) [lmap value [box values] { expr {$value * $scale} }]
+        box values 0 0 0 0
+        select cell [getcell $cell 0 child 0 0 parent 0 0]
+        set outline($cell) [scaled [box values]]
         delete
         select clear
-        set frame $kept
     }
     return $outline($cell)
 }
-
-# Devices
 
 proc finger_width {name width count fingers} {
     set finger [expr {round(100.0 * $width * $count / $fingers) / 100.0}]
@@ -131,92 +102,82 @@ proc finger_width {name width count fingers} {
     return $finger
 }
 
+# Resistors stand with the NMOS on VSS, and Rc is the generator's resistor turned by 90
+# degrees. A MIM's span leaves room for its top plate to rise. A source on the body is
+# tied to the ring's side, and the ring's bottom carries the rail.
 proc device {name type width length count fingers drain gate source {mirror 0}} {
-    set record [dict create name $name type n body VSS l $length mirror $mirror drain $drain gate $gate source $source \
-        kind [dict get {n mos p mos r res rx across c cap} $type]]
-    switch $type {
-        n - p {
-            # A source on the body is tied to the ring's side, and the ring's bottom carries the rail.
-            set body [expr {$type eq "n" ? "VSS" : "VDD"}]
-            set finger [finger_width $name $width $count $fingers]
-            set tie [expr {$source eq $body ? 80 : 0}]
-            set record [dict merge $record [dict create type $type body $body w $finger nf $fingers]]
-            set cell [generated sky130_fd_pr__${type}fet_g5v0d10v5 [list w $finger l $length nf $fingers viagb 100 \
-                viagr [expr {$mirror ? 0 : $tie}] viagl [expr {$mirror ? $tie : 0}]]]
+    set body [dict get {n VSS p VDD r VSS rx VSS c ""} $type]
+    set finger [finger_width $name $width $count $fingers]
+    set tie [expr {$source eq $body ? 80 : 0}]
+    set cell [switch $type {
+        r { generated sky130_fd_pr__res_high_po_1p41 [list l $length viagb 100] }
+        rx { generated sky130_fd_pr__res_high_po_1p41 [list l $length viagr 100] }
+        c { generated sky130_fd_pr__cap_mim_m3_1 [list w $width l $length] }
+        default {
+            generated sky130_fd_pr__${type}fet_g5v0d10v5 [list w $finger l $length nf $fingers viagb 100 \
+                viagr [expr {$mirror ? 0 : $tie}] viagl [expr {$mirror ? $tie : 0}]]
         }
-        r { set cell [generated sky130_fd_pr__res_high_po_1p41 [list l $length viagb 100]] }
-        rx { set cell [generated sky130_fd_pr__res_high_po_1p41 [list l $length viagr 100]] }
-        c {
-            set record [dict merge $record {type c body ""}]
-            set cell [generated sky130_fd_pr__cap_mim_m3_1 [list w $width l $length]]
-        }
+    }]
+    set box [outline_of $cell]
+    set ring [expr {$type eq "c" ? $box : [scaled [cellname property $cell FIXED_BBOX]]}]
+    if {$type eq "rx"} {
+        set box [swap_xy $box]
+        set ring [swap_xy $ring]
     }
-    return [dict merge $record [dict create cell $cell]]
+    set span [list [lindex $ring 1] [lindex $box 3]]
+    if {$type eq "c"} { set span [list [expr {[lindex $box 1] - 0.6}] [expr {[lindex $box 3] + 2.0}]] }
+    dict create name $name type [expr {$type in {p c} ? $type : "n"}] body $body w $finger nf $fingers \
+        l $length mirror $mirror drain $drain gate $gate source $source cell $cell box $box ring $ring \
+        span $span height [expr {[lindex $span 1] - [lindex $span 0]}] orient [expr {$type eq "rx" ? 90 : 0}] \
+        kind [dict get {n mos p mos r res rx res c cap} $type]
+}
+
+proc of_type {devices type} {
+    lmap device $devices { expr {[dict get $device type] eq $type ? $device : [continue]} }
 }
 
 # A matched pair {A B pattern} is drawn where A stands in the table, as units in the
 # pattern's order between two one-finger dummies tied to the body.
 proc table_devices {table {matched {}} {mirrored {}}} {
-    set lines [dict create]
     foreach {name type width length count fingers drain gate source} $table {
         dict set lines $name [list $type $width $length $count $fingers $drain $gate $source]
     }
     set devices {}
-    set done {}
     dict for {name line} $lines {
-        if {$name in $done} continue
-        set pair [lsearch -inline -index 0 $matched $name]
-        if {$pair eq ""} {
+        set pair [lsearch -exact -inline -index 0 $matched $name]
+        if {$pair eq "" && [lsearch -exact -index 1 $matched $name] < 0} {
             lappend devices [device $name {*}$line [expr {$name in $mirrored}]]
-            continue
         }
+        if {$pair eq ""} continue
         lassign $pair first second pattern
-        lassign [dict get $lines $first] type width length count fingers
-        set finger [finger_width $first $width $count $fingers]
+        lassign $line type width length count fingers
         set body [expr {$type eq "n" ? "VSS" : "VDD"}]
-        lappend devices [device ${first}_dummy $type $finger $length 1 1 $body $body $body]
+        set dummy [list $type [finger_width $first $width $count $fingers] $length 1 1 $body $body $body]
+        lappend devices [device ${first}_dummy {*}$dummy]
         set index 0
         foreach letter [split $pattern ""] {
             set unit [expr {$letter eq "A" ? $first : $second}]
             lassign [dict get $lines $unit] type width length count fingers drain gate source
-            set share [expr {$fingers / [llength [lsearch -all [split $pattern ""] $letter]]}]
-            set finger [finger_width $unit $width $count $fingers]
-            lappend devices [device ${unit}_[incr index] $type [expr {$finger * $share}] $length 1 $share $drain $gate $source]
+            set share [expr {$fingers / [regexp -all $letter $pattern]}]
+            set width [expr {[finger_width $unit $width $count $fingers] * $share}]
+            lappend devices [device ${unit}_[incr index] $type $width $length 1 $share $drain $gate $source]
         }
-        lappend devices [device ${second}_dummy $type $finger $length 1 1 $body $body $body]
-        lappend done $first $second
+        lappend devices [device ${second}_dummy {*}$dummy]
     }
     return $devices
 }
 
-# Outline, ring, orientation, and the heights of the ring's bottom and the top
-proc device_frame {device} {
-    set cell [dict get $device cell]
-    set box [outline_of $cell]
-    switch [dict get $device kind] {
-        across {
-            lassign [ring_of $cell] y1 x1 y2 x2
-            lassign $box b1 a1 b2 a2
-            return [list [list $a1 $b1 $a2 $b2] [list $x1 $y1 $x2 $y2] 90 $y1 $b2]
-        }
-        cap { return [list $box $box 0 [expr {[lindex $box 1] - 0.6}] [expr {[lindex $box 3] + 2.0}]] }
-        default {
-            set ring [ring_of $cell]
-            return [list $box $ring 0 [lindex $ring 1] [lindex $box 3]]
-        }
-    }
-}
+# Terminal stubs as {net x y bottom}, where bottom is the lowest metal at the start
+proc stub {net x y {bottom 2}} { lappend ::stubs [list $net [ongrid $x] [ongrid [frame_y $y]] $bottom] }
 
-# Terminal stubs: net, x, y where the stub starts, width, and the lowest metal at the start
-proc stub {net x y width {bottom 2}} {
-    global stubs
-    lappend stubs [list $net [ongrid $x] [ongrid [frame_y $y]] $width $bottom]
+proc terminal {net x y} {
+    via $x $y 1 2
+    stub $net $x $y
 }
 
 # m2 strap between the vias at its ends, so that wide fingers keep neighbours apart
 proc strap {from to y width} { rect m2 $from [expr {$y - $width / 2.0}] $to [expr {$y + $width / 2.0}] }
 
-# Gate bar, finger straps and stubs of a MOS
 proc wire_mos {device} {
     dict with device {}
     set side [expr {$mirror ? -1 : 1}]
@@ -224,39 +185,31 @@ proc wire_mos {device} {
     lassign $ring left bottom right
     set near [expr {$mirror ? $x - $right : $left - $x}]
     set far [expr {$mirror ? $x - $left : $right - $x}]
-    set drains {}
-    set sources {}
     for {set k 0} {$k <= $nf} {incr k} {
-        set column [expr {($k - $nf / 2.0) * $pitch}]
-        if {($k + $nf) % 2 == 1} { lappend drains $column } else { lappend sources $column }
+        lappend [expr {($k + $nf) % 2 ? "drains" : "sources"}] [expr {($k - $nf / 2.0) * $pitch}]
     }
-    set drain_y $y
-    set source_y $y
-    if {$nf > 1} {
-        if {$w < 1.2} { error "$name: fingers of $w um leave no room for two straps" }
-        set drain_y [ongrid [expr {$y + $w / 4.0}]]
-        set source_y [ongrid [expr {$y - $w / 4.0}]]
-    }
+    if {$nf > 1 && $w < 1.2} { error "$name: fingers of $w um leave no room for two straps" }
+    set offset [expr {$nf > 1 ? $w / 4.0 : 0}]
+    set drain_y [ongrid [expr {$y + $offset}]]
+    set source_y [ongrid [expr {$y - $offset}]]
     set strap_width [expr {$nf == 1 ? 0.3 : min(1.0, $w / 4.0)}]
 
     # gate bar over the top contacts
     set gate_y [expr {$y + $w / 2.0 + ($type eq "n" ? 0.275 : 0.32)}]
-    set half [expr {($l - 0.04) / 2.0}]
-    rect m1 [expr {$x - ($nf - 1) * $pitch / 2.0 - $half}] [expr {$gate_y - 0.115}] \
-        [expr {$x + ($nf - 1) * $pitch / 2.0 + $half}] [expr {$gate_y + 0.115}]
-    via $x [expr {$gate_y + 0.08}] 1 2
-    stub $gate $x [expr {$gate_y + 0.08}] [net_width $gate]
+    set half [expr {($l - 0.04) / 2.0 + ($nf - 1) * $pitch / 2.0}]
+    rect m1 [expr {$x - $half}] [expr {$gate_y - 0.115}] [expr {$x + $half}] [expr {$gate_y + 0.115}]
+    terminal $gate $x [expr {$gate_y + 0.08}]
 
     # drain, beyond the ring where a wide stub's pad needs the room
     foreach column $drains { via [expr {$x + $side * $column}] $drain_y 1 2 }
-    set width [net_width $drain]
-    set at [expr {min($near, [lindex $drains 0] - [pad $width 0.38] / 2.0 - 0.35)}]
+    set at [expr {min($near, [lindex $drains 0] - [pad [net_width $drain] 0.38] / 2.0 - 0.35)}]
     strap [expr {$x + $side * $at}] [expr {$x + $side * [lindex $drains end]}] $drain_y $strap_width
-    stub $drain [expr {$x + $side * $at}] $drain_y $width
+    stub $drain [expr {$x + $side * $at}] $drain_y
 
     # source
     foreach column $sources { via [expr {$x + $side * $column}] $source_y 1 2 }
-    strap [expr {$x + $side * [lindex $sources 0]}] [expr {$x + $side * max($far, [lindex $sources end])}] $source_y $strap_width
+    set end [expr {$x + $side * max($far, [lindex $sources end])}]
+    strap [expr {$x + $side * [lindex $sources 0]}] $end $source_y $strap_width
     if {$source eq $body} {
         # The tie runs down the ring's side on m1, since the ring's own li would add tens
         # of ohms. A multi-finger device gets a cut array just outside its ring.
@@ -265,36 +218,31 @@ proc wire_mos {device} {
         set tie_x [expr {$x + $side * ($far + $out)}]
         wire m2 $strap_width [list [expr {$x + $side * $far}] $source_y $tie_x $source_y]
         via $tie_x $source_y 1 2 $tie
-        rect m1 [expr {$x + $side * ($far - 0.115)}] $bottom [expr {$x + $side * ($far + $out + max(0.3, [pad $tie 0] / 2.0))}] $source_y
+        set outer [expr {$x + $side * ($far + $out + max(0.3, [pad $tie 0] / 2.0))}]
+        rect m1 [expr {$x + $side * ($far - 0.115)}] $bottom $outer $source_y
     } else {
-        set width [net_width $source]
-        set at [expr {max($far, [lindex $sources end] + [pad $width 0.38] / 2.0 + 0.35)}]
-        strap [expr {$x + $side * $far}] [expr {$x + $side * $at}] $source_y $strap_width
-        stub $source [expr {$x + $side * $at}] $source_y $width
+        set at [expr {max($far, [lindex $sources end] + [pad [net_width $source] 0.38] / 2.0 + 0.35)}]
+        set at [expr {$x + $side * $at}]
+        strap $end $at $source_y $strap_width
+        stub $source $at $source_y
     }
 }
 
-# Resistor along y, its lower end beside the body or down to the ring
+# Along x both ends rise. Along y the lower end goes beside the body, or down to the ring.
 proc wire_res {device} {
     dict with device {}
     set end [expr {$l / 2.0 + 1.0}]
-    via $x [expr {$y + $end}] 1 2
-    stub $drain $x [expr {$y + $end}] [net_width $drain]
-    if {$source eq "VSS"} {
+    if {$orient == 90} {
+        terminal $drain [expr {$x - $end}] $y
+        terminal $source [expr {$x + $end}] $y
+    } elseif {$source eq "VSS"} {
+        terminal $drain $x [expr {$y + $end}]
         rect m1 [expr {$x - 0.3}] [lindex $ring 1] [expr {$x + 0.3}] [expr {$y - $end}]
     } else {
+        terminal $drain $x [expr {$y + $end}]
         via $x [expr {$y - $end}] 1 2
         wire m2 0.3 [list $x [expr {$y - $end}] [expr {$x + 1.0}] [expr {$y - $end}]]
-        stub $source [expr {$x + 1.0}] [expr {$y - $end}] [net_width $source]
-    }
-}
-
-proc wire_across {device} {
-    dict with device {}
-    set end [expr {$l / 2.0 + 1.0}]
-    foreach net [list $drain $source] at [list [expr {$x - $end}] [expr {$x + $end}]] {
-        via $at $y 1 2
-        stub $net $at $y [net_width $net]
+        stub $source [expr {$x + 1.0}] [expr {$y - $end}]
     }
 }
 
@@ -303,46 +251,33 @@ proc wire_across {device} {
 # 1.34 um from any other m3.
 proc wire_cap {device} {
     dict with device {}
-    lassign $box x1 y1 x2 y2
+    lassign $box - - x2 y2
     set plate_x [expr {$x - 0.73}]
     set turn [expr {$y + $y2 + 1.7}]
     wire m4 0.5 [list $plate_x $y $plate_x $turn]
     via $plate_x $turn 3 4
-    stub $drain $plate_x $turn [net_width $drain]
-    stub $source [expr {$x + $x2 - 0.45}] [expr {$y + $y2 - 0.4}] [net_width $source]
+    stub $drain $plate_x $turn
+    stub $source [expr {$x + $x2 - 0.45}] [expr {$y + $y2 - 0.4}]
 }
 
-# Rows
-#
-# A row lies left to right from x = start with its rings' bottoms on y = 0. In the band
-# the devices' tops are lined up instead, so that no stub runs the height of a tall ring.
-
+# A row runs right from x = start with its rings' bottoms on y = 0. The band lines up the
+# tops instead, so that no stub runs the height of a tall ring.
 proc arrange {devices start band} {
-    set line 0
-    foreach device $devices {
-        lassign [device_frame $device] - - - bottom top
-        if {$band} { set line [expr {max($line, $top - $bottom)}] }
-    }
+    set line [highest [concat 0 [lmap device $devices { dict get $device height }]]]
     set x $start
     set previous ""
     set placed {}
     foreach device $devices {
         set type [dict get $device type]
-        lassign [device_frame $device] box ring orient bottom top
-        if {$previous ne "" && $previous ne $type} {
-            set x [expr {$x + ($type eq "c" ? 4.0 : 3.0)}]
-        } elseif {$previous eq "n"} {
-            set x [expr {$x + 0.5}]
-        } elseif {$previous eq "c"} {
-            set x [expr {$x + 2.0}]
-        }
-        lassign $box x1 y1 x2 y2
-        set cx [ongrid [expr {$x - $x1}]]
-        set cy [ongrid [expr {($band ? $line - ($top - $bottom) : 0) - $bottom}]]
-        lappend placed [dict merge $device [dict create x $cx y $cy orient $orient box $box top [expr {$cy + $top}] \
-            ring [list [expr {$cx + [lindex $ring 0]}] [expr {$cy + $bottom}] [expr {$cx + [lindex $ring 2]}] [expr {$cy + [lindex $ring 3]}]] \
-            bottom [expr {$cy + $y1}] left [expr {$cx + $x1}] right [expr {$cx + $x2}]]]
-        set x [expr {$cx + $x2}]
+        set gap [expr {$previous eq $type ? [dict get {n 0.5 p 0 c 2.0} $type] : ($type eq "c" ? 4.0 : 3.0)}]
+        set x [expr {$previous eq "" ? $x : $x + $gap}]
+        lassign [dict get $device span] bottom top
+        set cx [ongrid [expr {$x - [lindex [dict get $device box] 0]}]]
+        set cy [ongrid [expr {($band ? $line - [dict get $device height] : 0) - $bottom}]]
+        lassign [moved [dict get $device box] $cx $cy] left bottom right
+        lappend placed [dict merge $device [dict create x $cx y $cy left $left right $right bottom $bottom \
+            top [expr {$cy + $top}] ring [moved [dict get $device ring] $cx $cy]]]
+        set x $right
         set previous $type
     }
     return $placed
@@ -350,25 +285,29 @@ proc arrange {devices start band} {
 
 proc row_top {row} { highest [concat 0 [lmap device $row { dict get $device top }]] }
 
-# Devices, rails and the PMOS group's n-well
+# Devices, rails and the PMOS group's n-well, returning the rails by type
 proc draw_row {row band} {
-    global rails
     foreach device $row {
         place [dict get $device cell] [dict get $device x] [dict get $device y] [dict get $device orient]
         wire_[dict get $device kind] $device
     }
     set y [expr {(0.115 - 1.0) / 2.0}]
+    set rails {}
     foreach type {n p} {
-        set group [lmap device $row { expr {[dict get $device type] eq $type ? $device : [continue]} }]
+        set group [of_type $row $type]
         if {$group eq ""} continue
         set left [dict get [lindex $group 0] left]
         set right [dict get [lindex $group end] right]
         set net [dict get [lindex $group 0] body]
         if {$band} {
+            # The rail rises only under the middle of each shorter ring, clear of the gate
+            # contacts' m1 at the rail's end of a taller neighbour.
             rect m1 [expr {$left - 2.0}] -1.0 [expr {$right + 2.0}] 0.115
             foreach device $group {
                 lassign [dict get $device ring] ring_left bottom ring_right
-                if {$bottom > 0 && $ring_right - $ring_left > 2.0} { rect m1 [expr {$ring_left + 0.5}] 0 [expr {$ring_right - 0.5}] [expr {$bottom + 0.115}] }
+                if {$bottom > 0 && $ring_right - $ring_left > 2.0} {
+                    rect m1 [expr {$ring_left + 0.5}] 0 [expr {$ring_right - 0.5}] [expr {$bottom + 0.115}]
+                }
             }
             dict set rails $type [list $net [frame_y $y] [expr {$left - 2.0}] [expr {$right + 2.0}]]
         } else {
@@ -382,42 +321,42 @@ proc draw_row {row band} {
             rect nwell $left $bottom $right [row_top $group]
         }
     }
+    return $rails
 }
-
-# Straps
-#
-# A strap is an m2 track fed by an m3 stub from every terminal of its net. Stubs of one
-# net closer than two pads are joined on m3, since their pads cannot stand apart.
 
 proc strap_lines {table} {
     set found {}
     foreach line [split $table \n] {
-        foreach strap [lrange $line 1 end] { lappend found [lindex $strap 0] [lindex $line 0] [lrange $strap 1 end] }
+        foreach strap [lrange $line 1 end] {
+            lappend found [lindex $strap 0] [lindex $line 0] [lrange $strap 1 end]
+        }
     }
     return $found
 }
 
-# Returns net -> {y width low high}.
+proc xs_of {stubs net} { lmap stub [lsearch -all -exact -inline -index 0 $stubs $net] { lindex $stub 1 } }
+
+# An m2 track per net, fed by an m3 stub from each terminal, returned as net -> {y width low high}.
+# Stubs of one net closer than two pads are joined on m3, since their pads cannot stand apart.
 proc draw_straps {heights reach} {
     global stubs
     set tracks [dict create]
     dict for {net y} $heights {
-        set xs [lmap stub $stubs { expr {[lindex $stub 0] eq $net ? [lindex $stub 1] : [continue]} }]
-        if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
+        set xs [concat [xs_of $stubs $net] [expr {[dict exists $reach $net] ? [dict get $reach $net] : ""}]]
         dict set tracks $net [list $y [net_width $net] [lowest $xs] [highest $xs]]
         wire m2 [net_width $net] [list [lowest $xs] $y [highest $xs] $y]
     }
     foreach stub $stubs {
-        lassign $stub net x start width bottom
+        lassign $stub net x start bottom
         if {![dict exists $heights $net]} { error "no strap for $net" }
         set y [dict get $heights $net]
+        set width [net_width $net]
+        set size [pad $width]
         wire m3 $width [list $x $start $x $y]
         via $x $start $bottom 3 [via_size $width]
         via $x $y 2 3 [via_size $width]
-        foreach other $stubs {
-            lassign $other other_net other_x - other_width
-            set size [expr {max([pad $width], [pad $other_width])}]
-            if {$other_net eq $net && $other_x > $x && $other_x - $x < $size + 0.3} {
+        foreach other_x [xs_of $stubs $net] {
+            if {$other_x > $x && $other_x - $x < $size + 0.3} {
                 rect m3 $x [expr {$y - $size / 2.0}] $other_x [expr {$y + $size / 2.0}]
             }
         }
@@ -425,38 +364,23 @@ proc draw_straps {heights reach} {
     return $tracks
 }
 
-proc cell_begin {name} {
-    global stubs rails
+proc cell_end {name} {
+    select top cell
+    set ::extent($name) [lmap value [scaled [box values]] { format %.3f $value }]
+    select clear
+    puts "CELL $name $::extent($name)"
+}
+
+# One-row cells, with level k at 0.99 + 0.58 k over the tallest device
+proc row_cell {name ports devices straps} {
+    global stubs pins
     load $name -silent
     set stubs {}
-    set rails [dict create]
-}
-
-proc cell_end {name} {
-    global extent
-    select top cell
-    expand
-    select clear
-    select top cell
-    set scale [cif scale out]
-    set extent($name) [lmap value [box values] { format %.3f [expr {$value * $scale}] }]
-    select clear
-    puts "CELL $name $extent($name)"
-}
-
-# One-row cells
-#
-# Level k lies 0.99 + 0.58 k over the tallest device. A port leaves on a via stack to m4
-# past the row's end ({left d}, {right d}) or at the top of its stub (up).
-proc row_cell {name ports devices straps} {
-    global stubs rails pins
-    cell_begin $name
     set row [arrange $devices 0 0]
-    draw_row $row 0
+    set rails [draw_row $row 0]
     set left [lowest [concat 0 [lmap device $row { dict get $device left }]]]
     set right [highest [lmap device $row { dict get $device right }]]
-    set heights [dict create]
-    set exits [dict create]
+    set exits {}
     foreach {net level exit} [strap_lines $straps] {
         dict set heights $net [ongrid [expr {[row_top $row] + 0.99 + 0.58 * $level}]]
         lassign $exit side distance
@@ -465,15 +389,13 @@ proc row_cell {name ports devices straps} {
     }
     dict for {type rail} $rails {
         lassign $rail net y exit
-        if {[dict exists $heights $net]} { stub $net $exit $y 0.3 1 }
+        if {[dict exists $heights $net]} { stub $net $exit $y 1 }
     }
     draw_straps $heights $exits
     foreach {net level exit} [strap_lines $straps] {
-        if {$exit eq "up"} {
-            dict set exits $net [lindex [lsearch -inline -index 0 $stubs $net] 1]
-            via [dict get $exits $net] [dict get $heights $net] 3 4
-        } elseif {[dict exists $exits $net]} {
-            via [dict get $exits $net] [dict get $heights $net] 2 4
+        if {$exit eq "up"} { dict set exits $net [lindex [xs_of $stubs $net] 0] }
+        if {$exit ne ""} {
+            via [dict get $exits $net] [dict get $heights $net] [expr {$exit eq "up" ? 3 : 2}] 4
         }
     }
 
@@ -492,43 +414,38 @@ proc row_cell {name ports devices straps} {
     cell_end $name
 }
 
-# The band
-#
-# y = 0 is the top of the lower row. The shared nets keep one height along the band, and
-# a leaf's own level k lies at 8.59 + 0.58 k. A supply's ends say where its rail feeds
-# its strap, and shift moves the upper row so that no stub from below meets one from above.
-
+# Band leaves, with y = 0 on the lower row's top and a leaf's own level k at 8.59 + 0.58 k.
+# The shift moves the upper row so that no stub from below meets one from above.
 set band_levels {GN 1.05 OUT1 2.55 VGN 4.05 VGP 5.55 GP 7.42 OUT 7.42}
 
 proc band_cell {name ports devices straps shift} {
-    global band_levels frame rails tracks_of rails_of
-    cell_begin $name
-    set lower [lmap device $devices { expr {[dict get $device type] eq "n" ? $device : [continue]} }]
-    set upper [concat [lmap device $devices { expr {[dict get $device type] eq "c" ? $device : [continue]} }] \
-        [lmap device $devices { expr {[dict get $device type] eq "p" ? $device : [continue]} }]]
+    global frame stubs tracks_of rails_of straps_of
+    load $name -silent
+    set stubs {}
+    set straps_of($name) $straps
+    set lower [of_type $devices n]
+    set upper [concat [of_type $devices c] [of_type $devices p]]
     set lower_row [arrange $lower 0 1]
     set upper_row [arrange $upper 0 1]
     set lower_right [dict get [lindex $lower_row end] right]
     set upper_right [expr {[llength $upper] ? [dict get [lindex $upper_row end] right] : $lower_right}]
 
-    set heights [dict create]
-    set ends [dict create]
     set channel 8.04
     foreach {net level at} [strap_lines $straps] {
         if {[string is integer $level]} {
             dict set heights $net [ongrid [expr {8.59 + 0.58 * $level}]]
             set channel [expr {max($channel, [dict get $heights $net] + 0.19)}]
         } else {
-            dict set heights $net [dict get $band_levels $level]
+            dict set heights $net [dict get $::band_levels $level]
         }
         dict set ends $net $at
     }
 
     set frame [list 1 [expr {-[row_top $lower_row]}]]
-    draw_row [arrange $lower [expr {max(0, $upper_right - $lower_right)}] 1] 1
+    set rails [draw_row [arrange $lower [expr {max(0, $upper_right - $lower_right)}] 1] 1]
     if {[llength $upper]} {
         set frame [list -1 [expr {$channel + 0.6 + [row_top $upper_row]}]]
-        draw_row [arrange $upper [expr {max(0, $lower_right - $upper_right) + $shift}] 1] 1
+        lappend rails {*}[draw_row [arrange $upper [expr {max(0, $lower_right - $upper_right) + $shift}] 1] 1]
     }
     set frame {1 0}
 
@@ -536,11 +453,11 @@ proc band_cell {name ports devices straps shift} {
     set right [highest [lmap {type rail} $rails { lindex $rail 3 }]]
     set reach [dict create]
     dict for {net at} $ends {
-        set rail [lsearch -inline -index 0 [dict values $rails] $net]
+        set rail [lsearch -exact -inline -index 0 [dict values $rails] $net]
         foreach end $at {
             if {$rail ne ""} {
                 lassign $rail - y low high
-                stub $net [expr {$end eq "left" ? $low + 0.5 : $high - 0.5}] $y 0.3 1
+                stub $net [expr {$end eq "left" ? $low + 0.5 : $high - 0.5}] $y 1
             } else {
                 dict lappend reach $net [expr {$end eq "left" ? $left : $right}]
             }
@@ -552,7 +469,7 @@ proc band_cell {name ports devices straps shift} {
     # supplies on their rails, other ports on their straps at the end that runs on
     set index 0
     foreach port $ports {
-        set rail [lsearch -inline -index 0 [dict values $rails] $port]
+        set rail [lsearch -exact -inline -index 0 [dict values $rails] $port]
         if {$rail ne ""} {
             pin $port m1 [expr {[lindex $rail 2] + 0.5}] [lindex $rail 1] [incr index]
         } else {
@@ -563,39 +480,29 @@ proc band_cell {name ports devices straps shift} {
     cell_end $name
 }
 
-# Top cell
-
-proc width_of {cell} {
-    global extent
-    expr {[lindex $extent($cell) 2] - [lindex $extent($cell) 0]}
-}
-
-# m1 from the end of one leaf's rail to the start of the next, stepped in the gap
-proc join_rails {y1 high y2 low} {
-    set middle [expr {($high + $low) / 2.0}]
-    wire m1 1.0 [list [expr {$high - 0.5}] $y1 $middle $y1 $middle $y2 [expr {$low + 0.5}] $y2]
-}
-
 proc top_cell {} {
-    global extent pins tracks_of rails_of band_order band_straps below channel channel_height landings feeds
-    cell_begin rakline
+    global extent pins tracks_of rails_of straps_of band_order joined channel channel_height landings feeds
+    load rakline -silent
 
     # band from x = 6, with 3.5 um more before Rc for the feeds on the right
     set x 6.0
     foreach cell $band_order {
         if {$cell eq "rcomp"} { set x [expr {$x + 3.5}] }
-        dict set origin $cell [expr {$x - [lindex $extent($cell) 0]}]
-        set x [expr {$x + [width_of $cell] + 2.0}]
+        lassign $extent($cell) x1 - x2
+        dict set origin $cell [expr {$x - $x1}]
+        set x [expr {$x + ($x2 - $x1) + 2.0}]
     }
 
     # clamp switches centred under the comparators, bias 4 um to the clamp's left
-    set switches [expr {[tcl::mathop::+ {*}[lmap net {GP GN VGN VGP} { lindex [dict get $pins(clamp) $net] 0 }]] / 4.0}]
+    set switches [lmap net {GP GN VGN VGP} { lindex [dict get $pins(clamp) $net] 0 }]
+    set switches [expr {[tcl::mathop::+ {*}$switches] / 4.0}]
     set middle [expr {([dict get $origin cmp_pull] + [lindex $extent(cmp_pull) 0] + \
         [dict get $origin cmp_push] + [lindex $extent(cmp_push) 2]) / 2.0}]
     set clamp_x [expr {$middle - $switches + [lindex $extent(clamp) 0]}]
-    set corners [list bias [expr {$clamp_x - 4.0 - [width_of bias]}] clamp $clamp_x]
+    lassign $extent(bias) x1 - x2
+    set corners [list bias [expr {$clamp_x - 4.0 - ($x2 - $x1)}] clamp $clamp_x]
 
-    # m4 stubs as {net x y from_above}, first those of bias and the clamp
+    # m4 stubs as {net x y from_above}, first from bias and the clamp
     set stubs {}
     set base 0
     set right [expr {[dict get $origin rcomp] + [lindex $extent(rcomp) 2]}]
@@ -604,12 +511,14 @@ proc top_cell {} {
         place $cell [expr {$x - $x1}] [expr {-$y1}]
         set base [expr {max($base, $y2 - $y1 + 1.0)}]
         set right [expr {max($right, $x + $x2 - $x1)}]
-        dict for {port net} [dict get $below $cell] {
-            lassign [dict get $pins($cell) $port] px py
+        dict for {port at} $pins($cell) {
+            lassign $at px py
+            set net [expr {[dict exists $joined $port] ? [dict get $joined $port] : $port}]
             lappend stubs [list $net [ongrid [expr {$x - $x1 + $px}]] [ongrid [expr {$py - $y1}]] 0]
         }
     }
-    set y0 [expr {$base + $channel_height - [lowest [concat 0 [lmap cell $band_order { lindex $extent($cell) 1 }]]]}]
+    set y0 [lowest [concat 0 [lmap cell $band_order { lindex $extent($cell) 1 }]]]
+    set y0 [expr {$base + $channel_height - $y0}]
     foreach cell $band_order { place $cell [dict get $origin $cell] $y0 }
 
     # landings on the band's straps, and supply feeds onto its rails
@@ -631,7 +540,7 @@ proc top_cell {} {
 
     # channel straps, with the supplies and IBIAS run on to the left edge
     foreach {net height width} [strap_lines $channel] {
-        set xs [lmap stub $stubs { expr {[lindex $stub 0] eq $net ? [lindex $stub 1] : [continue]} }]
+        set xs [xs_of $stubs $net]
         if {$net in {VDD VSS IBIAS}} { lappend xs -4.0 }
         set y [ongrid [expr {$base + $height}]]
         dict set tracks $net [list $y [lowest $xs] [highest $xs]]
@@ -646,15 +555,21 @@ proc top_cell {} {
         if {$above} { square m4 $x $y [pad $width] }
     }
 
-    # rails from leaf to leaf
+    # rails from leaf to leaf, stepped in the gaps
     foreach row {n p} {
         set previous ""
         foreach cell $band_order {
             if {![dict exists $rails_of($cell) $row]} continue
             lassign [dict get $rails_of($cell) $row] - y low high
-            set dx [dict get $origin $cell]
-            if {$previous ne ""} { join_rails {*}$previous [expr {$y0 + $y}] [expr {$low + $dx}] }
-            set previous [list [expr {$y0 + $y}] [expr {$high + $dx}]]
+            set y [expr {$y0 + $y}]
+            set low [expr {$low + [dict get $origin $cell]}]
+            if {$previous ne ""} {
+                lassign $previous previous_y end
+                set middle [expr {($end + $low) / 2.0}]
+                set steps [list $middle $previous_y $middle $y [expr {$low + 0.5}] $y]
+                wire m1 1.0 [list [expr {$end - 0.5}] $previous_y {*}$steps]
+            }
+            set previous [list $y [expr {$high + [dict get $origin $cell]}]]
         }
     }
 
@@ -662,10 +577,11 @@ proc top_cell {} {
     foreach net {GN OUT1 VGN VGP GP OUT} {
         set segments {}
         foreach cell $band_order {
-            foreach {port level at} [strap_lines [dict get $band_straps $cell]] {
+            foreach {port level at} [strap_lines $straps_of($cell)] {
                 if {$level ne $net} continue
                 lassign [dict get $tracks_of($cell) $port] y width low high
-                lappend segments [expr {$low + [dict get $origin $cell]}] [expr {$high + [dict get $origin $cell]}]
+                set dx [dict get $origin $cell]
+                lappend segments [expr {$low + $dx}] [expr {$high + $dx}]
             }
         }
         set high [expr {$net eq "OUT" ? $right + 4.0 : [highest $segments]}]
@@ -678,29 +594,20 @@ proc top_cell {} {
 
     # ports at the outer ends of their straps, the probed nets and bias lines at the middle
     set index 0
-    foreach net {VDD VSS IBIAS} {
-        lassign [dict get $tracks $net] y low
-        pin $net m3 [expr {$low + 0.5}] $y [incr index]
+    foreach {net layer} {VDD m3 VSS m3 IBIAS m3 IN m2 OUT m2} {
+        lassign [dict get [expr {$layer eq "m2" ? $shared : $tracks}] $net] y low high
+        pin $net $layer [expr {$net eq "OUT" ? $high - 0.5 : $low + 0.5}] $y [incr index]
     }
-    lassign [dict get $shared IN] y low
-    pin IN m2 [expr {$low + 0.5}] $y [incr index]
-    lassign [dict get $shared OUT] y low high
-    pin OUT m2 [expr {$high - 0.5}] $y [incr index]
-    foreach net {OUT1 VGN VGP GP GN} {
-        lassign [dict get $shared $net] y low high
-        pin $net m2 [expr {($low + $high) / 2.0}] $y
-    }
-    foreach net {VBNC VBP VBPC VFN VFP} {
-        lassign [dict get $tracks $net] y low high
-        pin $net m3 [expr {($low + $high) / 2.0}] $y
+    foreach {net layer} {OUT1 m2 VGN m2 VGP m2 GP m2 GN m2 VBNC m3 VBP m3 VBPC m3 VFN m3 VFP m3} {
+        lassign [dict get [expr {$layer eq "m2" ? $shared : $tracks}] $net] y low high
+        pin $net $layer [expr {($low + $high) / 2.0}] $y
     }
     cell_end rakline
 }
 
-# Device tables: name, type, W and L of one schematic instance, the instances that the
-# drawn device stands for, fingers, drain, gate and source. Types are n and p, r (a
-# res_high_po along y, upper end first), rx (along x, left end first) and c (MIM, top plate
-# first).
+# Device tables: name, type, W and L of one schematic instance, the instances that the drawn
+# device stands for, fingers, drain, gate and source. A resistor's upper or left end and a
+# MIM's top plate are its drain.
 
 set bias {
     mn2t   n  1    20   1  1  ncas2 VBNC  VSS
@@ -737,8 +644,6 @@ set bias_straps {
     9  fp1  pcas2  pref2
 }
 
-# The switches on GP, GN, VGN and VGP stand together, and those ports leave upwards from
-# their stubs, so that the clamp adds only short stubs to the fast nets.
 set clamp {
     mns   n  8     8    1  1  nhold  VBN    VSS
     min   n  1     1    1  1  hold   nhold  VSS
@@ -769,9 +674,9 @@ set clamp_straps {
     10  nhold
 }
 
-# Tails, pairs, summing mirror, cascodes, floating control and rest loads. The devices on
-# GP and GN close both rows at the right, next to the comparators, and mln3, mln2, mln1
-# and mlp1 are mirrored so that the rest loads' drains face that group.
+# mln3, mln2, mln1 and mlp1 are mirrored so that the rest loads' drains face the devices on
+# GP and GN at the right. The pairs and fold sources keep the schematic's two-finger form in
+# each unit, with the drain between the fingers.
 set input_stage {
     mnt    n  8     8    1  1  tn    VBN   VSS
     mns1   n  4     1    1  1  fa    VBNC  tn
@@ -801,15 +706,7 @@ set input_stage {
     mpfb   p  8     0.5  1  1  GN    VFP   GP
     mlp2   p  0.42  20   1  1  GP    VSS   VRP
 }
-
-# The pairs and fold sources keep the schematic's two-finger form in each unit, with the
-# drain between the fingers.
-set input_matched {
-    {mn1 mn2 ABBA}
-    {mna mnb AB}
-    {mpa mpb ABBA}
-    {mp1 mp2 ABBA}
-}
+set input_matched {{mn1 mn2 ABBA} {mna mnb AB} {mpa mpb ABBA} {mp1 mp2 ABBA}}
 set input_straps {
     GN    {GN right}
     OUT1  {INN right}
@@ -830,11 +727,8 @@ set input_straps {
     15    VRP
 }
 
-# The comparators' devices take the finger widths of the devices that they mirror, the
-# class-AB references in bias and the output stages, except that the NMOS on GN have
-# fingers of 2 um, twice those of mn4a, because a finger of a multi-finger device needs
-# 1.2 um for its two straps. mn and mp are mirrored so that their drains face the output
-# stages. The MIM opens the upper row, since the m4 stubs from the channel pass the lower.
+# The comparators' NMOS on GN have fingers of 2 um, twice those of mn4a, because a finger of
+# a multi-finger device needs 1.2 um for its two straps.
 set cmp_pull {
     mn  n  10    1     1  5  VGN  GN   VSS
     md  n  7     0.5   1  2  VGN  VGN  nd
@@ -889,26 +783,17 @@ set drive_straps {
     OUT  {OUT right}
 }
 
-set rcomp {
-    rc  rx  1.41  64  1  1  OUT1  -  OUT
-}
+set rcomp {rc  rx  1.41  64  1  1  OUT1  -  OUT}
 set rcomp_straps {
     OUT1  {OUT1 left}
     OUT   {OUT right}
 }
 
-# The band from left to right, and the nets of bias and the clamp in the top cell. The
-# reference diode's drain is its gate line, so VBN of bias joins IBIAS here.
+# Top cell. The ports of bias and the clamp join the channel strap of their own net, except
+# VBN, since the reference diode's drain is its gate line.
 set band_order {input_stage cmp_pull cmp_push stage_loop stage_drive rcomp}
-set band_straps [dict create input_stage $input_straps cmp_pull $pull_straps cmp_push $push_straps \
-    stage_loop $loop_straps stage_drive $drive_straps rcomp $rcomp_straps]
-set below {
-    bias   {VDD VDD VSS VSS IBIAS IBIAS VBN IBIAS VBNC VBNC VBP VBP VBPC VBPC VFN VFN VFP VFP VRN VRN VRP VRP}
-    clamp  {VDD VDD VSS VSS VBN IBIAS VFN VFN VFP VFP GP GP GN GN VGN VGN VGP VGP}
-}
-
-# Channel straps over bias and the clamp, at their height above the taller cell plus
-# 1 um, 0.5 um wide unless given
+set joined {VBN IBIAS}
+set channel_height 11.2
 set channel {
     0.65  GN  GP  IBIAS
     1.55  VBNC  VFN  VGN  VGP
@@ -919,31 +804,17 @@ set channel {
     7.55  VRN
     9.2   {VSS 2.0}
 }
-set channel_height 11.2
-
-# Landings of the channel's stubs on the band: net, leaf, the leaf's strap, x in the leaf
 set landings {
-    GP     cmp_push     GP    7.26
-    GN     cmp_pull     GN    21.26
-    VGN    cmp_pull     VGN   20.2
-    VGP    cmp_push     VGP   9.1
-    IBIAS  input_stage  VBN   60.47
-    VBNC   input_stage  VBNC  214.85
-    VBP    input_stage  VBP   93.045
-    VBPC   input_stage  VBPC  197.89
-    VFN    input_stage  VFN   225.0
-    VFP    input_stage  VFP   201.22
-    VRN    input_stage  VRN   153.215
-    VRP    input_stage  VRP   223.545
+    GP     cmp_push     GP    7.26     GN     cmp_pull     GN    21.26
+    VGN    cmp_pull     VGN   20.2     VGP    cmp_push     VGP   9.1
+    IBIAS  input_stage  VBN   60.47    VBNC   input_stage  VBNC  214.85
+    VBP    input_stage  VBP   93.045   VBPC   input_stage  VBPC  197.89
+    VFN    input_stage  VFN   225.0    VFP    input_stage  VFP   201.22
+    VRN    input_stage  VRN   153.215  VRP    input_stage  VRP   223.545
 }
-
-# Supply feeds: net, leaf, rail (n below, p above), its end, and the feed's distance past
-# that end. The drive stage's current enters its own rails on the right.
 set feeds {
-    VSS  input_stage  n  left   1.0
-    VDD  input_stage  p  left   3.0
-    VSS  stage_drive  n  right  1.0
-    VDD  stage_drive  p  right  3.3
+    VSS  input_stage  n  left   1.0    VDD  input_stage  p  left   3.0
+    VSS  stage_drive  n  right  1.0    VDD  stage_drive  p  right  3.3
 }
 
 row_cell bias {VDD VSS IBIAS VBN VBNC VBP VBPC VFN VFP VRN VRP} [table_devices $bias] $bias_straps

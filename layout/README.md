@@ -73,7 +73,7 @@ The top cell places the band from x = 6 um, with 2 um between leaves and 3.5 um 
 
 | Table | Line |
 |---|---|
-| `below` | each port of `bias` and `clamp` with its net in the top cell; every one rises on m4 to that net's channel strap |
+| `joined` | a port of `bias` or `clamp` that joins the channel strap of a net with another name (VBN joins IBIAS). Every other port rises on m4 to the strap of its own net. |
 | `channel` | a height above the taller lower cell plus 1 um, and the straps at that height (0.5 um wide, or as given) |
 | `landings` | net, leaf, the leaf's strap and an x in the leaf, where an m4 stub from the channel lands on the band |
 | `feeds` | net, leaf, rail (`n` or `p`), its end and a distance past it, where a supply rises from the channel and joins the rail on m1 |
