@@ -75,16 +75,29 @@ Then the bench runs the transistors (the extracted leaves under the top netlist,
 Agreement
 ---------
 
-The row ``model_settling`` asks for at most 15 % on both edges at every corner, and it is not met. The tables give the figures of RELEASE_RUN, with times in us and shorts in mV, on the extracted leaves.
+The row ``model_settling`` asks for at most 15 % on both edges at every corner, and it is not met. The table gives the figures of the release run, ``signoff run signoff/rakline.toml --release`` on 2026-12-25 at commit c105a11, on the extracted leaves, with times in us and shorts in mV. For each edge it gives where the edge stops, how far short of its final value (negative past it), the time constant of the tail (none where the edge stops inside the band or past its final value, so that no tail is fitted), and the settling time to 5 mV. The error is the larger of the two edges' relative differences in settling time.
 
-RELEASE_TABLES
+======= =========== ========= ========== ======== =========== ========= ========== ======== =========== =========
+Corner  Run         Rise stop Rise short Rise tau Rise settle Fall stop Fall short Fall tau Fall settle Error (%)
+======= =========== ========= ========== ======== =========== ========= ========== ======== =========== =========
+tt      transistors 0.778     12.3       1.47     1.71        0.719     16.7       1.47     2.20
+tt      model       0.760     9.0        1.42     0.90        0.724     18.8       1.38     2.23        47.6
+ss_cold transistors 0.788     10.2       1.52     1.50        0.719     -2.0       none     0.70
+ss_cold model       0.753     2.7        none     0.74        0.696     20.4       1.43     2.50        258.8
+ss_hot  transistors 0.971     51.6       1.53     4.43        0.890     63.2       1.49     4.61
+ss_hot  model       0.939     38.6       1.54     3.91        0.872     91.3       1.41     4.96        11.8
+ff_cold transistors 0.635     54.6       1.21     3.49        0.608     46.2       1.22     3.27
+ff_cold model       0.642     86.2       1.14     3.91        0.623     12.7       1.19     1.42        56.5
+ff_hot  transistors 0.800     35.6       1.33     3.28        0.757     77.2       1.24     4.15
+ff_hot  model       0.795     18.6       1.18     1.98        0.766     48.2       1.06     3.08        39.7
+======= =========== ========= ========== ======== =========== ========= ========== ======== =========== =========
 
-Settling to 5 mV is a sensitive figure for this buffer. The transistors stop slewing abruptly 12 to 80 mV short of the target (0.2 mV past it on the ss_cold fall) and then creep in along Reff·CL with a time constant of 1.2 to 1.5 us, so the settling time is close to t_stop + tau ln(short / 5 mV). Near the band each millivolt of short costs 17 % of the settling time at tt and 36 % at ss_cold. The falling edge at ss_cold settles in 0.70 us on the transistors, because it stops inside the band, so the model's fall must stop within about 5 mV of the transistors' there, and at tt within about 1.5 mV, before the row can be met.
+Settling to 5 mV is a sensitive figure for this buffer. The transistors stop slewing abruptly 10 to 77 mV short of the target (2 mV past it on the ss_cold fall) and then creep in along Reff·CL with a time constant of 1.2 to 1.5 us, so the settling time is close to t_stop + tau ln(short / 5 mV). Near the band each millivolt of short costs 17 % of the settling time at tt and 36 % at ss_cold. The falling edge at ss_cold settles in 0.70 us on the transistors, because it stops inside the band, so the model's fall must stop within about 5 mV of the transistors' there, and at tt within about 1.5 mV, before the row can be met.
 
 Where the ss_cold fall stops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The third cut's model (attempt 14 below) stopped 17.4 mV short on the ss_cold fall and the transistors 0.9 mV past their final value, in ``signoff sim signoff/rakline.toml model --corner ss_cold`` at commit aa44398 with the internal nodes saved. Fitting the pull comparator's edge alone had moved the model's short by only about 0.27 mV per millivolt of edge, so most of the error had another cause, and we looked for it in the two runs' node voltages.
+The third cut's model (attempt 14 below) stopped 17.4 mV short on the ss_cold fall and the transistors 0.9 mV past their final value, in ``signoff sim signoff/rakline.toml model --corner ss_cold`` at commit aa44398, whose two step decks we ran again from the same run folder with the internal nodes saved. Fitting the pull comparator's edge alone had moved the model's short by only about 0.27 mV per millivolt of edge, so most of the error had another cause, and we looked for it in the two runs' node voltages.
 
 At the instant each edge stops, the comparators were turning round at the same point: VGN was at 1.106 V in the transistors and 1.109 V in the model, GP at 1.53 and 1.55 V, and OUT1 about 0.1 V below OUT in both. Aligned on the instant at which OUT1 crosses IN, the model's GP passed 0.5, 1.0 and 1.5 V and its VGN passed 1.5 and 1.0 V 6 to 20 ns after the transistors'. What differed was the output current over the 300 ns before the stop. Driven with the transistors' own VGN and OUT, the model's drive NMOS carried 13 to 18 % less than the transistors' drive stage (the current into the load and Rc, from the transistors' waveforms) while OUT fell from 1.0 V to 0.45 V with 2.1 to 2.2 V on VGN. That region lies between the stage fit's drain levels of 0.3 V and VDD/2, where the equation had no knee to follow (see The fit). The model's output therefore arrived later and stopped 20 mV higher, where its GP settled about 30 mV lower than the transistors' and left VGN parked at 0.89 V instead of falling through the drive's threshold, so the output crept down over the next microseconds.
 
@@ -136,40 +149,44 @@ Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' sp
 Small steps
 -----------
 
-The bench also runs the model on the first three lines of the ``small`` bench (20 mV steps at mid-scale) into 30 pF and 1 nF, at every corner. The table sets the model beside the transistors of the ``small`` bench of the same release run, at tt and ff_cold. The overshoots are the figures that the two benches print. The 10 % to 90 % rise and the time to stay within 1 mV were read from the same waveforms with a short numpy script outside the repository, and the plot below is ``make plots`` from that run. This is a record for the reader and not a row.
+The bench also runs the model on the first three lines of the ``small`` bench (20 mV steps at mid-scale) into 30 pF and 1 nF, at every corner. The table sets the model's overshoot, the worse of the two edges in percent of the step, beside the transistors' from the ``small`` bench of the same release run (commit c105a11). The plot below is ``make plots`` from that run. This is a record for the reader and not a row.
 
-======= ====== ============ ======================= ======================= ======================= =======================
-Corner  Load   Edge         Overshoot, transistors  Overshoot, model        10-90 %, transistors    10-90 %, model
-======= ====== ============ ======================= ======================= ======================= =======================
-tt      30 pF  rising       0.08 %                  0.01 %                  39 ns                   115 ns
-tt      30 pF  falling      0.01 %                  0.00 %                  126 ns                  119 ns
-tt      1 nF   rising       0.31 %                  0.34 %                  4.53 us                 4.65 us
-tt      1 nF   falling      0.29 %                  0.28 %                  4.49 us                 4.49 us
-ff_cold 30 pF  rising       0.00 %                  0.00 %                  27 ns                   102 ns
-ff_cold 30 pF  falling      0.01 %                  0.00 %                  48 ns                   109 ns
-ff_cold 1 nF   rising       0.17 %                  0.23 %                  3.95 us                 4.22 us
-ff_cold 1 nF   falling      0.17 %                  0.24 %                  3.90 us                 4.23 us
-======= ====== ============ ======================= ======================= ======================= =======================
-
-Within 1 mV, the transistors took 0.16 and 0.33 us at tt and 30 pF (rising, falling) and the model 0.24 and 0.25 us. At 1 nF they took 6.06 and 5.94 us and the model 6.19 and 5.90 us, and at ff_cold 5.31 and 5.23 us against 5.70 and 5.63 us.
+======= ====== ======================== ==================
+Corner  Load   Overshoot, transistors   Overshoot, model
+======= ====== ======================== ==================
+tt      30 pF  0.07                     0.02
+tt      1 nF   0.31                     0.24
+ss_cold 30 pF  8.19                     0.00
+ss_cold 1 nF   0.40                     0.42
+ss_hot  30 pF  10.91                    2.71
+ss_hot  1 nF   0.49                     0.41
+ff_cold 30 pF  0.01                     0.00
+ff_cold 1 nF   0.17                     0.13
+ff_hot  30 pF  10.51                    7.18
+ff_hot  1 nF   0.23                     0.14
+======= ====== ======================== ==================
 
 .. image:: plots/model_small.png
 
-At 1 nF the model can be trusted to a few percent, because the step is a slew-free linear tail along Reff·CL, and Rc, the stages and the comparators' small-signal gain are what the fit measures. At 30 pF its edge is two to four times slower than the transistors' over the first 20 mV, though it is inside 1 mV about as soon, and neither overshoots at mid-scale. The model's capacitances are single numbers and its loop is not fitted to the transistors' loop gain, so it must not be used to judge the buffer's stability. The open ``phase_margin`` and ``overshoot_rails`` rows are the transistors' and were not run on the model.
+At 1 nF the model can be trusted to a few tenths of a percent, because the step is a slew-free linear tail along Reff·CL, and Rc, the stages and the comparators' small-signal gain are what the fit measures. At 30 pF it misses the overshoot at ss_cold, ss_hot and ff_hot, where the transistors ring a little and the model hardly does. The model's capacitances are single numbers and its loop is not fitted to the transistors' loop gain, so it must not be used to judge the buffer's stability or its overshoot into small loads. The open ``phase_margin`` and ``overshoot_rails`` rows are the transistors' and were not run on the model. The 10 to 90 % times that an earlier version of this note gave were read with a script outside the repository and were not read again for this model.
 
 The planted fault
 -----------------
 
-The fault ``drive_stage_short`` draws the drive stage with five units instead of six. We applied its patch to a copy of the tree at the commit of the release run and ran ``signoff sim signoff/rakline.toml model --corner tt`` there. The fitted drive stage shrinks by five sixths, and its threshold and velocity saturation stay where they were, so a model fitted on such a layout shows the fault.
+The fault ``drive_stage_short`` draws the drive stage with five units instead of six. We applied its patch to a copy of the tree at the commit of the release run (c105a11) and ran ``signoff sim signoff/rakline.toml model --corner tt`` there. The fitted drive stage shrinks by five sixths, and its threshold, velocity saturation, ``eta`` and knee stay where they were, so a model fitted on such a layout shows the fault. The six-unit figures are those of the release run.
 
 ========================= =============== ===============
 Parameter at tt           Six units       Five units
 ========================= =============== ===============
-``k_drive_p``             3.97 mA/V²      3.30 mA/V²
-``k_drive_n``             5.73 mA/V²      4.76 mA/V²
-``vt_drive_p``            0.925 V         0.925 V
-``vsat_drive_n``          0.198 V         0.202 V
+``k_drive_p``             4.62 mA/V²      3.84 mA/V²
+``k_drive_n``             6.52 mA/V²      5.40 mA/V²
+``vt_drive_p``            0.934 V         0.934 V
+``vsat_drive_n``          1.026 V         1.028 V
+``eta_drive_n``           0.0392          0.0391
+``knee_drive_n``          2.265           2.267
 ========================= =============== ===============
+
+On that copy ``model_settling`` read 4.6 % at tt, against 47.6 % on the circuit itself. We did not look into where its edges stopped, but a change of the circuit that moves the row this far while the model's parts are fitted the same way is one more sign of how sensitive the row is.
 
 Running the model
 -----------------

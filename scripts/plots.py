@@ -50,7 +50,7 @@ def conditions(run_folder):
 
 def covering(path, stop):
     """A waveform that must run at least to stop, in seconds."""
-    wave = read_wrdata(path)
+    wave = read_wrdata(path, more=True)
     if wave["time"][-1] < stop:
         raise InputError(f"{path}: ends at {wave['time'][-1]:g} s, expected at least {stop:g} s")
     return wave

@@ -23,64 +23,54 @@ The project is signed off with `signoff`, a sign-off command that the project ne
 
 ## Results
 
-Every figure below comes from the release run `signoff run signoff/rakline.toml --release`, made on 2026-12-24 at commit b3e2981, with every leaf simulated from its extracted layout (Magic, capacitance only). The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below comes from the release run `signoff run signoff/rakline.toml --release`, made on 2026-12-25 at commit c105a11, with every leaf simulated from its extracted layout (Magic, capacitance only). The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | function, gray-level lines into 600 pF | at most 6 mV | 2.13 mV | 3.55 mV (ff_hot) | met |
-| settle_rise, 600 pF | at most 5 us | 1.93 us | 4.47 us (ss_hot) | met |
-| settle_fall, 600 pF | at most 5 us | 2.39 us | 4.65 us (ss_hot) | met |
-| slew_rise, 600 pF | at least 3 V/us | 5.74 V/us | 3.74 V/us (ss_hot) | met |
-| slew_fall, 600 pF | at least 3 V/us | 5.97 V/us | 4.02 V/us (ss_hot) | met |
-| overshoot, 30 pF | at most 15 % | 0.08 % | 10.7 % (ss_hot) | met |
+| settle_rise, 600 pF | at most 5 us | 1.71 us | 4.43 us (ss_hot) | met |
+| settle_fall, 600 pF | at most 5 us | 2.20 us | 4.61 us (ss_hot) | met |
+| slew_rise, 600 pF | at least 3 V/us | 5.73 V/us | 3.74 V/us (ss_hot) | met |
+| slew_fall, 600 pF | at least 3 V/us | 5.97 V/us | 4.01 V/us (ss_hot) | met |
+| overshoot, 30 pF | at most 15 % | 0.07 % | 10.9 % (ss_hot) | met |
 | overshoot, 1 nF | at most 15 % | 0.31 % | 0.49 % (ss_hot) | met |
-| static_error, 30 pF | at most 6 mV | 1.61 mV | 3.41 mV (ff_hot) | met |
+| static_error, 30 pF | at most 6 mV | 1.59 mV | 3.41 mV (ff_hot) | met |
 | static_error, 600 pF | at most 6 mV | 2.48 mV | 3.87 mV (ff_hot) | met |
-| offset_sigma, 30 samples | at most 4 mV | 2.78 mV | | met |
+| offset_sigma, 30 samples | at most 4 mV | 2.79 mV | | met |
 | offset_iq, 30 samples | at most 20 uA | 14.8 to 18.9 uA | | met |
 | iq | at most 20 uA | 17.5 uA | | met |
-| phase_margin, 3 uA and 300 uA, 30 pF and 1 nF | at least 45° | -55.8° | -149° (ss_cold, 30 pF) | missed |
-| powerup_settle | at most 5 us | 1.93 us | 4.48 us (ss_hot) | met |
-| model_settling, Verilog-A model against the extracted leaves, both edges | within 15 % | 61.6 % | 221.9 % (ss_cold) | missed, met at ff_cold only |
+| phase_margin, 3 uA and 300 uA, 30 pF and 1 nF | at least 45° | -55.2° | -146.4° (ss_cold, 30 pF) | missed |
+| powerup_settle | at most 5 us | 1.71 us | 4.44 us (ss_hot) | met |
+| model_settling, Verilog-A model against the extracted leaves, both edges | within 15 % | 47.6 % | 258.8 % (ss_cold) | missed, met at ss_hot only |
 | transitions (our own), 30, 100 and 330 pF | at most 6 mV, ripple at most 2 mV | 2.15 mV | 3.53 mV, ripple 0.19 mV (ff_hot) | met |
-| overshoot_rails (our own), 30 pF | at most 15 % | 14.2 % | 24.6 % (ff_hot) | missed |
-| comparator_edge (our own), 600 pF | at most 200 ns | 135 ns | 154 ns (ss_hot) | met |
-| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 7.25 us | 7.96 us (ss_hot) | missed |
+| overshoot_rails (our own), 30 pF | at most 15 % | 14.4 % | 24.8 % (ff_hot) | missed |
+| comparator_edge (our own), 600 pF | at most 200 ns | 136 ns | 154 ns (ss_hot) | met |
+| load_step_overshoot (our own), 10 mV steps with 3 to 500 uA of DC load, 30 pF and 1 nF | at most 15 % | 5248 % | 9270 % (ss_cold, 30 pF) | missed |
+| load_step_ringing (our own), the same steps, last microsecond | at most 1 mV | 1085 mV | 1849 mV (ss_cold, 30 pF) | missed |
+| loop_agreement (our own), Nyquist count against the step, 3 uA to 1 mA | no case | 0 | 1 case (ss_cold, 30 pF) | missed |
+| step_drift (our own), OUT1-IN after the 600 pF full step | at most 0.5 mV | 1.03 mV | 4.87 mV (ff_hot) | missed |
+| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 7.24 us | 7.95 us (ss_hot) | missed |
 | iq_stretch (stretch) | at most 10 uA | 17.5 uA | | missed |
 
-At 3 uA of load current the loop has 22 to 37° of phase margin at 30 pF and 51 to 74° at 1 nF, but it is negative at 300 uA at every corner, so the locked `phase_margin` row is missed. Without a DC load the buffer is stable in the time domain at every corner: no `static` or `transitions` line cycles and the held lines ripple by at most 0.27 mV. With a steady load current it is not. The project's own rows added after the release run were run with `signoff sim signoff/rakline.toml BENCH --corner C` at every corner on 2026-12-24 at commit 9bf65e8, on the extracted leaves, and all four are missed:
-
-| Row (our own) | Limit | tt | Worst corner |
-|---|---|---|---|
-| load_step_overshoot, 10 mV steps with 3 to 500 uA of DC load, 30 pF and 1 nF | at most 15 % | 5255 % | 8889 % (ss_cold, 30 pF, 500 uA sourced) |
-| load_step_ringing, the same steps, last microsecond | at most 1 mV | 1086 mV | 1846 mV (ss_cold, 30 pF, 500 uA sourced) |
-| loop_agreement, Nyquist count against the step, 3 uA to 1 mA | no case | 0 | 1 case (ss_cold, ss_hot, ff_cold) |
-| step_drift, OUT1-IN after the 600 pF full step | at most 0.5 mV | 1.15 mV | 4.96 mV (ff_hot) |
-
-So the buffer should not drive a column that carries a steady current of 30 uA or more until the loop is mended. The designs tried on it so far, none of them kept, are in the design failures note (section Fourth cut: Cf into the summing mirror). Every row at every corner is in the datasheet and the design note, the attempts behind the open rows in the design failures note and the model note, and `signoff/pending` lists each open item with its best figure and reason.
+Without a DC load the buffer is stable in the time domain at every corner: no `static` or `transitions` line cycles and the held lines ripple by at most 0.28 mV. With a steady load current it is not. At 3 uA the loop keeps a positive margin, but it encircles from 30, 100 or 300 uA up at every corner, so `phase_margin` and the loaded-step rows are missed. The buffer holds no steady DC load within the 6 mV static limit (3 uA leaves 5.9 to 9.5 mV of error), and its loaded steps meet the project's rows only into 1 nF with 3 to 30 uA. So the buffer should not drive a column that carries a steady current, and a test fixture should load it with no more than a few microamperes. The designs tried on the loop so far, none of them kept, are in the design failures note (section Fourth cut: Cf into the summing mirror). Every row at every corner is in the datasheet, the attempts behind the open rows in the design failures note and the model note, and `signoff/pending` lists each open item with its best figure and reason.
 
 ## Release run
 
 | Run | Date | Commit | Verdict |
 |---|---|---|---|
-| `signoff run signoff/rakline.toml --release` | 2026-12-24, 16:17 to 16:27 UTC | b3e2981 | SIGNOFF FAIL |
-| `signoff run signoff/rakline_core.toml --release` | 2026-12-24, 16:34 UTC | b3e2981 | SIGNOFF PASS |
+| `signoff run signoff/rakline.toml --release` | 2026-12-25, 00:45 to 00:53 UTC | c105a11 | SIGNOFF FAIL |
+| `signoff run signoff/rakline_core.toml --release` | 2026-12-25, 00:53 UTC | c105a11 | SIGNOFF PASS |
+| `signoff run signoff/rakline_leaves.toml --release` | 2026-12-25, 00:53 UTC | c105a11 | SIGNOFF PASS |
 
-The whole buffer's own configuration, `signoff/rakline_core.toml`, is signed off: DRC, LVS and extraction of the drawn buffer pass, `core_settle` is at most 4.59 us (ss_hot) on the whole buffer's extraction, and its planted layout fault is caught. `signoff/rakline.toml` is not signed off. A release allows no open item, and three rows of the specification are missed, each listed in `signoff/pending` with its best figure:
-
-- `phase_margin`, at least 45° with 3 uA and 300 uA of load current: negative at 300 uA at every corner (worst -149°, ss_cold, 30 pF). The attempts are in the Rakline design failures note, sections Third cut: the loop at every output current and Open: phase margin at 300 uA.
-- `overshoot_rails`, our own row of at most 15 % on 20 mV steps near the rails: 24.6 % at ff_hot. The attempts are in the same note, section Open: steps near the rails.
-- `model_settling`, the Verilog-A model within 15 % of the transistors on both edges of the 600 pF step: met at ff_cold (12.5 %) and missed at the other four corners (worst 221.9 % at ss_cold). Its fourteen attempts are in the Rakline behavioural model note, section Agreement.
-
-The other items of the run pass: the lock of the limits and both planted circuit faults (caught). The stretch rows (`settle_rise_1n`, `settle_fall_1n`, `iq_stretch`) are printed as they fall and do not decide the verdict. The commits after b3e2981 change the documents, the plots, the triangle record and its script, and a guard in `scripts/fit.py` that clips the argument of two exponentials at ±500, where the result in double precision is the same as before and only the overflow warning goes. `.ci/run` reruns every row on the final commit.
+The whole buffer's own configuration, `signoff/rakline_core.toml`, is signed off: DRC, LVS and extraction of the drawn buffer pass, `core_settle` is at most 4.59 us (ss_hot) on the whole buffer's extraction, and its planted layout fault is caught. Each leaf passes DRC, LVS and extraction in `signoff/rakline_leaves.toml`, whose `core_settle` row runs on the leaves under the top netlist. `signoff/rakline.toml` is not signed off. A release allows no open item, and its spec check passed 19 of 26 items: `phase_margin`, `model_settling` and `overshoot_rails` and the project's own `load_step_overshoot`, `load_step_ringing`, `loop_agreement` and `step_drift` are missed, each listed in `signoff/pending` with its best figure and attempts. The lock of the limits and both planted circuit faults pass (caught). The stretch rows (`settle_rise_1n`, `settle_fall_1n`, `iq_stretch`) are printed as they fall and do not decide the verdict. The commits after c105a11 change only the documents, the plots, the generated tables and the triangle record, and a reader of the plots (`scripts/plots.py`) that now accepts the model bench's extra columns. `.ci/run` reruns every row on the final commit.
 
 ## Model and datasheet
 
-The Verilog-A model `model/rakline.va` follows the circuit node for node: the input pairs, GP and GN with the floating control between them, both comparators into their gate lines, and both output stages, each transistor as one drain-current equation. Its parameters come from block simulations of the extracted leaves that the `model` bench makes at each corner. Its internal nodes follow the transistors through a full step, but its 5 mV settling time agrees within 15 % at ff_cold only (see above). The Rakline behavioural model note explains its equations, the fit, the agreement with the transistors on the 600 pF step and on 20 mV steps, and where it can be trusted. Every row at every corner, the main waveforms and the triangle record on the model are in the [Rakline column buffer datasheet](doc/datasheet.rst).
+The Verilog-A model `model/rakline.va` follows the circuit node for node: the input pairs, GP and GN with the floating control between them, both comparators into their gate lines, and both output stages, each transistor as one drain-current equation with drain-induced threshold lowering and a fitted knee. Its parameters come from block simulations of the extracted leaves that the `model` bench makes at each corner. The bench also sets the cascodes' headroom so that GP and GN rest where the transistors' do while the output slews, and puts each comparator's turn-off edge within 0.01 mV of the transistors'. It prints where each edge of the 600 pF step stops, its short and its tail for the model and the transistors side by side. The 5 mV settling time agrees within 15 % at ss_hot only (11.8 %), and the worst is 258.8 % at ss_cold, where the transistors' fall stops inside the band. The Rakline behavioural model note gives the equations, the fit, the cause of the ss_cold short error, seventeen attempts and where the model can be trusted. Every row at every corner, where each edge stops, the bias lines' excursions, the DC load, the main waveforms and the triangle record on the model are in the [Rakline column buffer datasheet](doc/datasheet.rst).
 
 ## Layout
 
-The buffer is drawn by `layout/rakline.tcl` from the kit's device generators. Its area is 33439 um², from signoff's extraction of the whole buffer. The picture below is a copy of `build/layout/rakline.png`, which `make layout` draws.
+The buffer is drawn by `layout/rakline.tcl` from the kit's device generators, with a device table and a strap table for each leaf and explicit coordinates in the top cell. It holds no track-assignment or routing procedure, so a change of the circuit changes table lines and straps. It is 837 lines, against the 700 that were aimed for. The whole buffer covers 33439 um² (signoff's figure from the whole buffer's extraction), against 2650 um² (46.5 um by 57 um) for the buffer of the reference paper (Section IV), which was built in a 0.35 um CMOS process. The picture below is a copy of `build/layout/rakline.png`, which `make layout` draws.
 
 ![Rakline layout](doc/layout.png)
 
@@ -92,7 +82,7 @@ The buffer is drawn by `layout/rakline.tcl` from the kit's device generators. It
 | `make test` | prints `signoff/pending`, runs the pytest tests, draws the layout, compiles the model, then runs `signoff run` on `signoff/rakline.toml` (every row at every corner on the leaves' extracted layouts), `signoff/rakline_core.toml` (the whole buffer) and `signoff/rakline_leaves.toml` (each leaf) |
 | `make layout` | draws the layout with Magic into `build/layout/rakline.gds`, with a picture in `build/layout/rakline.png` |
 | `make layout-check` | runs signoff's DRC, LVS and extraction on every leaf (`signoff/rakline_leaves.toml`) and on the whole buffer (`signoff/rakline_core.toml`) |
-| `make plots RUN="..."` | draws the datasheet plots into `doc/plots/` from the last whole run's folder `build/signoff/rakline/spec`, with the run named by `RUN` (for example `RUN="signoff run signoff/rakline.toml, 2026-12-24, commit abc1234"`) |
+| `make plots RUN="..."` | draws the datasheet plots into `doc/plots/` and writes the datasheet's tables of the step edges, bias lines, DC load and model (`doc/datasheet_figures.rst`) from the last whole run's folder `build/signoff/rakline/spec`, with the run named by `RUN` (for example `RUN="signoff run signoff/rakline.toml, 2026-12-24, commit abc1234"`) |
 | `make triangle` | runs the Verilog-A model with the last whole run's fit at tt on a 20 kHz triangle into 600 pF (`model/triangle.sp`) and writes the plot and `doc/triangle_record.rst` |
 | `make script-test` | runs the pytest tests of the scripts in a virtual environment under `build/venv` |
 | `make crossings` | runs the shortest case of each bench once at the crossing corners of `crossings/rakline_crossings.toml`, outside CI, and writes the figures to `build/crossings/figures.txt` |
@@ -123,7 +113,7 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `model/` | the Verilog-A model and its triangle deck |
-| `scripts/` | the measurement of the `loop` bench (margins, Middlebrook conditioning, lag split and closed-loop steps), the model bench with its measurements and fits, and the scripts of the datasheet: its table, its plots and the triangle record |
+| `scripts/` | the measurement of the `loop` bench (margins, Middlebrook conditioning, lag split and closed-loop steps), the full step's edges (`step_edges.py`), the model bench with its measurements and fits, and the scripts of the datasheet: its tables, its plots and the triangle record |
 | `doc/` | the datasheet with its plots, the design note, the model note, the design review, the design failures, the crossing runs and the layout picture |
 | `tests/` | the pytest tests of the scripts, with their inputs in `tests/cases/` |
 | `tests/faults/` | the planted faults that signoff applies to a copy of the project |
