@@ -278,7 +278,7 @@ The third cut was then probed on copies with single changes, and a revised plan 
      - serious
      - Aim for a short of 2 mV or less on both edges, and print each short's margin to the band.
      - ``step``, ``model``
-     - The margins are printed at every corner, by ``step`` and, for model and transistors alike, by ``model`` (release run at commit c105a11). The aim is not reached (see R37). The turn-off edges are fitted within 0.01 mV and the remaining short error was found (see R38), but the model's shorts still differ from the transistors' by 2 to 40 mV, so the row is missed.
+     - The margins are printed at every corner, by ``step`` and, for model and transistors alike, by ``model`` (release run at commit c105a11). The aim is not reached (see R37). The turn-off edges are fitted within 0.01 mV and the remaining short error was found (see R38), but the model's shorts still differ from the transistors' by 2 to 34 mV, so the row is missed.
    * - R42
      - The slew budget named a bound that does not bind.
      - serious
