@@ -16,11 +16,10 @@ LOOP_LOADS = ("30p", "1n")
 EDGES = ("rise", "fall")
 BIAS_LINES = ("vbnc", "vbp", "vbpc", "vfn", "vfp", "vrn", "vrp")
 NUMBER = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-NOTE = re.compile(r"^(\w+) not fitted: (.+)$", re.MULTILINE)
 
 
 def read_printed(path):
-    """{name: value} of the name = value lines of a bench's log, and {name: reason} of its notes."""
+    """{name: value} of the name = value lines of a bench's log."""
     if not path.is_file():
         raise TableError(f"{path}: no such file")
     text = path.read_text()
@@ -30,7 +29,7 @@ def read_printed(path):
             values[name] = float(value)
         except ValueError:
             raise TableError(f"{path}: {name} = {value} is not a number") from None
-    return values, dict(NOTE.findall(text))
+    return values
 
 
 def need(values, name, path):
@@ -52,8 +51,12 @@ def table(header, rows):
     return "\n".join(lines + [rule])
 
 
-def tau_text(values, notes, name):
+def tau_text(values, name):
     return fixed(values[name], 2) if name in values else "none"
+
+
+def load_text(load):
+    return {"30p": "30 pF", "600p": "600 pF", "1n": "1 nF"}[load]
 
 
 def step_table(spec, corners):
@@ -61,12 +64,12 @@ def step_table(spec, corners):
     for load in STEP_LOADS:
         for corner in corners:
             path = spec / "step" / f"{corner}_cload_{load}" / "post.log"
-            values, notes = read_printed(path)
-            row = [load.replace("p", " pF").replace("1n", "1 nF"), corner]
+            values = read_printed(path)
+            row = [load_text(load), corner]
             for edge in EDGES:
                 row += [fixed(need(values, f"stop_{edge}_us", path), 2),
                         fixed(need(values, f"short_{edge}_mv", path), 1),
-                        tau_text(values, notes, f"tau_{edge}_us")]
+                        tau_text(values, f"tau_{edge}_us")]
             rows.append(row)
     header = ["Load", "Corner", "Rise stop (us)", "Rise short (mV)", "Rise tau (us)",
               "Fall stop (us)", "Fall short (mV)", "Fall tau (us)"]
@@ -77,7 +80,7 @@ def bias_table(spec, corners):
     rows = []
     for corner in corners:
         path = spec / "step" / f"{corner}_cload_600p" / "post.log"
-        values, _ = read_printed(path)
+        values = read_printed(path)
         rows.append([corner] + [fixed(need(values, f"excursion_{line}_mv", path), 0) for line in BIAS_LINES]
                     + [fixed(need(values, "step_drift_mv", path), 2)])
     header = ["Corner"] + [line.upper() for line in BIAS_LINES] + ["OUT1-IN drift"]
@@ -89,8 +92,8 @@ def held_table(spec, corners):
     for load in LOOP_LOADS:
         for corner in corners:
             path = spec / "loop" / f"{corner}_cload_{load}" / "post.log"
-            values, _ = read_printed(path)
-            rows.append([load.replace("p", " pF").replace("1n", "1 nF"), corner,
+            values = read_printed(path)
+            rows.append([load_text(load), corner,
                          fixed(need(values, "held_error_source_3u_mv", path), 2),
                          fixed(need(values, "held_error_sink_3u_mv", path), 2),
                          fixed(need(values, "held_load_ua", path), 0)])
@@ -102,13 +105,13 @@ def model_table(spec, corners):
     rows = []
     for corner in corners:
         path = spec / "model" / corner / "command.log"
-        values, notes = read_printed(path)
+        values = read_printed(path)
         for who in ("transistor", "model"):
             row = [corner, "transistors" if who == "transistor" else "model"]
             for edge in EDGES:
                 row += [fixed(need(values, f"{who}_stop_{edge}_us", path), 3),
                         fixed(need(values, f"{who}_short_{edge}_mv", path), 1),
-                        tau_text(values, notes, f"{who}_tau_{edge}_us"),
+                        tau_text(values, f"{who}_tau_{edge}_us"),
                         fixed(need(values, f"{who}_settle_{edge}_us", path), 2)]
             row.append(fixed(need(values, "settle_error_pct", path), 1) if who == "model" else "")
             rows.append(row)
