@@ -146,6 +146,11 @@ attempt 17           10.3 / 20.7  3.5 / 22.5   40.0 / 93.2  87.1 / 14.1  19.7 / 
 
 Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' speed and its figure came from errors that cancelled. From attempt 4 on, the model's GP, GN, VGP, VGN and OUT1 follow the transistors' through the whole step. Of attempts 14 to 17, attempt 16 is the best at tt, ss_hot and ff_hot and met the row at ss_hot, and attempt 14 is the best at ss_cold and ff_cold. The turn-off edges of attempt 17 hardly move the figures, as expected from the 0.27 mV per millivolt measured before, but each comparator now turns off within 0.01 mV of the transistors' edge at every corner, so the errors that remain lie in the drive of the output and the front end's climb, not in the comparators' static edges. We kept attempt 17 because its parts each match a block run of the transistors, not because its figure is the best. The short errors that remain change sign from corner to corner (the model stops further from its final value on the ff_cold rise and the ss_cold fall, and nearer to it on the ff_cold fall and both ff_hot edges), so no single scale on the front end's currents removes them.
 
+What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model holds every bias line at its rest level. In the transistors the full step kicks VRP, the gate line of GP's rest load, by 0.67 to 1.07 V and VFN and VRN by up to 0.31 V, and while they recover over several microseconds OUT1-IN drifts by 1.0 to 4.9 mV (datasheet, section Settling, bias lines and DC load). That recovery is not modelled, so the model's tail after each edge has no such drift. It was left out because the shorts above differ by far more than the drift, and a model of it would have to be fitted from a step of the transistors, not from a block run.
+
 Small steps
 -----------
 
