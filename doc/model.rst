@@ -149,7 +149,7 @@ Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' sp
 What the model leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model holds every bias line at its rest level. In the transistors the full step kicks VRP, the gate line of GP's rest load, by 0.67 to 1.07 V and VFN and VRN by up to 0.31 V, and while they recover over several microseconds OUT1-IN drifts by 1.0 to 4.9 mV (datasheet, section Settling, bias lines and DC load). That recovery is not modelled, so the model's tail after each edge has no such drift. It was left out because the shorts above differ by far more than the drift, and a model of it would have to be fitted from a step of the transistors, not from a block run.
+The model holds every bias line at its rest level. In the transistors the full step kicks VRP, the gate line of GP's rest load, by 0.67 to 1.07 V and VFN and VRN by up to 0.31 V, and while they recover over several microseconds OUT1-IN drifts by 1.0 to 4.9 mV (datasheet, section Settling, bias lines and DC load). That recovery is not modelled, so the model's tail after each edge has no such drift. It was not done in this change. GP's rest load runs from GP to VRP through two 20 um PMOS channels, and VRP is a diode line that carries about 0.25 uA, so a model of it needs the load refitted with VRP held, VRP's diode and capacitance from block runs of their own, and the headroom and floor fits solved with VRP as a third node. The shorts above differ from the transistors' by far more than the drift, so that error came first.
 
 Small steps
 -----------
