@@ -139,14 +139,43 @@ def floor(parameters, vdd, inp, inn):
 
 # least squares
 
+def _solve(matrix, vector):
+    """Gaussian elimination with partial pivoting, for the few unknowns of a fit."""
+    a = np.array(matrix, dtype=float)
+    b = np.array(vector, dtype=float)
+    n = len(b)
+    for column in range(n):
+        pivot = column + int(np.argmax(np.abs(a[column:, column])))
+        if a[pivot, column] == 0:
+            raise np.linalg.LinAlgError("singular matrix")
+        a[[column, pivot]] = a[[pivot, column]]
+        b[[column, pivot]] = b[[pivot, column]]
+        factors = a[column + 1:, column] / a[column, column]
+        a[column + 1:] -= factors[:, None] * a[column]
+        b[column + 1:] -= factors * b[column]
+    x = np.zeros(n)
+    for row in range(n - 1, -1, -1):
+        x[row] = (b[row] - np.sum(a[row, row + 1:] * x[row + 1:])) / a[row, row]
+    return x
+
+
+def sum_of_squares(r):
+    return float(np.sum(r * r))
+
+
 def least_squares(residual, start, iterations=150):
-    """Levenberg-Marquardt on parameters scaled by their starting values."""
+    """Levenberg-Marquardt on parameters scaled by their starting values.
+
+    The sums and the solve use numpy's own loops, not BLAS and LAPACK. OpenBLAS picks its
+    kernels by CPU type, which an environment variable can override, and their rounding moved
+    the fits between near-equal minima from one environment to the next.
+    """
     scale = np.where(np.asarray(start, dtype=float) != 0, np.abs(start), 1.0)
     u = np.asarray(start, dtype=float) / scale
 
     def cost_of(u):
         r = residual(u * scale)
-        return r, (r @ r if np.all(np.isfinite(r)) else np.inf)
+        return r, (sum_of_squares(r) if np.all(np.isfinite(r)) else np.inf)
 
     r, cost = cost_of(u)
     if not np.isfinite(cost):
@@ -159,10 +188,10 @@ def least_squares(residual, start, iterations=150):
             shifted = u.copy()
             shifted[j] += du
             jacobian[:, j] = (residual(shifted * scale) - r) / du
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ r
+        normal = np.einsum("ij,ik->jk", jacobian, jacobian)
+        gradient = np.einsum("ij,i->j", jacobian, r)
         while True:
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            step = _solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
             trial, trial_cost = cost_of(u + step)
             if trial_cost < cost:
                 break
@@ -219,7 +248,7 @@ def mos(drive, reverse, current, least, resistor=False, resistance=1e3):
         with np.errstate(over="ignore", invalid="ignore"):
             x = least_squares(residual, first)
             left = residual(x)
-        cost = left @ left
+        cost = sum_of_squares(left)
         if np.isfinite(cost) and (best is None or cost < best[0]):
             best = (cost, x)
     if best is None:

@@ -190,3 +190,14 @@ def test_the_turn_off_shift_puts_the_edge_where_it_is_asked(name):
     device = "vt_pull_p" if name == "pull" else "vt_push_n"
     moved = dict(p, **{device: p[device] + shift})
     assert fit.turn_off_edge(moved, name, 3.3, held, 0.9, 0.5, 3.0) == pytest.approx(wanted, abs=1e-4)
+
+
+def test_the_solve_of_a_fit_step_matches_a_known_answer():
+    matrix = np.array([[0.0, 2.0, 1.0], [1.0, 1.0, 0.0], [3.0, 0.0, 1.0]])
+    x = np.array([1.0, -2.0, 0.5])
+    assert fit._solve(matrix, matrix @ x) == pytest.approx(x)
+
+
+def test_a_singular_step_fails():
+    with pytest.raises(np.linalg.LinAlgError):
+        fit._solve(np.ones((3, 3)), np.ones(3))
