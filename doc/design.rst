@@ -329,7 +329,7 @@ The ``transitions`` rows are the worst line-end error over the last 200 ns, and 
 
 The offset at 1.65 V has a sigma of 2.78 mV over the 30 samples (the limit is 4 mV), with 14.8 to 18.9 uA of supply current in the samples, and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.033 uA at any corner. The 1 nF stretch rows settle in 6.6 to 8.0 us and are not met.
 
-Every binding row of the specification that the transistors carry is met at every corner. Two rows stay open: ``phase_margin`` (see Loop gain) and the project's own ``overshoot_rails`` (see Steps near the rails). ``model_settling`` is open as well: the two-node behavioural model follows the third cut node for node, but its 5 mV settling time agrees within 15 % at ss_hot only in the release run at commit c105a11 (see the Rakline behavioural model note). The rows of the project's own that the loop and step benches added later (``load_step_overshoot``, ``load_step_ringing``, ``loop_agreement`` and ``step_drift``) are open too (see Loop gain and Where the full step stops).
+Every binding row of the specification that the transistors carry is met at every corner. Two rows stay open: ``phase_margin`` (see Loop gain) and the project's own ``overshoot_rails`` (see Steps near the rails). ``model_settling`` is open as well: the two-node behavioural model follows the third cut node for node, but its 5 mV settling time agrees within 15 % at ss_hot only in the release run at commit aba1706 (see the Rakline behavioural model note). The rows of the project's own that the loop and step benches added later (``load_step_overshoot``, ``load_step_ringing``, ``loop_agreement`` and ``step_drift``) are open too (see Loop gain and Where the full step stops).
 
 Power-up
 --------

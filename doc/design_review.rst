@@ -254,13 +254,13 @@ The third cut was then probed on copies with single changes, and a revised plan 
      - serious
      - ``step`` prints t_stop, the short and τ per edge, with the short's margin to the 5 mV band.
      - ``step``
-     - Run at every corner in the release run at commit c105a11 (``signoff run signoff/rakline.toml --release``, extracted leaves), and tabled in the datasheet. At 600 pF the short is 10.3 to 77.2 mV on the edges that stop short, against the aim of 2 mV, and the ss_cold fall ends 1.9 mV past its level. The aim is not reached. The settling rows are met (at most 4.61 us, ss_hot).
+     - Run at every corner in the release run at commit aba1706 (``signoff run signoff/rakline.toml --release``, extracted leaves), and tabled in the datasheet. At 600 pF the short is 10.3 to 77.2 mV on the edges that stop short, against the aim of 2 mV, and the ss_cold fall ends 1.9 mV past its level. The aim is not reached. The settling rows are met (at most 4.61 us, ss_hot).
    * - R38
      - The model misses where each edge stops.
      - serious
      - Fit each comparator's current from a block run with GP and GN forced, and print t_stop, the short and τ of model and transistors side by side.
      - ``model``
-     - Run at every corner in the release run at commit c105a11. The ``model`` bench now sets each comparator's turn-off edge from a block run with its output free and the returning node swept (3 to 8 mV off before, within 0.01 mV after), and prints t_stop, the short and τ of the model and the transistors side by side. The rest of the short error was found in the two runs' node voltages: the drive stage's current 13 to 18 % low between the fitted drain levels, and the front end's floor 44 to 50 mV deep at tt (behavioural model note, section Where the ss_cold fall stops). Both were fixed, but ``model_settling`` is still missed (47.6 % at tt, 258.8 % at ss_cold, 11.8 % at ss_hot), with the remaining error in the front end's climb from its floor. Row listed after seventeen attempts.
+     - Run at every corner in the release run at commit aba1706. The ``model`` bench now sets each comparator's turn-off edge from a block run with its output free and the returning node swept (3 to 8 mV off before, within 0.01 mV after), and prints t_stop, the short and τ of the model and the transistors side by side. The rest of the short error was found in the two runs' node voltages: the drive stage's current 13 to 18 % low between the fitted drain levels, and the front end's floor 44 to 50 mV deep at tt (behavioural model note, section Where the ss_cold fall stops). Both were fixed, but ``model_settling`` is still missed (48.2 % at tt, 258.6 % at ss_cold, 11.8 % at ss_hot), with the remaining error in the front end's climb from its floor. Row listed after seventeen attempts.
    * - R39
      - The quiescent current has about 1.2 uA of room in the worst mismatch sample.
      - moderate
@@ -278,7 +278,7 @@ The third cut was then probed on copies with single changes, and a revised plan 
      - serious
      - Aim for a short of 2 mV or less on both edges, and print each short's margin to the band.
      - ``step``, ``model``
-     - The margins are printed at every corner, by ``step`` and, for model and transistors alike, by ``model`` (release run at commit c105a11). The aim is not reached (see R37). The turn-off edges are fitted within 0.01 mV and the remaining short error was found (see R38), but the model's shorts still differ from the transistors' by 2 to 34 mV, so the row is missed.
+     - The margins are printed at every corner, by ``step`` and, for model and transistors alike, by ``model`` (release run at commit aba1706). The aim is not reached (see R37). The turn-off edges are fitted within 0.01 mV and the remaining short error was found (see R38), but the model's shorts still differ from the transistors' by 2 to 34 mV, so the row is missed.
    * - R42
      - The slew budget named a bound that does not bind.
      - serious

@@ -75,24 +75,26 @@ Then the bench runs the transistors (the extracted leaves under the top netlist,
 Agreement
 ---------
 
-The row ``model_settling`` asks for at most 15 % on both edges at every corner, and it is not met. The table gives the figures of the release run, ``signoff run signoff/rakline.toml --release`` on 2026-12-25 at commit c105a11, on the extracted leaves, with times in us and shorts in mV. For each edge it gives where the edge stops, how far short of its final value (negative past it), the time constant of the tail (none where the edge stops inside the band or past its final value, so that no tail is fitted), and the settling time to 5 mV. The error is the larger of the two edges' relative differences in settling time.
+The row ``model_settling`` asks for at most 15 % on both edges at every corner, and it is not met. The table gives the figures of the release run, ``signoff run signoff/rakline.toml --release`` on 2026-12-25 at commit aba1706, on the extracted leaves, with times in us and shorts in mV. For each edge it gives where the edge stops, how far short of its final value (negative past it), the time constant of the tail (none where the edge stops inside the band or past its final value, so that no tail is fitted), and the settling time to 5 mV. The error is the larger of the two edges' relative differences in settling time.
 
 ======= =========== ========= ========== ======== =========== ========= ========== ======== =========== =========
 Corner  Run         Rise stop Rise short Rise tau Rise settle Fall stop Fall short Fall tau Fall settle Error (%)
 ======= =========== ========= ========== ======== =========== ========= ========== ======== =========== =========
 tt      transistors 0.778     12.3       1.47     1.71        0.719     16.7       1.47     2.20
-tt      model       0.760     9.0        1.42     0.90        0.724     18.8       1.38     2.23        47.6
+tt      model       0.760     8.9        1.42     0.89        0.724     18.9       1.37     2.23        48.2
 ss_cold transistors 0.788     10.2       1.52     1.50        0.719     -2.0       none     0.70
-ss_cold model       0.753     2.7        none     0.74        0.696     20.4       1.43     2.50        258.8
+ss_cold model       0.753     2.7        none     0.74        0.696     20.4       1.43     2.50        258.6
 ss_hot  transistors 0.971     51.6       1.53     4.43        0.890     63.2       1.49     4.61
-ss_hot  model       0.939     38.6       1.54     3.91        0.872     91.3       1.41     4.96        11.8
+ss_hot  model       0.939     38.6       1.54     3.91        0.872     91.2       1.41     4.96        11.8
 ff_cold transistors 0.635     54.6       1.21     3.49        0.608     46.2       1.22     3.27
-ff_cold model       0.642     86.2       1.14     3.91        0.623     12.7       1.19     1.42        56.5
+ff_cold model       0.642     85.9       1.14     3.90        0.623     12.8       1.19     1.43        56.4
 ff_hot  transistors 0.800     35.6       1.33     3.28        0.757     77.2       1.24     4.15
-ff_hot  model       0.795     18.6       1.18     1.98        0.766     48.2       1.06     3.08        39.7
+ff_hot  model       0.795     18.9       1.16     1.99        0.766     48.5       1.06     3.09        39.5
 ======= =========== ========= ========== ======== =========== ========= ========== ======== =========== =========
 
 Settling to 5 mV is a sensitive figure for this buffer. The transistors stop slewing abruptly 10 to 77 mV short of the target (2 mV past it on the ss_cold fall) and then creep in along Reff·CL with a time constant of 1.2 to 1.5 us, so the settling time is close to t_stop + tau ln(short / 5 mV). Near the band each millivolt of short costs 17 % of the settling time at tt and 36 % at ss_cold. The falling edge at ss_cold settles in 0.70 us on the transistors, because it stops inside the band, so the model's fall must stop within about 5 mV of the transistors' there, and at tt within about 1.5 mV, before the row can be met.
+
+The figure is sensitive enough that the arithmetic of the fit decided it. The first release run, at commit c105a11 in a shell that set OpenBLAS's CPU type, read 47.6 % at tt and 39.7 % at ff_hot, and ``.ci/run`` on a later commit with the same model code, in an empty environment, read 28.4 % and 10.1 %. The block simulations were identical to the last digit, but OpenBLAS rounded the fit's sums differently, and the headroom fit at ff_hot landed in another of its near-equal minima (``g_gp`` of 0.42 against 0.87 uS). The fit now forms its sums and solves its steps with numpy's own loops, so it gives the same parameters in either environment, and the table above is from the run at aba1706 with that fit.
 
 Where the ss_cold fall stops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -154,20 +156,20 @@ The model holds every bias line at its rest level. In the transistors the full s
 Small steps
 -----------
 
-The bench also runs the model on the first three lines of the ``small`` bench (20 mV steps at mid-scale) into 30 pF and 1 nF, at every corner. The table sets the model's overshoot, the worse of the two edges in percent of the step, beside the transistors' from the ``small`` bench of the same release run (commit c105a11). The plot below is ``make plots`` from that run. This is a record for the reader and not a row.
+The bench also runs the model on the first three lines of the ``small`` bench (20 mV steps at mid-scale) into 30 pF and 1 nF, at every corner. The table sets the model's overshoot, the worse of the two edges in percent of the step, beside the transistors' from the ``small`` bench of the same release run (commit aba1706). The plot below is ``make plots`` from that run. This is a record for the reader and not a row.
 
 ======= ====== ======================== ==================
 Corner  Load   Overshoot, transistors   Overshoot, model
 ======= ====== ======================== ==================
 tt      30 pF  0.07                     0.02
-tt      1 nF   0.31                     0.24
+tt      1 nF   0.31                     0.23
 ss_cold 30 pF  8.19                     0.00
 ss_cold 1 nF   0.40                     0.42
 ss_hot  30 pF  10.91                    2.71
 ss_hot  1 nF   0.49                     0.41
 ff_cold 30 pF  0.01                     0.00
-ff_cold 1 nF   0.17                     0.13
-ff_hot  30 pF  10.51                    7.18
+ff_cold 1 nF   0.17                     0.12
+ff_hot  30 pF  10.51                    6.73
 ff_hot  1 nF   0.23                     0.14
 ======= ====== ======================== ==================
 
@@ -178,7 +180,7 @@ At 1 nF the model can be trusted to a few tenths of a percent, because the step 
 The planted fault
 -----------------
 
-The fault ``drive_stage_short`` draws the drive stage with five units instead of six. We applied its patch to a copy of the tree at the commit of the release run (c105a11) and ran ``signoff sim signoff/rakline.toml model --corner tt`` there. The fitted drive stage shrinks by five sixths, and its threshold, velocity saturation, ``eta`` and knee stay where they were, so a model fitted on such a layout shows the fault. The six-unit figures are those of the release run.
+The fault ``drive_stage_short`` draws the drive stage with five units instead of six. We applied its patch to a copy of the tree at the commit of the release run (aba1706) and ran ``signoff sim signoff/rakline.toml model --corner tt`` there. The fitted drive stage shrinks by five sixths, and its threshold, velocity saturation, ``eta`` and knee stay where they were, so a model fitted on such a layout shows the fault. The six-unit figures are those of the release run.
 
 ========================= =============== ===============
 Parameter at tt           Six units       Five units
@@ -191,7 +193,7 @@ Parameter at tt           Six units       Five units
 ``knee_drive_n``          2.265           2.267
 ========================= =============== ===============
 
-On that copy ``model_settling`` read 4.6 % at tt, against 47.6 % on the circuit itself. We did not look into where its edges stopped, but a change of the circuit that moves the row this far while the model's parts are fitted the same way is one more sign of how sensitive the row is.
+On that copy ``model_settling`` read 4.6 % at tt, against 48.2 % on the circuit itself. The weaker drive stage stops the transistors' edges 56.8 mV (rise) and 66.7 mV (fall) short and the model's 51.0 and 67.6 mV, where a few millivolts of difference cost little, which shows again that the row's conditioning decides it as much as the model does.
 
 Running the model
 -----------------

@@ -23,7 +23,7 @@ The project is signed off with `signoff`, a sign-off command that the project ne
 
 ## Results
 
-Every figure below comes from the release run `signoff run signoff/rakline.toml --release`, made on 2026-12-25 at commit c105a11, with every leaf simulated from its extracted layout (Magic, capacitance only). The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below comes from the release run `signoff run signoff/rakline.toml --release`, made on 2026-12-25 at commit aba1706, with every leaf simulated from its extracted layout (Magic, capacitance only). The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure below comes from the release run `signoff run signoff/rakline.toml 
 | iq | at most 20 uA | 17.5 uA | | met |
 | phase_margin, 3 uA and 300 uA, 30 pF and 1 nF | at least 45° | -55.2° | -146.4° (ss_cold, 30 pF) | missed |
 | powerup_settle | at most 5 us | 1.71 us | 4.44 us (ss_hot) | met |
-| model_settling, Verilog-A model against the extracted leaves, both edges | within 15 % | 47.6 % | 258.8 % (ss_cold) | missed, met at ss_hot only |
+| model_settling, Verilog-A model against the extracted leaves, both edges | within 15 % | 48.2 % | 258.6 % (ss_cold) | missed, met at ss_hot only |
 | transitions (our own), 30, 100 and 330 pF | at most 6 mV, ripple at most 2 mV | 2.15 mV | 3.53 mV, ripple 0.19 mV (ff_hot) | met |
 | overshoot_rails (our own), 30 pF | at most 15 % | 14.4 % | 24.8 % (ff_hot) | missed |
 | comparator_edge (our own), 600 pF | at most 200 ns | 136 ns | 154 ns (ss_hot) | met |
@@ -58,15 +58,15 @@ Without a DC load the buffer is stable in the time domain at every corner: no `s
 
 | Run | Date | Commit | Verdict |
 |---|---|---|---|
-| `signoff run signoff/rakline.toml --release` | 2026-12-25, 00:45 to 00:53 UTC | c105a11 | SIGNOFF FAIL |
-| `signoff run signoff/rakline_core.toml --release` | 2026-12-25, 00:53 UTC | c105a11 | SIGNOFF PASS |
-| `signoff run signoff/rakline_leaves.toml --release` | 2026-12-25, 00:53 UTC | c105a11 | SIGNOFF PASS |
+| `signoff run signoff/rakline.toml --release` | 2026-12-25, 01:32 to 01:39 UTC | aba1706 | SIGNOFF FAIL |
+| `signoff run signoff/rakline_core.toml --release` | 2026-12-25, 01:39 UTC | aba1706 | SIGNOFF PASS |
+| `signoff run signoff/rakline_leaves.toml --release` | 2026-12-25, 01:39 UTC | aba1706 | SIGNOFF PASS |
 
-The whole buffer's own configuration, `signoff/rakline_core.toml`, is signed off: DRC, LVS and extraction of the drawn buffer pass, `core_settle` is at most 4.59 us (ss_hot) on the whole buffer's extraction, and its planted layout fault is caught. Each leaf passes DRC, LVS and extraction in `signoff/rakline_leaves.toml`, whose `core_settle` row runs on the leaves under the top netlist. `signoff/rakline.toml` is not signed off. A release allows no open item, and its spec check passed 19 of 26 items: `phase_margin`, `model_settling` and `overshoot_rails` and the project's own `load_step_overshoot`, `load_step_ringing`, `loop_agreement` and `step_drift` are missed, each listed in `signoff/pending` with its best figure and attempts. The lock of the limits and both planted circuit faults pass (caught). The stretch rows (`settle_rise_1n`, `settle_fall_1n`, `iq_stretch`) are printed as they fall and do not decide the verdict. The commits after c105a11 change only the documents, the plots, the generated tables and the triangle record, and a reader of the plots (`scripts/plots.py`) that now accepts the model bench's extra columns. `.ci/run` reruns every row on the final commit.
+The whole buffer's own configuration, `signoff/rakline_core.toml`, is signed off: DRC, LVS and extraction of the drawn buffer pass, `core_settle` is at most 4.59 us (ss_hot) on the whole buffer's extraction, and its planted layout fault is caught. Each leaf passes DRC, LVS and extraction in `signoff/rakline_leaves.toml`, whose `core_settle` row runs on the leaves under the top netlist. `signoff/rakline.toml` is not signed off. A release allows no open item, and its spec check passed 19 of 26 items: `phase_margin`, `model_settling` and `overshoot_rails` and the project's own `load_step_overshoot`, `load_step_ringing`, `loop_agreement` and `step_drift` are missed, each listed in `signoff/pending` with its best figure and attempts. The lock of the limits and both planted circuit faults pass (caught). The stretch rows (`settle_rise_1n`, `settle_fall_1n`, `iq_stretch`) are printed as they fall and do not decide the verdict. The commits after aba1706 change only the documents, the plots, the generated tables and the triangle record. An earlier release run at c105a11, before the model's fit was made independent of the BLAS kernels, gave the same figures for every row but `model_settling` (see the model note, section Agreement). `.ci/run` reruns every row on the final commit.
 
 ## Model and datasheet
 
-The Verilog-A model `model/rakline.va` follows the circuit node for node: the input pairs, GP and GN with the floating control between them, both comparators into their gate lines, and both output stages, each transistor as one drain-current equation with drain-induced threshold lowering and a fitted knee. Its parameters come from block simulations of the extracted leaves that the `model` bench makes at each corner. The bench also sets the cascodes' headroom so that GP and GN rest where the transistors' do while the output slews, and puts each comparator's turn-off edge within 0.01 mV of the transistors'. It prints where each edge of the 600 pF step stops, its short and its tail for the model and the transistors side by side. The 5 mV settling time agrees within 15 % at ss_hot only (11.8 %), and the worst is 258.8 % at ss_cold, where the transistors' fall stops inside the band. The Rakline behavioural model note gives the equations, the fit, the cause of the ss_cold short error, seventeen attempts and where the model can be trusted. Every row at every corner, where each edge stops, the bias lines' excursions, the DC load, the main waveforms and the triangle record on the model are in the [Rakline column buffer datasheet](doc/datasheet.rst).
+The Verilog-A model `model/rakline.va` follows the circuit node for node: the input pairs, GP and GN with the floating control between them, both comparators into their gate lines, and both output stages, each transistor as one drain-current equation with drain-induced threshold lowering and a fitted knee. Its parameters come from block simulations of the extracted leaves that the `model` bench makes at each corner. The bench also sets the cascodes' headroom so that GP and GN rest where the transistors' do while the output slews, and puts each comparator's turn-off edge within 0.01 mV of the transistors'. It prints where each edge of the 600 pF step stops, its short and its tail for the model and the transistors side by side. The 5 mV settling time agrees within 15 % at ss_hot only (11.8 %), and the worst is 258.6 % at ss_cold, where the transistors' fall stops inside the band. The Rakline behavioural model note gives the equations, the fit, the cause of the ss_cold short error, seventeen attempts and where the model can be trusted. Every row at every corner, where each edge stops, the bias lines' excursions, the DC load, the main waveforms and the triangle record on the model are in the [Rakline column buffer datasheet](doc/datasheet.rst).
 
 ## Layout
 
