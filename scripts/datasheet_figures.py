@@ -59,18 +59,23 @@ def load_text(load):
     return {"30p": "30 pF", "600p": "600 pF", "1n": "1 nF"}[load]
 
 
+def bench_logs(spec, bench, loads, corners):
+    """(load, corner, path, values) of a bench's post log at every load and corner."""
+    for load in loads:
+        for corner in corners:
+            path = spec / bench / f"{corner}_cload_{load}" / "post.log"
+            yield load, corner, path, read_printed(path)
+
+
 def step_table(spec, corners):
     rows = []
-    for load in STEP_LOADS:
-        for corner in corners:
-            path = spec / "step" / f"{corner}_cload_{load}" / "post.log"
-            values = read_printed(path)
-            row = [load_text(load), corner]
-            for edge in EDGES:
-                row += [fixed(need(values, f"stop_{edge}_us", path), 2),
-                        fixed(need(values, f"short_{edge}_mv", path), 1),
-                        tau_text(values, f"tau_{edge}_us")]
-            rows.append(row)
+    for load, corner, path, values in bench_logs(spec, "step", STEP_LOADS, corners):
+        row = [load_text(load), corner]
+        for edge in EDGES:
+            row += [fixed(need(values, f"stop_{edge}_us", path), 2),
+                    fixed(need(values, f"short_{edge}_mv", path), 1),
+                    tau_text(values, f"tau_{edge}_us")]
+        rows.append(row)
     header = ["Load", "Corner", "Rise stop (us)", "Rise short (mV)", "Rise tau (us)",
               "Fall stop (us)", "Fall short (mV)", "Fall tau (us)"]
     return table(header, rows)
@@ -78,9 +83,7 @@ def step_table(spec, corners):
 
 def bias_table(spec, corners):
     rows = []
-    for corner in corners:
-        path = spec / "step" / f"{corner}_cload_600p" / "post.log"
-        values = read_printed(path)
+    for _, corner, path, values in bench_logs(spec, "step", ["600p"], corners):
         rows.append([corner] + [fixed(need(values, f"excursion_{line}_mv", path), 0) for line in BIAS_LINES]
                     + [fixed(need(values, "step_drift_mv", path), 2)])
     header = ["Corner"] + [line.upper() for line in BIAS_LINES] + ["OUT1-IN drift"]
@@ -89,14 +92,11 @@ def bias_table(spec, corners):
 
 def held_table(spec, corners):
     rows = []
-    for load in LOOP_LOADS:
-        for corner in corners:
-            path = spec / "loop" / f"{corner}_cload_{load}" / "post.log"
-            values = read_printed(path)
-            rows.append([load_text(load), corner,
-                         fixed(need(values, "held_error_source_3u_mv", path), 2),
-                         fixed(need(values, "held_error_sink_3u_mv", path), 2),
-                         fixed(need(values, "held_load_ua", path), 0)])
+    for load, corner, path, values in bench_logs(spec, "loop", LOOP_LOADS, corners):
+        rows.append([load_text(load), corner,
+                     fixed(need(values, "held_error_source_3u_mv", path), 2),
+                     fixed(need(values, "held_error_sink_3u_mv", path), 2),
+                     fixed(need(values, "held_load_ua", path), 0)])
     header = ["Load", "Corner", "Error, 3 uA sourced (mV)", "Error, 3 uA sunk (mV)", "Held load (uA)"]
     return table(header, rows)
 
