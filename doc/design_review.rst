@@ -260,7 +260,7 @@ The third cut was then probed on copies with single changes, and a revised plan 
      - serious
      - Fit each comparator's current from a block run with GP and GN forced, and print t_stop, the short and τ of model and transistors side by side.
      - ``model``
-     - Run at every corner in the release run at commit aba1706. The ``model`` bench now sets each comparator's turn-off edge from a block run with its output free and the returning node swept (3 to 8 mV off before, within 0.01 mV after), and prints t_stop, the short and τ of the model and the transistors side by side. The rest of the short error was found in the two runs' node voltages: the drive stage's current 13 to 18 % low between the fitted drain levels, and the front end's floor 44 to 50 mV deep at tt (behavioural model note, section Where the ss_cold fall stops). Both were fixed, but ``model_settling`` is still missed (48.2 % at tt, 258.6 % at ss_cold, 11.8 % at ss_hot), with the remaining error in the front end's climb from its floor. Row listed after seventeen attempts.
+     - Run at every corner in the release run at commit aba1706. The ``model`` bench now sets each comparator's turn-off edge from a block run with its output free and the returning node swept (3 to 8 mV off before, within 0.01 mV after), and prints t_stop, the short and τ of the model and the transistors side by side. The rest of the short error was found in the two runs' node voltages: the drive stage's current 13 to 18 % low between the fitted drain levels, and the front end's floor 44 to 50 mV deep at tt (behavioural model note, section Where the ss_cold fall stops). Both were fixed, but ``model_settling`` is still missed (48.2 % at tt, 258.6 % at ss_cold, 11.8 % at ss_hot), with the remaining error in the front end's climb from its floor. Row listed after eighteen attempts.
    * - R39
      - The quiescent current has about 1.2 uA of room in the worst mismatch sample.
      - moderate

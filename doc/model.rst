@@ -108,7 +108,7 @@ With drain-induced lowering, a fitted knee and the output sweeps (attempt 15), t
 The attempts
 ~~~~~~~~~~~~
 
-Each attempt was run with ``signoff sim signoff/rakline.toml model`` on the extracted leaves on 2026-12-24 (attempts 15 to 17 at every corner on the tree that became commit 1a5f8d8, the earlier ones as noted). Each keeps the change of the one before, and each figure is the larger edge error. Where only tt is given, the other corners were not run.
+Each attempt was run with ``signoff sim signoff/rakline.toml model`` on the extracted leaves on 2026-12-24 and 2026-12-25 (attempts 15 to 17 at every corner on the tree that became commit 1a5f8d8, attempt 18 at tt on a tree that was not committed, the earlier ones as noted). Each keeps the change of the one before, and each figure is the larger edge error. Where only tt is given, the other corners were not run.
 
 == ================================================================== =============== ==============================================================
 #  Change                                                             tt, rise / fall settle_error_pct
@@ -133,6 +133,8 @@ Each attempt was run with ``signoff sim signoff/rakline.toml model`` on the extr
    step, device fits also started from two knees
 17 each comparator's turn-off edge set within 0.01 mV of the          1.23 / 2.38 us  36.7 tt, 281.2 ss_cold, 11.3 ss_hot, 52.4 ff_cold, 37.8 ff_hot
    transistors' (the model kept)
+18 VRP as a node of its own (diode from VDD, sink, 47 fF read at     2.53 / 4.78 us  116.7 at tt, not kept
+   100 kHz), GP's rest load as one conductance from GP to VRP
 == ================================================================== =============== ==============================================================
 
 The transistors settled in 1.94 us (rise) and 2.39 us (fall) at tt in every attempt, in 1.78 and 0.70 us at ss_cold, 4.47 and 4.65 us at ss_hot, 3.50 and 3.31 us at ff_cold, and 3.34 and 4.18 us at ff_hot. In attempt 8 the drive PMOS fit at ss_cold had run to a threshold of 4.7 V, so the model hardly slewed, which the later starting values cured. For attempts 15 to 17 the bench printed where each edge stops, and the table below gives the short of each edge in mV (rise / fall), with the transistors' in the first line.
@@ -151,7 +153,9 @@ Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' sp
 What the model leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model holds every bias line at its rest level. In the transistors the full step kicks VRP, the gate line of GP's rest load, by 0.67 to 1.07 V and VFN and VRN by up to 0.31 V, and while they recover over several microseconds OUT1-IN drifts by 1.0 to 4.9 mV (datasheet, section Settling, bias lines and DC load). That recovery is not modelled, so the model's tail after each edge has no such drift. It was not done in this change. GP's rest load runs from GP to VRP through two 20 um PMOS channels, and VRP is a diode line that carries about 0.25 uA, so a model of it needs the load refitted with VRP held, VRP's diode and capacitance from block runs of their own, and the headroom and floor fits solved with VRP as a third node. The shorts above differ from the transistors' by far more than the drift, so that error came first.
+The model holds every bias line at its rest level. In the transistors the full step kicks VRP, the gate line of GP's rest load, by 0.67 to 1.07 V and VFN and VRN by up to 0.31 V, and while they recover OUT1-IN drifts by 1.0 to 4.9 mV (datasheet, section Settling, bias lines and DC load). VRN and VFN are back within a few millivolts 0.3 us after the edge stops, but VRP takes several microseconds.
+
+Attempt 18 gave VRP a node of its own: its diode from VDD and its sink fitted from a block run of ``bias`` with VRP swept, its capacitance read at 100 kHz (47 fF at tt), and GP's rest load refitted as one conductance from GP to VRP with VRP held. At tt the model's VRP then followed the transistors' kick (up to 3.06 V on the rise against 3.13 V, down to 2.03 V on the fall against 2.10 V), but after the fall it was back only to 2.163 V 0.8 us after the edge, where the transistors' was at 2.222 V, and the rest took several microseconds. GP's balance moved with it, and the fall stopped 138 mV short (``signoff sim signoff/rakline.toml model --corner tt`` on a working tree of commit fe6a068 that was not committed). The rest load is a 20 um channel whose gate charge spreads along its length, so one conductance and one capacitance do not recover like it. The attempt was not kept, and the model keeps its bias lines fixed until the load is modelled as a line of a few sections.
 
 Small steps
 -----------
