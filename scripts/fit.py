@@ -37,9 +37,8 @@ def device_current(k, vt, s, drive, reverse, resistance=0.0, theta=0.0, clm=0.0,
     is the mobility's fall with overdrive, clm the channel-length modulation per volt, vsat
     shortens the saturation voltage as velocity saturation does, eta lowers the threshold by
     eta per volt from drain to source, and knee sets how sharply the channel saturates. With a
-    source resistor the
-    source side loses the drop across it, and the current is found by bisection because it is
-    monotonic in that drop.
+    source resistor the source side loses the drop across it, and the current is found by
+    bisection because it is monotonic in that drop.
     """
     drive = np.asarray(drive, dtype=float)
     reverse = np.asarray(reverse, dtype=float)
@@ -57,11 +56,16 @@ def device_current(k, vt, s, drive, reverse, resistance=0.0, theta=0.0, clm=0.0,
         return current(0.0)
     low = np.zeros(np.broadcast(drive, reverse).shape)
     high = np.maximum(drive, 0) / resistance + 1e-12
-    for _ in range(40):
+    return bisect(lambda middle: middle - current(middle * resistance) < 0, low, high, 40)
+
+
+def bisect(below, low, high, steps=50):
+    """The point between low and high where below(x), true while x is under the root, turns
+    false. Works on arrays of brackets at once."""
+    for _ in range(steps):
         middle = 0.5 * (low + high)
-        excess = middle - current(middle * resistance)
-        low = np.where(excess < 0, middle, low)
-        high = np.where(excess < 0, high, middle)
+        under = below(middle)
+        low, high = np.where(under, middle, low), np.where(under, high, middle)
     return 0.5 * (low + high)
 
 
@@ -72,13 +76,18 @@ def pair_share(mine, other, tail, slope):
     return (weights[0] + 0.5 * weights[2]) / weights.sum(axis=0)
 
 
+def pair_split(parameters, vdd, inp, inn):
+    """Each pair's current on its IN side and on its OUT1 side (n1, n2, p1, p2)."""
+    p = parameters
+    n1 = p["tail_n"] * pair_share(inp, inn, p["switch_n"], p["slope_n"])
+    p1 = p["tail_p"] * pair_share(vdd - inp, vdd - inn, p["switch_p"], p["slope_p"])
+    return n1, p["tail_n"] - n1, p1, p["tail_p"] - p1
+
+
 def pair_currents(parameters, vdd, inp, inn):
     """Currents into GP and into GN from the pairs, less their rest values, with GP and GN held."""
     p = parameters
-    n1 = p["tail_n"] * pair_share(inp, inn, p["switch_n"], p["slope_n"])
-    n2 = p["tail_n"] - n1
-    p1 = p["tail_p"] * pair_share(vdd - inp, vdd - inn, p["switch_p"], p["slope_p"])
-    p2 = p["tail_p"] - p1
+    n1, n2, p1, p2 = pair_split(p, vdd, inp, inn)
     into_gp = 0.5 * p["tail_n"] - n2
     rest = softplus(p["fold"] - 0.5 * p["tail_n"], p["clip"])
     into_gn = rest - softplus(p["fold"] - n1 + p1 - p2, p["clip"])
@@ -98,10 +107,7 @@ def into_gp_and_gn(parameters, vdd, gp, gn, inp, inn):
     """Currents into GP and into GN from the pairs, folds, rest loads and floating control,
     as the model takes them."""
     p = parameters
-    n1 = p["tail_n"] * pair_share(inp, inn, p["switch_n"], p["slope_n"])
-    n2 = p["tail_n"] - n1
-    p1 = p["tail_p"] * pair_share(vdd - inp, vdd - inn, p["switch_p"], p["slope_p"])
-    p2 = p["tail_p"] - p1
+    n1, n2, p1, p2 = pair_split(p, vdd, inp, inn)
     top = p["fold_top"] * np.tanh((vdd - gp) / p["v_top"]) - n2
     bottom = softplus(p["fold_bottom"] * np.tanh(gn / p["v_bottom"]) - n1 + p1 - p2, p["clip"])
     load_gp = p["i_load_gp"] * np.tanh(p["g_gp"] * (gp - p["gp_rest"]) / p["i_load_gp"])
@@ -117,12 +123,8 @@ def floor(parameters, vdd, inp, inn):
     grid is refined where the current into GP then falls through zero.
     """
     def gn_of(gp):
-        low, high = np.full(gp.shape, -0.5), np.full(gp.shape, vdd + 0.5)
-        for _ in range(50):
-            middle = 0.5 * (low + high)
-            rising = into_gp_and_gn(parameters, vdd, gp, middle, inp, inn)[1] > 0
-            low, high = np.where(rising, middle, low), np.where(rising, high, middle)
-        return 0.5 * (low + high)
+        return bisect(lambda gn: into_gp_and_gn(parameters, vdd, gp, gn, inp, inn)[1] > 0,
+                      np.full(gp.shape, -0.5), np.full(gp.shape, vdd + 0.5))
 
     left, right = -0.3, vdd + 0.3
     for _ in range(4):
@@ -387,18 +389,15 @@ def comparator_level(parameters, name, vdd, gp, gn):
     """Level of the push (VGP) or pull (VGN) gate line with GP and GN held and no other load."""
     p = parameters
     gp, gn = np.broadcast_arrays(np.asarray(gp, dtype=float), np.asarray(gn, dtype=float))
-    low, high = np.zeros(gp.shape), np.full(gp.shape, float(vdd))
-    for _ in range(50):
-        level = 0.5 * (low + high)
+
+    def charging(level):
         if name == "pull":
-            excess = (_device(p, "pull_p", vdd - gp, level - gp) - _device(p, "pull_n", gn, gn - level)
-                      - _device(p, "pull_d", level, np.zeros_like(level), p["r_pull_d"]))
-        else:
-            excess = (_device(p, "push_p", vdd - gp, level - gp) - _device(p, "push_n", gn, gn - level)
-                      + _device(p, "push_d", vdd - level, np.zeros_like(level), p["r_push_d"]))
-        low = np.where(excess > 0, level, low)
-        high = np.where(excess > 0, high, level)
-    return 0.5 * (low + high)
+            return (_device(p, "pull_p", vdd - gp, level - gp) - _device(p, "pull_n", gn, gn - level)
+                    - _device(p, "pull_d", level, np.zeros_like(level), p["r_pull_d"])) > 0
+        return (_device(p, "push_p", vdd - gp, level - gp) - _device(p, "push_n", gn, gn - level)
+                + _device(p, "push_d", vdd - level, np.zeros_like(level), p["r_push_d"])) > 0
+
+    return bisect(charging, np.zeros(gp.shape), np.full(gp.shape, float(vdd)))
 
 
 def turn_off_shift(parameters, name, vdd, gp, gn, level, limit=0.3):
@@ -417,26 +416,16 @@ def turn_off_shift(parameters, name, vdd, gp, gn, level, limit=0.3):
     sign = -1 if name == "pull" else 1
     if sign * error(low) > 0 or sign * error(high) < 0:
         raise ValueError(f"no threshold shift within {limit} V puts the {name} comparator's edge in place")
-    for _ in range(50):
-        middle = 0.5 * (low + high)
-        if sign * error(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return float(bisect(lambda shift: sign * error(shift) < 0, low, high))
 
 
 def turn_off_edge(parameters, name, vdd, held, level, low, high):
     """The returning node's value (GP for pull, GN for push) at which the gate line crosses
     level, with the other node held, between low and high."""
-    for _ in range(50):
-        middle = 0.5 * (low + high)
-        gp, gn = (middle, held) if name == "pull" else (held, middle)
-        line = float(comparator_level(parameters, name, vdd, gp, gn))
-        # both lines fall as the returning node rises
-        if line > level:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    def line_above(node):
+        gp, gn = (node, held) if name == "pull" else (held, node)
+        return float(comparator_level(parameters, name, vdd, gp, gn)) > level
+
+    # both lines fall as the returning node rises
+    return float(bisect(line_above, low, high))
 

@@ -229,6 +229,14 @@ def lag_split(frequency, values, direction, crossover):
     }
 
 
+def last_microsecond(time):
+    """The samples of the record's last STEP_TAIL, at least ten of them."""
+    tail = time >= time[-1] - STEP_TAIL
+    if np.count_nonzero(tail) < 10:
+        raise LoopError("fewer than ten samples in the last microsecond")
+    return tail
+
+
 def step_response(time, source, out):
     """Overshoot in percent of the input step and peak-to-peak ringing in volts over the last microsecond.
 
@@ -243,9 +251,7 @@ def step_response(time, source, out):
         raise LoopError(f"the record ends {(time[-1] - edge) * 1e6:.2f} us after the step, "
                         f"expected at least {STEP_RECORD * 1e6:g} us")
 
-    tail = time >= time[-1] - STEP_TAIL
-    if np.count_nonzero(tail) < 10:
-        raise LoopError("fewer than ten samples in the last microsecond")
+    tail = last_microsecond(time)
     final = float(np.mean(out[tail]))
     after = out[time >= edge]
     peak = after.max() if step > 0 else after.min()
@@ -258,10 +264,7 @@ def step_response(time, source, out):
 
 def held_error(time, source, out):
     """OUT less the input over the last microsecond, in volts, with the load current flowing."""
-    tail = time >= time[-1] - STEP_TAIL
-    if np.count_nonzero(tail) < 10:
-        raise LoopError("fewer than ten samples in the last microsecond")
-    return float(np.mean(out[tail]) - source[-1])
+    return float(np.mean(out[last_microsecond(time)]) - source[-1])
 
 
 def held_load(errors, ringings):

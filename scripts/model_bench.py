@@ -483,13 +483,7 @@ def fit_parameters(folder, vdd, rest, floors):
         sign = 1 if side == "v_bottom" else -1
         if sign * error(np.exp(low)) > 0 or sign * error(np.exp(high)) < 0:
             raise ValueError(f"no {side} from 0.01 to 1 V puts the floor at {target:.3f} V")
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            if sign * error(np.exp(middle)) < 0:
-                low = middle
-            else:
-                high = middle
-        p[side] = float(np.exp(0.5 * (low + high)))
+        p[side] = float(np.exp(fit.bisect(lambda logged: sign * error(np.exp(logged)) < 0, low, high, 40)))
         balance()
         edges[f"floor_{side}_fitted_mv"] = fitted * 1e3
         edges[f"floor_{'gn_fall' if node else 'gp_rise'}_v"] = target
@@ -699,16 +693,11 @@ def edge_figures(folder, name, line):
     figures, notes = [], []
     for edge_name, rising, edge, end in step_edges.edges(line):
         try:
-            stop, final, short = step_edges.edge_stop(t, v, edge, end, rising)
-            tau, why = step_edges.tail_tau(t, v, stop, end, final, short, rising)
+            found, note, _ = step_edges.stop_figures(t, v, edge_name, rising, edge, end)
         except step_edges.StepError as error:
             raise SystemExit(f"model: {name}, {edge_name}: {error}")
-        figures += [(f"stop_{edge_name}_us", (stop - edge) * 1e6), (f"short_{edge_name}_mv", short * 1e3),
-                    (f"short_margin_{edge_name}_mv", (BAND - abs(short)) * 1e3)]
-        if tau is None:
-            notes.append(f"tau_{edge_name}_us not fitted: {why}")
-        else:
-            figures.append((f"tau_{edge_name}_us", tau * 1e6))
+        figures += found
+        notes += [note] if note else []
     return figures, notes
 
 

@@ -178,6 +178,21 @@ def larger(values):
     return max(values, key=abs)
 
 
+def stop_figures(time, out, name, rising, edge, end):
+    """Where one edge stops, its short with the margin to the band and its tail's tau, as
+    (name, value) pairs, a note where no tail was fitted, and t_stop with the final value."""
+    stop, final, short = edge_stop(time, out, edge, end, rising)
+    tau, why = tail_tau(time, out, stop, end, final, short, rising)
+    figures = [
+        (f"stop_{name}_us", (stop - edge) * 1e6),
+        (f"short_{name}_mv", short * 1e3),
+        (f"short_margin_{name}_mv", (BAND - abs(short)) * 1e3),
+    ]
+    if tau is None:
+        return figures, f"tau_{name}_us not fitted: {why}", stop
+    return figures + [(f"tau_{name}_us", tau * 1e6)], None, stop
+
+
 def measure(wave, lines, line):
     """Figures as (name, value) pairs in the order of printing, and notes on what was not fitted."""
     time, vin, out, out1 = wave["time"], wave["v(in)"], wave["v(out)"], wave["out1"]
@@ -185,23 +200,15 @@ def measure(wave, lines, line):
     kicks = {name: [] for name in lines}
     for name, rising, edge, end in edges(line):
         try:
-            stop, final, short = edge_stop(time, out, edge, end, rising)
-            tau, why = tail_tau(time, out, stop, end, final, short, rising)
+            found, note, stop = stop_figures(time, out, name, rising, edge, end)
             crossed = last_crossing(time, out1, vin, edge, end)
             drifted = drift(time, out1, vin, stop + DRIFT_DELAY, end)
         except StepError as error:
             raise StepError(f"{name}: {error}") from None
         drifts.append(drifted)
 
-        figures += [
-            (f"stop_{name}_us", (stop - edge) * 1e6),
-            (f"short_{name}_mv", short * 1e3),
-            (f"short_margin_{name}_mv", (BAND - abs(short)) * 1e3),
-        ]
-        if tau is None:
-            notes.append(f"tau_{name}_us not fitted: {why}")
-        else:
-            figures.append((f"tau_{name}_us", tau * 1e6))
+        figures += found
+        notes += [note] if note else []
         figures += [
             (f"out1_cross_{name}_us", (crossed - edge) * 1e6),
             (f"drift_{name}_mv", drifted * 1e3),
