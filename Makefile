@@ -11,6 +11,9 @@ DRAWN := bias input_stage cmp_pull cmp_push stage_loop stage_drive rcomp clamp
 CROSSINGS := crossings/rakline_crossings.toml
 CROSSING_CORNERS := sf_cold sf_hot fs_cold fs_hot ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high ff_hot_3v0
 CROSSING_CASES := small:30p small:1n step:600p powerup:600p idle:600p static:600p transitions:30p
+# the whole drawn buffer's landing falls into 30 pF, with the mismatch samples of CI
+CORE_CROSSINGS := crossings/rakline_core_crossings.toml
+CORE_CROSSING_CORNERS := ss_cold_rc_low ss_cold_rc_typical tt_cold_3v0
 
 # datasheet
 PYTHON ?= build/venv/bin/python3
@@ -78,6 +81,15 @@ crossings:
 	    fi; \
 	    grep -h -e "^$$bench $$corner" -e '^row ' $$log >> build/crossings/figures.txt; \
 	  done; \
+	done; \
+	for corner in $(CORE_CROSSING_CORNERS); do \
+	  log=build/crossings/landing-30p-$$corner.log; \
+	  $(SIGNOFF) sim $(CORE_CROSSINGS) landing --corner $$corner --samples 20 > $$log 2>&1; \
+	  code=$$?; \
+	  if [ $$code -gt 1 ]; then \
+	    status=1; echo "landing $$corner: no run (exit $$code), see $$log" >> build/crossings/figures.txt; \
+	  fi; \
+	  grep -h -e "^landing $$corner" -e '^row ' $$log >> build/crossings/figures.txt; \
 	done; \
 	cat build/crossings/figures.txt; \
 	exit $$status
