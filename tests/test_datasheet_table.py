@@ -118,7 +118,8 @@ def test_real_configurations():
     assert len(config["library"]["cells"]) == 8
 
     core = datasheet_table.load_config(ROOT, "signoff/rakline_core.toml")
-    assert [spec["name"] for spec in core["specs"]] == ["core_settle"]
+    assert [spec["name"] for spec in core["specs"]] == [
+        "core_settle", "landing_ripple", "landing_error", "landing_ripple_mismatch", "landing_split_mismatch"]
 
 
 # failures
