@@ -20,13 +20,13 @@ xrc out1 out 0 rcomp
 xclamp vdd 0 ib vfn vfp gp gn vgn vgp clamp
 
 * wiring between the leaves, as in the top cell
-cgp gp 0 6.1f
-cgn gn 0 6.2f
-cvgn vgn 0 8.2f
-cvgp vgp 0 4.6f
-cout1 out1 0 8.2f
+cgp gp 0 6.6f
+cgn gn 0 6.8f
+cvgn vgn 0 8.7f
+cvgp vgp 0 5.0f
+cout1 out1 0 8.3f
 cout out 0 7.5f
-cin in 0 0.9f
+cin in 0 1.6f
 cl out 0 {cload}
 
 * INN follows OUT1 at DC, so the loop sets its own operating point and a transient runs

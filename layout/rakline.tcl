@@ -705,6 +705,7 @@ set input_stage {
     mpcb   p  6     1    1  1  GP    VBPC  fb
     mpfb   p  8     0.5  1  1  GN    VFP   GP
     mlp2   p  0.42  20   1  1  GP    VSS   VRP
+    cf     c  3.65  9.4  1  1  ba    -     INN
 }
 set input_matched {{mn1 mn2 ABBA} {mna mnb AB} {mpa mpb ABBA} {mp1 mp2 ABBA}}
 set input_straps {
@@ -760,8 +761,8 @@ set push_straps {
 
 set stage_loop {
     mn  n  3.5   0.5  1  1  OUT1  VGN  sn
-    rn  r  1.41  9    1  1  sn    -    VSS
-    rp  r  1.41  9    1  1  VDD   -    sp
+    rn  r  1.41  14   1  1  sn    -    VSS
+    rp  r  1.41  14   1  1  VDD   -    sp
     mp  p  8     0.5  1  2  OUT1  VGP  sp
 }
 set loop_straps {
@@ -807,13 +808,13 @@ set channel {
 set landings {
     GP     cmp_push     GP    7.26     GN     cmp_pull     GN    21.26
     VGN    cmp_pull     VGN   20.2     VGP    cmp_push     VGP   9.1
-    IBIAS  input_stage  VBN   60.47    VBNC   input_stage  VBNC  214.85
-    VBP    input_stage  VBP   93.045   VBPC   input_stage  VBPC  197.89
-    VFN    input_stage  VFN   225.0    VFP    input_stage  VFP   201.22
-    VRN    input_stage  VRN   153.215  VRP    input_stage  VRP   223.545
+    IBIAS  input_stage  VBN   68.98    VBNC   input_stage  VBNC  223.36
+    VBP    input_stage  VBP   101.555  VBPC   input_stage  VBPC  206.4
+    VFN    input_stage  VFN   233.51   VFP    input_stage  VFP   209.73
+    VRN    input_stage  VRN   161.725  VRP    input_stage  VRP   232.055
 }
 set feeds {
-    VSS  input_stage  n  left   1.0    VDD  input_stage  p  left   3.0
+    VSS  input_stage  n  left   1.0    VDD  input_stage  p  left   11.0
     VSS  stage_drive  n  right  1.0    VDD  stage_drive  p  right  3.3
 }
 

@@ -135,6 +135,7 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
     parameter real c_float = 15e-15;         // F, GP to GN
     parameter real c_miller_push = 35e-15;   // F, VGP to GN
     parameter real c_miller_pull = 35e-15;   // F, VGN to GP
+    parameter real c_feedback = 35e-15;      // F, OUT1 into GN through Cf and the summing mirror
     parameter real c_vgp = 110e-15;          // F, VGP to VSS
     parameter real c_vgn = 70e-15;           // F, VGN to VSS
     parameter real c_out1 = 250e-15;         // F, OUT1 to VSS
@@ -261,6 +262,7 @@ module rakline(VDD, VSS, IBIAS, IN, OUT);
         I(GP, GN) <+ c_float * ddt(V(GP, GN));
         I(VGP, GN) <+ c_miller_push * ddt(V(VGP, GN));
         I(VGN, GP) <+ c_miller_pull * ddt(V(VGN, GP));
+        I(GN, VSS) <+ c_feedback * ddt(V(OUT1, VSS));
         I(VGP, VSS) <+ c_vgp * ddt(vgp);
         I(VGN, VSS) <+ c_vgn * ddt(vgn);
         I(OUT1, VSS) <+ c_out1 * ddt(V(OUT1, VSS));

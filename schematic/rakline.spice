@@ -13,12 +13,12 @@ xrc OUT1 OUT VSS rcomp
 xclamp VDD VSS IBIAS VFN VFP GP GN VGN VGP clamp
 
 * wiring between the leaves, the whole buffer's extraction less the leaves' own
-cgp GP VSS 6.1f
-cgn GN VSS 6.2f
-cvgn VGN VSS 8.2f
-cvgp VGP VSS 4.6f
-cout1 OUT1 VSS 8.2f
+cgp GP VSS 6.6f
+cgn GN VSS 6.8f
+cvgn VGN VSS 8.7f
+cvgp VGP VSS 5.0f
+cout1 OUT1 VSS 8.3f
 cout OUT VSS 7.5f
-cin IN VSS 0.9f
+cin IN VSS 1.6f
 
 .ends rakline

@@ -346,18 +346,20 @@ def gate_levels(vdd):
 
 
 def nodes_deck(env, vdd, rest):
-    """Every block attached and every node held, one node driven by AC in each copy."""
+    """Every block attached and every node held, one node driven by AC in each copy, and IN
+    and OUT1 together in the last."""
     mid = vdd / 2
     levels = {"gp": rest["gp_rest"], "gn": rest["gn_rest"], "vgp": vdd - HOLD, "vgn": HOLD, "o1": mid}
     copies = ""
-    for driven in ("gp", "gn", "vgp", "vgn", "o1", "in"):
+    for driven in ("gp", "gn", "vgp", "vgn", "o1", "in", "cm"):
         s = driven
-        copies += every_block(s, vdd) + f"vin{s} in{s} 0 dc {mid}{' ac 1' if driven == 'in' else ''}\n"
+        copies += every_block(s, vdd) + f"vin{s} in{s} 0 dc {mid}{' ac 1' if driven in ('in', 'cm') else ''}\n"
         copies += f"vo{s} o{s} 0 {mid}\n"
         for node, level in levels.items():
-            if driven == "o1" and node in ("vgp", "vgn"):
+            if driven in ("o1", "cm") and node in ("vgp", "vgn"):
                 level = vdd if node == "vgp" else 0
-            copies += f"v{node}{s} {node}{s} 0 dc {level}{' ac 1' if node == driven else ''}\n"
+            ac = node == driven or (driven == "cm" and node == "o1")
+            copies += f"v{node}{s} {node}{s} 0 dc {level}{' ac 1' if ac else ''}\n"
         copies += "\n"
     return preamble("model fit, node capacitances", env) + copies + """
 .control
@@ -374,8 +376,9 @@ let c_in = -imag(i(vinin))/w
 let m_push = imag(i(vgnvgp))/w
 let m_pull = imag(i(vgpvgn))/w
 let c_float = imag(i(vgngp))/w
+let c_feedback = -imag(i(vgncm))/w
 let g_out1 = -real(i(vo1o1))
-wrdata nodes.txt c_gp c_gn c_vgp c_vgn c_out1 c_in m_push m_pull c_float g_out1
+wrdata nodes.txt c_gp c_gn c_vgp c_vgn c_out1 c_in m_push m_pull c_float c_feedback g_out1
 .endc
 .end
 """
@@ -548,9 +551,12 @@ def fit_parameters(folder, vdd, rest, floors):
     # speed, and a step swings GP and GN within a few hundred nanoseconds.
     nodes = waveforms.read_wrdata(os.path.join(folder, "nodes.txt"),
                                   ["frequency", "c_gp", "c_gn", "c_vgp", "c_vgn", "c_out1", "c_in",
-                                   "m_push", "m_pull", "c_float", "g_out1"])
+                                   "m_push", "m_pull", "c_float", "c_feedback", "g_out1"])
     at = {name: float(np.interp(1e7, nodes["frequency"], nodes[name])) for name in nodes}
     p["c_float"] = at["c_float"]
+    # IN moves with OUT1 in this copy, so the pairs' currents hold and what reaches GN is
+    # Cf's current through the summing mirror, with the pairs' own coupling
+    p["c_feedback"] = at["c_feedback"]
     p["c_miller_push"] = at["m_push"]
     p["c_miller_pull"] = at["m_pull"]
     p["c_gp"] = at["c_gp"] - at["m_pull"] - at["c_float"]
