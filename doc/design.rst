@@ -1,7 +1,7 @@
 Rakline design note
 ===================
 
-This note describes the third cut of the Rakline buffer, the one that is drawn. Unless a figure says otherwise it comes from ``signoff run signoff/rakline.toml``, run on 2026-12-24 at commit 681e148 with every leaf simulated from its extracted layout (Magic, capacitance only) under the top netlist, whose few nets between leaves carry wire loads taken from the extraction of the whole buffer. Hand estimates are said to be so.
+This note describes the drawn Rakline buffer, the third cut with a feedback capacitor Cf added. Unless a figure says otherwise it comes from the release run ``signoff run signoff/rakline.toml --release``, made on 2026-12-25 at commit 13d4a15 with every leaf simulated from its extracted layout (Magic, capacitance only) under the top netlist, whose few nets between leaves carry wire loads taken from the extraction of the whole buffer. Hand estimates are said to be so.
 
 How the buffer works
 --------------------
@@ -12,12 +12,13 @@ Each comparator is a PMOS on GP against an NMOS on GN, ratioed 2:1 against its r
 
 When IN rises above OUT1, GP and GN rise, the push comparator's NMOS overpowers its PMOS and the PMOS sides of both output stages turn on. A falling input does the mirror image through ``cmp_pull``. The loop stage closes the loop at OUT1, the drive stage carries six times its current into the panel, and Rc between OUT1 and OUT adds the zero that keeps the loop stable at small loads.
 
-Four details are not in the reference paper, and each answers a failure recorded in the Rakline design failures note:
+Five details are not in the reference paper, and each answers a failure recorded in the Rakline design failures note:
 
 - Rest loads (long thin MOS, about 0.5 to 1 Mohm) return GP and GN to their rest levels, so the front end has a finite gain of 20 to 40. The output then rests inside the dead zone instead of the integrator hunting from one comparator to the other. GP's load returns to a diode of its own in ``bias`` (``xmp6``), GN's to the comparator replica's level VRN.
-- A Miller capacitor of about 32 fF from each comparator's output to the gate that it senses (VGN to GP, VGP to GN) makes the front end and the comparator a Miller integrator. It pulls GP and GN back while the comparator turns round after a large step, which is what keeps a large step into 30 pF from ending in a cycle, and it drives OUT1 a little past IN while a 600 pF step approaches its level, which shortens the tail.
+- A Miller capacitor of about 32 fF from each comparator's output to the gate that it senses (VGN to GP, VGP to GN) makes the front end and the comparator a Miller integrator. It pulls GP and GN back while the comparator turns round after a large step, and it drives OUT1 a little past IN while a 600 pF step approaches its level, which shortens the tail.
 - A source resistor under each diode (about 1.3 kohm for the pull diode and 1 kohm for the push diode) raises the mirror ratio at hundreds of microamperes. Both diodes are two loop-stage widths, so the push and pull paths have the same loop gain.
-- Source resistors of about 2.2 kohm under the loop stage's devices let the drive stage take more than six times the loop stage's current during a large step. Reff = Rc/(1+N) then shrinks while the error is large and returns to its small-signal value near the end of a step. They are shorter than the second cut's 3 kohm, because a smaller Reff at high current shortens the Rc lead that the 30 pF loop needs for its hand-over.
+- Source resistors of about 3.4 kohm under the loop stage's devices let the drive stage take more than six times the loop stage's current during a large step. Reff = Rc/(1+N) then shrinks while the error is large and returns to its small-signal value near the end of a step.
+- Cf, a MIM of about 73 fF from INN (OUT1) into ``ba``, the fold node where the PMOS pair's IN device meets the input side of the summing mirror. Its current, Cf times the slope of OUT1, reaches GN through the mirror with the sign that turns the active comparator off. A full step into 30 pF moves OUT1 at tens of volts per microsecond, so Cf then carries a few microamperes and turns the comparators round before the output overshoots. Without it a full-scale fall into 30 pF that lands low in the range could end in a rail-to-rail cycle at 3.0 V and -20 °C, because the smaller Reff that the loop-stage resistors give at high current leaves the 30 pF loop too little lead for its hand-over. A 600 pF step moves OUT1 at about 6 V/us, so Cf takes only a few tenths of a microampere from the front end there.
 
 Blocks and currents
 -------------------
@@ -35,7 +36,7 @@ output stages    off at rest                                                    
 ``rakline``      the ``iq`` figure of the ``idle`` bench at tt, reference included    17.5 uA
 ================ ==================================================================== ============
 
-The 30 mismatch samples of the ``offset`` bench draw 14.3 to 18.8 uA. The 10 uA stretch row is given up, as the plan allows.
+The 30 mismatch samples of the ``offset`` bench draw 14.9 to 18.7 uA at the end of its 100 mV steps into 30 pF (see Results at every corner). The 10 uA stretch row is given up, as the plan allows.
 
 Sizes
 -----
@@ -54,11 +55,14 @@ comparators                     12/1, 10/1, 16/1, 4/1   L = 1 um, because L = 0.
 diodes                          7/0.5 (N), 16/0.5 (P)   two loop-stage widths each, mirror ratio 0.5
 Miller capacitors               MIM 4.4 x 3.65          about 32 fF
 loop stage                      8/0.5 (P), 3.5/0.5 (N)  one seventh of the slew current
+loop-stage resistors            res_high_po 1.41 x 14   about 3.4 kohm, N grows while a 600 pF step slews
 drive stage                     6 x loop stage          N = 6
 Rc                              res_high_po 1.41 x 64   15.0 kohm at tt
+Cf                              MIM 3.65 x 9.4          about 73 fF, turns the comparators round after a
+                                                        fast swing of OUT1
 =============================== ======================= ==================================================
 
-Rc moved from 12 kohm on the schematic to 15 kohm once the extracted layout was simulated (see the Design failures note). An operating-point run of ``rcomp`` at the earlier 50.9 um length gave 12.0 kohm at tt, 14.0 kohm at ss_hot and 10.1 kohm at ff_cold, so the 64 um body is about 15.0, 17.5 and 12.6 kohm, and Reff = Rc/7 is 2.1, 2.5 and 1.8 kohm (hand scaling of that run). The loop-stage source resistors are 9 um long, about 2.2 kohm.
+Rc moved from 12 kohm on the schematic to 15 kohm once the extracted layout was simulated (see the Design failures note). An operating-point run of ``rcomp`` at the earlier 50.9 um length gave 12.0 kohm at tt, 14.0 kohm at ss_hot and 10.1 kohm at ff_cold, so the 64 um body is about 15.0, 17.5 and 12.6 kohm, and Reff = Rc/7 is 2.1, 2.5 and 1.8 kohm (hand scaling of that run). The loop-stage source resistors are 14 um long, about 3.4 kohm (the 9 um of the third cut gave about 2.2 kohm).
 
 Loop gain
 ---------
@@ -100,112 +104,116 @@ Row                      Figure                   Cases                         
 ``loop_agreement``       ``disagreements``        all twelve                               at most 0
 ======================== ======================== ======================================== ===================
 
-The table gives the row's four cases at every corner, from the same ``signoff run``. That run still read the margin as 180 degrees plus the worst phase at a 0 dB crossing, on a sweep from 10 kHz. Every case of the third cut crosses 0 dB once, where both readings agree, and the run at tt described below gives the same margins. The last column is the hand estimate of the Rc zero's lead at that crossover, atan(fc/fz) with fz = 1/(2π·Reff·CL) and Reff = Rc/7, where Rc is the ``comparator`` bench's measurement of ``rcomp`` at that corner. All angles are in degrees.
+The tables below come from the release run. Every case crosses 0 dB once, no case is ill-conditioned near its crossing (|Tv+Ti+2| stays above 5 % of the sum of the magnitudes), and the count agrees with the step in all 120 cases, so ``loop_agreement`` is met at every corner.
 
-=========== ====== ================ ========= ======= ====== ====== ====== ====== ======
-Corner      Load   Load current     fc (MHz)  Margin  Front  Comp.  Output Lead   Hand
-=========== ====== ================ ========= ======= ====== ====== ====== ====== ======
-tt          30 pF  3 uA sourced     6.5       27.7    4      28     2      61     69
-tt          30 pF  3 uA sunk        7.2       29.6    21     11     2      63     71
-tt          30 pF  300 uA sourced   25.2      -55.8   74     6      2      53     84
-tt          30 pF  300 uA sunk      23.5      -37.5   76     -0     1      51     84
-ss_cold     30 pF  3 uA sourced     4.8       36.6    9      13     1      58     65
-ss_cold     30 pF  3 uA sunk        5.8       35.4    13     13     1      61     69
-ss_cold     30 pF  300 uA sourced   23.8      -149.3  82     6      1      54     85
-ss_cold     30 pF  300 uA sunk      21.9      -45.6   75     1      1      50     84
-ss_hot      30 pF  3 uA sourced     3.6       33.4    7      13     1      54     60
-ss_hot      30 pF  3 uA sunk        4.0       34.3    11     10     1      56     62
-ss_hot      30 pF  300 uA sourced   18.1      -82.8   78     5      1      54     83
-ss_hot      30 pF  300 uA sunk      16.5      -32.2   74     0      1      51     83
-ff_cold     30 pF  3 uA sourced     8.5       21.9    2      37     2      62     71
-ff_cold     30 pF  3 uA sunk        9.2       27.0    20     15     2      63     72
-ff_cold     30 pF  300 uA sourced   30.0      -47.9   72     6      2      52     84
-ff_cold     30 pF  300 uA sunk      28.1      -31.7   73     0      1      51     84
-ff_hot      30 pF  3 uA sourced     5.9       24.6    -0     32     2      58     65
-ff_hot      30 pF  3 uA sunk        6.0       29.8    18     10     1      59     65
-ff_hot      30 pF  300 uA sourced   22.5      -31.7   71     5      1      54     83
-ff_hot      30 pF  300 uA sunk      20.9      -23.1   73     -1     1      53     82
-tt          1 nF   3 uA sourced     5.7       58.5    3      25     1      85     89
-tt          1 nF   3 uA sunk        6.4       57.9    18     10     1      85     89
-tt          1 nF   300 uA sourced   26.4      -33.7   76     7      2      59     90
-tt          1 nF   300 uA sunk      24.3      -21.6   77     -0     2      59     90
-ss_cold     1 nF   3 uA sourced     4.1       71.4    7      11     1      87     89
-ss_cold     1 nF   3 uA sunk        5.1       65.7    11     12     1      86     89
-ss_cold     1 nF   300 uA sourced   24.7      -67.1   85     6      2      62     90
-ss_cold     1 nF   300 uA sunk      22.9      -25.7   78     1      2      58     90
-ss_hot      1 nF   3 uA sourced     2.9       74.2    4      11     1      87     89
-ss_hot      1 nF   3 uA sunk        3.4       71.5    9      9      1      87     89
-ss_hot      1 nF   300 uA sourced   19.1      -37.8   82     5      2      63     90
-ss_hot      1 nF   300 uA sunk      16.9      -14.1   75     0      2      63     90
-ff_cold     1 nF   3 uA sourced     7.5       51.2    1      33     2      84     89
-ff_cold     1 nF   3 uA sunk        8.2       54.4    18     13     1      84     89
-ff_cold     1 nF   300 uA sourced   31.3      -30.2   75     7      2      59     90
-ff_cold     1 nF   300 uA sunk      28.7      -17.9   74     0      2      60     90
-ff_hot      1 nF   3 uA sourced     5.0       60.5    -1     28     1      86     89
-ff_hot      1 nF   3 uA sunk        5.2       64.0    15     9      1      86     89
-ff_hot      1 nF   300 uA sourced   23.1      -16.7   72     6      2      64     90
-ff_hot      1 nF   300 uA sunk      20.8      -7.1    72     -1     2      66     90
-=========== ====== ================ ========= ======= ====== ====== ====== ====== ======
+The first table gives the row's four cases at every corner, with the lag split at the crossover. All angles are in degrees.
 
-At 3 uA the hand estimate reads 2 to 9 degrees above the measured lead (it takes N as exactly six, which was not measured at 3 uA), and the margin is 22 to 37 degrees at 30 pF and 51 to 74 degrees at 1 nF. The comparator lags most when sourcing near rest (28 to 37 degrees at tt and ff), and the front end most when sinking (11 to 21 degrees). At 300 uA the crossover moves to 17 to 31 MHz, the front end lags 71 to 85 degrees, and the measured lead falls below the estimate because the loop-stage resistors raise N at that current. Sourcing 300 uA, GN sits far above its rest level while GP hardly moves, so the floating control's NMOS is cut off and GN is fed through one fold path. The margin is negative at 300 uA at every corner and keeps falling to 1 mA (at ff_hot and 30 pF, -107 degrees sourced). The ``phase_margin`` row therefore stays in ``signoff/pending``. The current and voltage injections were ill-conditioned near the crossover (|Tv+Ti+2| under 5 % of the sum of the magnitudes) only at 1 mA sourced, at tt and ss_hot with 30 pF and at ss_cold with 1 nF, and the closed-loop step at that current failed there too. None of the row's four cases was ill-conditioned.
+======= ===== ============== ======== ====== ===== ===== ====== ====
+Corner  Load  Load current   fc (MHz) Margin Front Comp. Output Lead
+======= ===== ============== ======== ====== ===== ===== ====== ====
+tt      30 pF 3 uA sourced   6.1      33.8   -3    27    2      59
+tt      30 pF 3 uA sunk      6.8      36.7   14    10    1      60
+tt      30 pF 300 uA sourced 24.4     -25.0  52    6     1      38
+tt      30 pF 300 uA sunk    22.4     -22.0  58    -1    1      38
+ss_cold 30 pF 3 uA sourced   4.5      43.8   1     12    1      56
+ss_cold 30 pF 3 uA sunk      5.3      44.9   3     12    1      59
+ss_cold 30 pF 300 uA sourced 22.8     -25.9  50    6     1      33
+ss_cold 30 pF 300 uA sunk    21.0     -17.2  49    0     1      33
+ss_hot  30 pF 3 uA sourced   3.4      39.6   -1    13    1      51
+ss_hot  30 pF 3 uA sunk      3.8      41.5   3     10    1      54
+ss_hot  30 pF 300 uA sourced 17.3     -17.6  49    5     1      38
+ss_hot  30 pF 300 uA sunk    15.5     -8.9   47    0     0      38
+ff_cold 30 pF 3 uA sourced   8.0      27.9   -5    36    2      60
+ff_cold 30 pF 3 uA sunk      8.6      33.8   14    13    2      61
+ff_cold 30 pF 300 uA sourced 28.3     -21.8  52    6     1      39
+ff_cold 30 pF 300 uA sunk    25.8     -17.2  55    -1    1      39
+ff_hot  30 pF 3 uA sourced   5.6      29.3   -6    32    2      56
+ff_hot  30 pF 3 uA sunk      5.8      34.7   12    10    1      57
+ff_hot  30 pF 300 uA sourced 20.9     -12.7  50    5     1      44
+ff_hot  30 pF 300 uA sunk    19.3     -10.9  55    -1    1      44
+tt      1 nF  3 uA sourced   5.3      68.2   -3    24    1      86
+tt      1 nF  3 uA sunk      5.9      68.3   12    9     1      85
+tt      1 nF  300 uA sourced 22.3     0.7    49    6     2      57
+tt      1 nF  300 uA sunk    19.6     9.7    52    -1    1      62
+ss_cold 1 nF  3 uA sourced   3.7      82.3   0     10    1      87
+ss_cold 1 nF  3 uA sunk      4.6      78.8   3     10    1      87
+ss_cold 1 nF  300 uA sourced 18.1     20.2   39    4     1      65
+ss_cold 1 nF  300 uA sunk    15.5     38.0   36    0     1      72
+ss_hot  1 nF  3 uA sourced   2.7      83.3   -2    10    1      87
+ss_hot  1 nF  3 uA sunk      3.1      81.6   2     8     1      87
+ss_hot  1 nF  300 uA sourced 12.6     37.1   35    3     1      74
+ss_hot  1 nF  300 uA sunk    11.1     47.3   33    0     0      77
+ff_cold 1 nF  3 uA sourced   7.0      60.6   -5    31    1      85
+ff_cold 1 nF  3 uA sunk      7.5      64.4   12    11    1      85
+ff_cold 1 nF  300 uA sourced 25.5     5.3    47    6     1      60
+ff_cold 1 nF  300 uA sunk    22.0     16.9   49    -1    1      66
+ff_hot  1 nF  3 uA sourced   4.7      68.1   -6    27    1      86
+ff_hot  1 nF  3 uA sunk      4.9      71.7   10    8     1      86
+ff_hot  1 nF  300 uA sourced 17.4     24.6   42    4     1      71
+ff_hot  1 nF  300 uA sunk    15.8     27.8   47    -1    1      73
+======= ===== ============== ======== ====== ===== ===== ====== ====
 
-The bench as described above was then run at every corner, one corner at a time, with ``signoff sim signoff/rakline.toml loop --corner C`` on 2026-12-24 at commit 9bf65e8, with every leaf extracted from its layout. The first table gives the margin in degrees and, in brackets, the frequency in MHz of the 0 dB crossing that sets it, for every load current. Every case of the third cut crosses 0 dB once.
+At 3 uA the margin is 28 to 45 degrees at 30 pF and 61 to 83 degrees at 1 nF. The comparator lags most when sourcing near rest (24 to 36 degrees at tt and the ff corners), and the front end most when sinking (10 to 14 degrees there). At 300 uA the crossover moves to 11 to 28 MHz, the front end lags 33 to 58 degrees, and at 30 pF the Rc zero's lead falls to 33 to 44 degrees, because the loop-stage resistors raise N at that current. Sourcing 300 uA, GN sits far above its rest level while GP hardly moves, so the floating control's NMOS is cut off and GN is fed through one fold path. At 30 pF the margin at 300 uA is -9 to -26 degrees at every corner, so ``phase_margin`` stays in ``signoff/pending``. At 1 nF every case from 3 to 300 uA keeps a positive margin, the smallest 0.7 degrees (tt, 300 uA sourced).
 
-=========== ====== ========= ============== ============== ============== ============== ============== ==============
-Corner      Load   Current   3 uA           30 uA          100 uA         300 uA         500 uA         1000 uA
-=========== ====== ========= ============== ============== ============== ============== ============== ==============
-tt          30 pF  sourced   28 (6.5)       4 (14.9)       -24 (21.6)     -56 (25.2)     -88 (26.7)     -171 (28.5)
-tt          30 pF  sunk      30 (7.2)       -1 (16.3)      -20 (20.8)     -38 (23.5)     -50 (24.7)     -84 (26.5)
-ss_cold     30 pF  sourced   37 (4.8)       7 (12.7)       -35 (19.9)     -149 (23.8)    -95 (26.3)     18 (32.0)
-ss_cold     30 pF  sunk      35 (5.8)       4 (14.0)       -21 (19.0)     -46 (21.9)     -69 (23.1)     -120 (24.8)
-ss_hot      30 pF  sourced   33 (3.6)       17 (8.7)       -21 (14.9)     -83 (18.1)     -158 (19.8)    18 (24.2)
-ss_hot      30 pF  sunk      34 (4.0)       14 (9.6)       -13 (14.1)     -32 (16.5)     -48 (17.3)     -97 (18.6)
-ff_cold     30 pF  sourced   22 (8.5)       4 (17.8)       -22 (25.5)     -48 (30.0)     -73 (31.7)     -141 (33.8)
-ff_cold     30 pF  sunk      27 (9.2)       -0 (19.5)      -17 (24.5)     -32 (28.1)     -41 (29.6)     -61 (31.9)
-ff_hot      30 pF  sourced   25 (5.9)       14 (12.3)      -11 (18.5)     -32 (22.5)     -49 (23.8)     -107 (25.4)
-ff_hot      30 pF  sunk      30 (6.0)       11 (13.3)      -9 (17.9)      -23 (20.9)     -30 (22.0)     -45 (23.5)
-tt          1 nF   sourced   59 (5.7)       30 (13.1)      -13 (21.6)     -34 (26.4)     -45 (27.9)     -65 (29.6)
-tt          1 nF   sunk      58 (6.4)       21 (14.6)      -6 (20.3)      -22 (24.3)     -28 (25.9)     -39 (28.0)
-ss_cold     1 nF   sourced   71 (4.1)       37 (10.7)      -23 (20.6)     -67 (24.7)     -117 (26.4)    -142 (28.8)
-ss_cold     1 nF   sunk      66 (5.1)       33 (11.9)      -4 (18.3)      -26 (22.9)     -35 (24.4)     -49 (26.0)
-ss_hot      1 nF   sourced   74 (2.9)       50 (7.4)       -5 (14.5)      -38 (19.1)     -60 (20.4)     -116 (21.9)
-ss_hot      1 nF   sunk      71 (3.4)       45 (8.2)       13 (12.6)      -14 (16.9)     -22 (18.2)     -33 (19.6)
-ff_cold     1 nF   sourced   51 (7.5)       28 (15.8)      -10 (25.4)     -30 (31.3)     -40 (33.2)     -58 (35.2)
-ff_cold     1 nF   sunk      54 (8.2)       22 (17.5)      -1 (23.5)      -18 (28.7)     -24 (30.8)     -33 (33.7)
-ff_hot      1 nF   sourced   60 (5.0)       42 (10.7)      10 (17.0)      -17 (23.1)     -25 (25.0)     -36 (26.7)
-ff_hot      1 nF   sunk      64 (5.2)       37 (11.8)      13 (16.3)      -7 (20.8)      -13 (22.5)     -21 (24.7)
-=========== ====== ========= ============== ============== ============== ============== ============== ==============
+The second table gives the margin in degrees and, in brackets, the frequency in MHz of the 0 dB crossing that sets it, for every load current.
 
-The second table gives the closed-loop 10 mV step of each case from the same runs, overshoot in percent and, after the slash, the ringing over the last microsecond in millivolts (0 where it is under 5 uV).
+======= ===== ======= ======== ========= =========== ========== ========== ==========
+Corner  Load  Current 3 uA     30 uA     100 uA      300 uA     500 uA     1000 uA
+======= ===== ======= ======== ========= =========== ========== ========== ==========
+tt      30 pF sourced 34 (6.1) 26 (12.1) -2 (18.6)   -25 (24.4) -34 (26.5) -49 (28.5)
+tt      30 pF sunk    37 (6.8) 20 (13.5) -4 (18.3)   -22 (22.4) -29 (24.1) -42 (26.6)
+ss_cold 30 pF sourced 44 (4.5) 38 (9.4)  10 (15.3)   -26 (22.8) -40 (25.3) -61 (27.6)
+ss_cold 30 pF sunk    45 (5.3) 35 (10.6) 12 (15.0)   -17 (21.0) -29 (23.6) -43 (26.1)
+ss_hot  30 pF sourced 40 (3.4) 38 (7.0)  17 (11.2)   -18 (17.3) -31 (19.5) -50 (21.4)
+ss_hot  30 pF sunk    42 (3.8) 37 (7.8)  16 (11.2)   -9 (15.5)  -20 (17.4) -33 (19.6)
+ff_cold 30 pF sourced 28 (8.0) 24 (14.7) -0.3 (21.7) -22 (28.3) -31 (30.9) -45 (33.5)
+ff_cold 30 pF sunk    34 (8.6) 20 (16.2) -0.5 (21.0) -17 (25.8) -24 (28.0) -33 (31.2)
+ff_hot  30 pF sourced 29 (5.6) 29 (10.6) 10 (15.4)   -13 (20.9) -22 (23.1) -34 (25.3)
+ff_hot  30 pF sunk    35 (5.8) 26 (11.6) 6 (15.5)    -11 (19.3) -17 (20.9) -25 (23.1)
+tt      1 nF  sourced 68 (5.3) 59 (10.4) 36 (15.3)   0.7 (22.3) -14 (25.7) -26 (29.0)
+tt      1 nF  sunk    68 (5.9) 52 (11.6) 35 (15.0)   10 (19.6)  -4 (22.5)  -20 (26.5)
+ss_cold 1 nF  sourced 82 (3.7) 74 (8.0)  55 (11.9)   20 (18.1)  -13 (24.0) -34 (28.2)
+ss_cold 1 nF  sunk    79 (4.6) 71 (8.9)  59 (11.5)   38 (15.5)  17 (19.1)  -15 (25.0)
+ss_hot  1 nF  sourced 83 (2.7) 77 (5.9)  62 (8.7)    37 (12.6)  10 (16.4)  -21 (21.4)
+ss_hot  1 nF  sunk    82 (3.1) 74 (6.6)  63 (8.7)    47 (11.1)  35 (12.9)  6 (17.1)
+ff_cold 1 nF  sourced 61 (7.0) 56 (12.7) 36 (18.0)   5 (25.5)   -10 (29.6) -24 (33.8)
+ff_cold 1 nF  sunk    64 (7.5) 51 (13.9) 37 (17.2)   17 (22.0)  5 (25.1)   -11 (30.0)
+ff_hot  1 nF  sourced 68 (4.7) 63 (9.0)  48 (12.6)   25 (17.4)  9 (20.5)   -10 (24.6)
+ff_hot  1 nF  sunk    72 (4.9) 59 (9.9)  45 (12.6)   28 (15.8)  18 (17.7)  4 (21.0)
+======= ===== ======= ======== ========= =========== ========== ========== ==========
 
-=========== ====== ========= ============== ============== ============== ============== ============== ==============
-Corner      Load   Current   3 uA           30 uA          100 uA         300 uA         500 uA         1000 uA
-=========== ====== ========= ============== ============== ============== ============== ============== ==============
-tt          30 pF  sourced   0.3 / 0        4.0 / 0        706 / 140      2619 / 497     5255 / 1086    13069 / 2485
-tt          30 pF  sunk      18.7 / 0       74.9 / 15.57   607 / 116      1786 / 357     3206 / 643     6335 / 1354
-ss_cold     30 pF  sourced   0.1 / 0        5.2 / 0        580 / 119      3116 / 659     8889 / 1846    9565 / 2065
-ss_cold     30 pF  sunk      16.7 / 0       4.1 / 0        478 / 101      2489 / 535     4826 / 1054    9243 / 2080
-ss_hot      30 pF  sourced   7.4 / 0        4.8 / 0        606 / 123      2704 / 574     6186 / 1175    7702 / 1590
-ss_hot      30 pF  sunk      25.6 / 0       3.7 / 0        495 / 106      1727 / 378     3033 / 662     6048 / 1349
-ff_cold     30 pF  sourced   0.7 / 0        1.0 / 0        614 / 117      2302 / 429     4220 / 822     9368 / 1887
-ff_cold     30 pF  sunk      22.9 / 0       6.3 / 1.28     470 / 93.60    1390 / 277     2414 / 478     4784 / 868
-ff_hot      30 pF  sourced   1.9 / 0        2.2 / 0        540 / 107      2072 / 384     3951 / 735     8573 / 1608
-ff_hot      30 pF  sunk      30.1 / 0       2.5 / 0        437 / 87.03    1279 / 261     1978 / 392     3377 / 673
-tt          1 nF   sourced   0.0 / 0        0.0 / 0        8.8 / 1.71     27.6 / 5.28    42.2 / 8.18    75.8 / 13.35
-tt          1 nF   sunk      0.0 / 0        0.0 / 0        7.1 / 1.23     19.3 / 3.76    27.1 / 5.43    44.0 / 8.83
-ss_cold     1 nF   sourced   0.0 / 0        0.0 / 0        9.1 / 1.80     34.0 / 6.57    52.8 / 10.40   82.1 / 16.62
-ss_cold     1 nF   sunk      0.0 / 0        0.0 / 0        6.0 / 0.61     18.0 / 3.64    28.2 / 5.82    45.1 / 9.32
-ss_hot      1 nF   sourced   0.0 / 0        0.0 / 0        4.2 / 0.86     30.2 / 5.82    45.1 / 9.17    68.2 / 12.87
-ss_hot      1 nF   sunk      0.0 / 0        0.0 / 0        0.0 / 0        14.0 / 2.90    22.0 / 4.70    35.0 / 7.47
-ff_cold     1 nF   sourced   0.0 / 0        0.0 / 0        6.8 / 1.30     23.3 / 4.45    35.2 / 6.53    280 / 11.52
-ff_cold     1 nF   sunk      0.0 / 0        0.0 / 0        5.2 / 0.53     14.7 / 3.01    20.9 / 4.19    34.5 / 7.03
-ff_hot      1 nF   sourced   0.0 / 0        0.0 / 0        0.0 / 0        20.0 / 3.81    31.6 / 6.10    151 / 9.71
-ff_hot      1 nF   sunk      0.0 / 0        0.0 / 0        0.0 / 0        10.2 / 2.09    17.3 / 3.39    27.8 / 5.77
-=========== ====== ========= ============== ============== ============== ============== ============== ==============
+The third table gives the closed-loop 10 mV step of each case from the same runs, overshoot in percent and, after the slash, the ringing over the last microsecond in millivolts (0 where it is under 5 uV).
 
-The loop encircles -1 from 30, 100 or 300 uA up at every corner and both loads, and the margin falls with the current. The crossover climbs from 2.9 to 9.2 MHz at 3 uA to 18.6 to 35.2 MHz at 1 mA. Both loaded-step rows are missed at every corner: the worst overshoot and ringing are 8889 % and 1846 mV at ss_cold and 30 pF (500 uA sourced), and 52.8 % and 10.4 mV at ss_cold and 1 nF. The 3 uA sunk step into 30 pF overshoots 16.7 to 30.1 % without ringing. The count agrees with the step in 115 of the 120 cases. Three cases that encircle at -1 to -5 degrees into 1 nF (100 uA, at ss_cold, ss_hot and ff_cold) ring by only 0.53 to 0.86 mV in their last microsecond, under the 1 mV that counts as ringing, and 1 mA sourced into 30 pF reads 18 degrees at ss_cold and ss_hot while its step cycles by 1.6 and 2.1 V, which is a large-signal cycle that the small-signal count does not see. ``loop_agreement`` is therefore missed at ss_cold, ss_hot and ff_cold. The injections are ill-conditioned near the crossing only at 500 uA or 1 mA sourced (tt, ss_cold and ss_hot). ``phase_margin``, ``load_step_overshoot``, ``load_step_ringing`` and ``loop_agreement`` stay in ``signoff/pending``. The designs that were tried on the loop are in the Rakline design failures note, section Fourth cut: Cf into the summing mirror.
+======= ===== ======= ======== ======= =========== =========== =========== ===========
+Corner  Load  Current 3 uA     30 uA   100 uA      300 uA      500 uA      1000 uA
+======= ===== ======= ======== ======= =========== =========== =========== ===========
+tt      30 pF sourced 0.1 / 0  0.3 / 0 180 / 36.35 1394 / 251  2374 / 448  5197 / 988
+tt      30 pF sunk    18.3 / 0 0.7 / 0 211 / 43.01 969 / 194   1433 / 290  2668 / 459
+ss_cold 30 pF sourced 0.2 / 0  0.0 / 0 3.0 / 0     1006 / 191  1974 / 376  3698 / 662
+ss_cold 30 pF sunk    14.9 / 0 0.0 / 0 2.7 / 0     536 / 110   993 / 194   2084 / 350
+ss_hot  30 pF sourced 7.6 / 0  0.3 / 0 6.3 / 0     1034 / 209  1887 / 357  3096 / 591
+ss_hot  30 pF sunk    22.8 / 0 0.0 / 0 5.8 / 0     479 / 98.63 910 / 186   1610 / 309
+ff_cold 30 pF sourced 0.2 / 0  0.1 / 0 11.8 / 2.38 1176 / 224  2355 / 455  5338 / 1022
+ff_cold 30 pF sunk    22.6 / 0 0.2 / 0 43.6 / 8.72 718 / 139   1031 / 209  1684 / 332
+ff_hot  30 pF sourced 1.0 / 0  0.4 / 0 3.1 / 0     1207 / 230  2244 / 432  5231 / 907
+ff_hot  30 pF sunk    29.0 / 0 0.5 / 0 4.8 / 0     687 / 138   1049 / 212  1693 / 314
+tt      1 nF  sourced 0.0 / 0  0.0 / 0 0.0 / 0     0.0 / 0     20.3 / 3.81 36.4 / 6.89
+tt      1 nF  sunk    0.0 / 0  0.0 / 0 0.0 / 0     0.0 / 0     6.8 / 1.36  20.4 / 4.10
+ss_cold 1 nF  sourced 0.0 / 0  0.0 / 0 0.0 / 0     0.0 / 0     15.1 / 2.92 34.2 / 6.51
+ss_cold 1 nF  sunk    0.0 / 0  0.0 / 0 0.0 / 0     0.0 / 0     0.0 / 0     11.5 / 2.27
+ss_hot  1 nF  sourced 0.0 / 0  0.0 / 0 0.0 / 0     0.0 / 0     0.0 / 0     29.3 / 5.54
+ss_hot  1 nF  sunk    0.0 / 0  0.0 / 0 0.0 / 0     0.0 / 0     0.0 / 0     0.0 / 0
+ff_cold 1 nF  sourced 0.0 / 0  0.0 / 0 0.0 / 0     0.0 / 0     15.5 / 2.93 32.6 / 5.67
+ff_cold 1 nF  sunk    0.0 / 0  0.0 / 0 0.0 / 0     0.0 / 0     0.0 / 0     11.2 / 2.25
+ff_hot  1 nF  sourced 0.0 / 0  0.0 / 0 0.0 / 0     0.0 / 0     0.0 / 0     25.3 / 4.69
+ff_hot  1 nF  sunk    0.0 / 0  0.0 / 0 0.0 / 0     0.0 / 0     0.0 / 0     0.0 / 0
+======= ===== ======= ======== ======= =========== =========== =========== ===========
 
-The buffer is stable in the time domain at every corner all the same. No ``static`` or ``transitions`` line cycles, the held-line ripple is at most 0.27 mV, and the 20 mV steps overshoot at most 10.7 %. A transient passes through the high-current state in tens of nanoseconds, and the Miller integrator limits how far GP and GN wind up.
+Into 30 pF the loop encircles -1 from 300 uA up at every corner, and from 100 uA at tt and ff_cold. The crossover climbs from 2.7 to 8.6 MHz at 3 uA to 17.1 to 33.8 MHz at 1 mA. Into 1 nF it encircles from 500 uA at tt, ss_cold and ff_cold, and at ss_hot and ff_hot only at 1 mA sourced. The loaded-step rows are therefore missed into 30 pF at every corner (worst 2374 % at tt and 455 mV at ff_cold, both with 500 uA sourced) and into 1 nF at tt, ss_cold and ff_cold (worst 20.3 % and 3.81 mV, tt, 500 uA sourced), and met into 1 nF at ss_hot and ff_hot. The 3 uA sunk step into 30 pF overshoots 14.9 to 29.0 % without ringing. ``phase_margin``, ``load_step_overshoot`` and ``load_step_ringing`` stay in ``signoff/pending``.
+
+Most of the gain over the third cut without Cf comes from Cf. Run with the same bench at commit 9bf65e8, that circuit encircled from 30, 100 or 300 uA up at every corner and both loads, its worst 300 uA margin was -149 degrees at 30 pF and -67 degrees at 1 nF (both ss_cold, sourced), its worst loaded step into 30 pF rang by 1846 mV, and its count disagreed with the step in five cases. The designs that were tried on the loop before Cf are in the Rakline design failures note, section Fourth cut: Cf into the summing mirror.
+
+Without a DC load the buffer settles in the time domain at every corner. No ``static``, ``transitions`` or ``landing`` line cycles, and the held lines ripple by at most 0.31 mV. A transient still passes through the 100 to 1000 uA states in which the 30 pF loop encircles, and a full-scale fall into 30 pF that lands low in the range passes through them at the lowest front-end gain. The ``landing`` bench lands such falls on 0.9 to 1.3 V and settles at every corner, in all 20 mismatch samples at ss_cold, and at the crossings at 3.0 V and -20 °C (Rakline crossing runs note), because Cf turns the comparators round while OUT1 still moves fast.
 
 The second cut's note put most of the GN node's effective capacitance on its 8 fF Miller capacitors. That was not so. In an exploratory AC run of the second cut's extracted leaves at tt with 3 uA of load current, deleting the two capacitors from the netlist raised the front end's gain at 3 MHz by a factor of 1.29 at GN and 1.45 at GP, so the capacitors and the comparator's gain behind them made 23 to 31 % of the integrating capacitance, not most of it. With the third cut's 32 fF the same run gives a factor of 2.1 and 2.4, a share of 52 to 58 %.
 
@@ -218,14 +226,14 @@ After a large step into 30 pF the node that drives the active comparator must sw
 Corner      Hand-over, rise  Hand-over, fall  2·Reff·CL      comparator_edge
             (ns)             (ns)             (ns)           (ns)
 =========== ================ ================ ============== ===================
-tt          67.4             52.7             128.7          134.9
-ss_cold     87.5             57.9             142.4          151.3
-ss_hot      87.8             64.1             150.2          153.5
-ff_cold     55.4             45.9             108.3          83.4
-ff_hot      51.6             51.9             114.3          110.6
+tt          63.0             52.6             128.7          128.6
+ss_cold     103.6            55.0             142.4          144.4
+ss_hot      91.7             61.7             150.2          146.8
+ff_cold     52.6             544.3            108.3          64.3
+ff_hot      50.3             51.1             114.3          103.4
 =========== ================ ================ ============== ===================
 
-The hand-over is shorter than 2·Reff·CL at every corner. The ``step`` bench prints the full step's overshoot past its final value. At 600 pF it is at most 2.8 mV (ss_cold), and into 30 pF, from a second buffer on the same source, 151 to 154 mV at every corner, because the output outruns the turn-round at that load.
+The hand-over is shorter than 2·Reff·CL at every corner but on the ff_cold fall. There VGN first drops only to 0.36 V, just short of a tenth of its swing, and then carries the 30 pF step's tail at 0.4 to 0.6 V, under the drive stage's threshold, so the figure measures that tail. The step itself ends 21 mV past its level and settles without a second overshoot (an exploratory run of the same step on the whole buffer's extraction), and the 20 mV steps of ``small`` overshoot 0.01 % there. The ``step`` bench prints the full step's overshoot past its final value. At 600 pF it is up to 49.4 mV (ss_cold), because several edges now end past their level (see the next section), and into 30 pF, from a second buffer on the same source, 132 to 139 mV at every corner, because the output outruns the turn-round at that load.
 
 Where the full step stops
 -------------------------
@@ -238,29 +246,14 @@ The settling time of the 600 pF full step is close to t_stop + τ·ln(short/5 mV
 - The drift is the peak-to-peak of OUT1-IN from 1 us after t_stop to the end of the line (``step_drift_mv`` is the worse edge), printed beside the instant at which OUT1 last crosses IN.
 - Each bias line's excursion is its largest departure from its level just before an edge, with its sign, over the worse edge. The lines are listed once in the deck, and the script takes every column that the file holds after OUT1.
 
-These were run at every corner with ``signoff sim signoff/rakline.toml step --corner C`` on 2026-12-24 at commit 9bf65e8, with every leaf extracted from its layout. Each bias line's excursion is given for the worse edge, with its sign. n.f. marks a τ that was not fitted, because the ss_cold fall ends 0.14 mV past its level.
+The datasheet gives these figures for both edges at every corner and at 600 pF and 1 nF, generated from the release run (section Settling, bias lines and DC load).
 
-=========================== =============== =============== =============== =============== ===============
-Figure (600 pF)             tt              ss_cold         ss_hot          ff_cold         ff_hot
-=========================== =============== =============== =============== =============== ===============
-t_stop, rise / fall (us)    0.78 / 0.72     0.79 / 0.72     0.97 / 0.89     0.63 / 0.61     0.80 / 0.75
-short, rise / fall (mV)     13.8 / 18.6     11.8 / -0.1     53.1 / 65.1     55.1 / 48.0     37.1 / 79.2
-τ, rise / fall (us)         1.46 / 1.46     1.51 / n.f.     1.52 / 1.49     1.20 / 1.22     1.33 / 1.24
-OUT1 last crosses IN (us)   0.83 / 0.77     0.83 / 0.45     1.02 / 0.94     0.65 / 0.63     0.84 / 0.78
-drift, rise / fall (mV)     0.76 / 1.15     0.41 / 2.84     1.94 / 2.40     3.48 / 3.28     2.68 / 4.96
-VRP (mV)                    906             1072            860             678             702
-VRN (mV)                    -165            -264            -101            -101            -79
-VFN (mV)                    -191            -308            -119            -115            -91
-VBPC (mV)                   -158            -127            -142            -170            -188
-VBNC (mV)                   91              77              79              103             105
-=========================== =============== =============== =============== =============== ===============
-
-The shorts are 11.8 to 79.2 mV on the edges that stop before their level, against the 2 mV that the plan aims for, and τ is 1.2 to 1.5 us. OUT1 last crosses IN 0.45 to 1.02 us after the edge, before every drift window starts. VRP rises by 0.68 to 1.07 V, and VFN and VRN fall by up to 0.31 and 0.26 V (ss_cold). The drift of OUT1-IN misses the project's own ``step_drift`` row (at most 0.5 mV at 600 pF) at every corner, 1.15 mV at tt and 4.96 mV at ff_hot, and the row is open in ``signoff/pending``. At 1 nF the edges stop 142 to 228 mV short, with τ of 1.59 to 2.02 us. The rest loads that cause the kick, and the cross-gated loads that were tried on them, are in the Rakline design failures note, section Bias lines kicked by the full step.
+At 600 pF the edges no longer all stop short. At tt and ss_cold both edges end past their level, by 17 to 46 mV, and come back within the band in 2.9 to 4.0 us, and the ff_cold fall ends 1.1 mV past. The edges that stop short do so by 5.6 to 54 mV (the ff_cold rise is the largest), with τ of 0.28 to 1.63 us. The longer loop-stage resistors let the drive stage outrun the loop stage for longer while the step slews, and Cf turns the comparators round a little earlier, so where the edge stops now depends on both. OUT1 last crosses IN 0.48 to 1.16 us after the edge, before every drift window starts. VRP rises by 0.47 to 1.06 V, and VFN and VRN move by up to 0.31 and 0.26 V (ss_cold). The drift of OUT1-IN is 0.41 mV at ss_hot, within the project's own ``step_drift`` row of 0.5 mV, and 0.64 to 3.39 mV at the other corners (ff_cold the largest), so the row stays open in ``signoff/pending``. At 1 nF the edges stop 54 to 138 mV short, with τ of 1.76 to 2.07 us. The rest loads that cause the kick, and the cross-gated loads that were tried on them, are in the Rakline design failures note, section Bias lines kicked by the full step.
 
 Slew with Cf
 ------------
 
-The fourth-cut designs of the Rakline design failures note (section Fourth cut: Cf into the summing mirror) add Cf from INN into ``ba``. The figures below come from the exploratory runs described there (extracted leaves of this commit with the tried capacitors written into the netlists, outside signoff), and from an exploratory block run and two diagnostic runs described below. None of them is a ``signoff`` run.
+The drawn Cf is about 73 fF. While the 600 pF step slews at ss_hot it carries about 0.27 uA, and the release run slews at 3.65 and 3.99 V/us there, against 3.74 and 4.01 V/us for the third cut without Cf (release run at commit aba1706). The rest of this section is the budget of the fourth-cut designs of the Rakline design failures note (section Fourth cut: Cf into the summing mirror), which put 150 to 400 fF from INN into ``ba`` and were not kept. The figures below come from the exploratory runs described there (extracted leaves of the third cut with the tried capacitors written into the netlists, outside signoff), and from an exploratory block run and two diagnostic runs described below. None of them is a ``signoff`` run.
 
 Hand estimate of the crossover. Where the gain A from VGP or VGN to OUT1 is large enough that A·Cf is much larger than Cc, the loop is gm/(s·Cf), with gm the transconductance of one input pair (each pair's output reaches GN or GP through its own fold and the summing mirror). At 1 uA per device in weak inversion, gm = I/(n·Ut) with n about 1.4 is about 28 uS at 27 °C and 33 uS at -20 °C, so Cf of 300 fF gives 14.6 and 17.4 MHz. With Cc of 200 fF (design 4) the crossover at 300 uA sourced is 8.3 MHz at ss_cold and 13.3 MHz at ff_cold, and 9.4 and 15.3 MHz at 500 uA sourced, under the estimate, as gm·A/(s·(Cc + A·Cf)) gives where A·Cf is not yet much larger than Cc. At 3 uA A is small, and the same design crosses at 1.9 to 3.4 MHz.
 
@@ -286,50 +279,56 @@ The ``idle`` bench prints VGN and VGP at the end of each held line. The largest 
 =========== ================= =================
 Corner      VGN, worst (V)    VDD - VGP, worst (V)
 =========== ================= =================
-tt          0.38              0.54
-ss_cold     0.53              0.71
-ss_hot      0.31              0.45
-ff_cold     0.45              0.61
+tt          0.38              0.53
+ss_cold     0.52              0.70
+ss_hot      0.30              0.44
+ff_cold     0.44              0.60
 ff_hot      0.23              0.36
 =========== ================= =================
 
-At 30 pF the gates rest within 0.13 V of VSS and 0.25 V of VDD. The held-line current stays at 16.1 to 19.1 uA at every corner (``hold_iq``), so no output stage conducts at rest.
+At 30 pF the gates rest within 0.17 V of VSS and 0.34 V of VDD. The held-line current stays at 16.1 to 19.0 uA at every corner (``hold_iq``), so no output stage conducts at rest.
 
 Results at every corner
 -----------------------
 
-================== ========= ======== ======== ======== ======== ======== ==============
-Row                Load      tt       ss_cold  ss_hot   ff_cold  ff_hot   Limit
-================== ========= ======== ======== ======== ======== ======== ==============
-function (mV)      600 pF    2.13     1.15     2.27     2.26     3.55     at most 6
-settle_rise (us)   600 pF    1.93     1.79     4.47     3.50     3.34     at most 5
-settle_fall (us)   600 pF    2.39     0.70     4.65     3.31     4.18     at most 5
-slew_rise (V/us)   600 pF    5.74     5.05     3.74     7.81     6.09     at least 3
-slew_fall (V/us)   600 pF    5.97     5.37     4.02     7.78     6.11     at least 3
-overshoot (%)      30 pF     0.08     8.23     10.7     0.01     10.2     at most 15
-overshoot (%)      1 nF      0.31     0.40     0.49     0.17     0.24     at most 15
-static_error (mV)  30 pF     1.61     0.62     1.72     1.92     3.41     at most 6
-static_error (mV)  600 pF    2.48     1.33     2.42     2.81     3.87     at most 6
-transitions (mV)   30 pF     1.33     1.07     1.72     2.54     3.41     at most 6
-transitions (mV)   100 pF    1.64     0.62     1.72     2.22     3.07     at most 6
-transitions (mV)   330 pF    2.15     0.96     1.81     2.62     3.53     at most 6
-trans. ripple (mV) 30 pF     0.06     0.07     0.07     0.04     0.19     at most 2
-overshoot_rails    30 pF     14.2     19.3     24.5     5.64     24.6     at most 15 %
-hold_ripple (mV)   30 pF     0.04     0.01     0.27     0.02     0.13     at most 2
-hold_ripple (mV)   1 nF      0.12     0.11     0.26     0.08     0.20     at most 2
-hold_iq (uA)       1 nF      17.6     16.4     17.0     18.3     19.1     at most 20
-powerup_settle     600 pF    1.93     1.78     4.48     3.62     3.34     at most 5 us
-comparator_edge    600 pF    135      151      154      83       111      at most 200 ns
-phase_margin       30 pF     -55.8    -149     -82.8    -47.9    -31.7    at least 45°
-phase_margin       1 nF      -33.7    -67.1    -37.8    -30.2    -16.7    at least 45°
-settle, 1 nF (us)  stretch   see below                                    at most 5
-================== ========= ======== ======== ======== ======== ======== ==============
+The landing rows come from the release run of ``signoff/rakline_core.toml`` on the whole buffer's extraction at the same commit, and every other row from the release run of ``signoff/rakline.toml`` on the extracted leaves.
 
-The ``transitions`` rows are the worst line-end error over the last 200 ns, and the trans. ripple row the worst peak-to-peak over the last microsecond of any line, at most 0.19 mV at 30 pF and 0.08 mV at 100 and 330 pF.
+=================== ======= ========= ======= ====== ======= ====== ==============
+Row                 Load    tt        ss_cold ss_hot ff_cold ff_hot Limit
+=================== ======= ========= ======= ====== ======= ====== ==============
+function (mV)       600 pF  2.26      1.11    2.08   2.64    3.50   at most 6
+settle_rise (us)    600 pF  2.86      3.29    1.64   3.47    0.86   at most 5
+settle_fall (us)    600 pF  3.18      3.95    1.13   0.64    2.67   at most 5
+slew_rise (V/us)    600 pF  5.43      4.81    3.65   6.95    5.75   at least 3
+slew_fall (V/us)    600 pF  5.83      5.24    3.99   7.40    5.93   at least 3
+overshoot (%)       30 pF   0.30      8.47    11.65  0.01    9.07   at most 15
+overshoot (%)       1 nF    0.30      0.39    0.48   0.17    0.23   at most 15
+static_error (mV)   30 pF   1.65      0.77    1.91   2.01    3.47   at most 6
+static_error (mV)   600 pF  2.45      1.27    2.34   2.80    3.85   at most 6
+transitions (mV)    30 pF   1.46      0.93    1.91   2.44    3.35   at most 6
+transitions (mV)    100 pF  1.64      0.62    1.72   2.21    3.06   at most 6
+transitions (mV)    330 pF  2.15      0.95    1.81   2.62    3.53   at most 6
+trans. ripple (mV)  30 pF   0.06      0.08    0.08   0.01    0.19   at most 2
+landing (mV)        30 pF   2.01      0.91    1.86   2.47    3.06   at most 6
+landing ripple (mV) 30 pF   0.038     0.008   0.125  0.009   0.104  at most 2
+overshoot_rails     30 pF   14.1      19.4    24.2   6.2     22.8   at most 15 %
+hold_ripple (mV)    30 pF   0.03      0.01    0.27   0.02    0.31   at most 2
+hold_ripple (mV)    1 nF    0.10      0.08    0.21   0.07    0.18   at most 2
+hold_iq (uA)        1 nF    17.6      16.4    17.0   18.3    19.0   at most 20
+powerup_settle      600 pF  2.87      3.30    1.66   3.47    0.86   at most 5 us
+comparator_edge     600 pF  129       144     147    64      103    at most 200 ns
+phase_margin        30 pF   -25.0     -25.9   -17.6  -21.8   -12.7  at least 45°
+phase_margin        1 nF    0.7       20.2    37.1   5.3     24.6   at least 45°
+step_drift (mV)     600 pF  0.64      0.73    0.41   3.39    1.82   at most 0.5
+model_settling (%)  600 pF  14.7      12.5    217.0  257.9   132.0  at most 15
+settle, 1 nF (us)   stretch see below                               at most 5
+=================== ======= ========= ======= ====== ======= ====== ==============
 
-The offset at 1.65 V has a sigma of 2.78 mV over the 30 samples (the limit is 4 mV), with 14.8 to 18.9 uA of supply current in the samples, and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.033 uA at any corner. The 1 nF stretch rows settle in 6.6 to 8.0 us and are not met.
+The ``transitions`` rows are the worst line-end error over the last 200 ns, and the trans. ripple row the worst peak-to-peak over the last microsecond of any line, at most 0.19 mV at 30 pF and 0.08 mV at 100 and 330 pF. The landing rows hold the same two figures over the landing lines, and the 20 mismatch samples at ss_cold ripple by at most 0.73 mV and land at most 1.60 mV apart from where the same sample's rise lands.
 
-Every binding row of the specification that the transistors carry is met at every corner. Two rows stay open: ``phase_margin`` (see Loop gain) and the project's own ``overshoot_rails`` (see Steps near the rails). ``model_settling`` is open as well: the two-node behavioural model follows the third cut node for node, but its 5 mV settling time agrees within 15 % at ss_hot only in the release run at commit aba1706 (see the Rakline behavioural model note). The rows of the project's own that the loop and step benches added later (``load_step_overshoot``, ``load_step_ringing``, ``loop_agreement`` and ``step_drift``) are open too (see Loop gain and Where the full step stops).
+The offset at 1.65 V has a sigma of 2.69 mV over the 30 samples (the limit is 4 mV), with 14.9 to 18.7 uA of supply current in the samples at the end of its 100 mV steps into 30 pF, and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.037 uA at any corner. The 1 nF stretch rows settle in 5.7 to 7.4 us and are not met.
+
+Every binding row of the specification that the transistors carry is met at every corner. Two rows stay open: ``phase_margin`` (see Loop gain) and the project's own ``overshoot_rails`` (see Steps near the rails). ``model_settling`` is open as well. The behavioural model follows the buffer node for node, and its 5 mV settling time agrees within 15 % at tt and ss_cold but not at ss_hot, ff_cold and ff_hot (see the Rakline behavioural model note). The project's own ``load_step_overshoot``, ``load_step_ringing`` and ``step_drift`` are open too (see Loop gain and Where the full step stops), and ``loop_agreement`` is met at every corner.
 
 Power-up
 --------
@@ -349,7 +348,7 @@ VGN          VSS          NMOS of both output stages off
 
 The clamps are driven by a small latch that senses VBN (the IBIAS line of the top cell). While VBN carries no current, a long PMOS chain gated by VBN holds the latch in its hold state, and two 30 fF MIM capacitors make sure that it starts there while VDD ramps. Once the reference flows, an 8/8 mirror of the reference diode flips the latch, which then cuts its own pull-up, so the cell carries only leakage in operation.
 
-The ``powerup`` bench ramps VDD from 0 in 10 us, starts IBIAS 50 us after VDD is up, holds the input at 0.15 V for two lines and then steps it to VDD-0.15 V into 600 pF. The supply current without the reference stays under 0.04 uA at every corner, and the step after it settles as the ``step`` bench does (at most 4.77 us, at ss_hot). Note that the clamps cannot help while the reference is present but small. On the first cut a reference ramped over 40 us released the latch near 0.12 uA and the buffer went through a relaxation cycle until the reference passed 0.35 to 0.5 uA. That case has not been run on the second cut.
+The ``powerup`` bench ramps VDD from 0 in 10 us, starts IBIAS 50 us after VDD is up, holds the input at 0.15 V for two lines and then steps it to VDD-0.15 V into 600 pF. The supply current without the reference stays under 0.04 uA at every corner, and the step after it settles as the ``step`` bench does (at most 3.47 us, at ff_cold). Note that the clamps cannot help while the reference is present but small. On the first cut a reference ramped over 40 us released the latch near 0.12 uA and the buffer went through a relaxation cycle until the reference passed 0.35 to 0.5 uA. That case has not been run on the second cut.
 
 Steps near the rails
 --------------------
@@ -358,12 +357,12 @@ The ``small`` bench also steps 20 mV up and down at 0.25 V and at VDD-0.25 V, an
 
 On the second cut the worst edge was the falling step near VDD (33.5 % at ff_cold), not the rising one as this note and the pending list said. Only the NMOS pair is on there, and the falling step runs through the pull path, which had 1.6 times the push path's gain. With equal mirror ratios that edge is at most 13 % at every corner.
 
-The larger Miller capacitors of the third cut cost damping at the rails instead. The row is met at tt (14.2 %) and ff_cold (5.6 %) and missed at ss_cold (19.3 %, falling step near 0.25 V), ss_hot (24.5 %) and ff_hot (24.6 %, both on the rising step near VDD). It stays in ``signoff/pending`` with the attempts of the design failures note.
+The larger Miller capacitors of the third cut cost damping at the rails instead. The row is met at tt (14.1 %) and ff_cold (6.2 %) and missed at ss_cold (19.4 %), ss_hot (24.2 %) and ff_hot (22.8 %). It stays in ``signoff/pending`` with the attempts of the design failures note.
 
 Layout
 ------
 
-The layout is drawn by ``layout/rakline.tcl`` and described in its own notes beside the script. The whole buffer covers 33439 um² (signoff's figure from the whole buffer's extraction). The input stage, both comparators, both output stages and Rc stand side by side in one band of two rows, so GP, GN, VGN, VGP and OUT1 run straight from leaf to leaf. The extraction of the whole buffer gives them 32 to 61 fF of wiring each, and the input stage's fold nodes 22 to 45 fF. ``signoff run signoff/rakline_core.toml`` runs DRC, LVS and extraction of the whole buffer and its one row, ``core_settle``, which is at most 4.59 us (ss_hot) on the whole buffer's extraction. The wire loads between the leaves in the top netlist are each net's capacitance in the whole buffer's extraction less its capacitance in the leaves' own extractions, every capacitor on the net counted. They were measured again when the layout script was rewritten as tables and straps, which left every drawn shape as it was, and came out at 0.9 to 8.2 fF per net, against the 0.9 to 7.9 fF that the top netlist had carried since the second cut.
+The layout is drawn by ``layout/rakline.tcl`` and described in its own notes beside the script. The whole buffer covers 36075 um² (signoff's figure from the whole buffer's extraction). The input stage, both comparators, both output stages and Rc stand side by side in one band of two rows, so GP, GN, VGN, VGP and OUT1 run straight from leaf to leaf. The extraction of the whole buffer gives them 34 to 77 fF of wiring each, and the input stage's fold nodes 29 to 49 fF. Cf stands at the left end of the input stage's upper row, so ``ba`` runs about 120 um further along its strap to reach it. ``signoff run signoff/rakline_core.toml`` runs DRC, LVS and extraction of the whole buffer and its rows, ``core_settle``, which is at most 3.96 us (ss_cold) on the whole buffer's extraction, and the ``landing`` rows. The wire loads between the leaves in the top netlist are each net's capacitance in the whole buffer's extraction less its capacitance in the leaves' own extractions, every capacitor on the net counted. They were measured again once Cf and the longer loop-stage resistors were drawn and came out at 1.6 to 8.7 fF per net.
 
 .. image:: layout.png
 

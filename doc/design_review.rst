@@ -9,7 +9,9 @@ The second cut was then simulated on its extracted leaves by a reviewer with no 
 
 The last column says what has been run. For R1 to R18 a figure there comes from ``signoff run signoff/rakline.toml`` on 2026-12-24 on the second cut, and for R19 to R33 from the same command on the third cut (commit 681e148), in both cases with every leaf extracted from its layout, unless the entry says otherwise.
 
-The third cut was then probed on copies with single changes, and a revised plan was reviewed by one more reviewer with no part in it and run on the third cut's schematics. Their findings are R34 to R47, taken from the design review of the plan (section Review of the third cut). For them a figure comes from ``signoff sim signoff/rakline.toml BENCH --corner C``, run on 2026-12-24 and 2026-12-25 at commit 9bf65e8 for the ``loop`` and ``step`` benches at all five corners, with every leaf extracted from its layout, or, where the entry says so, from the exploratory runs of the fourth-cut designs that the Rakline design failures note describes (section Fourth cut: Cf into the summing mirror). Those runs are not ``signoff`` runs, and none of their designs is drawn. The third cut is still the circuit of this repository.
+The third cut was then probed on copies with single changes, and a revised plan was reviewed by one more reviewer with no part in it and run on the third cut's schematics. Their findings are R34 to R47, taken from the design review of the plan (section Review of the third cut). For them a figure comes from ``signoff sim signoff/rakline.toml BENCH --corner C``, run on 2026-12-24 and 2026-12-25 at commit 9bf65e8 for the ``loop`` and ``step`` benches at all five corners, with every leaf extracted from its layout, or, where the entry says so, from the exploratory runs of the fourth-cut designs that the Rakline design failures note describes (section Fourth cut: Cf into the summing mirror). Those runs are not ``signoff`` runs, and none of their designs was drawn.
+
+A full-scale fall into 30 pF that landed low in the range was later found to end in a cycle (R48). Cf from INN into ``ba`` was then added to the drawn design, and that revision was reviewed by one more reviewer with no part in it, who read the specification and the revised plan and ran the revision on the extracted layout. Its findings are R49 and R50, and it found no fault in the ``loop`` bench at 3, 30 and 300 uA at ss_cold and ff_cold, in the 20 mV steps at every corner, in the 600 pF step at ss_hot and ss_cold, or in power-up at ff_cold. For R48 to R50 a figure comes from the release runs at commit 13d4a15 or from the crossing runs in the Rakline crossing runs note.
 
 .. list-table::
    :header-rows: 1
@@ -242,61 +244,61 @@ The third cut was then probed on copies with single changes, and a revised plan 
      - serious
      - Cf from INN into ``ba``, so that the gain from the front end's current to OUT1 is set by Cf.
      - ``loop`` at every corner, rows ``load_step_overshoot`` and ``load_step_ringing``
-     - Open. The third cut's figures stand (-149.3 degrees, ss_cold). Sixteen designs with Cf, and a grid of 112 variants with shorter comparator diode resistors, were run on the extracted leaves outside signoff. With Cc of 160 or 200 fF the crossover stays between 4.3 and 17.7 MHz from 30 to 500 uA and no loaded step from 3 to 500 uA rings at ss_cold or ff_cold, but those two designs slew at 2.74 and 2.79 V/us at ss_hot and settle in 5.25 to 5.52 us, and designs 1 to 9 read 3.00 V/us or less on at least one edge at ss_hot. With shorter diode resistors designs 18 to 20 kept the slew (3.06 to 3.36 V/us), but no variant kept every margin at 45 degrees at ss_cold and ff_cold, 500 uA still rang, and the 20 mV step overshot 16 to 18 % at ss_hot, so none was kept. Rows listed in ``signoff/pending``.
+     - Open. With the drawn Cf of about 73 fF (release run at commit 13d4a15) the worst 300 uA margin is -25.9 degrees (ss_cold, 30 pF), and every 1 nF case up to 300 uA keeps a positive margin, but the 30 pF loop still encircles from 300 uA up at every corner. Before that, Sixteen designs with Cf, and a grid of 112 variants with shorter comparator diode resistors, were run on the extracted leaves outside signoff. With Cc of 160 or 200 fF the crossover stays between 4.3 and 17.7 MHz from 30 to 500 uA and no loaded step from 3 to 500 uA rings at ss_cold or ff_cold, but those two designs slew at 2.74 and 2.79 V/us at ss_hot and settle in 5.25 to 5.52 us, and designs 1 to 9 read 3.00 V/us or less on at least one edge at ss_hot. With shorter diode resistors designs 18 to 20 kept the slew (3.06 to 3.36 V/us), but no variant kept every margin at 45 degrees at ss_cold and ff_cold, 500 uA still rang, and the 20 mV step overshot 16 to 18 % at ss_hot, so none was kept. Rows listed in ``signoff/pending``.
    * - R36
      - The full step kicks the bias lines, because the rest loads pass several microamperes into 0.25 uA diode lines.
      - serious
      - Return the rest loads to nodes that can take their current, or limit it, and keep VFN off a disturbed line.
      - ``step`` (bias-line excursions), row ``step_drift``
-     - Open. Run at every corner: VRP rises 678 to 1072 mV and the drift of OUT1-IN is 1.15 (tt) to 4.96 mV (ff_hot) against 0.5 mV. Four rest-load designs were run in exploratory decks. The closest, each load gated from the other class-AB node, cut the largest kick to 210 mV and the drift to 0.04 to 0.40 mV at tt, ss_cold and ss_hot, but left 1.26 and 0.66 mV at ff_cold and ff_hot and overshot the 20 mV step by 15.3 % at ff_hot, so it was not kept (design failures note, section Bias lines kicked by the full step). Row listed.
+     - Open. In the release run at commit 13d4a15 VRP rises 465 to 1056 mV and the drift of OUT1-IN is 0.41 mV at ss_hot, within the 0.5 mV, and 0.64 to 3.39 mV (ff_cold) at the other corners. Four rest-load designs were run in exploratory decks. The closest, each load gated from the other class-AB node, cut the largest kick to 210 mV and the drift to 0.04 to 0.40 mV at tt, ss_cold and ss_hot, but left 1.26 and 0.66 mV at ff_cold and ff_hot and overshot the 20 mV step by 15.3 % at ff_hot, so it was not kept (design failures note, section Bias lines kicked by the full step). Row listed.
    * - R37
      - The settling figure turns on where the slewing edge stops.
      - serious
      - ``step`` prints t_stop, the short and τ per edge, with the short's margin to the 5 mV band.
      - ``step``
-     - Run at every corner in the release run at commit aba1706 (``signoff run signoff/rakline.toml --release``, extracted leaves), and tabled in the datasheet. At 600 pF the short is 10.3 to 77.2 mV on the edges that stop short, against the aim of 2 mV, and the ss_cold fall ends 1.9 mV past its level. The aim is not reached. The settling rows are met (at most 4.61 us, ss_hot).
+     - Run at every corner in the release run at commit 13d4a15 (``signoff run signoff/rakline.toml --release``, extracted leaves), and tabled in the datasheet. At 600 pF the edges that stop short do so by 5.6 to 54.2 mV, against the aim of 2 mV, and both edges at tt and ss_cold and the ff_cold fall end 1.1 to 46.5 mV past their level. The aim is not reached. The settling rows are met (at most 3.95 us, ss_cold).
    * - R38
      - The model misses where each edge stops.
      - serious
      - Fit each comparator's current from a block run with GP and GN forced, and print t_stop, the short and τ of model and transistors side by side.
      - ``model``
-     - Run at every corner in the release run at commit aba1706. The ``model`` bench now sets each comparator's turn-off edge from a block run with its output free and the returning node swept (3 to 8 mV off before, within 0.01 mV after), and prints t_stop, the short and τ of the model and the transistors side by side. The rest of the short error was found in the two runs' node voltages: the drive stage's current 13 to 18 % low between the fitted drain levels, and the front end's floor 44 to 50 mV deep at tt (behavioural model note, section Where the ss_cold fall stops). Both were fixed, but ``model_settling`` is still missed (48.2 % at tt, 258.6 % at ss_cold, 11.8 % at ss_hot), with the remaining error in the front end's climb from its floor. Row listed after eighteen attempts.
+     - Run at every corner. The ``model`` bench now sets each comparator's turn-off edge from a block run with its output free and the returning node swept (3 to 8 mV off before, within 0.01 mV after), and prints t_stop, the short and τ of the model and the transistors side by side. The rest of the short error was found in the two runs' node voltages: the drive stage's current 13 to 18 % low between the fitted drain levels, and the front end's floor 44 to 50 mV deep at tt (behavioural model note, section Where the ss_cold fall stops). Both were fixed, and the remaining error of the third cut's model was traced to the front end's climb from its floor. With Cf in the circuit and in the model (attempt 19, release run at commit 13d4a15) ``model_settling`` is met at tt (14.7 %) and ss_cold (12.5 %) and missed at ss_hot, ff_cold and ff_hot (132 to 258 %). Row listed after nineteen attempts.
    * - R39
      - The quiescent current has about 1.2 uA of room in the worst mismatch sample.
      - moderate
      - The state near rest is mended by sizing, not by idle current.
      - ``offset``, ``idle``
-     - No change to the circuit, so the figures stand (17.5 uA at tt, at most 18.9 uA over the 30 samples).
+     - No idle current was added. Cf carries no DC current, and in the release run at commit 13d4a15 the buffer draws 17.5 uA at tt and at most 18.7 uA over the 30 samples.
    * - R40
      - A voltage injection alone at INN moves OUT1's largest load out of the measured loop.
      - moderate
      - The bench injects voltage and current in turn, and each margin is checked against the closed-loop step at the same bias.
      - ``loop``, row ``loop_agreement``
-     - Run at every corner. The count and the step agree in 115 of 120 cases. Three cases that encircle at -1 to -5 degrees ring by only 0.53 to 0.86 mV in their last microsecond, and 1 mA sourced into 30 pF reads 18 degrees at ss_cold and ss_hot while its step cycles by 1.6 to 2.1 V. Row listed.
+     - Run at every corner. With Cf (release run at commit 13d4a15) every case crosses 0 dB once, and the count and the step agree in all 120 cases, so ``loop_agreement`` is met. The third cut without Cf disagreed in five cases.
    * - R41
      - The model's agreement is most sensitive at the short that the plan aimed for.
      - serious
      - Aim for a short of 2 mV or less on both edges, and print each short's margin to the band.
      - ``step``, ``model``
-     - The margins are printed at every corner, by ``step`` and, for model and transistors alike, by ``model`` (release run at commit aba1706). The aim is not reached (see R37). The turn-off edges are fitted within 0.01 mV and the remaining short error was found (see R38), but the model's shorts still differ from the transistors' by 2 to 34 mV, so the row is missed.
+     - The margins are printed at every corner, by ``step`` and, for model and transistors alike, by ``model`` (release run at commit aba1706). The aim is not reached (see R37). The turn-off edges are fitted within 0.01 mV and the remaining short error was found (see R38), but the model's shorts still differ from the transistors' by 3.6 to 24.4 mV in the release run at commit 13d4a15, so the row is missed.
    * - R42
      - The slew budget named a bound that does not bind.
      - serious
      - Budget the slew from runs at ss_hot and 3.0 V, and keep no larger Cc unless ss_hot reads at least 3 V/us on both edges with margin.
      - ``step`` at ss_hot
-     - Run in exploratory decks (design note, section Slew with Cf). With Cf the 600 pF rise at ss_hot reads 2.74 to 3.00 V/us in designs 1 to 9, and Cf times that rate is 0.71 to 1.10 uA whether Cf goes to ``ba`` alone or is split between ``ba`` and ``fa``. Designs 18 to 20 (Cc of 48 and 64 fF, shorter pull diode resistor) read 3.24 to 3.36 V/us on both edges. No design with a Cc above 32 fF was kept.
+     - Run in exploratory decks (design note, section Slew with Cf). With Cf the 600 pF rise at ss_hot reads 2.74 to 3.00 V/us in designs 1 to 9, and Cf times that rate is 0.71 to 1.10 uA whether Cf goes to ``ba`` alone or is split between ``ba`` and ``fa``. Designs 18 to 20 (Cc of 48 and 64 fF, shorter pull diode resistor) read 3.24 to 3.36 V/us on both edges. No design with a Cc above 32 fF was kept. The drawn Cf of about 73 fF, with Cc of 32 fF, slews at 3.65 and 3.99 V/us at ss_hot (release run at commit 13d4a15).
    * - R43
      - The drift window held the comparators' turn-round.
      - moderate
      - Read the drift from 1 us after t_stop to the line's end at 600 pF, and print the last crossing of OUT1 and IN beside it.
      - ``step``, row ``step_drift``
-     - Run at every corner: OUT1 last crosses IN 0.45 to 1.02 us after the edge at 600 pF, before every drift window starts.
+     - Run at every corner: OUT1 last crosses IN 0.48 to 1.16 us after the edge at 600 pF, before every drift window starts (release run at commit 13d4a15).
    * - R44
      - The linear tail starts above the load currents that were checked.
      - moderate
      - The ``loop`` bench adds 500 uA, and the loaded-step rows run from 3 to 500 uA.
      - ``loop``
-     - Run at every corner. The third cut's 500 uA margins are -13 to -158 degrees.
+     - Run at every corner. With Cf the 500 uA margins are -17 to -40 degrees at 30 pF and -14 to 35 degrees at 1 nF (release run at commit 13d4a15), against -13 to -158 degrees for the third cut without Cf.
    * - R45
      - 180 degrees plus the worst phase at a crossing misjudges a loop with several crossings.
      - serious
@@ -308,10 +310,28 @@ The third cut was then probed on copies with single changes, and a revised plan 
      - serious
      - Find the path node by node and cut it.
      - ``loop`` at 3 and 30 uA
-     - Not found on the extracted leaves. In the exploratory runs every design with Cf that was run at 3 uA and 30 uA crossed 0 dB once there at ss_cold and ff_cold (1.9 to 16.0 MHz), with no second crossing near 40 to 55 MHz, so the bump of the schematic probe was not seen on the extracted leaves. Not run at tt, ss_hot or ff_hot.
+     - Not found on the extracted leaves. In the exploratory runs every design with Cf that was run at 3 uA and 30 uA crossed 0 dB once there at ss_cold and ff_cold (1.9 to 16.0 MHz), with no second crossing near 40 to 55 MHz, so the bump of the schematic probe was not seen on the extracted leaves. With the drawn Cf of about 73 fF every case from 3 uA to 1 mA crosses 0 dB once at every corner and both loads (release run at commit 13d4a15).
    * - R47
      - A larger comparator Miller capacitor overshoots the 3 uA sunk step.
      - moderate
      - Choose Cc from the slew budget and the loaded steps together.
      - ``loop`` steps, ``small``
-     - Open. With Cf the 3 uA sunk step into 30 pF overshoots 5.4 and 16.6 % with Cc of 32 fF (ss_cold and ff_cold), 27 to 32 % with 128 fF and 35 to 39 % with 200 fF, and with Cc of 128 fF or more the 20 mV steps of ``small`` overshoot 16.6 to 24.1 % at mid-scale (8.0 % with 32 fF). The third cut reads 16.7 to 30.1 % on the 3 uA sunk step at its own five corners.
+     - Open. With Cf the 3 uA sunk step into 30 pF overshoots 5.4 and 16.6 % with Cc of 32 fF (ss_cold and ff_cold), 27 to 32 % with 128 fF and 35 to 39 % with 200 fF, and with Cc of 128 fF or more the 20 mV steps of ``small`` overshoot 16.6 to 24.1 % at mid-scale (8.0 % with 32 fF). The third cut reads 16.7 to 30.1 % on the 3 uA sunk step at its own five corners, and with the drawn Cf of about 73 fF it reads 14.9 to 29.0 % (release run at commit 13d4a15).
+   * - R48
+     - Full-scale falls into 30 pF landing on 0.9 to 1.3 V cycled at ss_cold in 7 of 20 mismatch samples.
+     - serious
+     - Cf of about 73 fF into ``ba``, loop-stage resistors of 14 um.
+     - ``landing``
+     - Met at every corner and sample.
+   * - R49
+     - With Cf of about 35 fF, ss at 3.0 V and -20 °C with low passives still cycled (samples 7 and 17, 1.2 V).
+     - serious
+     - Cf of about 73 fF.
+     - ``landing`` crossing runs
+     - Run at the three crossings, 20 samples each: no line cycles, worst ripple 1.03 mV.
+   * - R50
+     - With Cf of about 35 fF, the 600 pF step at ff with high passives settled in 5.40 us.
+     - serious
+     - Loop-stage resistors from 9 to 14 um.
+     - ``step`` crossing runs
+     - Run at the eight crossings: at most 4.69 us (ff, -20 °C, high passives).

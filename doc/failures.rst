@@ -186,7 +186,7 @@ With the 32 fF Miller capacitors the 20 mV steps near the rails overshoot by up 
 Fourth cut: Cf into the summing mirror
 --------------------------------------
 
-The revised plan gives the loop a feedback capacitor Cf from INN into ``ba``, inside ``input_stage``, so that the gain from the front end's current to OUT1 is set by Cf, and asks for the comparator Miller capacitors Cc to be chosen from the slew budget and the loaded steps together. None of the designs below is drawn, and none was kept, so the third cut is still the circuit of this repository.
+The revised plan gives the loop a feedback capacitor Cf from INN into ``ba``, inside ``input_stage``, so that the gain from the front end's current to OUT1 is set by Cf, and asks for the comparator Miller capacitors Cc to be chosen from the slew budget and the loaded steps together. None of the designs below was drawn or kept. The drawn Cf of about 73 fF came later (section Landing cycle after a full-scale fall into 30 pF).
 
 How they were run. Each design was added to the third cut's extracted leaves (the cells that ``signoff sim`` extracted from this commit's layout), as kit MIM capacitors and poly resistors written into the extracted netlists, or as gate and capacitor connections changed there, and run outside signoff through the project's own ``loop``, ``small`` and ``step`` decks with the kit's corner models and signoff's ngspice settings, one ngspice thread per run. The margins and loaded steps were read with the functions of ``scripts/loop_margin.py``, and the full step with ``scripts/step_edges.py``. Run unchanged, these decks gave the third cut the same figures as ``signoff sim`` (ss_cold, 30 pF: 36.6, 35.4, -149.3 and -45.6 degrees; ss_hot, 600 pF: 4.47 and 4.65 us, 3.74 and 4.01 V/us). Only the corners and loads named in the tables and the text were run, and 1 nF was not run on any of these designs.
 
@@ -293,3 +293,55 @@ Each diode can take current in one direction only: VRP's PMOS diode pulls up and
 - Designs 4 and 5, whose edges end past their level, read 0.95 to 1.47 mV at ss_hot.
 
 ``step_drift`` stays in ``signoff/pending``. The kick of VRN and VFN remains in every design but 10, and design 10's residue at the ff corners was not traced. Limiting each load's current instead of gating it, and a VFN stack that does not stand on VRN, are what is left to try.
+
+Landing cycle after a full-scale fall into 30 pF
+------------------------------------------------
+
+A full-scale fall from VDD-0.15 V into 30 pF that lands on 0.9 to 1.3 V could end its line in a rail-to-rail cycle at 3.0 V and -20 °C. The ``landing`` bench of the whole drawn buffer (``signoff sim signoff/rakline_core.toml landing --corner ss_cold`` at commit ccb74fd) found it in 7 of the 20 mismatch samples at ss_cold (samples 1, 3, 7, 8, 10, 17 and 19). Sample 7 cycled by 1918 mV peak to peak at 1.1 V with about 230 uA of supply current. Every corner settled without mismatch, but exploratory runs of the same extraction cycled without mismatch at ss, 3.0 V and -20 °C with low or typical passives, and at tt, 3.0 V and -20 °C in sample 7. The corners of CI carry high passives at 3.0 V, and no bench had landed a large fall into 30 pF low in the range, so nothing had shown it.
+
+The cycle is a late hand-over. In sample 7 at 1.1 V the period was 380 ns. The pull comparator drove OUT1 about 1 V below IN before it let go, because GP climbed back from about 1.2 V at about 6 V/us, and the push comparator then drove the output about 0.9 V above IN at up to 1.2 mA, the same way round. Both half-cycles run through the 100 to 1000 uA states in which the ``loop`` bench finds the 30 pF loop encircling -1.
+
+The levers were first tried one at a time in exploratory runs outside signoff, on the whole buffer's extraction with the change written into the netlist and with the kit's mismatch draws left in place. Each ran one fall from VDD-0.15 V to the level into 30 pF, held for a line, on eight cases that all cycled: ss_cold samples 1, 7 and 17 at 1.1 V and 19 at 1.0 V, ss at 3.0 V and -20 °C with low passives at 0.9 and 1.1 V and with typical passives at 1.1 V, and tt at 3.0 V and -20 °C, sample 7, at 1.1 V. A case cycles where the output's peak to peak over the last microsecond exceeds 2 mV.
+
+============================================== ============== ============================
+Change                                         Cases that     600 pF settling, ss_hot,
+                                               cycle (of 8)   rise / fall (us)
+============================================== ============== ============================
+none                                           8              4.36 / 4.59
+Cc 64 fF                                       4              1.07 / 0.95
+Cc 128 fF                                      2              5.36 / 5.40
+loop-stage resistors 7.5 um (9 um drawn)       4              4.86 / 5.11
+loop-stage resistors 4.5 um                    0              5.68 / 5.96
+Rc 80 um (64 um drawn)                         1              6.17 / 6.37
+tails and fold sources doubled (diagnostic)    8              not run
+rest loads 10 um (20 um drawn)                 2              5.48 / 5.73
+ideal 10 or 15 fF from OUT1 into ``ba``        2              not run
+ideal 20 fF from OUT1 into ``ba``              0              4.40 / 4.64
+ideal 30 fF from OUT1 into ``ba``              0              4.42 / 4.66
+============================================== ============== ============================
+
+Doubling the front end's currents changed nothing, so the front end's slewing current alone does not set the hand-over. Shorter loop-stage resistors stop the cycle but undo the shrinking Reff that settles the 600 pF step. Cc of 64 fF leaves half the cases cycling, and Cc of 128 fF or a longer Rc costs the 600 pF settling. A capacitor from OUT1 into ``ba`` works on the cause. It is the plan's Cf at a fraction of the plan's 300 fF, and it feeds OUT1's own slope through the summing mirror into GN, so the comparators turn round while OUT1 is still moving fast instead of after it has overshot.
+
+Three designs with Cf were then drawn or run:
+
+#. Cf of about 35 fF (the MIM of each Cc) with the drawn loop-stage resistors. At every corner of CI every row held that had held before, and all 20 ss_cold samples settled at every landing level (``signoff run signoff/rakline_core.toml``, worst ripple 0.78 mV). The independent review of the revision then found two faults at crossings that CI does not run. At ss, 3.0 V and -20 °C with low passives, where the MIM is at its smallest (29 fF), samples still cycled (the review's samples 7 and 17 at 1.2 V, 915 and 743 mV, and sample 6 of the drawn layout's own draw, 1050 mV, in ``make crossings``). At ff with high passives the 600 pF step settled in 5.40 us (rise, ff at -20 °C) and 5.30 us (fall, ff at 85 °C), against 4.63 and 4.89 us without Cf, because Cf's 0.25 uA during the 600 pF slew turns the comparators round earlier and the edge stops up to twice as far short.
+#. Cf of about 60 fF with Rc shortened to 56 um to win the settling back. No case cycled in 80 runs at the low-passive crossing and tt at 3.0 V and -20 °C, but the 20 mV step into 30 pF overshot 15.9 % at ss_hot and 17.2 % at ff_hot, over the 15 % row.
+#. Cf of about 73 fF with loop-stage resistors of 14 um (kept). The longer resistors let the drive stage take more of the current while the 600 pF step slews, which wins back what Cf costs there, and Cf keeps the 30 pF hand-over in time. The steps towards it are in the table below, each on the cases that had failed before (the eight above plus the low-passive crossing's samples 1, 3, 7, 17 and 19 at 1.1 and 1.2 V).
+
+========================================== ============= ===================== ====================== ================
+Cf, loop-stage resistors, Rc               Cases that    600 pF settling, ff,  600 pF settling, ff,   20 mV into 30 pF,
+                                           cycle, of run -20 °C, high passives 85 °C, high passives   ss_hot (%)
+                                                         (us)                  (us)
+========================================== ============= ===================== ====================== ================
+none, 9 um, 64 um                          all           4.63 / 3.54           3.45 / 4.89            11.95
+48 fF, 9 um, 64 um                         0 of 3 run    5.53 / 4.65           5.08 / 5.44            not run
+48 fF, 13.5 um, 64 um                      5 of 22       4.36 / 2.86           0.83 / 1.58            not run
+60 fF, 11 um, 64 um                        0 of 10       5.15 / 3.31           4.26 / 4.71            11.89
+60 fF, 9 um, 60 um                         0 of 10       5.17 / 4.15           4.62 / 4.99            15.54
+73 fF, 12 um, 64 um                        0 of 10       5.06 / 2.65           4.03 / 4.43            12.09
+73 fF, 13 um, 64 um                        0 of 10       4.84 / 0.67           3.24 / 3.77            12.38
+73 fF, 14 um, 64 um (kept)                 0 of 10       4.61 / 2.21           1.79 / 2.71            12.69
+86 fF, 14 um, 64 um                        0 of 10       4.80 / 0.67           3.02 / 3.42            12.54
+========================================== ============= ===================== ====================== ================
+
+Drawn, the kept design meets every binding row at every corner of CI in the release runs at commit 13d4a15, and the ``landing`` rows at every corner and in all 20 mismatch samples at ss_cold (worst ripple 0.73 mV). At the crossings every landing line of every sample settles and the 600 pF step settles in at most 4.69 us (Rakline crossing runs note, section With Cf). Cf moved the loop too. At 30 pF the worst 300 uA margin rose from -149 to -26 degrees, at 1 nF every case up to 300 uA now has a positive margin, and ``loop_agreement`` is met. ``step_drift`` fell at every corner and is met at ss_hot (0.41 mV). Two figures moved the other way. The 600 pF edges at tt and ss_cold now end 17 to 46 mV past their level and settle in 2.9 to 4.0 us, where they settled in 0.7 to 2.4 us before, still within the 5 us rows. ``model_settling`` is met at tt and ss_cold but no longer at ss_hot (217 %, against 11.8 % before), because the transistors' edges there now stop only 11 to 12 mV short, where a few millivolts of the model's error decide the figure (Rakline behavioural model note, section Agreement).

@@ -29,6 +29,8 @@ control        VDD and ``on_float_n``).
 comparators    ``cmp_push``: a PMOS on GP and an NMOS on GN into VGP, with a PMOS diode and its source
                resistor to VDD. ``cmp_pull`` is the mirror image into VGN. The Miller capacitors run from
                VGP to GN and from VGN to GP.
+Cf             ``c_feedback`` times the slope of OUT1, drawn out of GN, which is what Cf's current into
+               ``ba`` becomes after the summing mirror. Cf's own load on OUT1 is part of ``c_out1``.
 stages         The drive stage's PMOS and NMOS on VGP and VGN, and the loop stage's under their source
                resistors.
 passives       Rc (``r_comp``) from OUT1 to OUT, the node capacitances to VSS, ``c_float`` from GP to GN,
@@ -60,13 +62,13 @@ Deck            Block simulation                                                
 ``stages``      both stages with their outputs at VDD/2 and at 0.3 V and 0.1 V from the rail they pull to,   every parameter of the drive and loop stages' devices
                 then with each gate held 1.0, 1.25, 1.5, 2.0 and 2.5 V and VDD from its rail and the
                 output swept over the whole range
-``nodes``       every block, every node held and one driven by AC                                            node and coupling capacitances at 10 MHz, Rc
+``nodes``       every block, every node held and one driven by AC, then IN and OUT1 driven together          node and coupling capacitances at 10 MHz, ``c_feedback``, Rc
 ``rails``       every block, GP and GN tied and ramped towards each rail in 1 us and in 100 us               ``c_fold_top``, ``c_fold_bottom``, their edges and widths
 =============== ============================================================================================ ===========================================================
 
 Each device is fitted by least squares with the error taken relative to its own current, so that the microamperes at rest weigh as much as the milliamperes of a step. The fit starts from three thresholds, two velocity-saturation voltages and two knees and keeps the best, because all three have local minima, and it searches ``k`` on a log scale from a square-law estimate. The output sweeps of the stages are needed for the knee. With the three drain levels alone, the fit at ss_cold put the drive NMOS's saturation voltage at 0.25 V and made up for it with a channel-length modulation of 0.73 per volt, so with 2.0 to 2.25 V on its gate its current was 9 to 18 % low from 0.5 to 1.0 V of drain and 36 to 51 % high at 2.8 V. With ``eta`` and a fitted knee the same device is within 6 % over the whole sweep, and ``clm`` falls to almost nothing.
 
-The capacitances are read at 10 MHz and not lower, because the rest loads are 20 um channels whose far ends stop loading GP and GN within a few hundred nanoseconds. At tt GN reads 253 fF at 100 kHz and 147 fF at 10 MHz, and with the lower figure the model's GP and GN followed the transistors' to within about 20 ns through a full step, where with the 100 kHz figure they were about half as fast (attempt 4 below). The ``rails`` deck gives the capacitance of GP and GN together as the difference of the currents of the fast and the slow ramp over the fast ramp's rate. At tt it rises from about 290 fF at 2.2 V to 476 fF at 3.16 V, and from 310 fF at 1.2 V to 530 fF at 0.05 V.
+The capacitances are read at 10 MHz and not lower, because the rest loads are 20 um channels whose far ends stop loading GP and GN within a few hundred nanoseconds. At tt GN reads 253 fF at 100 kHz and 147 fF at 10 MHz, and with the lower figure the model's GP and GN followed the transistors' to within about 20 ns through a full step, where with the 100 kHz figure they were about half as fast (attempt 4 below). ``c_feedback`` is read in a copy that drives IN together with OUT1, so that the pairs' currents, which follow the difference of the two, stay where they are and what reaches GN is Cf's current through the summing mirror with the pairs' own capacitive coupling. It reads 66 to 80 fF over the corners, 73 fF at tt. The ``rails`` deck gives the capacitance of GP and GN together as the difference of the currents of the fast and the slow ramp over the fast ramp's rate. At tt it rises from about 290 fF at 2.2 V to 476 fF at 3.16 V, and from 310 fF at 1.2 V to 530 fF at 0.05 V.
 
 Two more steps set the front end's large-signal state. While the output slews, one input pair is driven hard and GP and GN sit at a floor near one rail, set by the cascodes' headroom against the pair's whole tail. The headroom sweeps of the ``floating`` deck hold the pairs balanced, and with them alone the model's floors at tt lay 63 to 67 mV deeper near VSS and 10 to 19 mV closer to VDD than the transistors'. The ``floors`` deck measures the transistors' floors, and the bench then solves the model's own front-end equations for its floor and moves ``v_bottom`` and ``v_top`` until GN's floor near VSS and GP's near VDD land on the transistors'. Then each comparator's turn-off edge is set from the ``turn_off`` deck. The edge is the level of the returning node at which the gate line crosses the stages' fitted threshold (VGN at ``vt_drive_n``, VGP at VDD less ``vt_drive_p``). The device fits leave it 3 to 8 mV off, and the bench moves the threshold of the device on the returning node until the model's edge is within 0.01 mV of the transistors'. The bench prints the floors and both edges, before and after.
 
@@ -75,26 +77,13 @@ Then the bench runs the transistors (the extracted leaves under the top netlist,
 Agreement
 ---------
 
-The row ``model_settling`` asks for at most 15 % on both edges at every corner, and it is not met. The table gives the figures of the release run, ``signoff run signoff/rakline.toml --release`` on 2026-12-25 at commit aba1706, on the extracted leaves, with times in us and shorts in mV. For each edge it gives where the edge stops, how far short of its final value (negative past it), the time constant of the tail (none where the edge stops inside the band or past its final value, so that no tail is fitted), and the settling time to 5 mV. The error is the larger of the two edges' relative differences in settling time.
+The row ``model_settling`` asks for at most 15 % on both edges at every corner, and it is not met. The datasheet's last table (section Settling, bias lines and DC load) gives the figures of the release run, ``signoff run signoff/rakline.toml --release`` on 2026-12-25 at commit 13d4a15, on the extracted leaves: for each edge of the model and of the transistors where it stops, how far short of its final value (negative past it), the time constant of its tail and its settling time to 5 mV, and the error at each corner, the larger of the two edges' relative differences in settling time.
 
-======= =========== ========= ========== ======== =========== ========= ========== ======== =========== =========
-Corner  Run         Rise stop Rise short Rise tau Rise settle Fall stop Fall short Fall tau Fall settle Error (%)
-======= =========== ========= ========== ======== =========== ========= ========== ======== =========== =========
-tt      transistors 0.778     12.3       1.47     1.71        0.719     16.7       1.47     2.20
-tt      model       0.760     8.9        1.42     0.89        0.724     18.9       1.37     2.23        48.2
-ss_cold transistors 0.788     10.2       1.52     1.50        0.719     -2.0       none     0.70
-ss_cold model       0.753     2.7        none     0.74        0.696     20.4       1.43     2.50        258.6
-ss_hot  transistors 0.971     51.6       1.53     4.43        0.890     63.2       1.49     4.61
-ss_hot  model       0.939     38.6       1.54     3.91        0.872     91.2       1.41     4.96        11.8
-ff_cold transistors 0.635     54.6       1.21     3.49        0.608     46.2       1.22     3.27
-ff_cold model       0.642     85.9       1.14     3.90        0.623     12.8       1.19     1.43        56.4
-ff_hot  transistors 0.800     35.6       1.33     3.28        0.757     77.2       1.24     4.15
-ff_hot  model       0.795     18.9       1.16     1.99        0.766     48.5       1.06     3.09        39.5
-======= =========== ========= ========== ======== =========== ========= ========== ======== =========== =========
+The model agrees within 15 % at tt (14.7 %) and ss_cold (12.5 %). There both edges of the transistors end 17 to 46 mV past their level and those of the model 22 to 32 mV past, and both settle as that overshoot decays. It misses at ss_hot (217.0 %), ff_cold (257.9 %) and ff_hot (132.0 %), on the edges that end within a few millivolts of the band. At ss_hot the transistors' edges stop 12.4 and 10.8 mV short and settle in 1.65 and 1.13 us, while the model's stop 4.1 and 35.2 mV short. At ff_cold the transistors' fall ends 1.1 mV past its level and settles in 0.64 us, while the model's ends 17.7 mV past and settles in 2.29 us. At ff_hot the transistors' rise stops 5.6 mV short and settles in 0.86 us, while the model's ends 7.0 mV past and settles in 1.99 us.
 
-Settling to 5 mV is a sensitive figure for this buffer. The transistors stop slewing abruptly 10 to 77 mV short of the target (2 mV past it on the ss_cold fall) and then creep in along Reff·CL with a time constant of 1.2 to 1.5 us, so the settling time is close to t_stop + tau ln(short / 5 mV). Near the band each millivolt of short costs 17 % of the settling time at tt and 36 % at ss_cold. The falling edge at ss_cold settles in 0.70 us on the transistors, because it stops inside the band, so the model's fall must stop within about 5 mV of the transistors' there, and at tt within about 1.5 mV, before the row can be met.
+Settling to 5 mV is a sensitive figure for this buffer. Each edge stops abruptly, short of its level or past it, and then closes in along Reff·CL, so the settling time is close to t_stop + tau ln(short / 5 mV) when the short is well outside the band. Near the band each millivolt of short costs a large share of the settling time, and an edge that ends inside the band settles at its stop. The model must therefore put each edge within a few millivolts of the transistors' wherever the transistors' edge ends near the band.
 
-The figure is sensitive enough that the arithmetic of the fit decided it. The first release run, at commit c105a11 in a shell that set OpenBLAS's CPU type, read 47.6 % at tt and 39.7 % at ff_hot, and ``.ci/run`` on a later commit with the same model code, in an empty environment, read 28.4 % and 10.1 %. The block simulations were identical to the last digit, but OpenBLAS rounded the fit's sums differently, and the headroom fit at ff_hot landed in another of its near-equal minima (``g_gp`` of 0.42 against 0.87 uS). The fit now forms its sums and solves its steps with numpy's own loops, so it gives the same parameters in either environment, and the table above is from the run at aba1706 with that fit.
+The figure is sensitive enough that the arithmetic of the fit decided it. The first release run, at commit c105a11 in a shell that set OpenBLAS's CPU type, read 47.6 % at tt and 39.7 % at ff_hot, and ``.ci/run`` on a later commit with the same model code, in an empty environment, read 28.4 % and 10.1 %. The block simulations were identical to the last digit, but OpenBLAS rounded the fit's sums differently, and the headroom fit at ff_hot landed in another of its near-equal minima (``g_gp`` of 0.42 against 0.87 uS). The fit now forms its sums and solves its steps with numpy's own loops, so it gives the same parameters in either environment.
 
 Where the ss_cold fall stops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -108,7 +97,7 @@ With drain-induced lowering, a fitted knee and the output sweeps (attempt 15), t
 The attempts
 ~~~~~~~~~~~~
 
-Each attempt was run with ``signoff sim signoff/rakline.toml model`` on the extracted leaves on 2026-12-24 and 2026-12-25 (attempts 15 to 17 at every corner on the tree that became commit 1a5f8d8, attempt 18 at tt on a tree that was not committed, the earlier ones as noted). Each keeps the change of the one before, and each figure is the larger edge error. Where only tt is given, the other corners were not run.
+Each attempt was run with ``signoff sim signoff/rakline.toml model`` on the extracted leaves on 2026-12-24 and 2026-12-25 (attempts 15 to 17 at every corner on the tree that became commit 1a5f8d8, attempt 18 at tt on a tree that was not committed, the earlier ones as noted). Attempt 19 is the release run at commit 13d4a15, with ``signoff run``. Each keeps the change of the one before, and each figure is the larger edge error. Where only tt is given, the other corners were not run.
 
 == ================================================================== =============== ==============================================================
 #  Change                                                             tt, rise / fall settle_error_pct
@@ -132,12 +121,14 @@ Each attempt was run with ``signoff sim signoff/rakline.toml model`` on the extr
 16 ``v_top`` and ``v_bottom`` set to the front end's floors during a  1.26 / 2.46 us  35.0 tt, 288.1 ss_cold, 10.7 ss_hot, 51.5 ff_cold, 36.9 ff_hot
    step, device fits also started from two knees
 17 each comparator's turn-off edge set within 0.01 mV of the          1.23 / 2.38 us  36.7 tt, 281.2 ss_cold, 11.3 ss_hot, 52.4 ff_cold, 37.8 ff_hot
-   transistors' (the model kept)
+   transistors'
 18 VRP as a node of its own (diode from VDD, sink, 47 fF read at     2.53 / 4.78 us  116.7 at tt, not kept
    100 kHz), GP's rest load as one conductance from GP to VRP
+19 17 with ``c_feedback`` for Cf, on the circuit with Cf and longer   2.44 / 2.93 us  14.7 tt, 12.5 ss_cold, 217.0 ss_hot, 257.9 ff_cold, 132.0 ff_hot
+   loop-stage resistors (the model kept)
 == ================================================================== =============== ==============================================================
 
-The transistors settled in 1.94 us (rise) and 2.39 us (fall) at tt in every attempt, in 1.78 and 0.70 us at ss_cold, 4.47 and 4.65 us at ss_hot, 3.50 and 3.31 us at ff_cold, and 3.34 and 4.18 us at ff_hot. In attempt 8 the drive PMOS fit at ss_cold had run to a threshold of 4.7 V, so the model hardly slewed, which the later starting values cured. For attempts 15 to 17 the bench printed where each edge stops, and the table below gives the short of each edge in mV (rise / fall), with the transistors' in the first line.
+Attempts 1 to 18 ran on the third cut without Cf, whose transistors settled in 1.94 us (rise) and 2.39 us (fall) at tt in every attempt, in 1.78 and 0.70 us at ss_cold, 4.47 and 4.65 us at ss_hot, 3.50 and 3.31 us at ff_cold, and 3.34 and 4.18 us at ff_hot. In attempt 8 the drive PMOS fit at ss_cold had run to a threshold of 4.7 V, so the model hardly slewed, which the later starting values cured. For attempts 15 to 17 the bench printed where each edge stops, and the table below gives the short of each edge in mV (rise / fall), with the transistors' in the first line.
 
 ==================== ============ ============ ============ ============ ============
 Run                  tt           ss_cold      ss_hot       ff_cold      ff_hot
@@ -148,32 +139,32 @@ attempt 16           10.5 / 21.7  3.8 / 23.1   40.5 / 94.8  87.2 / 14.4  20.0 / 
 attempt 17           10.3 / 20.7  3.5 / 22.5   40.0 / 93.2  87.1 / 14.1  19.7 / 50.1
 ==================== ============ ============ ============ ============ ============
 
-Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' speed and its figure came from errors that cancelled. From attempt 4 on, the model's GP, GN, VGP, VGN and OUT1 follow the transistors' through the whole step. Of attempts 14 to 17, attempt 16 is the best at tt, ss_hot and ff_hot and met the row at ss_hot, and attempt 14 is the best at ss_cold and ff_cold. The turn-off edges of attempt 17 hardly move the figures, as expected from the 0.27 mV per millivolt measured before, but each comparator now turns off within 0.01 mV of the transistors' edge at every corner, so the errors that remain lie in the drive of the output and the front end's climb, not in the comparators' static edges. We kept attempt 17 because its parts each match a block run of the transistors, not because its figure is the best. The short errors that remain change sign from corner to corner (the model stops further from its final value on the ff_cold rise and the ss_cold fall, and nearer to it on the ff_cold fall and both ff_hot edges), so no single scale on the front end's currents removes them.
+Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' speed and its figure came from errors that cancelled. From attempt 4 on, the model's GP, GN, VGP, VGN and OUT1 follow the transistors' through the whole step. Of attempts 14 to 17, attempt 16 is the best at tt, ss_hot and ff_hot and met the row at ss_hot, and attempt 14 is the best at ss_cold and ff_cold. The turn-off edges of attempt 17 hardly move the figures, as expected from the 0.27 mV per millivolt measured before, but each comparator now turns off within 0.01 mV of the transistors' edge at every corner, so the errors that remain lie in the drive of the output and the front end's climb, not in the comparators' static edges. We kept attempt 17 because its parts each match a block run of the transistors, not because its figure is the best, and attempt 19 adds to it only what the circuit gained. On the circuit with Cf the transistors settle in 2.86 and 3.18 us at tt, 3.29 and 3.95 us at ss_cold, 1.65 and 1.13 us at ss_hot, 3.47 and 0.64 us at ff_cold, and 0.86 and 2.67 us at ff_hot. The short errors that remain change sign from corner to corner (the model stops further from its final value on the ff_cold rise and the ss_cold fall, and nearer to it on the ff_cold fall and both ff_hot edges), so no single scale on the front end's currents removes them.
 
 What the model leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model holds every bias line at its rest level. In the transistors the full step kicks VRP, the gate line of GP's rest load, by 0.67 to 1.07 V and VFN and VRN by up to 0.31 V, and while they recover OUT1-IN drifts by 1.0 to 4.9 mV (datasheet, section Settling, bias lines and DC load). VRN and VFN are back within a few millivolts 0.3 us after the edge stops, but VRP takes several microseconds.
+The model holds every bias line at its rest level. In the transistors the full step kicks VRP, the gate line of GP's rest load, by 0.47 to 1.06 V and VFN and VRN by up to 0.31 V, and while they recover OUT1-IN drifts by 0.4 to 3.4 mV (datasheet, section Settling, bias lines and DC load). VRN and VFN are back within a few millivolts 0.3 us after the edge stops, but VRP takes several microseconds.
 
 Attempt 18 gave VRP a node of its own: its diode from VDD and its sink fitted from a block run of ``bias`` with VRP swept, its capacitance read at 100 kHz (47 fF at tt), and GP's rest load refitted as one conductance from GP to VRP with VRP held. At tt the model's VRP then followed the transistors' kick (up to 3.06 V on the rise against 3.13 V, down to 2.03 V on the fall against 2.10 V), but after the fall it was back only to 2.163 V 0.8 us after the edge, where the transistors' was at 2.222 V, and the rest took several microseconds. GP's balance moved with it, and the fall stopped 138 mV short (``signoff sim signoff/rakline.toml model --corner tt`` on a working tree of commit fe6a068 that was not committed). The rest load is a 20 um channel whose gate charge spreads along its length, so one conductance and one capacitance do not recover like it. The attempt was not kept, and the model keeps its bias lines fixed until the load is modelled as a line of a few sections.
 
 Small steps
 -----------
 
-The bench also runs the model on the first three lines of the ``small`` bench (20 mV steps at mid-scale) into 30 pF and 1 nF, at every corner. The table sets the model's overshoot, the worse of the two edges in percent of the step, beside the transistors' from the ``small`` bench of the same release run (commit aba1706). The plot below is ``make plots`` from that run. This is a record for the reader and not a row.
+The bench also runs the model on the first three lines of the ``small`` bench (20 mV steps at mid-scale) into 30 pF and 1 nF, at every corner. The table sets the model's overshoot, the worse of the two edges in percent of the step, beside the transistors' from the ``small`` bench of the same release run (commit 13d4a15). The plot below is ``make plots`` from that run. This is a record for the reader and not a row.
 
 ======= ====== ======================== ==================
 Corner  Load   Overshoot, transistors   Overshoot, model
 ======= ====== ======================== ==================
-tt      30 pF  0.07                     0.02
-tt      1 nF   0.31                     0.23
-ss_cold 30 pF  8.19                     0.00
-ss_cold 1 nF   0.40                     0.42
-ss_hot  30 pF  10.91                    2.71
-ss_hot  1 nF   0.49                     0.41
+tt      30 pF  0.31                     0.02
+tt      1 nF   0.30                     0.24
+ss_cold 30 pF  8.47                     0.00
+ss_cold 1 nF   0.39                     0.42
+ss_hot  30 pF  11.66                    3.42
+ss_hot  1 nF   0.48                     0.41
 ff_cold 30 pF  0.01                     0.00
 ff_cold 1 nF   0.17                     0.12
-ff_hot  30 pF  10.51                    6.73
+ff_hot  30 pF  9.08                     7.17
 ff_hot  1 nF   0.23                     0.14
 ======= ====== ======================== ==================
 
@@ -184,20 +175,20 @@ At 1 nF the model can be trusted to a few tenths of a percent, because the step 
 The planted fault
 -----------------
 
-The fault ``drive_stage_short`` draws the drive stage with five units instead of six. We applied its patch to a copy of the tree at the commit of the release run (aba1706) and ran ``signoff sim signoff/rakline.toml model --corner tt`` there. The fitted drive stage shrinks by five sixths, and its threshold, velocity saturation, ``eta`` and knee stay where they were, so a model fitted on such a layout shows the fault. The six-unit figures are those of the release run.
+The fault ``drive_stage_short`` draws the drive stage with three units instead of six. We applied its patch to a copy of the tree at the commit of the release run (13d4a15) and ran ``signoff sim signoff/rakline.toml model --corner tt`` there. The fitted drive stage shrinks by half, and its threshold, velocity saturation, ``eta`` and knee stay where they were, so a model fitted on such a layout shows the fault. The six-unit figures are those of the release run.
 
-========================= =============== ===============
-Parameter at tt           Six units       Five units
-========================= =============== ===============
-``k_drive_p``             4.62 mA/V²      3.84 mA/V²
-``k_drive_n``             6.52 mA/V²      5.40 mA/V²
-``vt_drive_p``            0.934 V         0.934 V
-``vsat_drive_n``          1.026 V         1.028 V
-``eta_drive_n``           0.0392          0.0391
-``knee_drive_n``          2.265           2.267
-========================= =============== ===============
+========================= =============== =================
+Parameter at tt           Six units       Three units
+========================= =============== =================
+``k_drive_p``             4.62 mA/V²      2.28 mA/V²
+``k_drive_n``             6.52 mA/V²      3.20 mA/V²
+``vt_drive_p``            0.934 V         0.932 V
+``vsat_drive_n``          1.026 V         1.033 V
+``eta_drive_n``           0.0392          0.0387
+``knee_drive_n``          2.265           2.274
+========================= =============== =================
 
-On that copy ``model_settling`` read 4.6 % at tt, against 48.2 % on the circuit itself. The weaker drive stage stops the transistors' edges 56.8 mV (rise) and 66.7 mV (fall) short and the model's 51.0 and 67.6 mV, where a few millivolts of difference cost little, which shows again that the row's conditioning decides it as much as the model does.
+On that copy ``model_settling`` read 1.9 % at tt, against 14.7 % on the circuit itself. The weaker drive stage stops the transistors' edges 112.0 mV (rise) and 117.4 mV (fall) short and the model's 104.2 and 120.3 mV, where a few millivolts of difference cost little, which shows again that the row's conditioning decides it as much as the model does. An earlier version of the fault drew five units, but with the loop-stage resistors of 14 um a drive stage of five units still settles within 5 us at every corner (at most 4.79 us, in the fault check of ``signoff run`` on the tree that became commit 13d4a15), so it was no fault of the specification any more.
 
 Running the model
 -----------------

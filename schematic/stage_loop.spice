@@ -7,7 +7,7 @@ xmp OUT1 VGP sp VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 * NMOS, the same share on the falling edge
 xmn OUT1 VGN sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
-* source resistors, about 3.3 kohm
+* source resistors, about 3.4 kohm
 * They let the drive stage take more than six times the loop stage's current in a large
 * step, so Reff shrinks while the 600 pF step slews. Resistors this long rely on Cf in the
 * input stage to keep the 30 pF loop handing over in time after a large step.

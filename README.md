@@ -17,60 +17,61 @@ The buffer uses the dual output stage of C.-W. Lu, "High-Speed Driving Scheme an
                                                       [stage_drive] -----------------+
 ```
 
-Each comparator drives a diode that both output stages mirror, so the gates swing only as far as the output current needs. Rest loads on GP and GN give the front end a finite gain, and a Miller capacitor of about 32 fF from each comparator's output to the gate it senses makes the front end and comparator a Miller integrator, which pulls GP and GN back while a comparator turns round after a large step. The design is explained in the Rakline design note, and its failures and their fixes in the Rakline design failures note.
+Each comparator drives a diode that both output stages mirror, so the gates swing only as far as the output current needs. Rest loads on GP and GN give the front end a finite gain, and a Miller capacitor of about 32 fF from each comparator's output to the gate it senses makes the front end and comparator a Miller integrator, which pulls GP and GN back while a comparator turns round after a large step. A feedback capacitor Cf of about 73 fF from OUT1 into the summing mirror's input turns the comparators round after a fast swing of OUT1, so that a full-scale step into a light load does not end in a cycle. The design is explained in the Rakline design note, and its failures and their fixes in the Rakline design failures note.
 
 The project is signed off with `signoff`, a sign-off command that the project needs and that this repository does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off.
 
 ## Results
 
-Every figure below comes from the release run `signoff run signoff/rakline.toml --release`, made on 2026-12-25 at commit aba1706, with every leaf simulated from its extracted layout (Magic, capacitance only). The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below comes from the release run `signoff run signoff/rakline.toml --release`, made on 2026-12-25 at commit 13d4a15, with every leaf simulated from its extracted layout (Magic, capacitance only). The `landing` row comes from the release run of `signoff/rakline_core.toml` at the same commit, on the whole buffer's extraction. The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function, gray-level lines into 600 pF | at most 6 mV | 2.13 mV | 3.55 mV (ff_hot) | met |
-| settle_rise, 600 pF | at most 5 us | 1.71 us | 4.43 us (ss_hot) | met |
-| settle_fall, 600 pF | at most 5 us | 2.20 us | 4.61 us (ss_hot) | met |
-| slew_rise, 600 pF | at least 3 V/us | 5.73 V/us | 3.74 V/us (ss_hot) | met |
-| slew_fall, 600 pF | at least 3 V/us | 5.97 V/us | 4.01 V/us (ss_hot) | met |
-| overshoot, 30 pF | at most 15 % | 0.07 % | 10.9 % (ss_hot) | met |
-| overshoot, 1 nF | at most 15 % | 0.31 % | 0.49 % (ss_hot) | met |
-| static_error, 30 pF | at most 6 mV | 1.59 mV | 3.41 mV (ff_hot) | met |
-| static_error, 600 pF | at most 6 mV | 2.48 mV | 3.87 mV (ff_hot) | met |
-| offset_sigma, 30 samples | at most 4 mV | 2.79 mV | | met |
-| offset_iq, 30 samples | at most 20 uA | 14.8 to 18.9 uA | | met |
+| function, gray-level lines into 600 pF | at most 6 mV | 2.26 mV | 3.50 mV (ff_hot) | met |
+| settle_rise, 600 pF | at most 5 us | 2.86 us | 3.47 us (ff_cold) | met |
+| settle_fall, 600 pF | at most 5 us | 3.18 us | 3.95 us (ss_cold) | met |
+| slew_rise, 600 pF | at least 3 V/us | 5.43 V/us | 3.65 V/us (ss_hot) | met |
+| slew_fall, 600 pF | at least 3 V/us | 5.83 V/us | 3.99 V/us (ss_hot) | met |
+| overshoot, 30 pF | at most 15 % | 0.30 % | 11.7 % (ss_hot) | met |
+| overshoot, 1 nF | at most 15 % | 0.30 % | 0.48 % (ss_hot) | met |
+| static_error, 30 pF | at most 6 mV | 1.65 mV | 3.47 mV (ff_hot) | met |
+| static_error, 600 pF | at most 6 mV | 2.45 mV | 3.85 mV (ff_hot) | met |
+| offset_sigma, 30 samples | at most 4 mV | 2.69 mV | | met |
+| offset_iq, 30 samples, at the end of 100 mV steps into 30 pF | at most 20 uA | 14.9 to 18.7 uA | | met |
 | iq | at most 20 uA | 17.5 uA | | met |
-| phase_margin, 3 uA and 300 uA, 30 pF and 1 nF | at least 45° | -55.2° | -146.4° (ss_cold, 30 pF) | missed |
-| powerup_settle | at most 5 us | 1.71 us | 4.44 us (ss_hot) | met |
-| model_settling, Verilog-A model against the extracted leaves, both edges | within 15 % | 48.2 % | 258.6 % (ss_cold) | missed, met at ss_hot only |
+| phase_margin, 3 uA and 300 uA, 30 pF and 1 nF | at least 45° | -25.0° | -25.9° (ss_cold, 30 pF) | missed |
+| powerup_settle | at most 5 us | 2.87 us | 3.47 us (ff_cold) | met |
+| model_settling, Verilog-A model against the extracted leaves, both edges | within 15 % | 14.7 % | 257.9 % (ff_cold) | missed, met at tt and ss_cold |
 | transitions (our own), 30, 100 and 330 pF | at most 6 mV, ripple at most 2 mV | 2.15 mV | 3.53 mV, ripple 0.19 mV (ff_hot) | met |
-| overshoot_rails (our own), 30 pF | at most 15 % | 14.4 % | 24.8 % (ff_hot) | missed |
-| comparator_edge (our own), 600 pF | at most 200 ns | 136 ns | 154 ns (ss_hot) | met |
-| load_step_overshoot (our own), 10 mV steps with 3 to 500 uA of DC load, 30 pF and 1 nF | at most 15 % | 5248 % | 9270 % (ss_cold, 30 pF) | missed |
-| load_step_ringing (our own), the same steps, last microsecond | at most 1 mV | 1085 mV | 1849 mV (ss_cold, 30 pF) | missed |
-| loop_agreement (our own), Nyquist count against the step, 3 uA to 1 mA | no case | 0 | 1 case (ss_cold, 30 pF) | missed |
-| step_drift (our own), OUT1-IN after the 600 pF full step | at most 0.5 mV | 1.03 mV | 4.87 mV (ff_hot) | missed |
-| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 7.24 us | 7.95 us (ss_hot) | missed |
+| landing (our own), full-scale falls and rises into 30 pF landing on 0.9 to 1.3 V | at most 6 mV, ripple at most 2 mV | 2.01 mV | 3.06 mV (ff_hot), ripple at most 0.73 mV in 20 mismatch samples (ss_cold) | met |
+| overshoot_rails (our own), 30 pF | at most 15 % | 14.1 % | 24.2 % (ss_hot) | missed |
+| comparator_edge (our own), 600 pF | at most 200 ns | 129 ns | 147 ns (ss_hot) | met |
+| load_step_overshoot (our own), 10 mV steps with 3 to 500 uA of DC load, 30 pF and 1 nF | at most 15 % | 2374 % | 2374 % (tt, 30 pF) | missed |
+| load_step_ringing (our own), the same steps, last microsecond | at most 1 mV | 448 mV | 455 mV (ff_cold, 30 pF) | missed |
+| loop_agreement (our own), Nyquist count against the step, 3 uA to 1 mA | no case | 0 | 0 | met |
+| step_drift (our own), OUT1-IN after the 600 pF full step | at most 0.5 mV | 0.64 mV | 3.39 mV (ff_cold) | missed |
+| settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 6.43 us | 7.37 us (ss_hot) | missed |
 | iq_stretch (stretch) | at most 10 uA | 17.5 uA | | missed |
 
-Without a DC load the buffer is stable in the time domain at every corner: no `static` or `transitions` line cycles and the held lines ripple by at most 0.28 mV. With a steady load current it is not. At 3 uA the loop keeps a positive margin, but it encircles from 30, 100 or 300 uA up at every corner, so `phase_margin` and the loaded-step rows are missed. The buffer holds no steady DC load within the 6 mV static limit (3 uA leaves 5.9 to 9.5 mV of error), and its loaded steps meet the project's rows only into 1 nF with 3 to 30 uA. So the buffer should not drive a column that carries a steady current, and a test fixture should load it with no more than a few microamperes. The designs tried on the loop so far, none of them kept, are in the design failures note (section Fourth cut: Cf into the summing mirror). Every row at every corner is in the datasheet, the attempts behind the open rows in the design failures note and the model note, and `signoff/pending` lists each open item with its best figure and reason.
+Without a DC load the buffer settles in the time domain at every corner: no `static`, `transitions` or `landing` line cycles, and the held lines ripple by at most 0.31 mV. A full-scale fall into 30 pF that lands low in the range settles too, in every mismatch sample of the `landing` run and at the crossing corners at 3.0 V and -20 °C (Rakline crossing runs note), because Cf turns the comparators round after a fast swing of OUT1. With a steady load current the loop is not stable at every current. Into 30 pF it encircles from 300 uA up at every corner (from 100 uA at tt and ff_cold), and into 1 nF from 500 uA at tt, ss_cold and ff_cold, so `phase_margin` and the loaded-step rows are missed. The buffer holds no steady DC load within the 6 mV static limit (3 uA leaves 5.8 to 9.4 mV of error). Its loaded steps meet the project's rows into 1 nF from 3 to 300 uA at every corner and to 500 uA at ss_hot and ff_hot, and into 30 pF with 30 uA at every corner, but the 3 uA sunk step overshoots 18.3 to 29.0 % at four corners and the loop rings from 100 or 300 uA up. So the buffer should not drive a column that carries a steady current, and a test fixture should load it with no more than a few microamperes. Every row at every corner is in the datasheet, the attempts behind the open rows in the design failures note and the model note, and `signoff/pending` lists each open item with its best figure and reason.
 
 ## Release run
 
 | Run | Date | Commit | Verdict |
 |---|---|---|---|
-| `signoff run signoff/rakline.toml --release` | 2026-12-25, 01:32 to 01:39 UTC | aba1706 | SIGNOFF FAIL |
-| `signoff run signoff/rakline_core.toml --release` | 2026-12-25, 01:39 UTC | aba1706 | SIGNOFF PASS |
-| `signoff run signoff/rakline_leaves.toml --release` | 2026-12-25, 01:39 UTC | aba1706 | SIGNOFF PASS |
+| `signoff run signoff/rakline.toml --release` | 2026-12-25, 15:07 to 15:27 UTC | 13d4a15 | SIGNOFF FAIL |
+| `signoff run signoff/rakline_core.toml --release` | 2026-12-25, 15:27 to 15:38 UTC | 13d4a15 | SIGNOFF PASS |
+| `signoff run signoff/rakline_leaves.toml --release` | 2026-12-25, 15:38 to 15:40 UTC | 13d4a15 | SIGNOFF PASS |
 
-The whole buffer's own configuration, `signoff/rakline_core.toml`, is signed off: DRC, LVS and extraction of the drawn buffer pass, `core_settle` is at most 4.59 us (ss_hot) on the whole buffer's extraction, and its planted layout fault is caught. Each leaf passes DRC, LVS and extraction in `signoff/rakline_leaves.toml`, whose `core_settle` row runs on the leaves under the top netlist. `signoff/rakline.toml` is not signed off. A release allows no open item, and its spec check passed 19 of 26 items: `phase_margin`, `model_settling` and `overshoot_rails` and the project's own `load_step_overshoot`, `load_step_ringing`, `loop_agreement` and `step_drift` are missed, each listed in `signoff/pending` with its best figure and attempts. The lock of the limits and both planted circuit faults pass (caught). The stretch rows (`settle_rise_1n`, `settle_fall_1n`, `iq_stretch`) are printed as they fall and do not decide the verdict. The commits after aba1706 change only the documents, the plots, the generated tables and the triangle record. An earlier release run at c105a11, before the model's fit was made independent of the BLAS kernels, gave the same figures for every row but `model_settling` (see the model note, section Agreement). `.ci/run` reruns every row on the final commit.
+The whole buffer's own configuration, `signoff/rakline_core.toml`, is signed off: DRC, LVS and extraction of the drawn buffer pass, `core_settle` is at most 3.96 us (ss_cold) on the whole buffer's extraction, the `landing` rows hold at every corner and in all 20 mismatch samples at ss_cold, and its planted layout fault is caught. Each leaf passes DRC, LVS and extraction in `signoff/rakline_leaves.toml`, whose `core_settle` row runs on the leaves under the top netlist. `signoff/rakline.toml` is not signed off. A release allows no open item, and its spec check passed 20 of 26 items: `phase_margin`, `model_settling` and `overshoot_rails` and the project's own `load_step_overshoot`, `load_step_ringing` and `step_drift` are missed, each listed in `signoff/pending` with its best figure and attempts. The lock of the limits and both planted circuit faults pass (caught). The stretch rows (`settle_rise_1n`, `settle_fall_1n`, `iq_stretch`) are printed as they fall and do not decide the verdict. The commits after 13d4a15 change only the documents, the plots, the generated tables and the triangle record. `.ci/run` reruns every row on the final commit.
 
 ## Model and datasheet
 
-The Verilog-A model `model/rakline.va` follows the circuit node for node: the input pairs, GP and GN with the floating control between them, both comparators into their gate lines, and both output stages, each transistor as one drain-current equation with drain-induced threshold lowering and a fitted knee. Its parameters come from block simulations of the extracted leaves that the `model` bench makes at each corner. The bench also sets the cascodes' headroom so that GP and GN rest where the transistors' do while the output slews, and puts each comparator's turn-off edge within 0.01 mV of the transistors'. It prints where each edge of the 600 pF step stops, its short and its tail for the model and the transistors side by side. The 5 mV settling time agrees within 15 % at ss_hot only (11.8 %), and the worst is 258.6 % at ss_cold, where the transistors' fall stops inside the band. The Rakline behavioural model note gives the equations, the fit, the cause of the ss_cold short error, eighteen attempts and where the model can be trusted. Every row at every corner, where each edge stops, the bias lines' excursions, the DC load, the main waveforms and the triangle record on the model are in the [Rakline column buffer datasheet](doc/datasheet.rst).
+The Verilog-A model `model/rakline.va` follows the circuit node for node: the input pairs, GP and GN with the floating control between them, both comparators into their gate lines, and both output stages, each transistor as one drain-current equation with drain-induced threshold lowering and a fitted knee. Its parameters come from block simulations of the extracted leaves that the `model` bench makes at each corner. The bench also sets the cascodes' headroom so that GP and GN rest where the transistors' do while the output slews, and puts each comparator's turn-off edge within 0.01 mV of the transistors'. It prints where each edge of the 600 pF step stops, its short and its tail for the model and the transistors side by side. Cf enters the model as OUT1's transcapacitance into GN, read from the same block simulations. The 5 mV settling time agrees within 15 % at tt (14.7 %) and ss_cold (12.5 %), and the worst is 257.9 % at ff_cold, where the transistors' fall ends 1.1 mV past its level and settles in 0.64 us. The Rakline behavioural model note gives the equations, the fit, the earlier attempts and where the model can be trusted. Every row at every corner, where each edge stops, the bias lines' excursions, the DC load, the main waveforms and the triangle record on the model are in the [Rakline column buffer datasheet](doc/datasheet.rst).
 
 ## Layout
 
-The buffer is drawn by `layout/rakline.tcl` from the kit's device generators, with a device table and a strap table for each leaf and explicit coordinates in the top cell. It holds no track-assignment or routing procedure, so a change of the circuit changes table lines and straps. It is 837 lines, against the 700 that were aimed for. The whole buffer covers 33439 um² (signoff's figure from the whole buffer's extraction), against 2650 um² (46.5 um by 57 um) for the buffer of the reference paper (Section IV), which was built in a 0.35 um CMOS process. The picture below is a copy of `build/layout/rakline.png`, which `make layout` draws.
+The buffer is drawn by `layout/rakline.tcl` from the kit's device generators, with a device table and a strap table for each leaf and explicit coordinates in the top cell. It holds no track-assignment or routing procedure, so a change of the circuit changes table lines and straps. It is 838 lines, against the 700 that were aimed for. The whole buffer covers 36075 um² (signoff's figure from the whole buffer's extraction), against 2650 um² (46.5 um by 57 um) for the buffer of the reference paper (Section IV), which was built in a 0.35 um CMOS process. The picture below is a copy of `build/layout/rakline.png`, which `make layout` draws.
 
 ![Rakline layout](doc/layout.png)
 
@@ -85,7 +86,7 @@ The buffer is drawn by `layout/rakline.tcl` from the kit's device generators, wi
 | `make plots RUN="..."` | draws the datasheet plots into `doc/plots/` and writes the datasheet's tables of the step edges, bias lines, DC load and model (`doc/datasheet_figures.rst`) from the last whole run's folder `build/signoff/rakline/spec`, with the run named by `RUN` (for example `RUN="signoff run signoff/rakline.toml, 2026-12-24, commit abc1234"`) |
 | `make triangle` | runs the Verilog-A model with the last whole run's fit at tt on a 20 kHz triangle into 600 pF (`model/triangle.sp`) and writes the plot and `doc/triangle_record.rst` |
 | `make script-test` | runs the pytest tests of the scripts in a virtual environment under `build/venv` |
-| `make crossings` | runs the shortest case of each bench once at the crossing corners of `crossings/rakline_crossings.toml`, outside CI, and writes the figures to `build/crossings/figures.txt` |
+| `make crossings` | runs the shortest case of each bench once at the crossing corners of `crossings/rakline_crossings.toml`, and the `landing` bench of the whole buffer with its 20 mismatch samples at those of `crossings/rakline_core_crossings.toml`, outside CI, and writes the figures to `build/crossings/figures.txt` |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -111,7 +112,7 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `bench/` | the ngspice testbenches |
 | `layout/` | the Magic script that draws the layout, and the script for its picture |
 | `signoff/` | the configurations, the copy of the locked limits and the pending list |
-| `crossings/` | the configuration of the crossing corners, which CI does not run |
+| `crossings/` | the configurations of the crossing corners, which CI does not run |
 | `model/` | the Verilog-A model and its triangle deck |
 | `scripts/` | the measurement of the `loop` bench (margins, Middlebrook conditioning, lag split and closed-loop steps), the full step's edges (`step_edges.py`), the model bench with its measurements and fits, and the scripts of the datasheet: its tables, its plots and the triangle record |
 | `doc/` | the datasheet with its plots, the design note, the model note, the design review, the design failures, the crossing runs and the layout picture |

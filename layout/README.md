@@ -59,7 +59,7 @@ The nets that pass from leaf to leaf keep one level all along the band, and the 
 
 Neighbouring levels keep 1 um between their via pads, so that the fast nets couple little to each other. A leaf's own levels lie above them, level k at 8.59 + 0.58·k um, and the upper row starts 0.6 um above the highest level used. A supply's ends say at which end of its rail a stub rises to its strap. A port is labelled at the end of its strap that runs on, and a supply on its rail.
 
-The input stage closes both rows at the right with the devices on GP and GN: `mln3`, `mln2`, `mln1`, `mncb` and `mnfb` below, and `mlp1`, `mpcb`, `mpfb` and `mlp2` above. `mln3`, `mln2`, `mln1` and `mlp1` are mirrored, so that the rest loads' drains face that group. The pairs sit as close to it as the summing mirror, the cascodes and the floating control allow, since OUT1 runs from them. The comparators' Miller capacitors open the upper row at its left end, because the m4 stubs that the top cell raises from the channel below pass the lower row.
+The input stage closes both rows at the right with the devices on GP and GN: `mln3`, `mln2`, `mln1`, `mncb` and `mnfb` below, and `mlp1`, `mpcb`, `mpfb` and `mlp2` above. `mln3`, `mln2`, `mln1` and `mlp1` are mirrored, so that the rest loads' drains face that group. The pairs sit as close to it as the summing mirror, the cascodes and the floating control allow, since OUT1 runs from them. The comparators' Miller capacitors open the upper row at its left end, because the m4 stubs that the top cell raises from the channel below pass the lower row. Cf opens the input stage's upper row in the same way, so the VDD feed at the band's left end rises 11 um past the end of the PMOS rail, clear of Cf's top plate on m4, which it would otherwise short to VDD.
 
 ## One-row cells
 
@@ -99,20 +99,20 @@ The table gives each net's wiring capacitance, the sum of every extracted capaci
 
 | Net | Whole buffer (fF) | In the leaves (fF) | Added by the top cell (fF) |
 |---|---|---|---|
-| GP | 43.0 | 36.9 | 6.1 |
-| GN | 34.2 | 28.0 | 6.2 |
-| VGN | 33.9 | 25.7 | 8.2 |
-| VGP | 37.7 | 33.1 | 4.6 |
-| OUT1 | 61.1 | 52.9 | 8.2 |
+| GP | 43.4 | 36.9 | 6.6 |
+| GN | 34.8 | 28.0 | 6.8 |
+| VGN | 34.4 | 25.7 | 8.7 |
+| VGP | 38.2 | 33.1 | 5.0 |
+| OUT1 | 77.3 | 69.0 | 8.3 |
 | OUT | 27.3 | 19.8 | 7.5 |
-| IN | 57.5 | 56.6 | 0.9 |
-| fa | 44.7 | 44.7 | 0.0 |
-| fb | 48.4 | 48.2 | 0.2 |
-| ba | 23.1 | 23.1 | 0.0 |
+| IN | 58.8 | 57.2 | 1.6 |
+| fa | 49.2 | 49.2 | 0.0 |
+| fb | 48.5 | 48.3 | 0.2 |
+| ba | 45.1 | 45.0 | 0.1 |
 | bb | 28.9 | 28.2 | 0.8 |
 | gni | 24.2 | 24.1 | 0.1 |
 
-Part of this is in the devices themselves, which the extraction counts as wiring: the gate contacts, and the contacted source and drain columns beside the gate fingers. In an extraction of the bare generated devices, the gates alone carry about 10 fF on GP (the comparators' PMOS) and 21 fF on each of OUT1 and IN (the input pairs).
+OUT1 and `ba` carry Cf's straps as well, since Cf stands at the left end of the input stage's upper row and both its plates run on along their levels to the rest of their nets. Part of this is in the devices themselves, which the extraction counts as wiring: the gate contacts, and the contacted source and drain columns beside the gate fingers. In an extraction of the bare generated devices, the gates alone carry about 10 fF on GP (the comparators' PMOS) and 21 fF on each of OUT1 and IN (the input pairs).
 
 ## Traps
 
