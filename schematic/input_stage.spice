@@ -54,7 +54,7 @@ xmln1 GN VDD nl1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd
 xmln2 nl1 VDD nl2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmln3 nl2 VDD VRN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Cf, feedback capacitor from OUT1 into the summing mirror's input, about 75 fF
+* Cf, feedback capacitor from OUT1 into the summing mirror's input, about 73 fF
 * OUT1's own slope reaches GN through the mirror and turns the comparators round after a
 * large step into a light load, before the output overshoots into a cycle.
 xcf ba INN sky130_fd_pr__cap_mim_m3_1 w=3.65 l=9.4
