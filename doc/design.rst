@@ -1,7 +1,7 @@
 Rakline design note
 ===================
 
-This note describes the drawn Rakline buffer, the third cut with a feedback capacitor Cf added. Unless a figure says otherwise it comes from the release run ``signoff run signoff/rakline.toml --release``, made on 2026-12-25 at commit 13d4a15 with every leaf simulated from its extracted layout (Magic, capacitance only) under the top netlist, whose few nets between leaves carry wire loads taken from the extraction of the whole buffer. Hand estimates are said to be so.
+This note describes the drawn Rakline buffer, the third cut with a feedback capacitor Cf added. Unless a figure says otherwise it comes from the release run ``signoff run signoff/rakline.toml --release``, made on 2026-12-25 at commit 9883b27 with every leaf simulated from its extracted layout (Magic, capacitance only) under the top netlist, whose few nets between leaves carry wire loads taken from the extraction of the whole buffer. Hand estimates are said to be so.
 
 How the buffer works
 --------------------
@@ -36,7 +36,7 @@ output stages    off at rest                                                    
 ``rakline``      the ``iq`` figure of the ``idle`` bench at tt, reference included    17.5 uA
 ================ ==================================================================== ============
 
-The 30 mismatch samples of the ``offset`` bench draw 14.9 to 18.7 uA at the end of its 100 mV steps into 30 pF (see Results at every corner). The 10 uA stretch row is given up, as the plan allows.
+The 30 mismatch samples of the ``offset`` bench draw 15.6 to 19.5 uA at the end of its steps to 1.65 V, 100 mV either way into 30 pF and 300 mV either way into 600 pF (release run at commit 9883b27, which adds the 600 pF steps to the bench; see Results at every corner). The worst approach is the 300 mV fall into 600 pF, which ends with the output resting on the pull comparator's edge of the dead zone, where that comparator draws about twice its unit current. On the schematic one sample exceeds 20 uA there (20.6 uA), and that case is listed in ``signoff/pending``. The 10 uA stretch row is given up, as the plan allows.
 
 Sizes
 -----
@@ -104,7 +104,7 @@ Row                      Figure                   Cases                         
 ``loop_agreement``       ``disagreements``        all twelve                               at most 0
 ======================== ======================== ======================================== ===================
 
-The tables below come from the release run. Every case crosses 0 dB once, no case is ill-conditioned near its crossing (|Tv+Ti+2| stays above 5 % of the sum of the magnitudes), and the count agrees with the step in all 120 cases, so ``loop_agreement`` is met at every corner.
+The tables below come from the release run. Every case crosses 0 dB once, no case is ill-conditioned near its crossing (``|Tv+Ti+2|`` stays above 5 % of the sum of the magnitudes), and the count agrees with the step in all 120 cases, so ``loop_agreement`` is met at every corner.
 
 The first table gives the row's four cases at every corner, with the lag split at the crossover. All angles are in degrees.
 
@@ -320,15 +320,15 @@ comparator_edge     600 pF  129       144     147    64      103    at most 200 
 phase_margin        30 pF   -25.0     -25.9   -17.6  -21.8   -12.7  at least 45°
 phase_margin        1 nF    0.7       20.2    37.1   5.3     24.6   at least 45°
 step_drift (mV)     600 pF  0.64      0.73    0.41   3.39    1.82   at most 0.5
-model_settling (%)  600 pF  14.7      12.5    217.0  257.9   132.0  at most 15
+model_settling (%)  600 pF  14.7      12.5    217.0  257.9   9.4    at most 15
 settle, 1 nF (us)   stretch see below                               at most 5
 =================== ======= ========= ======= ====== ======= ====== ==============
 
 The ``transitions`` rows are the worst line-end error over the last 200 ns, and the trans. ripple row the worst peak-to-peak over the last microsecond of any line, at most 0.19 mV at 30 pF and 0.08 mV at 100 and 330 pF. The landing rows hold the same two figures over the landing lines, and the 20 mismatch samples at ss_cold ripple by at most 0.73 mV and land at most 1.60 mV apart from where the same sample's rise lands.
 
-The offset at 1.65 V has a sigma of 2.69 mV over the 30 samples (the limit is 4 mV), with 14.9 to 18.7 uA of supply current in the samples at the end of its 100 mV steps into 30 pF, and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.037 uA at any corner. The 1 nF stretch rows settle in 5.7 to 7.4 us and are not met.
+The offset at 1.65 V has a sigma of 2.69 mV over the 30 samples (the limit is 4 mV), with 15.6 to 19.5 uA of supply current in the samples at the end of its steps to 1.65 V (100 mV either way into 30 pF and 300 mV either way into 600 pF, release run at commit 9883b27, see Blocks and currents), and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.037 uA at any corner. The 1 nF stretch rows settle in 5.7 to 7.4 us and are not met.
 
-Every binding row of the specification that the transistors carry is met at every corner. Two rows stay open: ``phase_margin`` (see Loop gain) and the project's own ``overshoot_rails`` (see Steps near the rails). ``model_settling`` is open as well. The behavioural model follows the buffer node for node, and its 5 mV settling time agrees within 15 % at tt and ss_cold but not at ss_hot, ff_cold and ff_hot (see the Rakline behavioural model note). The project's own ``load_step_overshoot``, ``load_step_ringing`` and ``step_drift`` are open too (see Loop gain and Where the full step stops), and ``loop_agreement`` is met at every corner.
+Every binding row of the specification that the transistors carry is met at every corner. Two rows stay open: ``phase_margin`` (see Loop gain) and the project's own ``overshoot_rails`` (see Steps near the rails). ``model_settling`` is open as well. The behavioural model follows the buffer node for node, and its 5 mV settling time agrees within 15 % at tt, ss_cold and ff_hot but not at ss_hot and ff_cold (see the Rakline behavioural model note). The project's own ``load_step_overshoot``, ``load_step_ringing`` and ``step_drift`` are open too (see Loop gain and Where the full step stops), and ``loop_agreement`` is met at every corner.
 
 Power-up
 --------

@@ -34,7 +34,7 @@ A full-scale fall into 30 pF that landed low in the range was later found to end
      - serious
      - A floating class-AB control between GP and GN, biased by VFN and VFP from translinear stacks in ``bias``.
      - ``idle`` at every corner, ``offset_iq``
-     - Run. Held-line current 16.1 to 19.1 uA over the corners, and 14.2 to 18.8 uA over the 30 mismatch samples (``offset_iq`` met).
+     - Run. Held-line current 16.1 to 19.1 uA over the corners, and 15.6 to 19.5 uA over the 30 mismatch samples after 100 mV steps into 30 pF and 300 mV steps into 600 pF (``offset_iq`` met, release run at commit 9883b27).
    * - R3
      - A comparator that mirrors a 1.25 uA branch takes 0.5 to 1.7 us to swing the output gates.
      - serious
@@ -262,13 +262,13 @@ A full-scale fall into 30 pF that landed low in the range was later found to end
      - serious
      - Fit each comparator's current from a block run with GP and GN forced, and print t_stop, the short and τ of model and transistors side by side.
      - ``model``
-     - Run at every corner. The ``model`` bench now sets each comparator's turn-off edge from a block run with its output free and the returning node swept (3 to 8 mV off before, within 0.01 mV after), and prints t_stop, the short and τ of the model and the transistors side by side. The rest of the short error was found in the two runs' node voltages: the drive stage's current 13 to 18 % low between the fitted drain levels, and the front end's floor 44 to 50 mV deep at tt (behavioural model note, section Where the ss_cold fall stops). Both were fixed, and the remaining error of the third cut's model was traced to the front end's climb from its floor. With Cf in the circuit and in the model (attempt 19, release run at commit 13d4a15) ``model_settling`` is met at tt (14.7 %) and ss_cold (12.5 %) and missed at ss_hot, ff_cold and ff_hot (132 to 258 %). Row listed after nineteen attempts.
+     - Run at every corner. The ``model`` bench now sets each comparator's turn-off edge from a block run with its output free and the returning node swept (3 to 8 mV off before, within 0.01 mV after), and prints t_stop, the short and τ of the model and the transistors side by side. The rest of the short error was found in the two runs' node voltages: the drive stage's current 13 to 18 % low between the fitted drain levels, and the front end's floor 44 to 50 mV deep at tt (behavioural model note, section Where the ss_cold fall stops). Both were fixed, and the remaining error of the third cut's model was traced to the front end's climb from its floor. With Cf in the circuit and in the model (attempt 19) ``model_settling`` is met at tt (14.7 %), ss_cold (12.5 %) and ff_hot (9.4 %) and missed at ss_hot and ff_cold (217 and 258 %), release run at commit 9883b27. Row listed after nineteen attempts.
    * - R39
      - The quiescent current has about 1.2 uA of room in the worst mismatch sample.
      - moderate
      - The state near rest is mended by sizing, not by idle current.
      - ``offset``, ``idle``
-     - No idle current was added. Cf carries no DC current, and in the release run at commit 13d4a15 the buffer draws 17.5 uA at tt and at most 18.7 uA over the 30 samples.
+     - No idle current was added. Cf carries no DC current, and in the release run at commit 9883b27 the buffer draws 17.5 uA at tt and at most 19.5 uA over the 30 samples. On the schematic one sample draws 20.6 uA after a 300 mV fall into 600 pF (see R51).
    * - R40
      - A voltage injection alone at INN moves OUT1's largest load out of the measured loop.
      - moderate
@@ -335,3 +335,9 @@ A full-scale fall into 30 pF that landed low in the range was later found to end
      - Loop-stage resistors from 9 to 14 um.
      - ``step`` crossing runs
      - Run at the eight crossings: at most 4.69 us (ff, -20 °C, high passives).
+   * - R51
+     - On the schematic, mismatch sample 10 drew 20.6 uA at rest after a 300 mV fall into 600 pF (commit 9883b27).
+     - moderate
+     - Not mended: four sizings failed (design failures note).
+     - ``offset``
+     - Listed. Extracted leaves: at most 19.5 uA.

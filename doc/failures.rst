@@ -138,7 +138,7 @@ The ``model`` bench meets ``model_settling`` at tt, ss_cold, ss_hot and ff_hot (
 Third cut: the loop at every output current
 -------------------------------------------
 
-The second cut missed the 20 mV overshoot at 30 pF (19.2 % at ff_cold), cycled on one ``static`` line at ss_cold and 30 pF, and overshot the 20 mV steps near the rails by up to 33.5 %. Every design below was tried on the extracted leaves. Each one changed only lines of the layout script's device tables, which ``make layout`` drew and ``signoff sim`` extracted, and the blocks were then run in exploratory ngspice decks built from that extraction with the kit's corner models and signoff's settings. The decks were a 20 mV step at mid-scale and 20 mV steps near both rails into 30 pF, five lines into 30 pF at ss_cold (1.65 V to 1.275 V, on to 0.15 V, 1.65 V, 1.83 V and 1.5 V, worst |Vout-Vin| over the last 200 ns), the hand-over on a 0.33 V step into 30 pF (as the ``comparator`` bench defines it), the loop broken at INN with 3 uA and 300 uA of load current (margin read as the ``loop`` bench reads it), and the full step into 600 pF at ss_hot. None of these runs is a ``signoff run``. The kept design was then run with ``signoff run``, and its figures are in the design note.
+The second cut missed the 20 mV overshoot at 30 pF (19.2 % at ff_cold), cycled on one ``static`` line at ss_cold and 30 pF, and overshot the 20 mV steps near the rails by up to 33.5 %. Every design below was tried on the extracted leaves. Each one changed only lines of the layout script's device tables, which ``make layout`` drew and ``signoff sim`` extracted, and the blocks were then run in exploratory ngspice decks built from that extraction with the kit's corner models and signoff's settings. The decks were a 20 mV step at mid-scale and 20 mV steps near both rails into 30 pF, five lines into 30 pF at ss_cold (1.65 V to 1.275 V, on to 0.15 V, 1.65 V, 1.83 V and 1.5 V, worst ``|Vout-Vin|`` over the last 200 ns), the hand-over on a 0.33 V step into 30 pF (as the ``comparator`` bench defines it), the loop broken at INN with 3 uA and 300 uA of load current (margin read as the ``loop`` bench reads it), and the full step into 600 pF at ss_hot. None of these runs is a ``signoff run``. The kept design was then run with ``signoff run``, and its figures are in the design note.
 
 A first try changed the schematics instead and added the extracted wiring capacitance to them. It read the pull path's fix as a cure of every overshoot, because the schematic's single wide devices fall in other model bins than the layout's fingers (the second cut had met the same trap, see Overshoot and settling on the extracted layout). Those runs were discarded.
 
@@ -345,3 +345,26 @@ none, 9 um, 64 um                          all           4.63 / 3.54           3
 ========================================== ============= ===================== ====================== ================
 
 Drawn, the kept design meets every binding row at every corner of CI in the release runs at commit 13d4a15, and the ``landing`` rows at every corner and in all 20 mismatch samples at ss_cold (worst ripple 0.73 mV). At the crossings every landing line of every sample settles and the 600 pF step settles in at most 4.69 us (Rakline crossing runs note, section With Cf). Cf moved the loop too. At 30 pF the worst 300 uA margin rose from -149 to -26 degrees, at 1 nF every case up to 300 uA now has a positive margin, and ``loop_agreement`` is met. ``step_drift`` fell at every corner and is met at ss_hot (0.41 mV). Two figures moved the other way. The 600 pF edges at tt and ss_cold now end 17 to 46 mV past their level and settle in 2.9 to 4.0 us, where they settled in 0.7 to 2.4 us before, still within the 5 us rows. ``model_settling`` is met at tt and ss_cold but no longer at ss_hot (217 %, against 11.8 % before), because the transistors' edges there now stop only 11 to 12 mV short, where a few millivolts of the model's error decide the figure (Rakline behavioural model note, section Agreement).
+
+Rest current after a 300 mV fall into 600 pF
+--------------------------------------------
+
+The ``offset`` bench read the supply current only at the end of its 100 mV fall into 30 pF. With the 300 mV steps into 600 pF added (1.35, 1.65, 1.95 and 1.65 V, one line each), ``signoff sim signoff/rakline.toml offset --corner tt --samples 30 --schematic`` at commit 9883b27 gave 15.25 to 20.63 uA, and sample 10 drew 20.63 uA at the end of the fall to 1.65 V, against 20 uA. On the extracted leaves the same command gave 15.57 to 19.47 uA (sample 21), so ``offset_iq`` is met in CI, where the leaves are extracted and the mismatch draws differ from the schematic's.
+
+Cause. A probe of sample 10 on the schematic (the bench deck with the devices' currents written out, outside signoff) shows the output at rest on the pull comparator's edge of the dead zone after the fall: VGN at 0.449 V, the output stages carrying about 50 nA into 600 pF, and GP 62 mV lower than after the rise. The pull comparator's PMOS then carries 6.98 uA, all of it taken by its NMOS, which has left triode and saturated, against 3.06 uA after the rise. A fall that ends by creeping into 600 pF stops where the output current fades, which is at the edge, so the pull comparator draws its NMOS's saturation current, about twice its unit. Without mismatch the same edge costs 4.61 uA against 2.35 uA. The spread between samples comes from GN's level, which the translinear stacks in ``bias`` set through devices of 1 to 2 um²: at the edge GN sat 24 mV above its level without mismatch.
+
+Four changes were tried on copies of the schematics, each with ``offset`` (30 samples) and ``loop``, ``step``, ``small`` and ``transitions`` at the five corners, all with ``--schematic`` on 2026-12-25. The columns give the worst figure of the rows that are listed as missed, and the reference line is the circuit as drawn.
+
+======================================================= ========== ========== ========== ========== ========== ==========
+Change                                                  offset_iq  overshoot  phase      load step  load step  step
+                                                        (uA)       near the   margin (°) overshoot  ringing    drift (mV)
+                                                                   rails (%)             (%)        (mV)
+======================================================= ========== ========== ========== ========== ========== ==========
+none                                                    20.63      16.92      -8.2       1133       203.8      5.08
+F: pull NMOS 10/1 to 7.5/1, a skew of 1.5               19.08      20.50      not run    not run    not run    not run
+E: the pull comparator and its diode at two thirds      18.35      17.16      -14.4      1176       213.2      5.56
+L: pull PMOS 10/1, NMOS 8.3/1, diode kept               19.45      17.01      -4.4       1148       206.6      7.43
+M: bias replicas 2/2, 4/1, 4/2 and 8/1                  40.82      not run    not run    not run    not run    not run
+======================================================= ========== ========== ========== ========== ========== ==========
+
+F narrows the pull side of the dead zone, and the steps near the rails overshoot 21 % more at ss_hot. E (PMOS 8/1, NMOS 6.7/1, diode 4.7/0.5 over a 7.4 um resistor) keeps the skew and the slew but moves the pull diode's pole down, so the margins fall by up to 9.4 degrees and the loop's count disagrees with its step at ss_cold. L lowers the pull path's gain: the margins rise, but the step drift grows by 46 % at ff_hot, the 600 pF fall at ss_hot settles in 4.95 us, and the count disagrees at tt into 1 nF. M lengthens the translinear replicas to shrink their mismatch, and the changed lengths move every sample's rest current to 34 to 41 uA. Each worsens a listed miss by more than a tenth or loses a met row, so none was kept. The row holds on the extracted leaves, and the schematic's miss is listed in ``signoff/pending``.

@@ -55,14 +55,15 @@ Deck            Block simulation                                                
 ``floating``    the same with the pairs balanced, GP swept with GN at rest, GN swept with GP at rest,        floating devices, ``v_top``, ``v_bottom``, rest loads
                 and both swept as one node
 ``floors``      the same with IN 0.15 V from a rail and OUT1 0.2 V beyond it, GP and GN left free            ``v_top`` and ``v_bottom`` again (see below)
-``comparators`` each comparator device with its output held at 1.2 V and at 2.5 V from the rail it          every parameter of each device and diode, and the diodes'
+``comparators`` each comparator device with its output held at 1.2 V and at 2.5 V from the rail it           every parameter of each device and diode, and the diodes'
                 pulls to and the other device off, then each diode with its output swept                     resistors
-``turn_off``    each comparator with its output free, the node that returns after a step (GP for the        the threshold of the device on that node (see below)
+``turn_off``    each comparator with its output free, the node that returns after a step (GP for the         the threshold of the device on that node (see below)
                 pull comparator, GN for the push comparator) swept 0.4 V either side of rest
 ``stages``      both stages with their outputs at VDD/2 and at 0.3 V and 0.1 V from the rail they pull to,   every parameter of the drive and loop stages' devices
                 then with each gate held 1.0, 1.25, 1.5, 2.0 and 2.5 V and VDD from its rail and the
                 output swept over the whole range
-``nodes``       every block, every node held and one driven by AC, then IN and OUT1 driven together          node and coupling capacitances at 10 MHz, ``c_feedback``, Rc
+``nodes``       every block, every node held and one driven by AC, then IN and OUT1                          node and coupling capacitances at 10 MHz, Rc,
+                driven together                                                                              ``c_feedback``
 ``rails``       every block, GP and GN tied and ramped towards each rail in 1 us and in 100 us               ``c_fold_top``, ``c_fold_bottom``, their edges and widths
 =============== ============================================================================================ ===========================================================
 
@@ -77,9 +78,9 @@ Then the bench runs the transistors (the extracted leaves under the top netlist,
 Agreement
 ---------
 
-The row ``model_settling`` asks for at most 15 % on both edges at every corner, and it is not met. The datasheet's last table (section Settling, bias lines and DC load) gives the figures of the release run, ``signoff run signoff/rakline.toml --release`` on 2026-12-25 at commit 13d4a15, on the extracted leaves: for each edge of the model and of the transistors where it stops, how far short of its final value (negative past it), the time constant of its tail and its settling time to 5 mV, and the error at each corner, the larger of the two edges' relative differences in settling time.
+The row ``model_settling`` asks for at most 15 % on both edges at every corner, and it is not met. The datasheet's last table (section Settling, bias lines and DC load) gives the figures of the release run, ``signoff run signoff/rakline.toml --release`` on 2026-12-25 at commit 9883b27, on the extracted leaves: for each edge of the model and of the transistors where it stops, how far short of its final value (negative past it), the time constant of its tail and its settling time to 5 mV, and the error at each corner, the larger of the two edges' relative differences in settling time.
 
-The model agrees within 15 % at tt (14.7 %) and ss_cold (12.5 %). There both edges of the transistors end 17 to 46 mV past their level and those of the model 22 to 32 mV past, and both settle as that overshoot decays. It misses at ss_hot (217.0 %), ff_cold (257.9 %) and ff_hot (132.0 %), on the edges that end within a few millivolts of the band. At ss_hot the transistors' edges stop 12.4 and 10.8 mV short and settle in 1.65 and 1.13 us, while the model's stop 4.1 and 35.2 mV short. At ff_cold the transistors' fall ends 1.1 mV past its level and settles in 0.64 us, while the model's ends 17.7 mV past and settles in 2.29 us. At ff_hot the transistors' rise stops 5.6 mV short and settles in 0.86 us, while the model's ends 7.0 mV past and settles in 1.99 us.
+The model agrees within 15 % at tt (14.7 %) and ss_cold (12.5 %). There both edges of the transistors end 17 to 46 mV past their level and those of the model 22 to 32 mV past, and both settle as that overshoot decays. It agrees at ff_hot too (9.4 %), where the transistors' rise stops 5.6 mV short and the model's 9.9 mV short, and both falls stop 23.9 mV short. It misses at ss_hot (217.0 %) and ff_cold (257.9 %), on the edges that end within a few millivolts of the band. At ss_hot the transistors' edges stop 12.4 and 10.8 mV short and settle in 1.65 and 1.13 us, while the model's stop 4.1 and 35.2 mV short. At ff_cold the transistors' fall ends 1.1 mV past its level and settles in 0.64 us, while the model's ends 17.7 mV past and settles in 2.29 us. The release run at commit 13d4a15, on the same circuit and model, read 132.0 % at ff_hot, with the transistors' figures the same to the last digit and the model's rise ending 7.0 mV past its level. ``signoff sim signoff/rakline.toml model --corner ff_hot`` at commit 9883b27, on a fresh build, gave 9.4 % again. What moved that fit was not found. The two runs' fits at tt differ too, in the last digits and in a few parameters that sit near zero (``theta_pull_n`` 5.1e-9 against 2.9e-10), with the same 14.7 %.
 
 Settling to 5 mV is a sensitive figure for this buffer. Each edge stops abruptly, short of its level or past it, and then closes in along Reff·CL, so the settling time is close to t_stop + tau ln(short / 5 mV) when the short is well outside the band. Near the band each millivolt of short costs a large share of the settling time, and an edge that ends inside the band settles at its stop. The model must therefore put each edge within a few millivolts of the transistors' wherever the transistors' edge ends near the band.
 
@@ -122,7 +123,7 @@ Each attempt was run with ``signoff sim signoff/rakline.toml model`` on the extr
    step, device fits also started from two knees
 17 each comparator's turn-off edge set within 0.01 mV of the          1.23 / 2.38 us  36.7 tt, 281.2 ss_cold, 11.3 ss_hot, 52.4 ff_cold, 37.8 ff_hot
    transistors'
-18 VRP as a node of its own (diode from VDD, sink, 47 fF read at     2.53 / 4.78 us  116.7 at tt, not kept
+18 VRP as a node of its own (diode from VDD, sink, 47 fF read at      2.53 / 4.78 us  116.7 at tt, not kept
    100 kHz), GP's rest load as one conductance from GP to VRP
 19 17 with ``c_feedback`` for Cf, on the circuit with Cf and longer   2.44 / 2.93 us  14.7 tt, 12.5 ss_cold, 217.0 ss_hot, 257.9 ff_cold, 132.0 ff_hot
    loop-stage resistors (the model kept)

@@ -23,7 +23,7 @@ The project is signed off with `signoff`, a sign-off command that the project ne
 
 ## Results
 
-Every figure below comes from the release run `signoff run signoff/rakline.toml --release`, made on 2026-12-25 at commit 13d4a15, with every leaf simulated from its extracted layout (Magic, capacitance only). The `landing` row comes from the release run of `signoff/rakline_core.toml` at the same commit, on the whole buffer's extraction. The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below comes from the release run `signoff run signoff/rakline.toml --release`, made on 2026-12-25 at commit 9883b27, with every leaf simulated from its extracted layout (Magic, capacitance only). The `landing` row comes from the release run of `signoff/rakline_core.toml` at the same commit, on the whole buffer's extraction. The typical corner is tt, 3.3 V, 27 °C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -37,11 +37,11 @@ Every figure below comes from the release run `signoff run signoff/rakline.toml 
 | static_error, 30 pF | at most 6 mV | 1.65 mV | 3.47 mV (ff_hot) | met |
 | static_error, 600 pF | at most 6 mV | 2.45 mV | 3.85 mV (ff_hot) | met |
 | offset_sigma, 30 samples | at most 4 mV | 2.69 mV | | met |
-| offset_iq, 30 samples, at the end of 100 mV steps into 30 pF | at most 20 uA | 14.9 to 18.7 uA | | met |
+| offset_iq, 30 samples, at the end of 100 mV steps into 30 pF and 300 mV steps into 600 pF, either way | at most 20 uA | 15.6 to 19.5 uA | on the schematic, sample 10 draws 20.6 uA after the 300 mV fall into 600 pF | met |
 | iq | at most 20 uA | 17.5 uA | | met |
 | phase_margin, 3 uA and 300 uA, 30 pF and 1 nF | at least 45° | -25.0° | -25.9° (ss_cold, 30 pF) | missed |
 | powerup_settle | at most 5 us | 2.87 us | 3.47 us (ff_cold) | met |
-| model_settling, Verilog-A model against the extracted leaves, both edges | within 15 % | 14.7 % | 257.9 % (ff_cold) | missed, met at tt and ss_cold |
+| model_settling, Verilog-A model against the extracted leaves, both edges | within 15 % | 14.7 % | 257.9 % (ff_cold) | missed, met at tt, ss_cold and ff_hot |
 | transitions (our own), 30, 100 and 330 pF | at most 6 mV, ripple at most 2 mV | 2.15 mV | 3.53 mV, ripple 0.19 mV (ff_hot) | met |
 | landing (our own), full-scale falls and rises into 30 pF landing on 0.9 to 1.3 V | at most 6 mV, ripple at most 2 mV | 2.01 mV | 3.06 mV (ff_hot), ripple at most 0.73 mV in 20 mismatch samples (ss_cold) | met |
 | overshoot_rails (our own), 30 pF | at most 15 % | 14.1 % | 24.2 % (ss_hot) | missed |
@@ -59,11 +59,11 @@ Without a DC load the buffer settles in the time domain at every corner: no `sta
 
 | Run | Date | Commit | Verdict |
 |---|---|---|---|
-| `signoff run signoff/rakline.toml --release` | 2026-12-25, 15:07 to 15:27 UTC | 13d4a15 | SIGNOFF FAIL |
-| `signoff run signoff/rakline_core.toml --release` | 2026-12-25, 15:27 to 15:38 UTC | 13d4a15 | SIGNOFF PASS |
-| `signoff run signoff/rakline_leaves.toml --release` | 2026-12-25, 15:38 to 15:40 UTC | 13d4a15 | SIGNOFF PASS |
+| `signoff run signoff/rakline.toml --release` | 2026-12-25, 20:20 to 20:32 UTC | 9883b27 | SIGNOFF FAIL |
+| `signoff run signoff/rakline_core.toml --release` | 2026-12-25, 20:40 to 20:44 UTC | 9883b27 | SIGNOFF PASS |
+| `signoff run signoff/rakline_leaves.toml --release` | 2026-12-25, 20:58 UTC | 9883b27 | SIGNOFF PASS |
 
-The whole buffer's own configuration, `signoff/rakline_core.toml`, is signed off: DRC, LVS and extraction of the drawn buffer pass, `core_settle` is at most 3.96 us (ss_cold) on the whole buffer's extraction, the `landing` rows hold at every corner and in all 20 mismatch samples at ss_cold, and its planted layout fault is caught. Each leaf passes DRC, LVS and extraction in `signoff/rakline_leaves.toml`, whose `core_settle` row runs on the leaves under the top netlist. `signoff/rakline.toml` is not signed off. A release allows no open item, and its spec check passed 20 of 26 items: `phase_margin`, `model_settling` and `overshoot_rails` and the project's own `load_step_overshoot`, `load_step_ringing` and `step_drift` are missed, each listed in `signoff/pending` with its best figure and attempts. The lock of the limits and both planted circuit faults pass (caught). The stretch rows (`settle_rise_1n`, `settle_fall_1n`, `iq_stretch`) are printed as they fall and do not decide the verdict. The commits after 13d4a15 change only the documents, the plots, the generated tables and the triangle record. `.ci/run` reruns every row on the final commit.
+The whole buffer's own configuration, `signoff/rakline_core.toml`, is signed off: DRC, LVS and extraction of the drawn buffer pass, `core_settle` is at most 3.96 us (ss_cold) on the whole buffer's extraction, the `landing` rows hold at every corner and in all 20 mismatch samples at ss_cold, and its planted layout fault is caught. Each leaf passes DRC, LVS and extraction in `signoff/rakline_leaves.toml`, whose `core_settle` row runs on the leaves under the top netlist. `signoff/rakline.toml` is not signed off. A release allows no open item, and its spec check passed 20 of 26 items: `phase_margin`, `model_settling` and `overshoot_rails` and the project's own `load_step_overshoot`, `load_step_ringing` and `step_drift` are missed, each listed in `signoff/pending` with its best figure and attempts. The lock of the limits and both planted circuit faults pass (caught). The stretch rows (`settle_rise_1n`, `settle_fall_1n`, `iq_stretch`) are printed as they fall and do not decide the verdict. The commits after 9883b27 change only the documents, the plots, the generated tables and the triangle record. `.ci/run` reruns every row on the final commit.
 
 ## Model and datasheet
 
