@@ -32,8 +32,8 @@ Every figure below comes from the release run `signoff run signoff/rakline.toml 
 | settle_fall, 600 pF | at most 5 us | 3.18 us | 3.95 us (ss_cold) | met |
 | slew_rise, 600 pF | at least 3 V/us | 5.43 V/us | 3.65 V/us (ss_hot) | met |
 | slew_fall, 600 pF | at least 3 V/us | 5.83 V/us | 3.99 V/us (ss_hot) | met |
-| overshoot, 30 pF | at most 15 % | 0.30 % | 11.7 % (ss_hot) | met |
-| overshoot, 1 nF | at most 15 % | 0.30 % | 0.48 % (ss_hot) | met |
+| overshoot, 20 mV step about mid-scale, 30 pF | at most 15 % | 0.30 % | 11.7 % (ss_hot) | met |
+| overshoot, 20 mV step about mid-scale, 1 nF | at most 15 % | 0.30 % | 0.48 % (ss_hot) | met |
 | static_error, 30 pF | at most 6 mV | 1.65 mV | 3.47 mV (ff_hot) | met |
 | static_error, 600 pF | at most 6 mV | 2.45 mV | 3.85 mV (ff_hot) | met |
 | offset_sigma, 30 samples | at most 4 mV | 2.69 mV | | met |
@@ -44,7 +44,7 @@ Every figure below comes from the release run `signoff run signoff/rakline.toml 
 | model_settling, Verilog-A model against the extracted leaves, both edges | within 15 % | 14.7 % | 257.9 % (ff_cold) | missed, met at tt, ss_cold and ff_hot |
 | transitions (our own), 30, 100 and 330 pF | at most 6 mV, ripple at most 2 mV | 2.15 mV | 3.53 mV, ripple 0.19 mV (ff_hot) | met |
 | landing (our own), full-scale falls and rises into 30 pF landing on 0.9 to 1.3 V | at most 6 mV, ripple at most 2 mV | 2.01 mV | 3.06 mV (ff_hot), ripple at most 0.73 mV in 20 mismatch samples (ss_cold) | met |
-| overshoot_rails (our own), 30 pF | at most 15 % | 14.1 % | 24.2 % (ss_hot) | missed |
+| overshoot_rails (our own), 20 mV steps about 0.25 V and VDD-0.25 V, 30 pF | at most 15 % | 14.1 % | 24.2 % (ss_hot) | missed |
 | comparator_edge (our own), 600 pF | at most 200 ns | 129 ns | 147 ns (ss_hot) | met |
 | load_step_overshoot (our own), 10 mV steps with 3 to 500 uA of DC load, 30 pF and 1 nF | at most 15 % | 2374 % | 2374 % (tt, 30 pF) | missed |
 | load_step_ringing (our own), the same steps, last microsecond | at most 1 mV | 448 mV | 455 mV (ff_cold, 30 pF) | missed |
@@ -52,6 +52,8 @@ Every figure below comes from the release run `signoff run signoff/rakline.toml 
 | step_drift (our own), OUT1-IN after the 600 pF full step | at most 0.5 mV | 0.64 mV | 3.39 mV (ff_cold) | missed |
 | settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 6.43 us | 7.37 us (ss_hot) | missed |
 | iq_stretch (stretch) | at most 10 uA | 17.5 uA | | missed |
+
+Mid-scale is VDD/2 (1.5 V at 3.0 V, 1.65 V at 3.3 V, 1.8 V at 3.6 V), where the `small` bench centres its 20 mV steps. Away from mid-scale the same step overshoots more: about 0.25 V and VDD-0.25 V it reaches 24.2 % at ss_hot (`overshoot_rails`). A step about 1.65 V on a 3.0 V supply was not run.
 
 Without a DC load the buffer settles in the time domain at every corner: no `static`, `transitions` or `landing` line cycles, and the held lines ripple by at most 0.31 mV. A full-scale fall into 30 pF that lands low in the range settles too, in every mismatch sample of the `landing` run and at the crossing corners at 3.0 V and -20 °C (Rakline crossing runs note), because Cf turns the comparators round after a fast swing of OUT1. With a steady load current the loop is not stable at every current. Into 30 pF it encircles from 300 uA up at every corner (from 100 uA at tt and ff_cold), and into 1 nF from 500 uA at tt, ss_cold and ff_cold, so `phase_margin` and the loaded-step rows are missed. The buffer holds no steady DC load within the 6 mV static limit (3 uA leaves 5.8 to 9.4 mV of error). Its loaded steps meet the project's rows into 1 nF from 3 to 300 uA at every corner and to 500 uA at ss_hot and ff_hot, and into 30 pF with 30 uA at every corner, but the 3 uA sunk step overshoots 18.3 to 29.0 % at four corners and the loop rings from 100 or 300 uA up. So the buffer should not drive a column that carries a steady current, and a test fixture should load it with no more than a few microamperes. Every row at every corner is in the datasheet, the attempts behind the open rows in the design failures note and the model note, and `signoff/pending` lists each open item with its best figure and reason.
 
