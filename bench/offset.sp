@@ -27,7 +27,7 @@ meas tran supply_below avg i(vdd) from=17.752u to=19.752u
 meas tran supply_above avg i(vdd) from=37.508u to=39.508u
 * the supply current is negative into vdd, so the worse end draws the more negative
 let iq_30p_ua = -1e6*(supply_below + supply_above - abs(supply_below - supply_above))/2
-set offset_mv = $&offset_mv
+print offset_mv
 set iq_30p_ua = $&iq_30p_ua
 
 * 300 mV steps into 600 pF, the same sample: the current at the end of both approaches
@@ -39,10 +39,9 @@ meas tran supply_below_600p avg i(vdd) from=17.752u to=19.752u
 meas tran supply_above_600p avg i(vdd) from=37.508u to=39.508u
 let iq_600p_ua = -1e6*(supply_below_600p + supply_above_600p - abs(supply_below_600p - supply_above_600p))/2
 
-* the figures of the first run, carried over into this one's plot
-let offset_mv = $offset_mv
+* the first run's current, carried over into this one's plot
 let iq_30p_ua = $iq_30p_ua
 let iq_ua = (iq_30p_ua + iq_600p_ua + abs(iq_30p_ua - iq_600p_ua))/2
-print offset_mv iq_ua iq_30p_ua iq_600p_ua
+print iq_ua iq_30p_ua iq_600p_ua
 .endc
 .end
