@@ -326,7 +326,7 @@ settle, 1 nF (us)   stretch see below                               at most 5
 
 The ``transitions`` rows are the worst line-end error over the last 200 ns, and the trans. ripple row the worst peak-to-peak over the last microsecond of any line, at most 0.19 mV at 30 pF and 0.08 mV at 100 and 330 pF. The landing rows hold the same two figures over the landing lines, and the 20 mismatch samples at ss_cold ripple by at most 0.73 mV and land at most 1.60 mV apart from where the same sample's rise lands.
 
-The offset at 1.65 V has a sigma of 2.69 mV over the 30 samples (the limit is 4 mV), with 15.6 to 19.5 uA of supply current in the samples at the end of its steps to 1.65 V (100 mV either way into 30 pF and 300 mV either way into 600 pF, release run at commit 9883b27, see Blocks and currents), and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.037 uA at any corner. The 1 nF stretch rows settle in 5.7 to 7.4 us and are not met.
+The offset at 1.65 V has a sigma of 2.69 mV over the 30 samples (the limit is 4 mV), with 15.6 to 19.5 uA of supply current in the samples on the extracted leaves at the end of its steps to 1.65 V (100 mV either way into 30 pF and 300 mV either way into 600 pF, release run at commit 9883b27, see Blocks and currents), and the quiescent current at tt is 17.5 uA (at most 20 uA). Without the reference the supply draws at most 0.037 uA at any corner. The 1 nF stretch rows settle in 5.7 to 7.4 us and are not met.
 
 Every binding row of the specification that the transistors carry is met at every corner. Two rows stay open: ``phase_margin`` (see Loop gain) and the project's own ``overshoot_rails`` (see Steps near the rails). ``model_settling`` is open as well. The behavioural model follows the buffer node for node, and its 5 mV settling time agrees within 15 % at tt, ss_cold and ff_hot but not at ss_hot and ff_cold (see the Rakline behavioural model note). The project's own ``load_step_overshoot``, ``load_step_ringing`` and ``step_drift`` are open too (see Loop gain and Where the full step stops), and ``loop_agreement`` is met at every corner.
 

@@ -34,7 +34,7 @@ A full-scale fall into 30 pF that landed low in the range was later found to end
      - serious
      - A floating class-AB control between GP and GN, biased by VFN and VFP from translinear stacks in ``bias``.
      - ``idle`` at every corner, ``offset_iq``
-     - Run. Held-line current 16.1 to 19.1 uA over the corners, and 15.6 to 19.5 uA over the 30 mismatch samples after 100 mV steps into 30 pF and 300 mV steps into 600 pF (``offset_iq`` met, release run at commit 9883b27).
+     - Run. Held-line current 16.1 to 19.1 uA over the corners, and 15.6 to 19.5 uA over the 30 mismatch samples after 100 mV steps into 30 pF and 300 mV steps into 600 pF (extracted leaves, release run at commit 9883b27). On the schematic one sample draws 20.6 uA, so ``offset_iq`` is missed there and listed (R51).
    * - R3
      - A comparator that mirrors a 1.25 uA branch takes 0.5 to 1.7 us to swing the output gates.
      - serious

@@ -37,7 +37,7 @@ Every figure below comes from the release run `signoff run signoff/rakline.toml 
 | static_error, 30 pF | at most 6 mV | 1.65 mV | 3.47 mV (ff_hot) | met |
 | static_error, 600 pF | at most 6 mV | 2.45 mV | 3.85 mV (ff_hot) | met |
 | offset_sigma, 30 samples | at most 4 mV | 2.69 mV | | met |
-| offset_iq, 30 samples, at the end of 100 mV steps into 30 pF and 300 mV steps into 600 pF, either way | at most 20 uA | 15.6 to 19.5 uA | on the schematic, sample 10 draws 20.6 uA after the 300 mV fall into 600 pF | met |
+| offset_iq, 30 samples, at the end of 100 mV steps into 30 pF and 300 mV steps into 600 pF, either way | at most 20 uA | 15.6 to 19.5 uA | on the schematic, sample 10 draws 20.6 uA after the 300 mV fall into 600 pF | missed on the schematic (listed), met on the extracted leaves |
 | iq | at most 20 uA | 17.5 uA | | met |
 | phase_margin, 3 uA and 300 uA, 30 pF and 1 nF | at least 45° | -25.0° | -25.9° (ss_cold, 30 pF) | missed |
 | powerup_settle | at most 5 us | 2.87 us | 3.47 us (ff_cold) | met |
@@ -53,7 +53,7 @@ Every figure below comes from the release run `signoff run signoff/rakline.toml 
 | settle_rise_1n and settle_fall_1n (stretch) | at most 5 us | 6.43 us | 7.37 us (ss_hot) | missed |
 | iq_stretch (stretch) | at most 10 uA | 17.5 uA | | missed |
 
-Mid-scale is VDD/2 (1.5 V at 3.0 V, 1.65 V at 3.3 V, 1.8 V at 3.6 V), where the `small` bench centres its 20 mV steps. Away from mid-scale the same step overshoots more: about 0.25 V and VDD-0.25 V it reaches 24.2 % at ss_hot (`overshoot_rails`). A step about 1.65 V on a 3.0 V supply was not run.
+Mid-scale is VDD/2 (1.5 V at 3.0 V, 1.65 V at 3.3 V, 1.8 V at 3.6 V), where the `small` bench centres its 20 mV steps. Away from mid-scale the same step overshoots more: about 0.25 V and VDD-0.25 V it reaches 24.2 % at ss_hot (`overshoot_rails`). On a 3.0 V supply a step about 1.65 V into 30 pF overshoots by more than 15 % at ss_hot.
 
 Without a DC load the buffer settles in the time domain at every corner: no `static`, `transitions` or `landing` line cycles, and the held lines ripple by at most 0.31 mV. A full-scale fall into 30 pF that lands low in the range settles too, in every mismatch sample of the `landing` run and at the crossing corners at 3.0 V and -20 °C (Rakline crossing runs note), because Cf turns the comparators round after a fast swing of OUT1. With a steady load current the loop is not stable at every current. Into 30 pF it encircles from 300 uA up at every corner (from 100 uA at tt and ff_cold), and into 1 nF from 500 uA at tt, ss_cold and ff_cold, so `phase_margin` and the loaded-step rows are missed. The buffer holds no steady DC load within the 6 mV static limit (3 uA leaves 5.8 to 9.4 mV of error). Its loaded steps meet the project's rows into 1 nF from 3 to 300 uA at every corner and to 500 uA at ss_hot and ff_hot, and into 30 pF with 30 uA at every corner, but the 3 uA sunk step overshoots 18.3 to 29.0 % at four corners and the loop rings from 100 or 300 uA up. So the buffer should not drive a column that carries a steady current, and a test fixture should load it with no more than a few microamperes. Every row at every corner is in the datasheet, the attempts behind the open rows in the design failures note and the model note, and `signoff/pending` lists each open item with its best figure and reason.
 
