@@ -262,7 +262,7 @@ A full-scale fall into 30 pF that landed low in the range was later found to end
      - serious
      - Fit each comparator's current from a block run with GP and GN forced, and print t_stop, the short and τ of model and transistors side by side.
      - ``model``
-     - Run at every corner. The ``model`` bench now sets each comparator's turn-off edge from a block run with its output free and the returning node swept (3 to 8 mV off before, within 0.01 mV after), and prints t_stop, the short and τ of the model and the transistors side by side. The rest of the short error was found in the two runs' node voltages: the drive stage's current 13 to 18 % low between the fitted drain levels, and the front end's floor 44 to 50 mV deep at tt (behavioural model note, section Where the ss_cold fall stops). Both were fixed, and the remaining error of the third cut's model was traced to the front end's climb from its floor. With Cf in the circuit and in the model (attempt 19) ``model_settling`` is met at tt (14.7 %), ss_cold (12.5 %) and ff_hot (9.4 %) and missed at ss_hot and ff_cold (217 and 258 %), release run at commit 9883b27. Row listed after nineteen attempts.
+     - Run at every corner. The ``model`` bench now sets each comparator's turn-off edge from a block run with its output free and the returning node swept (3 to 8 mV off before, within 0.01 mV after), and prints t_stop, the short and τ of the model and the transistors side by side. The rest of the short error was found in the two runs' node voltages: the drive stage's current 13 to 18 % low between the fitted drain levels, and the front end's floor 44 to 50 mV deep at tt (behavioural model note, section Where the ss_cold fall stops). Both were fixed, and the remaining error of the third cut's model was traced to the front end's climb from its floor. With Cf in the circuit and in the model (attempt 19) ``model_settling`` is met at tt (14.7 %), ss_cold (12.5 %) and ff_hot (9.4 %) and missed at ss_hot and ff_cold (217 and 258 %), release run at commit 9883b27. Row listed after twenty-four attempts; attempts 20 to 24, for ss_hot, were not kept.
    * - R39
      - The quiescent current has about 1.2 uA of room in the worst mismatch sample.
      - moderate

@@ -95,10 +95,21 @@ At the instant each edge stops, the comparators were turning round at the same p
 
 With drain-induced lowering, a fitted knee and the output sweeps (attempt 15), the model's drive NMOS follows the transistors' within 2.5 % along the same 400 ns, and the charge of those 400 ns differs by the equivalent of 8.2 mV at 600 pF on the fall and 6.5 mV on the rise. The ss_cold fall then ran 11 mV past its final value. The second cause was the front end's floor. While the output slews, the model's GP and GN sat 44 to 50 mV lower than the transistors' at tt as OUT1 crossed IN, so they had further to climb and the pull comparator turned round 14 to 18 ns later. Fitting the floors (attempt 16) put GP and GN within 5 mV of the transistors' at the crossing at ss_cold, and the tt edges came within 3.3 mV (rise) and 3.1 mV (fall) of the transistors' shorts. At ss_cold, however, the model's GP then climbed from 0.5 to 1.5 V in 176 ns against the transistors' 188 ns, and at tt in 166 ns against 153 ns, so its turn-round was 9 ns early at ss_cold and 2 to 5 ns late at tt. The climb is set by a net current of one to three microamperes, the difference of the fold source, the summing mirror and the driven pair, into the capacitance of GP and GN near a rail. An exploratory block run outside the bench shows its error directly. With GP and GN tied and held, IN at 0.15 V and OUT1 10 to 100 mV below it (the state just after OUT1 crosses IN on a fall), the model's front-end equations drive 16 to 23 % more current into the tied node than the transistors at 0.2 V, at both tt and ss_cold, and at 0.7 to 0.9 V from 12 % less (tt) to 17 % more (ss_cold). The tanh headroom and the pairs' fixed split cannot follow that shape, and no deck of the bench fits it yet, so that is where the remaining error lies and where the next attempt must start.
 
+Where the ss_hot fall stops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_hot the model misses on the fall. ``signoff sim signoff/rakline.toml model --corner ss_hot`` at commit a63cabc, on the circuit and model of the release run at 9883b27, gave 217.0 %: the transistors' fall stops 10.8 mV short and settles in 1.13 us, the model's stops 35.2 mV short and settles in 3.58 us. The figures below come from that run folder and from the run folders of attempts 20 to 24, whose decks we ran again with exploratory decks of our own outside the bench (they are not in the repository), all on the extracted leaves.
+
+Aligned on OUT, the model's GP sat 18 mV above the transistors' on the floor (OUT at 1.2 V) and 68 mV above with OUT at 0.5 V, so its pull comparator turned round earlier and its fall stopped higher. With GP and GN held together near VSS, IN at 0.15 V and OUT1 swept across it, the model's front end drove 0.50 uA (26 %) more into them than the transistors at 0.2 V with OUT1 50 mV below IN, while on the floor curve (OUT1 0.2 V above IN) it was within 10 %. The floor fit had widened ``v_bottom`` from 208 to 266 mV to land the floor, and the tanh headroom then passes too much of the pair's swing near VSS. Fitting the headroom to that whole map (attempt 20 below) brought it within 56 nA rms, and in the step the model's GP within 3 mV of the transistors' on the floor, but still 47 mV above with OUT at 0.3 V.
+
+To find the rest, the transistors' blocks and the model were each driven open loop with the transistors' own IN, OUT1, OUT, VGP and VGN from the step, GP and GN left free. The transistors' replay follows their step within 1 mV. The model of attempt 20 climbs from the floor 7 % faster, with VGN held or Cf taken out alike, although along that path its static current is within 56 nA of the transistors' and below it, and its capacitance of GP and GN near VSS is within 3 % of the rails deck's. With OUT1 stepped from 0.15 V above to 0.05 V below IN and held, the transistors' GP answers about 7 ns later than the model's and then climbs at the same rate (VGN held and Cf taken out in both). The lag is the pairs': with OUT1 alone driven at rest, the current into GP and GN lags the pairs' transconductance by 6.2 to 8.9 ns over the corners at 1 MHz (the quadrature part with Cf's taken out), and after a 10 mV step of OUT1 it settles with a time constant of 6.8 to 10.9 ns. The model's pairs answer at once. Two smaller couplings were measured as well. Cf's current reaches GN less than the summing mirror's headroom passes: with OUT1 ramped at 1 V/us and the PMOS pair switched, 38 % of its rest value reaches GN at 0.2 V, 67 % at 0.3 V and 87 % at 0.4 V (ss_hot). And the pull comparator's PMOS, in triode while the output slews, couples GP to VGN by a further 9.4 fF (AC at 10 MHz with VGN held at VDD-0.8 V, ss_hot).
+
+With the map fit, both couplings and the pairs' lag (attempt 23), the ss_hot fall stops 10.9 mV short against the transistors' 10.8 mV and settles in 1.17 us against 1.13 us, and tt and ss_cold agree within 10.1 and 13.6 %. The rise at ss_hot still stops 3.4 mV short against the transistors' 12.4 mV (39.5 %), and at ff_hot and ff_cold the model's edges now run 8 to 33 mV further than the transistors' (87.8 and 331.9 %). There the map-fitted front end drives 6 to 12 % less current into GP and GN than the transistors along the climb from 0.6 V up after OUT1 crosses IN (1.76 against 1.89 uA at 0.7 V at ff_hot), an error that the missing lag had hidden. A rest load that levels off at its own current on each side of rest (attempt 24) fitted the map near VDD more closely (35 to 48 nA rms at the four corners that finished, against 34 to 212 nA) but did not cure the fast corners.
+
 The attempts
 ~~~~~~~~~~~~
 
-Each attempt was run with ``signoff sim signoff/rakline.toml model`` on the extracted leaves on 2026-12-24 and 2026-12-25 (attempts 15 to 17 at every corner on the tree that became commit 1a5f8d8, attempt 18 at tt on a tree that was not committed, the earlier ones as noted). Attempt 19 is the release run at commit 13d4a15, with ``signoff run``. Each keeps the change of the one before, and each figure is the larger edge error. Where only tt is given, the other corners were not run.
+Each attempt was run with ``signoff sim signoff/rakline.toml model`` on the extracted leaves on 2026-12-24 and 2026-12-25 (attempts 15 to 17 at every corner on the tree that became commit 1a5f8d8, attempt 18 at tt on a tree that was not committed, the earlier ones as noted). Attempt 19 is the release run at commit 13d4a15, with ``signoff run``. Attempts 20 to 24 were run on 2026-12-26 at all five corners at once, with ``--corner tt,ss_cold,ss_hot,ff_cold,ff_hot``, each on a working tree of commit a63cabc that was not committed. Where the tt column gives no times, the tt run did not finish. Each keeps the change of the one before, and each figure is the larger edge error. Where only tt is given, the other corners were not run.
 
 == ================================================================== =============== ==============================================================
 #  Change                                                             tt, rise / fall settle_error_pct
@@ -127,6 +138,21 @@ Each attempt was run with ``signoff sim signoff/rakline.toml model`` on the extr
    100 kHz), GP's rest load as one conductance from GP to VRP
 19 17 with ``c_feedback`` for Cf, on the circuit with Cf and longer   2.44 / 2.93 us  14.7 tt, 12.5 ss_cold, 217.0 ss_hot, 257.9 ff_cold, 132.0 ff_hot
    loop-stage resistors (the model kept)
+20 19 with the folds' headroom split in two: the mirror's output      2.41 / 3.18 us  15.6 tt, 16.9 ss_cold, 142.0 ss_hot, 260.5 ff_cold,
+   passes its input and Cf in proportion to tanh(GN/v_bottom), the                    22.4 ff_hot, not kept
+   pair current at the fold node beneath GP or GN over a width of its
+   own, and both widths of each side fitted to the current into GP
+   and GN held together near its rail with OUT1 swept across IN, in
+   place of the floors
+21 20 with each comparator device on GP or GN coupling it to its      not finished    17.2 ss_cold; at the other four corners ngspice ran out of
+   gate line in triode, read by AC near each rail                                     memory (five corners at once), not kept
+22 21 with Cf's share at GN a logistic step in GN, read from fast     stopped         17.4 ss_cold; at tt, ss_hot, ff_cold and ff_hot the model's
+   and slow ramps of OUT1 with the PMOS pair switched                                 step stopped with the time step too small, not kept
+23 22 with the channels' coupling written as a charge, and each       2.57 / 3.47 us  10.1 tt, 13.6 ss_cold, 39.5 ss_hot, 331.9 ff_cold,
+   pair's split lagged by ``tau_pair``, read at 1 MHz from the                        87.8 ff_hot, not kept
+   current into GP and GN with OUT1 alone driven at rest
+24 23 with each rest load levelling off at its own current above      2.60 / 3.42 us  9.2 tt, 14.5 ss_cold, 38.7 ss_hot, 127.9 ff_hot; at ff_cold
+   and below rest                                                                     the model's step stopped, time step too small; not kept
 == ================================================================== =============== ==============================================================
 
 Attempts 1 to 18 ran on the third cut without Cf, whose transistors settled in 1.94 us (rise) and 2.39 us (fall) at tt in every attempt, in 1.78 and 0.70 us at ss_cold, 4.47 and 4.65 us at ss_hot, 3.50 and 3.31 us at ff_cold, and 3.34 and 4.18 us at ff_hot. In attempt 8 the drive PMOS fit at ss_cold had run to a threshold of 4.7 V, so the model hardly slewed, which the later starting values cured. For attempts 15 to 17 the bench printed where each edge stops, and the table below gives the short of each edge in mV (rise / fall), with the transistors' in the first line.
@@ -140,7 +166,7 @@ attempt 16           10.5 / 21.7  3.8 / 23.1   40.5 / 94.8  87.2 / 14.4  20.0 / 
 attempt 17           10.3 / 20.7  3.5 / 22.5   40.0 / 93.2  87.1 / 14.1  19.7 / 50.1
 ==================== ============ ============ ============ ============ ============
 
-Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' speed and its figure came from errors that cancelled. From attempt 4 on, the model's GP, GN, VGP, VGN and OUT1 follow the transistors' through the whole step. Of attempts 14 to 17, attempt 16 is the best at tt, ss_hot and ff_hot and met the row at ss_hot, and attempt 14 is the best at ss_cold and ff_cold. The turn-off edges of attempt 17 hardly move the figures, as expected from the 0.27 mV per millivolt measured before, but each comparator now turns off within 0.01 mV of the transistors' edge at every corner, so the errors that remain lie in the drive of the output and the front end's climb, not in the comparators' static edges. We kept attempt 17 because its parts each match a block run of the transistors, not because its figure is the best, and attempt 19 adds to it only what the circuit gained. On the circuit with Cf the transistors settle in 2.86 and 3.18 us at tt, 3.29 and 3.95 us at ss_cold, 1.65 and 1.13 us at ss_hot, 3.47 and 0.64 us at ff_cold, and 0.86 and 2.67 us at ff_hot. The short errors that remain change sign from corner to corner (the model stops further from its final value on the ff_cold rise and the ss_cold fall, and nearer to it on the ff_cold fall and both ff_hot edges), so no single scale on the front end's currents removes them.
+Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' speed and its figure came from errors that cancelled. From attempt 4 on, the model's GP, GN, VGP, VGN and OUT1 follow the transistors' through the whole step. Of attempts 14 to 17, attempt 16 is the best at tt, ss_hot and ff_hot and met the row at ss_hot, and attempt 14 is the best at ss_cold and ff_cold. The turn-off edges of attempt 17 hardly move the figures, as expected from the 0.27 mV per millivolt measured before, but each comparator now turns off within 0.01 mV of the transistors' edge at every corner, so the errors that remain lie in the drive of the output and the front end's climb, not in the comparators' static edges. We kept attempt 17 because its parts each match a block run of the transistors, not because its figure is the best, and attempt 19 adds to it only what the circuit gained. On the circuit with Cf the transistors settle in 2.86 and 3.18 us at tt, 3.29 and 3.95 us at ss_cold, 1.65 and 1.13 us at ss_hot, 3.47 and 0.64 us at ff_cold, and 0.86 and 2.67 us at ff_hot. The short errors that remain change sign from corner to corner (the model stops further from its final value on the ff_cold rise and the ss_cold fall, and nearer to it on the ff_cold fall and both ff_hot edges), so no single scale on the front end's currents removes them. None of attempts 20 to 24 was kept, because each loses ff_hot, where the kept model agrees (9.4 %), or makes ff_cold worse than 257.9 %. The model keeps attempt 19, and it misses the row at ss_hot and at ff_cold. Attempt 23 mends the ss_hot fall at its cause, and the next attempt should start from it and from the front end's current along the climb at the fast corners.
 
 What the model leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~

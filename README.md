@@ -69,7 +69,7 @@ The whole buffer's own configuration, `signoff/rakline_core.toml`, is signed off
 
 ## Model and datasheet
 
-The Verilog-A model `model/rakline.va` follows the circuit node for node: the input pairs, GP and GN with the floating control between them, both comparators into their gate lines, and both output stages, each transistor as one drain-current equation with drain-induced threshold lowering and a fitted knee. Its parameters come from block simulations of the extracted leaves that the `model` bench makes at each corner. The bench also sets the cascodes' headroom so that GP and GN rest where the transistors' do while the output slews, and puts each comparator's turn-off edge within 0.01 mV of the transistors'. It prints where each edge of the 600 pF step stops, its short and its tail for the model and the transistors side by side. Cf enters the model as OUT1's transcapacitance into GN, read from the same block simulations. The 5 mV settling time agrees within 15 % at tt (14.7 %) and ss_cold (12.5 %), and the worst is 257.9 % at ff_cold, where the transistors' fall ends 1.1 mV past its level and settles in 0.64 us. The Rakline behavioural model note gives the equations, the fit, the earlier attempts and where the model can be trusted. Every row at every corner, where each edge stops, the bias lines' excursions, the DC load, the main waveforms and the triangle record on the model are in the [Rakline column buffer datasheet](doc/datasheet.rst).
+The Verilog-A model `model/rakline.va` follows the circuit node for node: the input pairs, GP and GN with the floating control between them, both comparators into their gate lines, and both output stages, each transistor as one drain-current equation with drain-induced threshold lowering and a fitted knee. Its parameters come from block simulations of the extracted leaves that the `model` bench makes at each corner. The bench also sets the cascodes' headroom so that GP and GN rest where the transistors' do while the output slews, and puts each comparator's turn-off edge within 0.01 mV of the transistors'. It prints where each edge of the 600 pF step stops, its short and its tail for the model and the transistors side by side. Cf enters the model as OUT1's transcapacitance into GN, read from the same block simulations. The 5 mV settling time agrees within 15 % at tt (14.7 %), ss_cold (12.5 %) and ff_hot (9.4 %). The model misses the row at ss_hot (217.0 %), where its fall stops 35.2 mV short against the transistors' 10.8 mV, and at ff_cold (257.9 %, the worst), where the transistors' fall ends 1.1 mV past its level and settles in 0.64 us. The Rakline behavioural model note gives the equations, the fit, the earlier attempts and where the model can be trusted. Every row at every corner, where each edge stops, the bias lines' excursions, the DC load, the main waveforms and the triangle record on the model are in the [Rakline column buffer datasheet](doc/datasheet.rst).
 
 ## Layout
 
