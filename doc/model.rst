@@ -166,7 +166,7 @@ attempt 16           10.5 / 21.7  3.8 / 23.1   40.5 / 94.8  87.2 / 14.4  20.0 / 
 attempt 17           10.3 / 20.7  3.5 / 22.5   40.0 / 93.2  87.1 / 14.1  19.7 / 50.1
 ==================== ============ ============ ============ ============ ============
 
-Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' speed and its figure came from errors that cancelled. From attempt 4 on, the model's GP, GN, VGP, VGN and OUT1 follow the transistors' through the whole step. Of attempts 14 to 17, attempt 16 is the best at tt, ss_hot and ff_hot and met the row at ss_hot, and attempt 14 is the best at ss_cold and ff_cold. The turn-off edges of attempt 17 hardly move the figures, as expected from the 0.27 mV per millivolt measured before, but each comparator now turns off within 0.01 mV of the transistors' edge at every corner, so the errors that remain lie in the drive of the output and the front end's climb, not in the comparators' static edges. We kept attempt 17 because its parts each match a block run of the transistors, not because its figure is the best, and attempt 19 adds to it only what the circuit gained. On the circuit with Cf the transistors settle in 2.86 and 3.18 us at tt, 3.29 and 3.95 us at ss_cold, 1.65 and 1.13 us at ss_hot, 3.47 and 0.64 us at ff_cold, and 0.86 and 2.67 us at ff_hot. The short errors that remain change sign from corner to corner (the model stops further from its final value on the ff_cold rise and the ss_cold fall, and nearer to it on the ff_cold fall and both ff_hot edges), so no single scale on the front end's currents removes them. None of attempts 20 to 24 was kept, because each loses ff_hot, where the kept model agrees (9.4 %), or makes ff_cold worse than 257.9 %. The model keeps attempt 19, and it misses the row at ss_hot and at ff_cold. Attempt 23 mends the ss_hot fall at its cause, and the next attempt should start from it and from the front end's current along the climb at the fast corners.
+Attempt 2 came closest at tt, but its GP and GN rose at half the transistors' speed and its figure came from errors that cancelled. From attempt 4 on, the model's GP, GN, VGP, VGN and OUT1 follow the transistors' through the whole step. Of attempts 14 to 17, attempt 16 is the best at tt, ss_hot and ff_hot and met the row at ss_hot, and attempt 14 is the best at ss_cold and ff_cold. The turn-off edges of attempt 17 hardly move the figures, as expected from the 0.27 mV per millivolt measured before, but each comparator now turns off within 0.01 mV of the transistors' edge at every corner, so the errors that remain lie in the drive of the output and the front end's climb, not in the comparators' static edges. We kept attempt 17 because its parts each match a block run of the transistors, not because its figure is the best, and attempt 19 adds to it only what the circuit gained. On the circuit with Cf the transistors settle in 2.86 and 3.18 us at tt, 3.29 and 3.95 us at ss_cold, 1.65 and 1.13 us at ss_hot, 3.47 and 0.64 us at ff_cold, and 0.86 and 2.67 us at ff_hot. The short errors that remain change sign from corner to corner (the model stops further from its final value on the ff_cold rise and the ss_cold fall, and nearer to it on the ff_cold fall and both ff_hot edges), so no single scale on the front end's currents removes them. None of attempts 20 to 24 was kept: attempts 20, 23 and 24 each lose ff_hot, where the kept model agrees (9.4 %), and 20 and 23 make ff_cold worse than 257.9 %, while 21 and 22 did not finish at four corners. The model keeps attempt 19, and it misses the row at ss_hot and at ff_cold. Attempt 23 mends the ss_hot fall at its cause, and the next attempt should start from it and from the front end's current along the climb at the fast corners.
 
 What the model leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~
